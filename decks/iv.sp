@@ -1,0 +1,27 @@
+* thru-pad I-V sweeps of @CELL@ at @CORNER@
+@LIBRARIES@
+.include @NETLIST@
+.temp @TEMP@
+
+* supplies
+vvdd vdd 0 @VDD@
+viovdd iovdd 0 @VIO@
+
+* driver inputs and input load
+@DRIVERS@
+
+* pad source; current into the pad is -i(vpad)
+vpad pad 0 0
+
+@INSTANCE@
+
+.control
+set num_threads=1
+set norefvalue
+set wr_singlescale
+set wr_vecnames
+save i(vpad)
+@SWEEPS@
+rusage space
+.endc
+.end

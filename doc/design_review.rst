@@ -1,0 +1,74 @@
+Design review
+=============
+
+The architecture was reviewed before design work by reviewers who were given only the specification and the plan. They worked concrete cases through it on the kit's netlists and reported twelve faults, each fixed in the plan. The table gives the project's state for each: the test or run that covers it now, or the part that will cover it and its row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - An Output pad's C_comp cannot be checked by charge over swing, because Out16mA carries 16 mA of DC current against about 1 pC of charge. On off pads the mean of the two end values is 7.7% to 8.5% off the swing average.
+     - high
+     - Both methods measure the mean small-signal capacitance: against a slow ramp for off pads, against 50 mV steps less the DC charge that the I-V slope predicts for Output pads.
+     - Not built. The ``ccomp`` bench and row c_comp come with C_comp (``todo:c_comp``).
+   * - 2
+     - ``train -samples 6`` with terms 1, v, t, v·t, t² on a Halton design from index 0 puts a point on a corner, and a leave-one-out subset has rank 4.
+     - high
+     - Halton from index 1, and each accepted sample count is checked for full rank and a condition number of at most 1000 in the full design and every leave-one-out subset.
+     - Not built. A test over every accepted count comes with the surrogate (``todo:surrogate``).
+   * - 3
+     - The CI budget summed to about 103 CPU minutes with separate transistor runs per bench, fixed 40 ns windows and all ten pads at three corners.
+     - high
+     - One shared transient bench, windows that end at settling, a CI sample of four cells, and a full run of ten pads outside CI.
+     - CI wall time, given in each issue's closing note. The I-V sessions of this slice take 1 s to 2 s each.
+   * - 4
+     - The typ surrogate scored against ss and ff runs mixes process into the score (11.6% and 10.2% off at 3.15 V, 85 C).
+     - high
+     - Surrogate rows judge only the corner whose process section was trained.
+     - Not built. Comes with rows surrogate_iv and surrogate_vt (``todo:surrogate``).
+   * - 5
+     - Crossing-time errors divided by the time from the input edge let a table of Out30mA stretched by 1.49 about its 50% point pass.
+     - medium
+     - The 50% crossing is judged against the delay, and the 10% and 90% crossings, taken from the 50% crossing, against the edge time, each with a 40 ps floor.
+     - Not built. Comes with the ``transient`` bench, row tables_vt and a stretched-table test (``todo:waveforms``).
+   * - 6
+     - A step-count rule for stuck sessions failed every healthy run, and a crawling 4 mA session never ends.
+     - medium
+     - ``stop after N`` with N four times stop time over maximum step, then a check that the last time point reached the stop time.
+     - Not built, because no transient runs yet. A test with the kit's unpatched diode comes with the overlay (``todo:diode_overlay``).
+   * - 7
+     - A cache key over the deck's includes misses the OSDI models and the files that corner sections pull in, so a rebuilt model would reuse stale tables.
+     - medium
+     - The key hashes every file of the kit's ``models`` and ``osdi`` folders, the netlist, the overlay, the ``.spiceinit`` and the ngspice version line.
+     - ``tests/session.test``: cache-key-model-byte, cache-key-osdi-byte, cache-key-netlist-byte, cache-key-overlay, cache-key-stable.
+   * - 8
+     - A session looping over six training points and four edges keeps 24 plots, about 0.76 GB for InOut30mA.
+     - medium
+     - ``save`` only the written vectors, ``destroy all`` after each ``wrdata``, ``set norefvalue``.
+     - The I-V decks do all three, and each session's progress line gives ngspice's peak size (27 MB for the I-V sessions of both pads). Transient sessions are not built.
+   * - 9
+     - At min and max the columns are NA, so a bench would error or print nothing.
+     - medium
+     - Corners enter the locked configuration as their columns land, and a bench fails on an NA column.
+     - The lock holds typ only. ``tests/bench.test``: sum-na-column, points-na.
+   * - 10
+     - The specification's walk-through plays back sg13g2_IOPadOut16mA from a file written without it.
+     - medium
+     - The README's walk-through writes the 16 mA pad too, and playback names the models a file holds.
+     - Not built. Comes with playback (``todo:playback``).
+   * - 11
+     - ngspice's ``pwl()`` continues the end segments linearly, where the model holds end values.
+     - medium
+     - Each table gets a guard point far outside its range that repeats its end value.
+     - Not built for playback (``todo:playback``). The ``iv`` bench holds end values in its sum: ``tests/bench.test`` sum-hold-below, sum-hold-above.
+   * - 12
+     - With the enable fault planted, the enabled transients never switch and the extraction stops with an error, which signoff counts as no catch.
+     - medium
+     - The fault's build runs the I-V stage alone with ``thrupad::extract -tables iv``.
+     - ``-tables iv`` exists and is the only table set so far. The fault comes with the planted faults (``todo:fault:enable_inverted``).

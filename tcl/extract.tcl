@@ -1,0 +1,244 @@
+# IBIS table extraction
+
+namespace eval thrupad {
+    # dense sweep steps from -Vcc to 2 Vcc, before points are placed
+    variable iv_steps 990
+
+    # placement: worst chord error over max(|I|, floor)
+    variable iv_tolerance 0.0025
+    variable iv_floor 2e-3
+
+    # driver states of each model type: c2p_en and c2p, as 0 or 1
+    variable driver_states {
+        Output  {low {c2p 0} high {c2p 1}}
+        3-state {off {c2p_en 0 c2p 0} low {c2p_en 1 c2p 0} high {c2p_en 1 c2p 1}}
+        I/O     {off {c2p_en 0 c2p 0} low {c2p_en 1 c2p 0} high {c2p_en 1 c2p 1}}
+        Input   {off {}}
+    }
+}
+
+# Subcircuit call with the pad's ports on the deck's nets
+proc thrupad::instance_line {pad cell} {
+    set nets {vss 0 iovss 0 vdd vdd iovdd iovdd c2p c2p c2p_en c2p_en p2c p2c pad pad}
+    set line "xpad"
+    foreach port [dict get $pad ports] {
+        append line " " [dict get $nets $port]
+    }
+    return "$line $cell"
+}
+
+proc thrupad::driver_lines {pad} {
+    set lines {}
+    set ports [dict get $pad ports]
+    if {"c2p" in $ports} {
+        lappend lines "vc2p c2p 0 0"
+    }
+    if {"c2p_en" in $ports} {
+        lappend lines "ven c2p_en 0 0"
+    }
+    if {"p2c" in $ports} {
+        lappend lines "cp2c p2c 0 10f"
+    }
+    return [join $lines \n]
+}
+
+# Sweep list of a pad: one dc sweep and wrdata per driver state
+proc thrupad::iv_sweeps {pad vcore vio} {
+    variable driver_states
+    variable iv_steps
+    set step [expr {3.0 * $vio / $iv_steps}]
+    set start [expr {-$vio}]
+    set stop [expr {2.0 * $vio + $step / 2.0}]
+    set sources {c2p vc2p c2p_en ven}
+
+    set lines {}
+    set outputs {}
+    dict for {state inputs} [dict get $driver_states [dict get $pad type]] {
+        lappend lines "* state $state"
+        dict for {input level} $inputs {
+            lappend lines "alter [dict get $sources $input] dc=[expr {$level * $vcore}]"
+        }
+        lappend lines \
+            "dc vpad [format %.12g $start] [format %.12g $stop] [format %.12g $step]" \
+            "wrdata iv_$state.txt i(vpad)" \
+            "destroy all"
+        dict set outputs iv_$state.txt [expr {$iv_steps + 1}]
+    }
+    return [list [join $lines \n] $outputs]
+}
+
+proc thrupad::iv_session {kit cell corner} {
+    set pad [pad $kit $cell]
+    set values [corner $corner]
+    set vio [dict get $values vio]
+    set vcore [dict get $values vdd]
+    lassign [iv_sweeps $pad $vcore $vio] sweeps outputs
+    return [session $kit "$cell $corner iv" iv [dict create \
+        cell $cell \
+        corner $corner \
+        libraries [deck_libraries $kit $corner] \
+        netlist [dict get $kit netlist] \
+        temp [dict get $values temp] \
+        vdd $vcore \
+        vio $vio \
+        drivers [driver_lines $pad] \
+        instance [instance_line $pad $cell] \
+        sweeps $sweeps] $outputs]
+}
+
+# Read one state's sweep as voltages and currents into the pad
+proc thrupad::iv_state {folder state vio} {
+    variable iv_steps
+    set path [file join $folder iv_$state.txt]
+    set data [read_wrdata $path]
+    set voltages [lindex [dict get $data columns] 0]
+    set currents {}
+    foreach value [vector $data i(vpad)] {
+        lappend currents [expr {-$value}]
+    }
+
+    # the sweep must span -Vcc to 2 Vcc
+    set step [expr {3.0 * $vio / $iv_steps}]
+    if {abs([lindex $voltages 0] + $vio) > 1e-3 * $step
+            || abs([lindex $voltages end] - 2.0 * $vio) > 1e-3 * $step} {
+        error "$path: sweep runs from [lindex $voltages 0] V to [lindex $voltages end] V,\
+            expected [expr {-$vio}] V to [expr {2.0 * $vio}] V"
+    }
+    return [list $voltages $currents]
+}
+
+# Build the I-V tables of one pad from its dense state sweeps.
+# sweeps maps each state to {voltages currents} on one voltage grid.
+proc thrupad::iv_tables {model_type sweeps vio} {
+    variable iv_tolerance
+    variable iv_floor
+    variable iv_rows
+
+    lassign [dict get $sweeps [lindex [dict keys $sweeps] 0]] voltages
+    foreach state [dict keys $sweeps] {
+        if {[lindex [dict get $sweeps $state] 0] ne $voltages} {
+            error "iv_tables: state $state was swept on another voltage grid"
+        }
+    }
+    set tables {}
+
+    # clamps: off current, split at Vcc so that the simulator's sum is exact
+    if {[dict exists $sweeps off]} {
+        set off [lindex [dict get $sweeps off] 1]
+        set at_vcc [expr {[interp [pairs $voltages $off] $vio]}]
+        set ground_v {}
+        set ground_i {}
+        set power_v {}
+        set power_i {}
+        foreach v $voltages i $off {
+            if {$v <= $vio + 1e-9} {
+                lappend ground_v $v
+                lappend ground_i $i
+            }
+            if {$v >= $vio - 1e-9} {
+                set power_v [linsert $power_v 0 [expr {$vio - $v}]]
+                set power_i [linsert $power_i 0 [expr {$i - $at_vcc}]]
+            }
+        }
+        dict set tables gnd_clamp [place_points $ground_v $ground_i $iv_tolerance $iv_floor $iv_rows]
+        dict set tables power_clamp [place_points $power_v $power_i $iv_tolerance $iv_floor $iv_rows]
+    } else {
+        set off [lrepeat [llength $voltages] 0.0]
+    }
+
+    # drivers: state current less the off current, pullup against Vcc - V
+    if {[dict exists $sweeps low]} {
+        set pulldown {}
+        foreach i [lindex [dict get $sweeps low] 1] clamp $off {
+            lappend pulldown [expr {$i - $clamp}]
+        }
+        dict set tables pulldown [place_points $voltages $pulldown $iv_tolerance $iv_floor $iv_rows]
+    }
+    if {[dict exists $sweeps high]} {
+        set pullup_v {}
+        set pullup_i {}
+        foreach v $voltages i [lindex [dict get $sweeps high] 1] clamp $off {
+            set pullup_v [linsert $pullup_v 0 [expr {$vio - $v}]]
+            set pullup_i [linsert $pullup_i 0 [expr {$i - $clamp}]]
+        }
+        dict set tables pullup [place_points $pullup_v $pullup_i $iv_tolerance $iv_floor $iv_rows]
+    }
+    return $tables
+}
+
+proc thrupad::pairs {xs ys} {
+    set points {}
+    foreach x $xs y $ys {
+        lappend points [list $x $y]
+    }
+    return $points
+}
+
+# Extract the models of several cells at one corner, sharing the session pool
+proc thrupad::extract_models {kit cells corner tables jobs} {
+    variable driver_states
+    foreach table $tables {
+        if {$table ni {iv}} {
+            error "unknown table set '$table': known sets are iv"
+        }
+    }
+    set values [corner $corner]
+    set sessions {}
+    foreach cell $cells {
+        lappend sessions [iv_session $kit $cell $corner]
+    }
+    set folders [run_sessions $sessions $jobs]
+
+    set models {}
+    foreach cell $cells folder $folders {
+        set pad [pad $kit $cell]
+        set vio [dict get $values vio]
+        set sweeps {}
+        foreach state [dict keys [dict get $driver_states [dict get $pad type]]] {
+            dict set sweeps $state [iv_state $folder $state $vio]
+        }
+        set model [dict create \
+            cell $cell \
+            model_type [dict get $pad type] \
+            kit [dict get $kit name] \
+            corners [dict create $corner $values]]
+        dict for {name points} [iv_tables [dict get $pad type] $sweeps $vio] {
+            dict set model $name $corner $points
+        }
+        dict set models $cell $model
+    }
+    return $models
+}
+
+# Write the tables of one corner as plain text, one file per table
+proc thrupad::write_tables {model corner folder} {
+    file mkdir $folder
+    set cell [dict get $model cell]
+    set values [dict get $model corners $corner]
+    set header [list \
+        "# [dict get $model model_type] pad $cell at corner $corner" \
+        "# sections [dict get $values mos] [dict get $values dio] [dict get $values res],\
+            pad supply [dict get $values vio] V, core supply [dict get $values vdd] V,\
+            [dict get $values temp] C" \
+        "# generated by thrupad::extract -cell $cell -corner $corner from ngspice runs of the kit netlist"]
+    set written {}
+    foreach {name axis} {
+            pulldown "pad voltage"
+            pullup "Vcc minus pad voltage"
+            gnd_clamp "pad voltage"
+            power_clamp "Vcc minus pad voltage"} {
+        if {![dict exists $model $name $corner]} {
+            continue
+        }
+        set path [file join $folder $corner.$name.txt]
+        set channel [open $path w]
+        puts $channel [join $header \n]
+        puts $channel "# $name: $axis (V), current into the pad (A)"
+        foreach point [dict get $model $name $corner] {
+            puts $channel [format "%.6e %.6e" {*}$point]
+        }
+        close $channel
+        lappend written $path
+    }
+    return $written
+}

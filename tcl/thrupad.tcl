@@ -1,0 +1,81 @@
+# thru-pad user commands
+
+package require Tcl 8.6
+package provide thrupad 0.1
+
+namespace eval thrupad {
+    variable version 0.1
+    variable here [file dirname [file normalize [info script]]]
+}
+
+foreach part {kit deck ngspice table extract ibis pending} {
+    source [file join $thrupad::here $part.tcl]
+}
+
+# Split -option value pairs against a dict of defaults
+proc thrupad::options {command defaults arguments} {
+    if {[llength $arguments] % 2} {
+        error "$command: option '[lindex $arguments end]' has no value"
+    }
+    set result $defaults
+    foreach {option value} $arguments {
+        set name [string range $option 1 end]
+        if {[string index $option 0] ne "-" || ![dict exists $defaults $name]} {
+            error "$command: unknown option '$option' (known: -[join [dict keys $defaults] {, -}])"
+        }
+        dict set result $name $value
+    }
+    return $result
+}
+
+proc thrupad::extract {args} {
+    set settings [options thrupad::extract {cell {} corner typ out {} jobs 0 tables iv} $args]
+    set cell [dict get $settings cell]
+    if {$cell eq ""} {
+        error "thrupad::extract: -cell is required"
+    }
+    set corner [dict get $settings corner]
+    set models [extract_models [current] [list $cell] $corner [dict get $settings tables] [dict get $settings jobs]]
+    set model [dict get $models $cell]
+    if {[dict get $settings out] ne ""} {
+        write_tables $model $corner [dict get $settings out]
+    }
+    return $model
+}
+
+# Extract every cell at every landed corner and write one IBIS file
+proc thrupad::write_ibs {args} {
+    variable landed_corners
+    set settings [options thrupad::write_ibs {cells {} out {} jobs 0 corners {} tables iv} $args]
+    set cells [dict get $settings cells]
+    set path [dict get $settings out]
+    if {![llength $cells] || $path eq ""} {
+        error "thrupad::write_ibs: -cells and -out are required"
+    }
+    set corners [dict get $settings corners]
+    if {![llength $corners]} {
+        set corners $landed_corners
+    }
+    set kit [current]
+
+    set merged [dict create]
+    foreach corner $corners {
+        set models [extract_models $kit $cells $corner [dict get $settings tables] [dict get $settings jobs]]
+        dict for {cell model} $models {
+            if {![dict exists $merged $cell]} {
+                dict set merged $cell $model
+                continue
+            }
+            set into [dict get $merged $cell]
+            dict set into corners $corner [dict get $model corners $corner]
+            foreach key {pulldown pullup gnd_clamp power_clamp} {
+                if {[dict exists $model $key $corner]} {
+                    dict set into $key $corner [dict get $model $key $corner]
+                }
+            }
+            dict set merged $cell $into
+        }
+    }
+    set ordered [lmap cell $cells {dict get $merged $cell}]
+    return [write_ibs_file $ordered $path [dict get $kit name]]
+}

@@ -1,0 +1,95 @@
+# I-V bench: formula, worst pick and the simulator's sum
+source [file join [file dirname [info script]] common.tcl]
+source [file join $test_root bench iv.tcl]
+
+proc pct {model spice} {
+    format %.2f [iv::error_pct $model $spice]
+}
+
+test formula-inside-above-floor {4.9 % off at 10 mA is inside the bound} -body {
+    pct 10.49e-3 10e-3
+} -result 4.90
+
+test formula-past-above-floor {5.1 % off at 10 mA is past the bound} -body {
+    pct 10.51e-3 10e-3
+} -result 5.10
+
+test formula-negative-current {the error is taken on the magnitude of a sinking current} -body {
+    list [pct -10.49e-3 -10e-3] [pct -9.49e-3 -10e-3]
+} -result {4.90 5.10}
+
+test formula-inside-below-floor {0.099 mA off at 1 mA is inside, by the 2 mA floor} -body {
+    pct 1.099e-3 1e-3
+} -result 4.95
+
+test formula-past-below-floor {0.101 mA off at 1 mA is past, by the 2 mA floor} -body {
+    pct 1.101e-3 1e-3
+} -result 5.05
+
+test formula-sign {a current of the wrong sign is far off} -body {
+    pct -10e-3 10e-3
+} -result 200.00
+
+test worst-ascending {the greater error is picked when it comes last} -body {
+    iv::worst {{3.0 first} {4.5 second}}
+} -result {4.5 second}
+
+test worst-descending {the greater error is picked when it comes first} -body {
+    iv::worst {{4.5 first} {3.0 second}}
+} -result {4.5 first}
+
+test worst-empty {an empty figure list fails} -body {
+    iv::worst {}
+} -returnCodes error -result {no figures to pick the worst from}
+
+# hand-made three-state model with Vcc = 3 V
+set model {
+    cell hand model_type 3-state
+    pulldown {typ {{-3.0 -0.02} {0.0 0.0} {6.0 0.03}}}
+    pullup {typ {{-3.0 0.01} {0.0 0.0} {6.0 -0.025}}}
+    gnd_clamp {typ {{-3.0 -0.004} {3.0 0.0}}}
+    power_clamp {typ {{-3.0 0.005} {0.0 0.0}}}
+}
+
+test sum-low {the low state adds pulldown and both clamps} -body {
+    format %.6g [iv::model_current $model typ low 1.5 3.0]
+} -result 0.0065
+
+test sum-high {the high state takes the pullup at Vcc minus the pad voltage} -body {
+    format %.6g [iv::model_current $model typ high 1.5 3.0]
+} -result -0.00725
+
+test sum-off {the off state adds the clamps alone} -body {
+    list [format %.6g [iv::model_current $model typ off -1.5 3.0]] \
+        [format %.6g [iv::model_current $model typ off 4.5 3.0]]
+} -result {-0.003 0.0025}
+
+test sum-hold-below {past the low end every table holds its end value} -body {
+    # pad -9 V: pulldown below its range, gnd clamp below, power clamp at Vcc - V = 12 V above
+    format %.6g [iv::model_current $model typ low -9.0 3.0]
+} -result -0.024
+
+test sum-hold-above {past the high end every table holds its end value} -body {
+    # pad 12 V: pullup at Vcc - V = -9 V below its range, gnd clamp above, power clamp below
+    format %.6g [iv::model_current $model typ high 12.0 3.0]
+} -result 0.015
+
+test sum-na-column {a table without the corner's column fails as NA} -body {
+    iv::model_current $model min low 1.0 3.0
+} -returnCodes error -result {hand: [pulldown] has no min column (NA)}
+
+test points-written-and-midpoints {the test points are the written points in range and the midpoints} -body {
+    # low state: -3, 0, 6 and midpoints; high state: pullup at 6 and 0 V, midpoint 3 V; 9 V is out of range
+    set small {
+        cell small model_type Output
+        pulldown {typ {{-3.0 -0.02} {0.0 0.0} {6.0 0.03} {9.0 0.04}}}
+        pullup {typ {{-3.0 0.01} {3.0 -0.02}}}
+    }
+    iv::test_points $small typ 3.0
+} -result {-3.0 -1.5 0.0 3.0 6.0}
+
+test points-na {test points of a missing column fail} -body {
+    iv::test_points $model max 3.0
+} -returnCodes error -result {hand: [gnd_clamp] has no max column (NA)}
+
+cleanupTests

@@ -1,0 +1,108 @@
+# Extraction against operating points written for the test
+source [file join [file dirname [info script]] common.tcl]
+
+thrupad::kit ihp-sg13g2
+
+# Current into the pad at one bias from a single operating point
+proc operating_point {name cell ports levels pad_voltage} {
+    set kit [thrupad::current]
+    set folder [scratch op_$name]
+    set nets {vss 0 iovss 0 vdd vdd iovdd iovdd c2p c2p c2p_en c2p_en p2c p2c pad pad}
+    set lines [list "* operating point of $cell" \
+        [thrupad::deck_libraries $kit typ] \
+        ".include [dict get $kit netlist]" \
+        ".temp 25" \
+        "vvdd vdd 0 1.2" \
+        "viovdd iovdd 0 3.3" \
+        "vpad pad 0 $pad_voltage"]
+    dict for {input level} $levels {
+        lappend lines "v$input $input 0 $level"
+    }
+    lappend lines "xdut [lmap port $ports {dict get $nets $port}] $cell" \
+        ".control" "op" "print -i(vpad)" ".endc" ".end"
+    write_text [file join $folder op.sp] [join $lines \n]\n
+    file copy [dict get $kit spiceinit] $folder
+    set ::env(PDK) ihp-sg13g2
+    set output [exec sh -c "cd '$folder' && ngspice -b op.sp 2>&1"]
+    if {![regexp {\-i\(vpad\)\s*=\s*(\S+)} $output -> current]} {
+        error "no current in the operating point log: $output"
+    }
+    return $current
+}
+
+test handcheck-out16-pulldown {Out16mA pulldown at 1.0 V agrees with an operating point} -body {
+    set model [thrupad::extract -cell sg13g2_IOPadOut16mA -corner typ]
+    set table [thrupad::interp [dict get $model pulldown typ] 1.0]
+    set op [operating_point out16 sg13g2_IOPadOut16mA {vss vdd iovss iovdd c2p pad} {c2p 0} 1.0]
+    # 12.4 mA was seen at tt, 25 C, 3.3 V
+    list [expr {abs($table - $op) / abs($op) < 0.01}] [expr {abs($op - 12.4e-3) < 0.2e-3}]
+} -result {1 1}
+
+test handcheck-tri4-gnd-clamp {TriOut4mA GND clamp at -1.0 V agrees with an off-state operating point} -body {
+    set model [thrupad::extract -cell sg13g2_IOPadTriOut4mA -corner typ]
+    set table [thrupad::interp [dict get $model gnd_clamp typ] -1.0]
+    set op [operating_point tri4 sg13g2_IOPadTriOut4mA {vss vdd iovss iovdd c2p c2p_en pad} \
+        {c2p 0 c2p_en 0} -1.0]
+    list [expr {$op < -0.1e-3}] [expr {abs($table - $op) / abs($op) < 0.01}]
+} -result {1 1}
+
+test handcheck-tri4-pullup {TriOut4mA pullup at pad 0 V is the high-state current less the off current} -body {
+    set model [thrupad::extract -cell sg13g2_IOPadTriOut4mA -corner typ]
+    set table [thrupad::interp [dict get $model pullup typ] 3.3]
+    set high [operating_point tri4_high sg13g2_IOPadTriOut4mA {vss vdd iovss iovdd c2p c2p_en pad} \
+        {c2p 1.2 c2p_en 1.2} 0.0]
+    set off [operating_point tri4_off sg13g2_IOPadTriOut4mA {vss vdd iovss iovdd c2p c2p_en pad} \
+        {c2p 0 c2p_en 0} 0.0]
+    list [expr {$high < -1e-3}] [expr {abs($table - ($high - $off)) / abs($high) < 0.01}]
+} -result {1 1}
+
+test extract-committed-case {a fresh extraction agrees with tests/cases/out16 to six digits} -body {
+    set folder [scratch out16]
+    thrupad::extract -cell sg13g2_IOPadOut16mA -corner typ -out $folder
+    set same 1
+    foreach name {pulldown pullup} {
+        set fresh [split [thrupad::read_file [file join $folder typ.$name.txt]] \n]
+        set committed [split [thrupad::read_file [file join $test_root tests cases out16 typ.$name.txt]] \n]
+        if {[llength $fresh] != [llength $committed]} {
+            set same 0
+            continue
+        }
+        foreach a $fresh b $committed {
+            if {[string match #* $a]} {
+                if {$a ne $b} { set same 0 }
+                continue
+            }
+            foreach x $a y $b {
+                if {abs($x - $y) > 1e-5 * max(abs($y), 1e-9)} { set same 0 }
+            }
+        }
+    }
+    set same
+} -result 1
+
+test extract-rows {every table of both pads has at most 100 rows} -body {
+    set counts {}
+    foreach cell {sg13g2_IOPadOut16mA sg13g2_IOPadTriOut4mA} {
+        set model [thrupad::extract -cell $cell -corner typ]
+        foreach name {pulldown pullup gnd_clamp power_clamp} {
+            if {[dict exists $model $name typ]} {
+                lappend counts [expr {[llength [dict get $model $name typ]] <= 100}]
+            }
+        }
+    }
+    set counts
+} -result {1 1 1 1 1 1}
+
+test extract-no-cell {extract without -cell fails} -body {
+    thrupad::extract -corner typ
+} -returnCodes error -result {thrupad::extract: -cell is required}
+
+test extract-unknown-tables {an unknown table set fails} -body {
+    thrupad::extract -cell sg13g2_IOPadOut16mA -tables vt
+} -returnCodes error -result {unknown table set 'vt': known sets are iv}
+
+test extract-unknown-option {an unknown option fails with the known ones} -body {
+    thrupad::extract -cell sg13g2_IOPadOut16mA -corners typ
+} -returnCodes error -result {thrupad::extract: unknown option '-corners' (known: -cell, -corner, -out, -jobs, -tables)}
+
+cleanupTests

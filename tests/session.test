@@ -1,0 +1,163 @@
+# Sessions, outputs and the cache
+source [file join [file dirname [info script]] common.tcl]
+
+# session from literal deck text
+proc literal_session {label text outputs} {
+    set kit [test_kit]
+    return [dict create kit $kit label $label deck $text overlay "" outputs $outputs \
+        key [thrupad::cache_key $kit "$text\n* [clock clicks]"]]
+}
+
+test session-ngspice-error {a deck with an ngspice error raises with its run folder and log} -body {
+    set session [literal_session "broken deck" \
+        "* broken deck\nr1 a 0 1k\nx1 a b no_such_subckt\n.control\nop\n.endc\n.end\n" {}]
+    thrupad::run_sessions [list $session] 1
+} -returnCodes error -match regexp \
+    -result {session broken deck failed: .*\(run folder .*/build/test/runs/broken_deck\.[0-9]+\.[0-9]+, log .*/ngspice\.log\)}
+
+test session-failed-not-cached {a failed session leaves no cache entry} -body {
+    set session [literal_session "broken again" \
+        "* broken deck\nr1 a 0 1k\nx1 a b no_such_subckt\n.control\nop\n.endc\n.end\n" {}]
+    catch {thrupad::run_sessions [list $session] 1}
+    file exists [thrupad::build_dir cache [dict get $session key]]
+} -result 0
+
+test session-failed-measure {a failed meas fails the session although ngspice exits 0} -body {
+    set session [literal_session "failed meas" [join {
+        "* failed meas"
+        "r1 a 0 1k"
+        "v1 a 0 pulse(0 1 1n 1n 1n 5n 20n)"
+        ".control"
+        "tran 0.1n 10n"
+        "meas tran crossing when v(a)=2 rise=1"
+        ".endc"
+        ".end"} \n] {}]
+    thrupad::run_sessions [list $session] 1
+} -returnCodes error -match glob -result {session failed meas failed: the log says: Error: measure*}
+
+test session-missing-output {a missing output file fails the session} -body {
+    set session [literal_session "no output" \
+        "* no output\nr1 a 0 1k\nv1 a 0 1\n.control\nop\n.endc\n.end\n" {out.txt 1}]
+    thrupad::run_sessions [list $session] 1
+} -returnCodes error -match glob -result {session no output failed: output out.txt is missing*}
+
+test session-short-output {an output with fewer rows than the sweep fails} -body {
+    set session [literal_session "short output" [join {
+        "* short output"
+        "r1 a 0 1k"
+        "v1 a 0 1"
+        ".control"
+        "set wr_singlescale"
+        "set wr_vecnames"
+        "dc v1 0 1 0.5"
+        "wrdata out.txt i(v1)"
+        ".endc"
+        ".end"} \n] {out.txt 4}]
+    thrupad::run_sessions [list $session] 1
+} -returnCodes error -match glob -result {session short output failed: output */out.txt is short: 3 rows, expected 4*}
+
+test session-cached {a finished session enters the cache and is reused} -body {
+    set session [literal_session "good deck" [join {
+        "* good deck"
+        "r1 a 0 1k"
+        "v1 a 0 1"
+        ".control"
+        "set wr_singlescale"
+        "set wr_vecnames"
+        "dc v1 0 1 0.5"
+        "wrdata out.txt i(v1)"
+        ".endc"
+        ".end"} \n] {out.txt 3}]
+    set first [thrupad::run_sessions [list $session] 1]
+    set second [thrupad::run_sessions [list $session] 1]
+    set data [thrupad::read_wrdata [file join [lindex $first 0] out.txt]]
+    list [expr {$first eq $second}] [file exists [file join [lindex $first 0] complete]] \
+        [lmap value [thrupad::vector $data i(v1)] {format %.3g $value}]
+} -result {1 1 {0 -0.0005 -0.001}}
+
+test wrdata-truncated {a wrdata file cut inside a row fails} -body {
+    set path [write_text [file join [scratch wrdata] cut.txt] \
+        " v-sweep i(vpad) \n 0.0e+00 1.0e-03 \n 1.0e-01 2.0e-0"]
+    thrupad::read_wrdata $path
+} -returnCodes error -match glob -result {ngspice output */cut.txt is truncated*}
+
+test wrdata-missing-field {a row with a missing field fails with its line} -body {
+    set path [write_text [file join [scratch wrdata] field.txt] \
+        " v-sweep i(vpad) \n 0.0e+00 1.0e-03 \n 1.0e-01 \n"]
+    thrupad::read_wrdata $path
+} -returnCodes error -match glob -result {ngspice output */field.txt line 3: 1 fields, expected 2}
+
+test wrdata-garbled {a field that is no number fails} -body {
+    set path [write_text [file join [scratch wrdata] garbled.txt] \
+        " v-sweep i(vpad) \n 0.0e+00 1.0e-0x \n"]
+    thrupad::read_wrdata $path
+} -returnCodes error -match glob -result {ngspice output */garbled.txt line 2: '1.0e-0x' is not a number}
+
+test wrdata-empty {an empty output fails} -body {
+    thrupad::read_wrdata [write_text [file join [scratch wrdata] empty.txt] ""]
+} -returnCodes error -match glob -result {ngspice output */empty.txt is empty}
+
+test wrdata-missing {a missing output fails} -body {
+    thrupad::read_wrdata [file join [scratch wrdata] none.txt]
+} -returnCodes error -match glob -result {ngspice output */none.txt does not exist}
+
+# copy of the kit's ngspice folders and pad netlist under a scratch PDK_ROOT
+proc kit_copy {} {
+    set root [scratch kit_copy]
+    set source [file join $::env(PDK_ROOT) ihp-sg13g2]
+    file mkdir [file join $root ihp-sg13g2 libs.tech] [file join $root ihp-sg13g2 libs.ref sg13g2_io]
+    file copy [file join $source libs.tech ngspice] [file join $root ihp-sg13g2 libs.tech ngspice]
+    file copy [file join $source libs.ref sg13g2_io spice] [file join $root ihp-sg13g2 libs.ref sg13g2_io spice]
+    return $root
+}
+
+proc flip_byte {path} {
+    set channel [open $path r+]
+    fconfigure $channel -translation binary
+    seek $channel 100
+    set byte [read $channel 1]
+    seek $channel 100
+    puts -nonewline $channel [format %c [expr {[scan $byte %c] ^ 1}]]
+    close $channel
+}
+
+proc key_with_root {root} {
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) $root
+    set kit [thrupad::kit ihp-sg13g2]
+    set ::env(PDK_ROOT) $saved
+    return [thrupad::cache_key $kit "* fixed deck\n.end\n"]
+}
+
+test cache-key-model-byte {one changed byte of a copied model file changes the key} -body {
+    set root [kit_copy]
+    set before [key_with_root $root]
+    flip_byte [file join $root ihp-sg13g2 libs.tech ngspice models diodes.lib]
+    expr {$before ne [key_with_root $root]}
+} -result 1
+
+test cache-key-osdi-byte {one changed byte of a compiled model changes the key} -body {
+    set root [kit_copy]
+    set before [key_with_root $root]
+    flip_byte [file join $root ihp-sg13g2 libs.tech ngspice osdi psp103.osdi]
+    expr {$before ne [key_with_root $root]}
+} -result 1
+
+test cache-key-netlist-byte {one changed byte of the netlist changes the key} -body {
+    set root [kit_copy]
+    set before [key_with_root $root]
+    flip_byte [file join $root ihp-sg13g2 libs.ref sg13g2_io spice sg13g2_io.spi]
+    expr {$before ne [key_with_root $root]}
+} -result 1
+
+test cache-key-stable {the same inputs give the same key} -body {
+    set root [kit_copy]
+    expr {[key_with_root $root] eq [key_with_root $root]}
+} -result 1
+
+test cache-key-overlay {the overlay text enters the key} -body {
+    set kit [test_kit]
+    expr {[thrupad::cache_key $kit "* deck\n" ""] ne [thrupad::cache_key $kit "* deck\n" "* overlay\n"]}
+} -result 1
+
+cleanupTests

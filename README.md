@@ -1,0 +1,78 @@
+# thru-pad
+
+thru-pad is a Tcl 8.6 package that extracts IBIS buffer models from the transistor netlists of the IHP sg13g2_io pads with ngspice 45. It runs the IBIS cookbook DC sweeps on each pad at each corner, one ngspice session per cell and corner, turns the sweeps into [Pulldown], [Pullup], [GND Clamp] and [POWER Clamp] tables, and writes them as an IBIS 5.0 file that its own reader reads back. Every number in a written model comes from the project's own ngspice runs of the kit netlist. Results are cached under `build/cache/` by a hash of the deck, the netlist, the kit's model files and the ngspice version.
+
+The first slice is built: the I-V tables of sg13g2_IOPadOut16mA (Model_type Output) and sg13g2_IOPadTriOut4mA (3-state) at the typ corner, judged by `signoff`. Waveforms, [Ramp], C_comp, playback, the kit reference, the min and max corners, the other pads and the surrogate (`thrupad::train`, `thrupad::predict`) are not built yet. `signoff/pending` lists each of them with its reason.
+
+## Quick start
+
+You need Debian with ngspice-45 on PATH, the ihp-sg13g2 kit in `$PDK_ROOT/ihp-sg13g2`, and the `signoff` command. Both commands below do all set-up first (they install `tcllib`, `tcllib-critcl`, `tcl-dev` and `python3-venv` with apt and check ngspice and the kit).
+
+    make ibis    # extract both pads at typ and write build/ibis/thrupad.ibs
+    make test    # run the tests; the last line is "N passed, N failed"
+
+`make signoff` writes the IBIS file and runs `signoff run signoff/thrupad.toml`. CI runs `.ci/run`, which does all three and prints the pending list.
+
+## Using the package
+
+The package is found through `auto_path`. Add the repository root to it, or set `TCLLIBPATH` to the root before you start tclsh.
+
+    lappend auto_path /path/to/thru-pad
+    package require thrupad
+    thrupad::kit ihp-sg13g2
+    thrupad::extract -cell sg13g2_IOPadOut16mA -corner typ -out tests/cases/out16
+    thrupad::write_ibs -cells {sg13g2_IOPadOut16mA sg13g2_IOPadTriOut4mA} -out pads.ibs
+    set read [thrupad::read_ibs pads.ibs]
+
+| command | result |
+|---|---|
+| `thrupad::kit ihp-sg13g2 ?-netlist FILE?` | loads the kit; `-netlist` names another pad netlist, such as a modified copy |
+| `thrupad::extract -cell C ?-corner typ? ?-out DIR? ?-jobs N? ?-tables iv?` | a model dict; `-out` also writes each table as text into DIR |
+| `thrupad::write_ibs -cells LIST -out FILE ?-jobs N?` | extracts every cell at every landed corner and writes one IBIS file |
+| `thrupad::read_ibs FILE` | a dict of the file's header fields and its model dicts |
+
+`thrupad::kit` fails on an unknown kit name with the list of known kits, and on an unset `PDK_ROOT`. Sessions run in `build/runs/` under the current folder, up to `-jobs N` at once (default: the number of cores), and print one line per finished session with its time and ngspice's peak memory. A session that fails raises an error that names its run folder and log, and nothing of it is cached.
+
+## Tables
+
+The pad is swept by a voltage source from -Vcc to 2 Vcc in 990 steps, in each driver state, and the points of each table are then placed where the current bends (at most 100 rows). Current into the pad is positive.
+
+| table | voltage axis | contents |
+|---|---|---|
+| [Pulldown] | pad voltage, -Vcc to 2 Vcc | driving low, less the off current |
+| [Pullup] | Vcc minus pad voltage, -Vcc to 2 Vcc | driving high, less the off current |
+| [GND Clamp] | pad voltage, -Vcc to Vcc | off current (c2p_en low) |
+| [POWER Clamp] | Vcc minus pad voltage, -Vcc to 0 | off current above Vcc, less its value at Vcc |
+
+An Output pad cannot be put in three-state, so its driving tables keep the clamp currents and it has no clamp tables. Columns are always typ, min, max, and a corner that was not extracted is written as NA. [Voltage Range] and [Temperature Range] carry the corner's pad supply and temperature.
+
+| column | device sections | pad supply | core supply | temperature |
+|---|---|---|---|---|
+| typ | mos_tt, dio_tt, res_typ | 3.3 V | 1.2 V | 25 C |
+| min | mos_ss, dio_ss, res_wcs | 3.0 V | 1.08 V | 125 C |
+| max | mos_ff, dio_ff, res_bcs | 3.6 V | 1.32 V | -40 C |
+
+Only the typ column has landed.
+
+## Sign-off
+
+The project needs the `signoff` command, which is installed on the machine and not part of this repository. `signoff/thrupad.toml` configures it and includes `signoff/thrupad.limits.toml`, an unchanged copy of the locked limits. The `iv` bench (`bench/iv.tcl`) reads `build/ibis/thrupad.ibs`, runs fresh DC sweeps of each pad from the netlist and corner header that signoff hands over, sums the tables as an IBIS simulator does in each state (each table holding its end values outside its range), and prints the worst error at the written points and the midpoints between them, as 100 |I_model - I_spice| / max(|I_spice|, 2 mA).
+
+The last line of a `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list.
+
+`signoff/pending` is the one list of what is not met or not built. CI prints it and fails when a row stands on an accuracy gate (a `thrupad:spec:` row, or signoff's reference or arcs checks). No release is cut while it holds a row.
+
+## Repository
+
+| path | contents |
+|---|---|
+| `pkgIndex.tcl`, `tcl/` | the package |
+| `decks/` | SPICE deck templates |
+| `bench/` | signoff benches |
+| `signoff/` | sign-off configuration, locked limits, pending list |
+| `tests/` | tcltest files, `cases/` (inputs the project writes), `fixtures/` (files from elsewhere), `faults/` |
+| `doc/` | design notes, with the design review table in `doc/design_review.rst` |
+| `reports/` | short reports, each naming the run that made it |
+| `scripts/` | set-up, IBIS writing and the pending report |
+
+`build/` holds run folders, the cache and written files, and is not committed.
