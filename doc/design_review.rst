@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work by reviewers who were given only the specification and the plan. They worked concrete cases through it on the kit's netlists and reported twelve faults, each fixed in the plan. The table gives the project's state for each: the test or run that covers it now, or the part that will cover it and its row in ``signoff/pending``.
+The document *Design review of the thru-pad architecture* gives twelve faults that were worked out on concrete cases of the kit's netlists before design work, each with its failing case and the fix made in the architecture. The table gives the project's state for each: the test or run that covers it now, or the part that will cover it and its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
