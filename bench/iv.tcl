@@ -1,12 +1,9 @@
 #!/usr/bin/env tclsh
 # I-V bench
 
-set bench_root [file dirname [file dirname [file normalize [info script]]]]
-lappend auto_path $bench_root
-package require thrupad
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 namespace eval iv {
-    variable columns {typ min max}
     variable floor 2e-3
 
     # tables that an IBIS simulator adds up in each driver state
@@ -35,20 +32,6 @@ namespace eval iv {
 proc iv::error_pct {model spice} {
     variable floor
     return [expr {100.0 * abs($model - $spice) / max(abs($spice), $floor)}]
-}
-
-# Greatest of {value label} pairs; the first one wins a tie
-proc iv::worst {pairs} {
-    if {![llength $pairs]} {
-        error "no figures to pick the worst from"
-    }
-    set best [lindex $pairs 0]
-    foreach pair [lrange $pairs 1 end] {
-        if {[lindex $pair 0] > [lindex $best 0]} {
-            set best $pair
-        }
-    }
-    return $best
 }
 
 # Pad voltage of a table abscissa; pullup and power clamp hang from Vcc
@@ -109,37 +92,12 @@ proc iv::test_points {model corner vcc} {
     return [lsort -real -unique $all]
 }
 
-# Port lists of the netlist that signoff hands over
-proc iv::subckt_ports {netlist cell} {
-    set channel [open $netlist r]
-    set text [read $channel]
-    close $channel
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s+(.*)$} $line -> name rest] && $name eq $cell} {
-            return [regexp -all -inline {\S+} $rest]
-        }
-    }
-    error "$netlist has no subcircuit $cell"
-}
-
 proc iv::deck {model points header netlist vdd vio} {
     variable model_states
     variable state_inputs
     set cell [dict get $model cell]
     set type [dict get $model model_type]
-    set ports [subckt_ports $netlist $cell]
-    set nets {vss 0 iovss 0 vdd vdd iovdd iovdd c2p c2p c2p_en c2p_en p2c p2c pad pad}
-    set lines [list "* thru-pad iv bench: $cell" ".include $header" ".include $netlist" \
-        "vvdd vdd 0 $vdd" "viovdd iovdd 0 $vio"]
-    if {"c2p" in $ports} {
-        lappend lines "vc2p c2p 0 0"
-    }
-    if {"c2p_en" in $ports} {
-        lappend lines "ven c2p_en 0 0"
-    }
-    if {"p2c" in $ports} {
-        lappend lines "cp2c p2c 0 10f"
-    }
+    lassign [bench::prologue "thru-pad iv bench: $cell" $cell $header $netlist $vdd $vio] lines instance
 
     # step the pad through the test points by index, so each lands exactly
     lappend lines "vindex index 0 0" "bpad pad 0 v = pwl(v(index)"
@@ -148,21 +106,11 @@ proc iv::deck {model points header netlist vdd vio} {
         lappend lines "+ , $index, [format %.12g $voltage]"
         incr index
     }
-    lappend lines "+ )"
-    set instance "xpad"
-    foreach port $ports {
-        if {![dict exists $nets $port]} {
-            error "$cell has port $port, which the bench cannot connect"
-        }
-        append instance " " [dict get $nets $port]
-    }
-    lappend lines "$instance $cell" ".control" "set num_threads=1" "set norefvalue" \
+    lappend lines "+ )" $instance ".control" "set num_threads=1" "set norefvalue" \
         "set wr_singlescale" "set wr_vecnames" "save v(pad) i(bpad)"
     foreach state [dict get $model_states $type] {
-        dict for {input level} [dict get $state_inputs $type $state] {
-            lappend lines "alter [dict get {c2p vc2p c2p_en ven} $input] dc=[expr {$level * $vdd}]"
-        }
-        lappend lines "dc vindex 0 [expr {[llength $points] - 1}] 1" "wrdata $state.txt v(pad) i(bpad)" \
+        lappend lines {*}[bench::state_lines [dict get $state_inputs $type $state] $vdd] \
+            "dc vindex 0 [expr {[llength $points] - 1}] 1" "wrdata $state.txt v(pad) i(bpad)" \
             "destroy all"
     }
     lappend lines ".endc" ".end"
@@ -174,21 +122,7 @@ proc iv::simulate {model points folder header netlist vdd vio} {
     variable model_states
     set cell [dict get $model cell]
     set run [file join $folder $cell]
-    file mkdir $run
-    set channel [open [file join $run iv.sp] w]
-    puts -nonewline $channel [deck $model $points $header $netlist $vdd $vio]
-    close $channel
-    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $run
-
-    set ::env(PDK) ihp-sg13g2
-    set log [file join $run iv.log]
-    if {[catch {exec sh -c "cd '$run' && exec ngspice -b iv.sp >iv.log 2>&1"} message]} {
-        error "$cell: ngspice failed ($message), log $log"
-    }
-    set problem [thrupad::session_problem $run 0 {} iv.log]
-    if {$problem ne ""} {
-        error "$cell: $problem, log $log"
-    }
+    bench::run $run iv [deck $model $points $header $netlist $vdd $vio]
 
     set result {}
     foreach state [dict get $model_states [dict get $model model_type]] {
@@ -212,32 +146,14 @@ proc iv::model_error {model corner vcc simulated} {
             lappend pairs [list [error_pct $predicted $current] "$state at [format %.4g $voltage] V"]
         }
     }
-    return [worst $pairs]
+    return [bench::worst $pairs]
 }
 
 proc iv::main {} {
-    variable columns
-    foreach name {SIGNOFF_CORNER SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_IOVDD PDK_ROOT} {
-        if {![info exists ::env($name)] || $::env($name) eq ""} {
-            error "$name is not set"
-        }
-    }
-    set corner $::env(SIGNOFF_CORNER)
-    if {$corner ni $columns} {
-        error "corner $corner is not an IBIS column ([join $columns {, }])"
-    }
-    set path [expr {[info exists ::env(THRUPAD_IBIS)] ? $::env(THRUPAD_IBIS) : "build/ibis/thrupad.ibs"}]
-    set models [dict get [thrupad::read_ibs $path] models]
-    if {![dict size $models]} {
-        error "$path holds no model"
-    }
-
+    lassign [bench::setup] corner models
     set results {}
     dict for {cell model} $models {
-        if {![dict exists $model corners $corner vio]} {
-            error "$cell: \[Voltage Range\] is NA in column $corner"
-        }
-        set vcc [dict get $model corners $corner vio]
+        set vcc [bench::vcc $model $corner]
         set points [test_points $model $corner $vcc]
         puts "iv: $cell at $corner, [llength $points] points per state"
         flush stdout
@@ -251,12 +167,9 @@ proc iv::main {} {
         lassign $result pct cell
         puts "pct_[string tolower $cell] = [format %.4f $pct]"
     }
-    puts "worst_pct = [format %.4f [lindex [worst $results] 0]]"
+    puts "worst_pct = [format %.4f [lindex [bench::worst $results] 0]]"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch iv::main message]} {
-        puts stderr "iv: $message"
-        exit 1
-    }
+    bench::main iv iv::main
 }

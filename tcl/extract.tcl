@@ -8,6 +8,12 @@ namespace eval thrupad {
     variable iv_tolerance 0.0025
     variable iv_floor 2e-3
 
+    # C_comp: biases from 0 to Vcc and the AC frequency
+    variable ccomp_biases 21
+    variable ccomp_frequency 1e6
+
+    variable table_sets {iv ccomp}
+
     # driver states of each model type: c2p_en and c2p, as 0 or 1
     variable driver_states {
         Output  {low {c2p 0} high {c2p 1}}
@@ -42,23 +48,29 @@ proc thrupad::driver_lines {pad} {
     return [join $lines \n]
 }
 
-# Sweep list of a pad: one dc sweep and wrdata per driver state
+# Source settings of one driver state
+proc thrupad::state_lines {pad state vcore} {
+    variable driver_states
+    set sources {c2p vc2p c2p_en ven}
+    set lines [list "* state $state"]
+    dict for {input level} [dict get $driver_states [dict get $pad type] $state] {
+        lappend lines "alter [dict get $sources $input] dc=[expr {$level * $vcore}]"
+    }
+    return $lines
+}
+
+# I-V part: one dc sweep and wrdata per driver state
 proc thrupad::iv_sweeps {pad vcore vio} {
     variable driver_states
     variable iv_steps
     set step [expr {3.0 * $vio / $iv_steps}]
     set start [expr {-$vio}]
     set stop [expr {2.0 * $vio + $step / 2.0}]
-    set sources {c2p vc2p c2p_en ven}
 
     set lines {}
     set outputs {}
-    dict for {state inputs} [dict get $driver_states [dict get $pad type]] {
-        lappend lines "* state $state"
-        dict for {input level} $inputs {
-            lappend lines "alter [dict get $sources $input] dc=[expr {$level * $vcore}]"
-        }
-        lappend lines \
+    foreach state [dict keys [dict get $driver_states [dict get $pad type]]] {
+        lappend lines {*}[state_lines $pad $state $vcore] \
             "dc vpad [format %.12g $start] [format %.12g $stop] [format %.12g $step]" \
             "wrdata iv_$state.txt i(vpad)" \
             "destroy all"
@@ -67,13 +79,53 @@ proc thrupad::iv_sweeps {pad vcore vio} {
     return [list [join $lines \n] $outputs]
 }
 
-proc thrupad::iv_session {kit cell corner} {
+# States in which C_comp is taken: the driver off, or both held states of an Output pad
+proc thrupad::ccomp_states {pad} {
+    if {[dict get $pad type] eq "Output"} {
+        return {low high}
+    }
+    return {off}
+}
+
+# C_comp part: small-signal capacitance at each bias from 0 to Vcc, from an AC
+# run at 1 MHz, where the imaginary part of the pad admittance is capacitive
+proc thrupad::ccomp_sweeps {pad vcore vio} {
+    variable ccomp_biases
+    variable ccomp_frequency
+    set lines {}
+    set outputs {}
+    foreach state [ccomp_states $pad] {
+        set file ccomp_$state.txt
+        lappend lines {*}[state_lines $pad $state $vcore] "echo bias c > $file"
+        for {set i 0} {$i < $ccomp_biases} {incr i} {
+            set bias [format %.12g [expr {$vio * $i / ($ccomp_biases - 1.0)}]]
+            lappend lines \
+                "alter vpad dc=$bias" \
+                "ac lin 1 $ccomp_frequency $ccomp_frequency" \
+                "let c = imag(-i(vpad)) / (2 * pi * $ccomp_frequency)" \
+                "echo $bias \$&c >> $file" \
+                "destroy all"
+        }
+        lappend lines "alter vpad dc=0"
+        dict set outputs $file $ccomp_biases
+    }
+    return [list [join $lines \n] $outputs]
+}
+
+# One session per cell and corner, holding every measurement asked for
+proc thrupad::pad_session {kit cell corner tables} {
     set pad [pad $kit $cell]
     set values [corner $corner]
     set vio [dict get $values vio]
     set vcore [dict get $values vdd]
-    lassign [iv_sweeps $pad $vcore $vio] sweeps outputs
-    return [session $kit "$cell $corner iv" iv [dict create \
+    set parts {}
+    set outputs {}
+    foreach table $tables {
+        lassign [${table}_sweeps $pad $vcore $vio] lines files
+        lappend parts $lines
+        set outputs [dict merge $outputs $files]
+    }
+    return [session $kit "$cell $corner [join $tables +]" pad [dict create \
         cell $cell \
         corner $corner \
         libraries [deck_libraries $kit $corner] \
@@ -83,7 +135,40 @@ proc thrupad::iv_session {kit cell corner} {
         vio $vio \
         drivers [driver_lines $pad] \
         instance [instance_line $pad $cell] \
-        sweeps $sweeps] $outputs]
+        measurements [join $parts \n]] $outputs]
+}
+
+# Mean over the swing of C against bias, by the trapezoid rule
+proc thrupad::swing_mean {biases values} {
+    if {[llength $biases] < 2 || [llength $biases] != [llength $values]} {
+        error "swing_mean: [llength $biases] biases against [llength $values] values"
+    }
+    set area 0.0
+    foreach a [lrange $biases 0 end-1] b [lrange $biases 1 end] \
+            ya [lrange $values 0 end-1] yb [lrange $values 1 end] {
+        if {$b <= $a} {
+            error "swing_mean: biases do not rise at $b V"
+        }
+        set area [expr {$area + ($b - $a) * ($ya + $yb) / 2.0}]
+    }
+    return [expr {$area / ([lindex $biases end] - [lindex $biases 0])}]
+}
+
+# C_comp of a pad from its AC results: the swing mean, averaged over the states
+proc thrupad::ccomp_value {folder states} {
+    set sum 0.0
+    foreach state $states {
+        set path [file join $folder ccomp_$state.txt]
+        set data [read_wrdata $path]
+        set capacitance [vector $data c]
+        foreach value $capacitance {
+            if {$value <= 0} {
+                error "$path: capacitance $value is not positive"
+            }
+        }
+        set sum [expr {$sum + [swing_mean [vector $data bias] $capacitance]}]
+    }
+    return [expr {$sum / [llength $states]}]
 }
 
 # Read one state's sweep as voltages and currents into the pad
@@ -177,15 +262,19 @@ proc thrupad::pairs {xs ys} {
 # Extract the models of several cells at one corner, sharing the session pool
 proc thrupad::extract_models {kit cells corner tables jobs} {
     variable driver_states
+    variable table_sets
+    if {![llength $tables]} {
+        error "no table set asked for: known sets are [join $table_sets {, }]"
+    }
     foreach table $tables {
-        if {$table ni {iv}} {
-            error "unknown table set '$table': known sets are iv"
+        if {$table ni $table_sets} {
+            error "unknown table set '$table': known sets are [join $table_sets {, }]"
         }
     }
     set values [corner $corner]
     set sessions {}
     foreach cell $cells {
-        lappend sessions [iv_session $kit $cell $corner]
+        lappend sessions [pad_session $kit $cell $corner $tables]
     }
     set folders [run_sessions $sessions $jobs]
 
@@ -193,17 +282,22 @@ proc thrupad::extract_models {kit cells corner tables jobs} {
     foreach cell $cells folder $folders {
         set pad [pad $kit $cell]
         set vio [dict get $values vio]
-        set sweeps {}
-        foreach state [dict keys [dict get $driver_states [dict get $pad type]]] {
-            dict set sweeps $state [iv_state $folder $state $vio]
-        }
         set model [dict create \
             cell $cell \
             model_type [dict get $pad type] \
             kit [dict get $kit name] \
             corners [dict create $corner $values]]
-        dict for {name points} [iv_tables [dict get $pad type] $sweeps $vio] {
-            dict set model $name $corner $points
+        if {"iv" in $tables} {
+            set sweeps {}
+            foreach state [dict keys [dict get $driver_states [dict get $pad type]]] {
+                dict set sweeps $state [iv_state $folder $state $vio]
+            }
+            dict for {name points} [iv_tables [dict get $pad type] $sweeps $vio] {
+                dict set model $name $corner $points
+            }
+        }
+        if {"ccomp" in $tables} {
+            dict set model c_comp $corner [ccomp_value $folder [ccomp_states $pad]]
         }
         dict set models $cell $model
     }
@@ -237,6 +331,15 @@ proc thrupad::write_tables {model corner folder} {
         foreach point [dict get $model $name $corner] {
             puts $channel [format "%.6e %.6e" {*}$point]
         }
+        close $channel
+        lappend written $path
+    }
+    if {[dict exists $model c_comp $corner]} {
+        set path [file join $folder $corner.c_comp.txt]
+        set channel [open $path w]
+        puts $channel [join $header \n]
+        puts $channel "# C_comp (F): mean over the swing of the small-signal pad capacitance"
+        puts $channel [format %.6e [dict get $model c_comp $corner]]
         close $channel
         lappend written $path
     }

@@ -155,6 +155,17 @@ proc thrupad::ibis_text {models file} {
         if {[dict get $model model_type] in {3-state I/O}} {
             lappend lines "Enable          Active-High"
         }
+        if {[dict exists $model c_comp]} {
+            set row {}
+            foreach corner $ibis_columns {
+                if {[dict exists $model c_comp $corner]} {
+                    lappend row [ibis_number [dict get $model c_comp $corner]]
+                } else {
+                    lappend row NA
+                }
+            }
+            lappend lines "[format %-16s C_comp][ibis_row $row]"
+        }
         foreach {keyword key} {{Temperature Range} temp {Voltage Range} vio} {
             set row {}
             foreach corner $ibis_columns {
@@ -320,6 +331,18 @@ proc thrupad::read_ibs {path} {
         }
         if {$model ne "" && $section eq "model"} {
             set name [string tolower [lindex $fields 0]]
+            if {$name eq "c_comp"} {
+                if {[llength $fields] != 4} {
+                    error "$where: C_comp has [expr {[llength $fields] - 1}] columns, expected 3"
+                }
+                foreach corner $ibis_columns field [lrange $fields 1 end] {
+                    set value [ibis_value $field F $where]
+                    if {$value ne "NA"} {
+                        dict set model c_comp $corner $value
+                    }
+                }
+                continue
+            }
             if {$name ni $model_parameters} {
                 error "$where: parameter [lindex $fields 0] is not known inside a \[Model\]"
             }

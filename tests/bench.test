@@ -31,15 +31,15 @@ test formula-sign {a current of the wrong sign is far off} -body {
 } -result 200.00
 
 test worst-ascending {the greater error is picked when it comes last} -body {
-    iv::worst {{3.0 first} {4.5 second}}
+    bench::worst {{3.0 first} {4.5 second}}
 } -result {4.5 second}
 
 test worst-descending {the greater error is picked when it comes first} -body {
-    iv::worst {{4.5 first} {3.0 second}}
+    bench::worst {{4.5 first} {3.0 second}}
 } -result {4.5 first}
 
 test worst-empty {an empty figure list fails} -body {
-    iv::worst {}
+    bench::worst {}
 } -returnCodes error -result {no figures to pick the worst from}
 
 # hand-made three-state model with Vcc = 3 V

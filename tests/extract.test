@@ -99,7 +99,7 @@ test extract-no-cell {extract without -cell fails} -body {
 
 test extract-unknown-tables {an unknown table set fails} -body {
     thrupad::extract -cell sg13g2_IOPadOut16mA -tables vt
-} -returnCodes error -result {unknown table set 'vt': known sets are iv}
+} -returnCodes error -result {unknown table set 'vt': known sets are iv, ccomp}
 
 test extract-unknown-option {an unknown option fails with the known ones} -body {
     thrupad::extract -cell sg13g2_IOPadOut16mA -corners typ

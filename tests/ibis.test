@@ -6,6 +6,13 @@ proc out16_model {} {
     set folder [file join $::test_root tests cases out16]
     set model [dict create cell sg13g2_IOPadOut16mA model_type Output \
         corners [dict create typ [dict create vio 3.3 temp 25]]]
+    set channel [open [file join $folder typ.c_comp.txt] r]
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^\s*([-+0-9.eE]+)\s*$} $line -> value]} {
+            dict set model c_comp typ $value
+        }
+    }
+    close $channel
     foreach name {pulldown pullup} {
         set points {}
         set channel [open [file join $folder typ.$name.txt] r]
@@ -24,6 +31,10 @@ proc written_file {name} {
     set path [file join [scratch ibis_$name] $name.ibs]
     thrupad::write_ibs_file [list [out16_model]] $path ihp-sg13g2
     return $path
+}
+
+proc within {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance * abs($expected)}
 }
 
 # copy of a written file with one line replaced
@@ -134,5 +145,18 @@ test reader-partial-na {a column that is NA in only some rows fails} -body {
 test reader-missing-file {a missing file fails} -body {
     thrupad::read_ibs [file join [scratch ibis_none] none.ibs]
 } -returnCodes error -match glob -result {IBIS file */none.ibs does not exist}
+
+test reader-ccomp {C_comp reads back in farads} -body {
+    set read [dict get [thrupad::read_ibs [written_file ccomp]] models sg13g2_IOPadOut16mA]
+    within [dict get $read c_comp typ] [dict get [out16_model] c_comp typ] 1e-5
+} -result 1
+
+test reader-ccomp-columns {a C_comp line with a missing column fails} -body {
+    thrupad::read_ibs [garbled ccomp_columns {^(C_comp\s+\S+\s+NA)\s+NA$} {\1}]
+} -returnCodes error -match glob -result {*/ccomp_columns.ibs:*: C_comp has 2 columns, expected 3}
+
+test reader-ccomp-unit {a C_comp in amperes fails} -body {
+    thrupad::read_ibs [garbled ccomp_unit {^C_comp(\s+)(\S+)f(\s)} {C_comp\1\2fA\3}]
+} -returnCodes error -match glob -result {*/ccomp_unit.ibs:*: unit 'A' of '*fA' does not belong in a column of F}
 
 cleanupTests

@@ -1,4 +1,4 @@
-* thru-pad I-V sweeps of @CELL@ at @CORNER@
+* thru-pad measurements of @CELL@ at @CORNER@
 @LIBRARIES@
 .include @NETLIST@
 .temp @TEMP@
@@ -11,7 +11,7 @@ viovdd iovdd 0 @VIO@
 @DRIVERS@
 
 * pad source; current into the pad is -i(vpad)
-vpad pad 0 0
+vpad pad 0 dc 0 ac 1
 
 @INSTANCE@
 
@@ -21,7 +21,7 @@ set norefvalue
 set wr_singlescale
 set wr_vecnames
 save i(vpad)
-@SWEEPS@
+@MEASUREMENTS@
 rusage space
 .endc
 .end

@@ -1,0 +1,137 @@
+# Bench helpers
+
+set bench_root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path $bench_root
+package require thrupad
+
+namespace eval bench {
+    variable columns {typ min max}
+    variable nets {vss 0 iovss 0 vdd vdd iovdd iovdd c2p c2p c2p_en c2p_en p2c p2c pad pad}
+}
+
+# Greatest of {value label} pairs; the first one wins a tie
+proc bench::worst {pairs} {
+    if {![llength $pairs]} {
+        error "no figures to pick the worst from"
+    }
+    set best [lindex $pairs 0]
+    foreach pair [lrange $pairs 1 end] {
+        if {[lindex $pair 0] > [lindex $best 0]} {
+            set best $pair
+        }
+    }
+    return $best
+}
+
+# Check signoff's variables and read the written models
+proc bench::setup {} {
+    variable columns
+    foreach name {SIGNOFF_CORNER SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_IOVDD PDK_ROOT} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            error "$name is not set"
+        }
+    }
+    set corner $::env(SIGNOFF_CORNER)
+    if {$corner ni $columns} {
+        error "corner $corner is not an IBIS column ([join $columns {, }])"
+    }
+    set path [expr {[info exists ::env(THRUPAD_IBIS)] ? $::env(THRUPAD_IBIS) : "build/ibis/thrupad.ibs"}]
+    set models [dict get [thrupad::read_ibs $path] models]
+    if {![dict size $models]} {
+        error "$path holds no model"
+    }
+    return [list $corner $models]
+}
+
+# Pad supply of a model's column; NA is a missing model, not a pass
+proc bench::vcc {model corner} {
+    if {![dict exists $model corners $corner vio]} {
+        error "[dict get $model cell]: \[Voltage Range\] is NA in column $corner"
+    }
+    return [dict get $model corners $corner vio]
+}
+
+proc bench::subckt_ports {netlist cell} {
+    set channel [open $netlist r]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s+(.*)$} $line -> name rest] && $name eq $cell} {
+            return [regexp -all -inline {\S+} $rest]
+        }
+    }
+    error "$netlist has no subcircuit $cell"
+}
+
+# Title, includes, supplies, driver inputs and the pad instance of a bench deck
+proc bench::prologue {title cell header netlist vdd vio} {
+    variable nets
+    set ports [subckt_ports $netlist $cell]
+    set lines [list "* $title" ".include $header" ".include $netlist" \
+        "vvdd vdd 0 $vdd" "viovdd iovdd 0 $vio"]
+    if {"c2p" in $ports} {
+        lappend lines "vc2p c2p 0 0"
+    }
+    if {"c2p_en" in $ports} {
+        lappend lines "ven c2p_en 0 0"
+    }
+    if {"p2c" in $ports} {
+        lappend lines "cp2c p2c 0 10f"
+    }
+    set instance "xpad"
+    foreach port $ports {
+        if {![dict exists $nets $port]} {
+            error "$cell has port $port, which the bench cannot connect"
+        }
+        append instance " " [dict get $nets $port]
+    }
+    return [list $lines "$instance $cell"]
+}
+
+# Control lines that set the driver inputs of a state, in units of the core supply
+proc bench::state_lines {inputs vdd} {
+    set lines {}
+    dict for {input level} $inputs {
+        lappend lines "alter [dict get {c2p vc2p c2p_en ven} $input] dc=[expr {$level * $vdd}]"
+    }
+    return $lines
+}
+
+# Run a deck in its own folder beside the kit's .spiceinit, and fail on any error
+proc bench::run {folder name text} {
+    file mkdir $folder
+    set channel [open [file join $folder $name.sp] w]
+    puts -nonewline $channel $text
+    close $channel
+    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+
+    set ::env(PDK) ihp-sg13g2
+    set log [file join $folder $name.log]
+    if {[catch {exec sh -c "cd '$folder' && exec ngspice -b $name.sp >$name.log 2>&1"} message]} {
+        error "ngspice failed on [file join $folder $name.sp] ($message), log $log"
+    }
+    set problem [thrupad::session_problem $folder 0 {} $name.log]
+    if {$problem ne ""} {
+        error "[file join $folder $name.sp]: $problem, log $log"
+    }
+}
+
+# Step limit of a transient: four times its stop time over its maximum step
+proc bench::tran_lines {step stop maximum} {
+    set limit [expr {int(ceil(4.0 * $stop / $maximum))}]
+    return [list "stop after $limit" "tran $step $stop 0 $maximum"]
+}
+
+# A transient that stopped short of its stop time is stuck
+proc bench::check_reached {path times stop} {
+    if {[lindex $times end] < $stop * (1.0 - 1e-9)} {
+        error "$path: stuck, the transient ended at [lindex $times end] s of $stop s"
+    }
+}
+
+proc bench::main {name command} {
+    if {[catch {uplevel #0 $command} message]} {
+        puts stderr "$name: $message"
+        exit 1
+    }
+}
