@@ -86,13 +86,13 @@ proc ccomp::deck {model vcc header netlist vdd} {
     lassign [bench::prologue "thru-pad ccomp bench: $cell" $cell $header $netlist $vdd $vcc] lines instance
 
     # bias source in series with the step or ramp source
-    lappend lines "vbias pad wave dc 0"
+    lappend lines "VBIAS pad wave dc 0"
     if {[dict get $model model_type] eq "Output"} {
         set edge [expr {$step_at + $step_edge}]
-        lappend lines "vwave wave 0 pwl(0 0 $step_at 0 $edge $step $step_stop $step)"
+        lappend lines "VWAVE wave 0 pwl(0 0 $step_at 0 $edge $step $step_stop $step)"
     } else {
         set top [expr {$ramp_at + $ramp_time}]
-        lappend lines "vwave wave 0 pwl(0 0 $ramp_at 0 $top $vcc $ramp_stop $vcc)"
+        lappend lines "VWAVE wave 0 pwl(0 0 $ramp_at 0 $top $vcc $ramp_stop $vcc)"
     }
     lappend lines $instance ".control" "set num_threads=1" "set norefvalue" \
         "set wr_singlescale" "set wr_vecnames" "save i(vbias)"
@@ -104,7 +104,7 @@ proc ccomp::deck {model vcc header netlist vdd} {
             for {set i 0} {$i < $biases} {incr i} {
                 set bias [expr {$vcc * $i / ($biases - 1.0)}]
                 set file step_${state}_$i.txt
-                lappend lines "alter vbias dc=[format %.12g $bias]" \
+                lappend lines "alter VBIAS dc=[format %.12g $bias]" \
                     {*}[bench::tran_lines 1e-12 $step_stop $step_maximum] \
                     "wrdata $file i(vbias)" "destroy all"
                 lappend runs [list $state $bias $file]

@@ -68,17 +68,17 @@ proc bench::prologue {title cell header netlist vdd vio} {
     variable nets
     set ports [subckt_ports $netlist $cell]
     set lines [list "* $title" ".include $header" ".include $netlist" \
-        "vvdd vdd 0 $vdd" "viovdd iovdd 0 $vio"]
+        "VVDD vdd 0 $vdd" "VIOVDD iovdd 0 $vio"]
     if {"c2p" in $ports} {
-        lappend lines "vc2p c2p 0 0"
+        lappend lines "VC2P c2p 0 0"
     }
     if {"c2p_en" in $ports} {
-        lappend lines "ven c2p_en 0 0"
+        lappend lines "VEN c2p_en 0 0"
     }
     if {"p2c" in $ports} {
-        lappend lines "cp2c p2c 0 10f"
+        lappend lines "CP2C p2c 0 10f"
     }
-    set instance "xpad"
+    set instance "XPAD"
     foreach port $ports {
         if {![dict exists $nets $port]} {
             error "$cell has port $port, which the bench cannot connect"
@@ -92,7 +92,7 @@ proc bench::prologue {title cell header netlist vdd vio} {
 proc bench::state_lines {inputs vdd} {
     set lines {}
     dict for {input level} $inputs {
-        lappend lines "alter [dict get {c2p vc2p c2p_en ven} $input] dc=[expr {$level * $vdd}]"
+        lappend lines "alter [dict get {c2p VC2P c2p_en VEN} $input] dc=[expr {$level * $vdd}]"
     }
     return $lines
 }

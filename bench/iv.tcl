@@ -100,7 +100,7 @@ proc iv::deck {model points header netlist vdd vio} {
     lassign [bench::prologue "thru-pad iv bench: $cell" $cell $header $netlist $vdd $vio] lines instance
 
     # step the pad through the test points by index, so each lands exactly
-    lappend lines "vindex index 0 0" "bpad pad 0 v = pwl(v(index)"
+    lappend lines "VINDEX index 0 0" "BPAD pad 0 v = pwl(v(index)"
     set index 0
     foreach voltage $points {
         lappend lines "+ , $index, [format %.12g $voltage]"
@@ -110,7 +110,7 @@ proc iv::deck {model points header netlist vdd vio} {
         "set wr_singlescale" "set wr_vecnames" "save v(pad) i(bpad)"
     foreach state [dict get $model_states $type] {
         lappend lines {*}[bench::state_lines [dict get $state_inputs $type $state] $vdd] \
-            "dc vindex 0 [expr {[llength $points] - 1}] 1" "wrdata $state.txt v(pad) i(bpad)" \
+            "dc VINDEX 0 [expr {[llength $points] - 1}] 1" "wrdata $state.txt v(pad) i(bpad)" \
             "destroy all"
     }
     lappend lines ".endc" ".end"

@@ -4,14 +4,14 @@
 .temp @TEMP@
 
 * supplies
-vvdd vdd 0 @VDD@
-viovdd iovdd 0 @VIO@
+VVDD vdd 0 @VDD@
+VIOVDD iovdd 0 @VIO@
 
 * driver inputs and input load
 @DRIVERS@
 
 * pad source; current into the pad is -i(vpad)
-vpad pad 0 dc 0 ac 1
+VPAD pad 0 dc 0 ac 1
 
 @INSTANCE@
 

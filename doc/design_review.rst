@@ -16,7 +16,7 @@ The document *Design review of the thru-pad architecture* gives twelve faults th
      - An Output pad's C_comp cannot be checked by charge over swing, because Out16mA carries 16 mA of DC current against about 1 pC of charge. On off pads the mean of the two end values is 7.7% to 8.5% off the swing average.
      - high
      - Both methods measure the mean small-signal capacitance: against a slow ramp for off pads, against 50 mV steps less the DC charge that the I-V slope predicts for Output pads.
-     - Not built. The ``ccomp`` bench and row c_comp come with C_comp (``todo:c_comp``).
+     - ``ccomp`` bench and row c_comp (0.387% worst at typ on Out16mA and TriOut4mA in the run of ``.ci/run``). ``tests/ccomp.test``: bench-linear-ramp, bench-linear-steps, step-hand.
    * - 2
      - ``train -samples 6`` with terms 1, v, t, v·t, t² on a Halton design from index 0 puts a point on a corner, and a leave-one-out subset has rank 4.
      - high
@@ -71,4 +71,29 @@ The document *Design review of the thru-pad architecture* gives twelve faults th
      - With the enable fault planted, the enabled transients never switch and the extraction stops with an error, which signoff counts as no catch.
      - medium
      - The fault's build runs the I-V stage alone with ``thrupad::extract -tables iv``.
-     - ``-tables iv`` exists and is the only table set so far. The fault comes with the planted faults (``todo:fault:enable_inverted``).
+     - Fault enable_inverted, built with ``scripts/ibis.tcl -tables iv``. signoff caught it with tables_iv at 219%.
+
+Second reading
+--------------
+
+A second reading of the plan raised two more cases, each checked here with the shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - A per-point fit of the I-V tables in supply and temperature misses where a clamp knee moves. The temperature half does not hold on this kit: the TriOut4mA ground clamp carries 17.9 µA to 62.4 µA at -0.6 V from -40 C to 125 C, because a series resistance limits the knee, and a quadratic through -40 C, 25 C and 125 C gives 46.5 µA at 85 C against 44.6 µA. The supply half holds: the Out16mA low-state current at a pad voltage of 4.2 V is 25.2 mA, 19.3 mA and 18.9 mA at 3.0 V, 3.3 V and 3.6 V, and a term linear in supply is 2.8 mA (14%) off at 3.3 V.
+     - high
+     - Each table is fitted on its own IBIS axis, and an Output pad's points beyond the far rail in that rail's frame.
+     - Not built. ``scripts/study_clamp_knee.sh`` gives the figures (ngspice 45, tt, operating points). Row surrogate_iv comes with the surrogate (``todo:surrogate_frames``).
+   * - 14
+     - The plan did not say where ``write_ibs`` gets the models of cells that were never extracted, so the specification's script could write empty models.
+     - medium
+     - ``write_ibs`` extracts every listed cell at every landed corner through the cache, with the netlist of the kit loaded last.
+     - ``tests/extract.test``: write-ibs-never-extracted, which runs extract and ``write_ibs`` in a new tclsh with an empty cache.

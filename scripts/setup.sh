@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 # Machine set-up
 set -euo pipefail
+cd "$(dirname "$0")/.."
 
 # install the Debian packages that the package and its tests use
 packages="tcllib tcllib-critcl tcl-dev python3-venv"
@@ -33,3 +34,12 @@ if [ ! -d "$PDK_ROOT/ihp-sg13g2" ]; then
     exit 1
 fi
 echo "setup: $version, kit $PDK_ROOT/ihp-sg13g2"
+
+# install the peer IBIS readers and spicelib from PyPI for the tests
+venv=build/venv
+peers="pyibis-ami==10.1.0 eda-ibis-parser==0.1.1 spicelib==1.6.4"
+if [ ! -x "$venv/bin/python" ]; then
+    python3 -m venv "$venv"
+fi
+echo "setup: $venv with $peers"
+"$venv/bin/pip" install -q --disable-pip-version-check $peers

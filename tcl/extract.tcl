@@ -26,7 +26,7 @@ namespace eval thrupad {
 # Subcircuit call with the pad's ports on the deck's nets
 proc thrupad::instance_line {pad cell} {
     set nets {vss 0 iovss 0 vdd vdd iovdd iovdd c2p c2p c2p_en c2p_en p2c p2c pad pad}
-    set line "xpad"
+    set line "XPAD"
     foreach port [dict get $pad ports] {
         append line " " [dict get $nets $port]
     }
@@ -37,13 +37,13 @@ proc thrupad::driver_lines {pad} {
     set lines {}
     set ports [dict get $pad ports]
     if {"c2p" in $ports} {
-        lappend lines "vc2p c2p 0 0"
+        lappend lines "VC2P c2p 0 0"
     }
     if {"c2p_en" in $ports} {
-        lappend lines "ven c2p_en 0 0"
+        lappend lines "VEN c2p_en 0 0"
     }
     if {"p2c" in $ports} {
-        lappend lines "cp2c p2c 0 10f"
+        lappend lines "CP2C p2c 0 10f"
     }
     return [join $lines \n]
 }
@@ -51,7 +51,7 @@ proc thrupad::driver_lines {pad} {
 # Source settings of one driver state
 proc thrupad::state_lines {pad state vcore} {
     variable driver_states
-    set sources {c2p vc2p c2p_en ven}
+    set sources {c2p VC2P c2p_en VEN}
     set lines [list "* state $state"]
     dict for {input level} [dict get $driver_states [dict get $pad type] $state] {
         lappend lines "alter [dict get $sources $input] dc=[expr {$level * $vcore}]"
@@ -71,7 +71,7 @@ proc thrupad::iv_sweeps {pad vcore vio} {
     set outputs {}
     foreach state [dict keys [dict get $driver_states [dict get $pad type]]] {
         lappend lines {*}[state_lines $pad $state $vcore] \
-            "dc vpad [format %.12g $start] [format %.12g $stop] [format %.12g $step]" \
+            "dc VPAD [format %.12g $start] [format %.12g $stop] [format %.12g $step]" \
             "wrdata iv_$state.txt i(vpad)" \
             "destroy all"
         dict set outputs iv_$state.txt [expr {$iv_steps + 1}]
@@ -100,13 +100,13 @@ proc thrupad::ccomp_sweeps {pad vcore vio} {
         for {set i 0} {$i < $ccomp_biases} {incr i} {
             set bias [format %.12g [expr {$vio * $i / ($ccomp_biases - 1.0)}]]
             lappend lines \
-                "alter vpad dc=$bias" \
+                "alter VPAD dc=$bias" \
                 "ac lin 1 $ccomp_frequency $ccomp_frequency" \
                 "let c = imag(-i(vpad)) / (2 * pi * $ccomp_frequency)" \
                 "echo $bias \$&c >> $file" \
                 "destroy all"
         }
-        lappend lines "alter vpad dc=0"
+        lappend lines "alter VPAD dc=0"
         dict set outputs $file $ccomp_biases
     }
     return [list [join $lines \n] $outputs]

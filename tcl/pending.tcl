@@ -37,3 +37,44 @@ proc thrupad::pending_accuracy_rows {path} {
     }
     return $found
 }
+
+# Names of the [[fault]] entries of a signoff configuration
+proc thrupad::fault_names {path} {
+    if {![file exists $path]} {
+        error "signoff configuration $path does not exist"
+    }
+    set names {}
+    set open_entry 0
+    set number 0
+    foreach line [split [read_file $path] \n] {
+        incr number
+        set text [string trim [lindex [split $line #] 0]]
+        if {[regexp {^\[} $text]} {
+            if {$open_entry} {
+                error "$path:$open_entry: \[\[fault\]\] entry has no name"
+            }
+            set open_entry [expr {$text eq {[[fault]]} ? $number : 0}]
+            continue
+        }
+        if {$open_entry && [regexp {^name\s*=\s*"([^"]+)"$} $text -> name]} {
+            lappend names $name
+            set open_entry 0
+        }
+    }
+    if {$open_entry} {
+        error "$path:$open_entry: \[\[fault\]\] entry has no name"
+    }
+    return $names
+}
+
+# Pending rows todo:fault:NAME whose fault already has a [[fault]] entry
+proc thrupad::stale_fault_rows {pending configuration} {
+    set names [fault_names $configuration]
+    set found {}
+    foreach row [pending_rows $pending] {
+        if {[regexp {^todo:fault:(.+)$} [lindex $row 0] -> name] && $name in $names} {
+            lappend found $row
+        }
+    }
+    return $found
+}

@@ -105,4 +105,21 @@ test extract-unknown-option {an unknown option fails with the known ones} -body 
     thrupad::extract -cell sg13g2_IOPadOut16mA -corners typ
 } -returnCodes error -result {thrupad::extract: unknown option '-corners' (known: -cell, -corner, -out, -jobs, -tables)}
 
+test write-ibs-never-extracted {write_ibs extracts a cell that was never extracted, in a new tclsh with an empty cache} -body {
+    set folder [scratch walkthrough]
+    set script [list \
+        "lappend auto_path [list $test_root]" \
+        "package require thrupad" \
+        "set thrupad::build_root [list [file join $folder build]]" \
+        "thrupad::kit ihp-sg13g2" \
+        "thrupad::extract -cell sg13g2_IOPadOut16mA -corner typ -out [list [file join $folder out16]]" \
+        "thrupad::write_ibs -cells {sg13g2_IOPadTriOut4mA sg13g2_IOPadOut16mA} -out [list [file join $folder pads.ibs]]"]
+    write_text [file join $folder walkthrough.tcl] [join $script \n]\n
+    exec [info nameofexecutable] [file join $folder walkthrough.tcl]
+    set models [dict get [thrupad::read_ibs [file join $folder pads.ibs]] models]
+    lmap cell [dict keys $models] {
+        list $cell [dict exists $models $cell pulldown typ] [dict exists $models $cell c_comp typ]
+    }
+} -result {{sg13g2_IOPadTriOut4mA 1 1} {sg13g2_IOPadOut16mA 1 1}}
+
 cleanupTests

@@ -37,4 +37,30 @@ test pending-missing {a missing list fails} -body {
     thrupad::pending_rows [file join [scratch pending_none] pending]
 } -returnCodes error -match glob -result {pending list */pending does not exist}
 
+proc configuration {name text} {
+    write_text [file join [scratch config_$name] thrupad.toml] $text
+}
+
+test pending-project-faults {no todo:fault row names a fault that has a [[fault]] entry} -body {
+    thrupad::stale_fault_rows [file join $test_root signoff pending] [file join $test_root signoff thrupad.toml]
+} -result {}
+
+test pending-stale-fault {a todo:fault row of a built fault is found} -body {
+    set pending [pending_file stale "todo:fault:long_nmos not written\ntodo:fault:swap_min_max later\n"]
+    set toml [configuration stale "\[\[bench\]\]\nname = \"iv\"\n\n\[\[fault\]\]\nname = \"long_nmos\"\npatch = \"x.patch\"\n"]
+    thrupad::stale_fault_rows $pending $toml
+} -result {{todo:fault:long_nmos {not written} 1}}
+
+test pending-fault-names {fault names are read from [[fault]] entries only} -body {
+    thrupad::fault_names [configuration names "\[\[bench\]\]\nname = \"iv\"\n\[\[fault\]\]\n# planted\nname = \"a\"\n\[\[fault\]\]\nname = \"b\"\n"]
+} -result {a b}
+
+test pending-fault-unnamed {a [[fault]] entry without a name fails with its line} -body {
+    thrupad::fault_names [configuration unnamed "\[\[fault\]\]\npatch = \"x.patch\"\n\[\[fault\]\]\nname = \"b\"\n"]
+} -returnCodes error -match glob -result {*/thrupad.toml:1: \[\[fault\]\] entry has no name}
+
+test pending-fault-missing {a missing configuration fails} -body {
+    thrupad::fault_names [file join [scratch config_none] thrupad.toml]
+} -returnCodes error -match glob -result {signoff configuration */thrupad.toml does not exist}
+
 cleanupTests

@@ -1,0 +1,234 @@
+# Peer IBIS readers and spicelib
+source [file join [file dirname [info script]] common.tcl]
+source [file join $test_root bench iv.tcl]
+source [file join $test_root bench ccomp.tcl]
+
+set python [file join $test_root build venv bin python]
+set cells {sg13g2_IOPadOut16mA sg13g2_IOPadTriOut4mA}
+
+# Run a peer script and return its lines; a missing venv fails
+proc peer {script args} {
+    if {![file executable $::python]} {
+        error "$::python is missing: make test sets up build/venv"
+    }
+    set errors [file join [scratch peer_stderr] stderr.txt]
+    if {[catch {exec $::python [file join $::test_root tests $script] {*}$args 2>$errors} output]} {
+        set lines [split [string trim [thrupad::read_file $errors]] \n]
+        error "$script $args: [lindex $lines end]"
+    }
+    return [split [string trim $output] \n]
+}
+
+# The same lines as peer_ibis.py prints, from the Tcl reader
+proc tcl_lines {path} {
+    set lines {}
+    dict for {cell model} [dict get [thrupad::read_ibs $path] models] {
+        lappend lines "model $cell [dict get $model model_type]"
+        foreach {label key} {voltage vio temperature temp} {
+            set row {}
+            foreach corner {typ min max} {
+                lappend row [expr {[dict exists $model corners $corner $key]
+                    ? [dict get $model corners $corner $key] : "NA"}]
+            }
+            lappend lines "range $label [join $row]"
+        }
+        if {[dict exists $model c_comp]} {
+            lappend lines "c_comp [join [lmap corner {typ min max} {
+                expr {[dict exists $model c_comp $corner] ? [dict get $model c_comp $corner] : "NA"}
+            }]]"
+        }
+        foreach table {pulldown pullup gnd_clamp power_clamp} {
+            if {![dict exists $model $table typ]} {
+                continue
+            }
+            set index 0
+            foreach point [dict get $model $table typ] {
+                set row [list [lindex $point 0]]
+                foreach corner {typ min max} {
+                    lappend row [expr {[dict exists $model $table $corner]
+                        ? [lindex [dict get $model $table $corner] $index 1] : "NA"}]
+                }
+                lappend lines "row $table [join $row]"
+                incr index
+            }
+        }
+    }
+    return $lines
+}
+
+# Lines of the two readers that differ, numbers to 1e-12 relative; warnings are left out
+proc differences {ours theirs} {
+    set theirs [lsearch -all -inline -not -glob $theirs {warning *}]
+    if {[llength $ours] != [llength $theirs]} {
+        return [list "[llength $ours] lines against [llength $theirs]"]
+    }
+    set found {}
+    foreach a $ours b $theirs {
+        set fields_a [split $a]
+        set fields_b [split $b]
+        set same [expr {[llength $fields_a] == [llength $fields_b]}]
+        foreach x $fields_a y $fields_b {
+            if {!$same} {
+                break
+            }
+            if {[string is double -strict $x] && [string is double -strict $y]} {
+                set same [expr {abs($x - $y) <= 1e-12 * max(abs($x), abs($y))}]
+            } else {
+                set same [expr {$x eq $y}]
+            }
+        }
+        if {!$same} {
+            lappend found "ours '$a', theirs '$b'"
+        }
+    }
+    return $found
+}
+
+# Written files: both pads with every table set, the I-V stage alone, and the committed case
+proc written_files {} {
+    if {[info exists ::written]} {
+        return $::written
+    }
+    test_kit
+    set folder [scratch peers]
+    set ::written [list \
+        [thrupad::write_ibs -cells $::cells -out [file join $folder full.ibs]] \
+        [thrupad::write_ibs -cells $::cells -out [file join $folder iv.ibs] -tables iv]]
+    set model [dict create cell sg13g2_IOPadOut16mA model_type Output \
+        corners [dict create typ [dict create vio 3.3 temp 25]]]
+    foreach name {pulldown pullup} {
+        set points {}
+        foreach line [split [thrupad::read_file [file join $::test_root tests cases out16 typ.$name.txt]] \n] {
+            if {[regexp {^\s*(\S+)\s+(\S+)\s*$} $line -> v i] && [string is double -strict $v]} {
+                lappend points [list $v $i]
+            }
+        }
+        dict set model $name typ $points
+    }
+    lappend ::written [thrupad::write_ibs_file [list $model] [file join $folder out16.ibs] ihp-sg13g2]
+    return $::written
+}
+
+proc peer_check {peer} {
+    set result {}
+    foreach path [written_files] {
+        set ours [tcl_lines $path]
+        if {[catch {peer peer_ibis.py $peer $path} theirs]} {
+            lappend result "[file tail $path]: $theirs"
+            continue
+        }
+        foreach difference [differences $ours $theirs] {
+            lappend result "[file tail $path]: $difference"
+        }
+        if {![llength [lsearch -all -glob $theirs {row *}]]} {
+            lappend result "[file tail $path]: no table rows read"
+        }
+    }
+    return $result
+}
+
+test compare-equal {equal dumps give no difference} -body {
+    differences {{row pulldown -3.3 -0.05 NA NA}} {{row pulldown -3.3 -0.05 NA NA} {warning x}}
+} -result {}
+
+test compare-number {a number off in its seventh digit is a difference} -body {
+    differences {{c_comp 3.71063e-13 NA NA}} {{c_comp 3.710631e-13 NA NA}}
+} -result {{ours 'c_comp 3.71063e-13 NA NA', theirs 'c_comp 3.710631e-13 NA NA'}}
+
+test compare-na {NA against a number is a difference} -body {
+    llength [differences {{range voltage 3.3 NA NA}} {{range voltage 3.3 3.3 NA}}]
+} -result 1
+
+test compare-count {a missing line is a difference} -body {
+    differences {{row pullup 0 0 NA NA} {row pullup 1 1 NA NA}} {{row pullup 0 0 NA NA}}
+} -result {{2 lines against 1}}
+
+test eda-ibis-parser {eda-ibis-parser reads every written file with the Tcl reader's numbers} -body {
+    peer_check eda-ibis-parser
+} -result {}
+
+test pyibis-ami {pyibis-ami reads every written file with the Tcl reader's numbers} -body {
+    peer_check pyibis-ami
+} -result {}
+
+test peer-garbled {a file without [End] fails in both peers} -body {
+    set path [file join [scratch peers_garbled] garbled.ibs]
+    write_text $path [string map {{[End]} {}} [thrupad::read_file [lindex [written_files] 0]]]
+    lmap peer {eda-ibis-parser pyibis-ami} {catch {peer peer_ibis.py $peer $path}}
+} -result {1 1}
+
+# Elements before .control as {name nodes value}, read from the deck text
+proc deck_elements {text} {
+    set elements {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\.control} $line]} {
+            break
+        }
+        if {![regexp {^[A-Za-z]} $line]} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        set name [lindex $fields 0]
+        switch -- [string index $name 0] {
+            X { lappend elements [list $name [lrange $fields 1 end-1] [lindex $fields end]] }
+            default { lappend elements [list $name [lrange $fields 1 2] [lrange $fields 3 end]] }
+        }
+    }
+    return $elements
+}
+
+# Elements as spicelib reads them
+proc spicelib_elements {path} {
+    set elements {}
+    foreach line [peer peer_decks.py $path] {
+        if {[regexp {^element (\S+) (.*?) = (.*)$} $line -> name nodes value]} {
+            lappend elements [list $name $nodes $value]
+        }
+    }
+    return $elements
+}
+
+# Every deck that the extraction and the benches write for both pads
+proc generated_decks {} {
+    set kit [test_kit]
+    set folder [scratch peer_decks]
+    set header [write_text [file join $folder header.lib] "* corner header\n"]
+    set netlist [dict get $kit netlist]
+    set paths {}
+    foreach cell $::cells {
+        set session [thrupad::pad_session $kit $cell typ {iv ccomp}]
+        lappend paths [write_text [file join $folder pad_$cell.sp] [dict get $session deck]]
+        set model [dict create cell $cell model_type [dict get [thrupad::pad $kit $cell] type]]
+        lappend paths [write_text [file join $folder iv_$cell.sp] \
+            [iv::deck $model {-1.0 0.5 2.0} $header $netlist 1.2 3.3]]
+        lassign [ccomp::deck $model 3.3 $header $netlist 1.2] text
+        lappend paths [write_text [file join $folder ccomp_$cell.sp] $text]
+    }
+    return $paths
+}
+
+test spicelib-decks {spicelib reads every element of the generated decks with its nodes} -body {
+    set result {}
+    foreach path [generated_decks] {
+        set ours [lmap element [deck_elements [thrupad::read_file $path]] {lrange $element 0 1}]
+        set theirs [lmap element [spicelib_elements $path] {lrange $element 0 1}]
+        if {$ours ne $theirs || ![llength $ours]} {
+            lappend result "[file tail $path]: ours {$ours}, spicelib {$theirs}"
+        }
+    }
+    set result
+} -result {}
+
+test spicelib-values {spicelib reads the supplies and the pad instance of an extraction deck} -body {
+    set path [lindex [generated_decks] 3]
+    set values {}
+    foreach element [spicelib_elements $path] {
+        lassign $element name nodes value
+        if {$name in {VVDD VIOVDD XPAD}} {
+            lappend values $name $value
+        }
+    }
+    set values
+} -result {VVDD 1.2 VIOVDD 3.3 XPAD sg13g2_IOPadTriOut4mA}
+
+cleanupTests

@@ -2,11 +2,11 @@
 
 thru-pad is a Tcl 8.6 package that extracts IBIS buffer models from the transistor netlists of the IHP sg13g2_io pads with ngspice 45. It runs the IBIS cookbook DC sweeps on each pad at each corner, one ngspice session per cell and corner, turns the sweeps into [Pulldown], [Pullup], [GND Clamp] and [POWER Clamp] tables, and writes them as an IBIS 5.0 file that its own reader reads back. Every number in a written model comes from the project's own ngspice runs of the kit netlist. Results are cached under `build/cache/` by a hash of the deck, the netlist, the kit's model files and the ngspice version.
 
-The first slice is built: the I-V tables of sg13g2_IOPadOut16mA (Model_type Output) and sg13g2_IOPadTriOut4mA (3-state) at the typ corner, judged by `signoff`. Waveforms, [Ramp], C_comp, playback, the kit reference, the min and max corners, the other pads and the surrogate (`thrupad::train`, `thrupad::predict`) are not built yet. `signoff/pending` lists each of them with its reason.
+The first slice is built: the I-V tables and C_comp of sg13g2_IOPadOut16mA (Model_type Output) and sg13g2_IOPadTriOut4mA (3-state) at the typ corner, judged by `signoff` with four planted faults. Waveforms, [Ramp], playback, the kit reference, the min and max corners, the other pads and the surrogate (`thrupad::train`, `thrupad::predict`) are not built yet. `signoff/pending` lists each of them with its reason.
 
 ## Quick start
 
-You need Debian with ngspice-45 on PATH, the ihp-sg13g2 kit in `$PDK_ROOT/ihp-sg13g2`, and the `signoff` command. Both commands below do all set-up first (they install `tcllib`, `tcllib-critcl`, `tcl-dev` and `python3-venv` with apt and check ngspice and the kit).
+You need Debian with ngspice-45 on PATH, the ihp-sg13g2 kit in `$PDK_ROOT/ihp-sg13g2`, Python 3 and the `signoff` command. Both commands below do all set-up first: they install `tcllib`, `tcllib-critcl`, `tcl-dev` and `python3-venv` with apt, check ngspice and the kit, and install the test peers from PyPI into `build/venv`.
 
     make ibis    # extract both pads at typ and write build/ibis/thrupad.ibs
     make test    # run the tests; the last line is "N passed, N failed"
@@ -54,9 +54,19 @@ An Output pad cannot be put in three-state, so its driving tables keep the clamp
 
 Only the typ column has landed.
 
+C_comp is the mean over the swing of the small-signal pad capacitance, from an AC analysis at 1 MHz at 21 pad biases from 0 to Vcc. It is taken with the driver off on a 3-state pad, and on an Output pad, which cannot be turned off, as the average of the driver holding low and holding high.
+
+## Peer readers
+
+The tests check every written file with two IBIS readers from PyPI besides the package's own. The name pybis on PyPI belongs to an unrelated package, so the nearest served IBIS readers are used: the IBIS parser of `pyibis-ami` and `eda-ibis-parser`. A test reads each written file with both and compares their numbers with `thrupad::read_ibs` at every row. `eda-ibis-parser` reads every written file with the same numbers. `pyibis-ami` refuses every written file for now, because it requires [Ramp] in an Output or 3-state model and [Ramp] is not extracted yet, so that test is a listed miss in `tests/misses`. The IBIS golden parser (ibischk) is served neither by PyPI nor by Debian, so it could not be installed and its check was not run.
+
+`spicelib` from PyPI reads every deck that the extraction and the benches generate, and a test compares the elements and nodes that it finds with the deck text. Deck elements are named in upper case because spicelib rejects lower-case element names. Its editor cannot rewrite the kit netlist, which names the global node `sub!`, so it is not used to edit decks.
+
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the machine and not part of this repository. `signoff/thrupad.toml` configures it and includes `signoff/thrupad.limits.toml`, an unchanged copy of the locked limits. The `iv` bench (`bench/iv.tcl`) reads `build/ibis/thrupad.ibs`, runs fresh DC sweeps of each pad from the netlist and corner header that signoff hands over, sums the tables as an IBIS simulator does in each state (each table holding its end values outside its range), and prints the worst error at the written points and the midpoints between them, as 100 |I_model - I_spice| / max(|I_spice|, 2 mA).
+The project needs the `signoff` command, which is installed on the machine and not part of this repository. `signoff/thrupad.toml` configures it and includes `signoff/thrupad.limits.toml`, an unchanged copy of the locked limits. Two benches run under signoff. The `iv` bench (`bench/iv.tcl`) reads `build/ibis/thrupad.ibs`, runs fresh DC sweeps of each pad from the netlist and corner header that signoff hands over, sums the tables as an IBIS simulator does in each state (each table holding its end values outside its range), and prints the worst error at the written points and the midpoints between them, as 100 |I_model - I_spice| / max(|I_spice|, 2 mA). The `ccomp` bench (`bench/ccomp.tcl`) measures C_comp a second way and prints its difference from the written value in percent: as the charge drawn by a slow ramp from 0 to Vcc over Vcc on an off pad, and from 50 mV steps at 11 biases in each held state of an Output pad, less the charge that the DC current carries.
+
+Four planted faults are `[[fault]]` entries in `signoff/thrupad.toml`, each a patch in `tests/faults/` that signoff applies to a copy of the project, and each must turn row tables_iv from passing to failing: the writer exchanging [Pullup] and [Pulldown], the writer writing milliamperes under an ampere header, the extraction driving `c2p_en` inverted on the 3-state pad (built with `-tables iv`, because its transients would never switch), and one finger of the 4 mA pad's NMOS clamp at twice its length in a netlist copy.
 
 The last line of a `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list.
 
