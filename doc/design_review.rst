@@ -76,7 +76,7 @@ The document *Design review of the thru-pad architecture* gives twelve faults th
 Second reading
 --------------
 
-A second reading of the plan raised two more cases, each checked here with the shortest run that shows it.
+A second reading of the architecture raised two more cases, each checked here with the shortest run that shows it.
 
 .. list-table::
    :header-rows: 1
@@ -93,7 +93,7 @@ A second reading of the plan raised two more cases, each checked here with the s
      - Each table is fitted on its own IBIS axis, and an Output pad's points beyond the far rail in that rail's frame.
      - Not built. ``scripts/study_clamp_knee.sh`` gives the figures (ngspice 45, tt, operating points). Row surrogate_iv comes with the surrogate (``todo:surrogate_frames``).
    * - 14
-     - The plan did not say where ``write_ibs`` gets the models of cells that were never extracted, so the specification's script could write empty models.
+     - The architecture did not say where ``write_ibs`` gets the models of cells that were never extracted, so the specification's script could write empty models.
      - medium
      - ``write_ibs`` extracts every listed cell at every landed corner through the cache, with the netlist of the kit loaded last.
      - ``tests/extract.test``: write-ibs-never-extracted, which runs extract and ``write_ibs`` in a new tclsh with an empty cache.
