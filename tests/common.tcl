@@ -30,3 +30,29 @@ proc scratch {name} {
     file mkdir $path
     return $path
 }
+
+# model dict from the committed tables of the 16 mA output pad
+proc out16_model {} {
+    set folder [file join $::test_root tests cases out16]
+    set model [dict create cell sg13g2_IOPadOut16mA model_type Output \
+        corners [dict create typ [dict create vio 3.3 temp 25]]]
+    set channel [open [file join $folder typ.c_comp.txt] r]
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^\s*([-+0-9.eE]+)\s*$} $line -> value]} {
+            dict set model c_comp typ $value
+        }
+    }
+    close $channel
+    foreach name {pulldown pullup} {
+        set points {}
+        set channel [open [file join $folder typ.$name.txt] r]
+        foreach line [split [read $channel] \n] {
+            if {[regexp {^\s*([-+0-9.eE]+)\s+([-+0-9.eE]+)\s*$} $line -> v i]} {
+                lappend points [list $v $i]
+            }
+        }
+        close $channel
+        dict set model $name typ $points
+    }
+    return $model
+}

@@ -46,14 +46,14 @@ def pyibis_ami(path):
 # The file-level message only says where parsing stopped, so parse each
 # [Model] on its own to give the reason that the peer found
 def model_reason(parser, contents):
-    text, _ = parser._preprocess(contents)
-    start = text.find("[Model]")
+    body, _ = parser._preprocess(contents)
+    start = body.find("[Model]")
     while start >= 0:
         try:
-            parser.node(parser.IBIS_kywrd_parsers, {}).parse_partial(text[start:])
+            parser.node(parser.IBIS_kywrd_parsers, {}).parse_partial(body[start:])
         except parser.ParseError as error:
             return f" ({error.expected})"
-        start = text.find("[Model]", start + 1)
+        start = body.find("[Model]", start + 1)
     return ""
 
 

@@ -94,18 +94,7 @@ proc written_files {} {
     set ::written [list \
         [thrupad::write_ibs -cells $::cells -out [file join $folder full.ibs]] \
         [thrupad::write_ibs -cells $::cells -out [file join $folder iv.ibs] -tables iv]]
-    set model [dict create cell sg13g2_IOPadOut16mA model_type Output \
-        corners [dict create typ [dict create vio 3.3 temp 25]]]
-    foreach name {pulldown pullup} {
-        set points {}
-        foreach line [split [thrupad::read_file [file join $::test_root tests cases out16 typ.$name.txt]] \n] {
-            if {[regexp {^\s*(\S+)\s+(\S+)\s*$} $line -> v i] && [string is double -strict $v]} {
-                lappend points [list $v $i]
-            }
-        }
-        dict set model $name typ $points
-    }
-    lappend ::written [thrupad::write_ibs_file [list $model] [file join $folder out16.ibs] ihp-sg13g2]
+    lappend ::written [thrupad::write_ibs_file [list [out16_model]] [file join $folder out16.ibs] ihp-sg13g2]
     return $::written
 }
 
