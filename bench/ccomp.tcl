@@ -6,7 +6,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 namespace eval ccomp {
     # held states of an Output pad, with their driver inputs
     variable held_states {low {c2p 0} high {c2p 1}}
-    variable off_inputs {c2p_en 0 c2p 0}
+    variable off_inputs {3-state {c2p_en 0 c2p 0} I/O {c2p_en 0 c2p 0} Input {}}
 
     # Output pad: 50 mV steps at each bias, 10 ps edge at 1 ns, 5 ns to settle
     variable biases 11
@@ -111,7 +111,7 @@ proc ccomp::deck {model vcc header netlist vdd} {
             }
         }
     } else {
-        lappend lines {*}[bench::state_lines $off_inputs $vdd] \
+        lappend lines {*}[bench::state_lines [dict get $off_inputs [dict get $model model_type]] $vdd] \
             {*}[bench::tran_lines 0.1e-9 $ramp_stop $ramp_maximum] \
             "wrdata ramp.txt i(vbias)" "destroy all"
         lappend runs [list off 0 ramp.txt]

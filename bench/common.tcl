@@ -7,6 +7,16 @@ package require thrupad
 namespace eval bench {
     variable columns {typ min max}
     variable nets {vss 0 iovss 0 vdd vdd iovdd iovdd c2p c2p c2p_en c2p_en p2c p2c pad pad}
+
+    # The kit netlist leaves its substrate node sub! local to each subcircuit,
+    # so every deck ties it to ground. The tie sits in a .lib section because
+    # spicelib rejects a deck line that names sub!.
+    variable substrate_library {* substrate tie of the bench decks
+.lib substrate
+.global sub!
+VSUB sub! 0 0
+.endl substrate
+}
 }
 
 # Greatest of {value label} pairs; the first one wins a tie
@@ -67,7 +77,7 @@ proc bench::subckt_ports {netlist cell} {
 proc bench::prologue {title cell header netlist vdd vio} {
     variable nets
     set ports [subckt_ports $netlist $cell]
-    set lines [list "* $title" ".include $header" ".include $netlist" \
+    set lines [list "* $title" ".lib substrate.lib substrate" ".include $header" ".include $netlist" \
         "VVDD vdd 0 $vdd" "VIOVDD iovdd 0 $vio"]
     if {"c2p" in $ports} {
         lappend lines "VC2P c2p 0 0"
@@ -99,7 +109,11 @@ proc bench::state_lines {inputs vdd} {
 
 # Run a deck in its own folder beside the kit's .spiceinit, and fail on any error
 proc bench::run {folder name text} {
+    variable substrate_library
     file mkdir $folder
+    set channel [open [file join $folder substrate.lib] w]
+    puts -nonewline $channel $substrate_library
+    close $channel
     set channel [open [file join $folder $name.sp] w]
     puts -nonewline $channel $text
     close $channel

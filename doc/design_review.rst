@@ -20,7 +20,7 @@ The document *Design review of the thru-pad architecture* gives twelve faults th
    * - 2
      - ``train -samples 6`` with terms 1, v, t, v·t, t² on a Halton design from index 0 puts a point on a corner, and a leave-one-out subset has rank 4.
      - high
-     - Halton from index 1, and each accepted sample count is checked for full rank and a condition number of at most 1000 in the full design and every leave-one-out subset.
+     - Halton from index 1, and each accepted sample count is checked for full rank and a condition number of at most 1000 in the full design and every leave-one-out subset. Row 15 moves the start to index 2.
      - Not built. A test over every accepted count comes with the surrogate (``todo:surrogate``).
    * - 3
      - The CI budget summed to about 103 CPU minutes with separate transistor runs per bench, fixed 40 ns windows and all ten pads at three corners.
@@ -97,3 +97,43 @@ A second reading of the architecture raised two more cases, each checked here wi
      - medium
      - ``write_ibs`` extracts every listed cell at every landed corner through the cache, with the netlist of the kit loaded last.
      - ``tests/extract.test``: write-ibs-never-extracted, which runs extract and ``write_ibs`` in a new tclsh with an empty cache.
+
+Review of the changes
+---------------------
+
+A later review read the changed sections of the architecture (surrogate frames, writer, substrate node, sessions, thresholds, kit reference) with short ngspice runs of IOPadIn at three corners and rank checks, and found five more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - With Halton points from index 1, ``train -samples 6`` has a singular leave-one-out subset. Without the corner at 3.6 V and 125 C, the other five points satisfy 1 + 4v + 4t + 4vt + 3t² = 0 (condition number 1.4e17).
+     - high
+     - Halton from index 2, which gives a worst leave-one-out condition number of 201 at six samples and at most 17 for seven to twelve.
+     - Not built. The test over every accepted sample count comes with the surrogate (``todo:surrogate``).
+   * - 16
+     - A reader that fails on a missing C_comp would crash the ``iv`` bench on the file that the enable_inverted fault builds with ``-tables iv``, and signoff counts a crash as no catch.
+     - high
+     - ``read_ibs`` reads every file that ``write_ibs`` writes under each ``-tables`` option, and a subset file says in its header which keywords it lacks.
+     - @READER_TEST@ Fault enable_inverted, which signoff catches with tables_iv.
+   * - 17
+     - spicelib 1.6.4 rejects ``Vsub sub! 0 0`` in a deck, follows ``.include`` into the same error, and rejects lower-case element names such as ``vvdd``.
+     - medium
+     - The substrate tie is section ``substrate`` of the overlay library, read with ``.lib``, and deck elements are named in upper case.
+     - ``tests/peers.test``: spicelib-decks and spicelib-values, on the extraction deck and both bench decks of both landed pads.
+   * - 18
+     - signoff names a figure by bench and name, so ``vt.*`` and ``playback.*`` figures printed by a bench named ``transient`` would match no row.
+     - medium
+     - Rows use ``transient.vt_worst_pct``, ``transient.ramp_worst_pct`` and ``transient.playback_worst_pct``.
+     - Not built. Comes with the ``transient`` bench (``todo:waveforms``, ``todo:ramp``, ``todo:playback``).
+   * - 19
+     - signoff's ``at`` runs every combination of its values, so six listed pairs would become 36 points against a budget of nine. The last interval was defined between the outermost training levels and the domain edge, which is empty because the corners are training points.
+     - medium
+     - The unseen points are the grid {3.05, 3.15, 3.55} V by {-30, 85, 118} C, and an interval lies between neighbouring training levels.
+     - Not built. Comes with rows surrogate_iv and surrogate_vt (``todo:surrogate``).

@@ -26,15 +26,33 @@ proc thrupad::deck {template values} {
     return $text
 }
 
-# Model section lines of one corner, in the kit's own folder
+# Model section lines of one corner, in the kit's own folder, after the overlay
 proc thrupad::deck_libraries {kit corner} {
     set models [dict get $kit models]
     set sections [thrupad::corner $corner]
-    set lines {}
+    set lines [list ".lib overlay.lib substrate"]
     foreach {file key} {cornerMOSlv.lib mos cornerMOShv.lib mos cornerRES.lib res cornerDIO.lib dio} {
         lappend lines ".lib [file join $models $file] [dict get $sections $key]"
     }
     return [join $lines \n]
+}
+
+# Overlay library written into each run folder as overlay.lib
+#
+# The kit netlist names the substrate sub! without a .global line, so every
+# subcircuit instance would get a floating node of its own. Section substrate
+# makes it global and ties it to ground. It sits in a .lib section because
+# spicelib rejects a deck line that names sub!.
+proc thrupad::overlay_library {} {
+    return [join {
+        "* thru-pad overlay library"
+        ""
+        "* substrate tie"
+        ".lib substrate"
+        ".global sub!"
+        "VSUB sub! 0 0"
+        ".endl substrate"
+    } \n]\n
 }
 
 proc thrupad::read_file {path} {

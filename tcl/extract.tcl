@@ -135,7 +135,7 @@ proc thrupad::pad_session {kit cell corner tables} {
         vio $vio \
         drivers [driver_lines $pad] \
         instance [instance_line $pad $cell] \
-        measurements [join $parts \n]] $outputs]
+        measurements [join $parts \n]] $outputs [overlay_library]]
 }
 
 # Mean over the swing of C against bias, by the trapezoid rule

@@ -92,4 +92,27 @@ test points-na {test points of a missing column fail} -body {
     iv::test_points $model max 3.0
 } -returnCodes error -result {hand: [gnd_clamp] has no max column (NA)}
 
+# substrate tie of the bench decks
+test bench-substrate-line {a bench deck reads the substrate section ahead of the header and the netlist} -body {
+    set kit [test_kit]
+    lassign [bench::prologue title sg13g2_IOPadIn header.spice [dict get $kit netlist] 1.2 3.3] lines
+    string map [list [dict get $kit netlist] NETLIST] [lrange $lines 0 3]
+} -result {{* title} {.lib substrate.lib substrate} {.include header.spice} {.include NETLIST}}
+
+test bench-substrate-input {the iv bench reads no current into IOPadIn at 0 V} -body {
+    # 4.16 uA was seen with the node floating, and under 0.1 nA with it tied
+    set kit [test_kit]
+    set folder [scratch bench_substrate]
+    set lines {}
+    foreach {file section} {cornerMOSlv.lib mos_tt cornerMOShv.lib mos_tt cornerRES.lib res_typ cornerDIO.lib dio_tt} {
+        lappend lines ".lib [file join [dict get $kit models] $file] $section"
+    }
+    lappend lines ".temp 25"
+    set header [write_text [file join $folder header.spice] [join $lines \n]\n]
+    set model {cell sg13g2_IOPadIn model_type Input}
+    set simulated [iv::simulate $model {0.0 0.3} $folder $header [dict get $kit netlist] 1.2 3.3]
+    lassign [dict get $simulated off] voltages currents
+    expr {abs([lindex $currents 0]) < 10e-9 && abs([lindex $currents 1]) < 10e-9}
+} -result 1
+
 cleanupTests

@@ -118,4 +118,20 @@ test ccomp-negative {a negative capacitance fails} -body {
     thrupad::ccomp_value $folder off
 } -returnCodes error -match glob -result {*/ccomp_off.txt: capacitance -1.1E-13 is not positive}
 
+# driver inputs of the off state
+proc ramp_alters {cell type} {
+    set kit [test_kit]
+    lassign [ccomp::deck [dict create cell $cell model_type $type] 3.3 header.spice \
+        [dict get $kit netlist] 1.2] text
+    regexp -all -inline -line {^alter V\S+} $text
+}
+
+test deck-input-inputs {the ramp of an Input pad sets no driver input, since IOPadIn has none} -body {
+    ramp_alters sg13g2_IOPadIn Input
+} -result {}
+
+test deck-io-inputs {the ramp of an I/O pad turns its driver off} -body {
+    ramp_alters sg13g2_IOPadInOut4mA I/O
+} -result {{alter VEN} {alter VC2P}}
+
 cleanupTests

@@ -8,6 +8,10 @@ lappend auto_path $test_root
 package require thrupad
 set thrupad::build_root [file join $test_root build test]
 
+# Make the build folder before the first test, because tcltest lists the
+# working folder then and would report a build folder made later as left behind.
+file mkdir $thrupad::build_root
+
 # Return the kit, loaded once per test file
 proc test_kit {} {
     if {![info exists ::test_kit_dict]} {

@@ -21,6 +21,7 @@ proc operating_point {name cell ports levels pad_voltage} {
     lappend lines "xdut [lmap port $ports {dict get $nets $port}] $cell" \
         ".control" "op" "print -i(vpad)" ".endc" ".end"
     write_text [file join $folder op.sp] [join $lines \n]\n
+    write_text [file join $folder overlay.lib] [thrupad::overlay_library]
     file copy [dict get $kit spiceinit] $folder
     set ::env(PDK) ihp-sg13g2
     set output [exec sh -c "cd '$folder' && ngspice -b op.sp 2>&1"]
@@ -92,6 +93,51 @@ test extract-rows {every table of both pads has at most 100 rows} -body {
     }
     set counts
 } -result {1 1 1 1 1 1}
+
+# substrate tie
+test substrate-tie-decks {every pad's deck reads the substrate section of its overlay ahead of the kit} -body {
+    set kit [test_kit]
+    set result {}
+    foreach cell [dict keys $thrupad::pad_table] {
+        set session [thrupad::pad_session $kit $cell typ {iv ccomp}]
+        set libraries [regexp -all -inline -line {^\.lib .*$} [dict get $session deck]]
+        set overlay [dict get $session overlay]
+        if {[lindex $libraries 0] ne ".lib overlay.lib substrate"
+                || ![regexp {\n\.lib substrate\n\.global sub!\nVSUB sub! 0 0\n\.endl substrate\n} $overlay]} {
+            lappend result $cell
+        }
+    }
+    set result
+} -result {}
+
+test substrate-tie-input {IOPadIn draws no current from 0 V to 0.4 V once its substrate is tied} -body {
+    # 4.16 uA was seen at 0 V with the node floating, and 30 pA with it tied
+    set kit [test_kit]
+    thrupad::extract -cell sg13g2_IOPadIn -corner typ
+    set session [thrupad::pad_session $kit sg13g2_IOPadIn typ {iv ccomp}]
+    set data [thrupad::read_wrdata [thrupad::build_dir cache [dict get $session key] iv_off.txt]]
+    set worst 0.0
+    foreach voltage [lindex [dict get $data columns] 0] current [thrupad::vector $data i(vpad)] {
+        if {$voltage >= -1e-9 && $voltage <= 0.4} {
+            set worst [expr {max($worst, abs($current))}]
+        }
+    }
+    expr {$worst < 10e-9}
+} -result 1
+
+test substrate-tie-inout16 {InOut16mA off current stays under 1 uA from 0 V to Vcc, in few rows} -body {
+    # the floating node gave a false +0.31 mA between 0.09 V and 0.24 V and 100 rows
+    set model [thrupad::extract -cell sg13g2_IOPadInOut16mA -corner typ]
+    set worst 0.0
+    foreach point [dict get $model gnd_clamp typ] {
+        lassign $point voltage current
+        if {$voltage >= 0.0} {
+            set worst [expr {max($worst, abs($current))}]
+        }
+    }
+    list [expr {$worst < 1e-6}] [expr {[llength [dict get $model gnd_clamp typ]] < 50}] \
+        [expr {[llength [dict get $model pulldown typ]] < 100}]
+} -result {1 1 1}
 
 test extract-no-cell {extract without -cell fails} -body {
     thrupad::extract -corner typ
