@@ -4,6 +4,20 @@ namespace eval thrupad {
     variable build_root {}
     variable session_count 0
     variable pool
+
+    # log lines that fail a session
+    # After a singular matrix, failed stepping or a transient operating point
+    # ngspice carries on and exits 0, but its bias point cannot be trusted.
+    variable log_problems {
+        {^\s*error}
+        {timestep too small}
+        {\sfailed!}
+        {^\s*stuck\M}
+        {singular matrix}
+        {gmin stepping failed}
+        {source stepping failed}
+        {transient op (started|finished)}
+    }
 }
 
 proc thrupad::build_dir {args} {
@@ -117,40 +131,33 @@ proc thrupad::start_session {index session} {
     }
 
     # spawn ngspice in the run folder with the kit named in PDK
-    set saved_dir [pwd]
-    set saved_pdk [expr {[info exists ::env(PDK)] ? $::env(PDK) : ""}]
-    set ::env(PDK) [dict get $kit name]
-    cd $run
-    set failed [catch {open [list |sh -c {exec ngspice -b deck.sp >ngspice.log 2>&1}] r} channel]
-    cd $saved_dir
-    set ::env(PDK) $saved_pdk
-    if {$failed} {
+    # The shell holds the pipe open until ngspice exits and then writes the exit
+    # status into it. End of file thus marks the end of the session, and the
+    # close that follows never holds up the event loop.
+    set command {cd "$1" || exit 1; PDK=$2 ngspice -b deck.sp >ngspice.log 2>&1; echo $?}
+    if {[catch {open [list |sh -c $command sh $run [dict get $kit name]] r} channel]} {
         error "session $label: could not start ngspice: $channel"
     }
 
     fconfigure $channel -blocking 0
     set pool(start,$index) [clock milliseconds]
+    set pool(status,$index) ""
     incr pool(running)
     fileevent $channel readable [list thrupad::session_readable $channel $index $session $run]
 }
 
 proc thrupad::session_readable {channel index session run} {
     variable pool
-    read $channel
+    append pool(status,$index) [read $channel]
     if {![eof $channel]} {
         return
     }
-    fconfigure $channel -blocking 1
-    set status 0
-    if {[catch {close $channel} message options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            set status [lindex $code 2]
-        } else {
-            set status "($message)"
-        }
-    }
     set seconds [expr {([clock milliseconds] - $pool(start,$index)) / 1000.0}]
+
+    # reap the shell, which has already exited or is about to
+    fconfigure $channel -blocking 1
+    catch {close $channel}
+    set status [string trim $pool(status,$index)]
     set label [dict get $session label]
 
     if {[catch {finish_session $session $run $status} result]} {
@@ -168,6 +175,14 @@ proc thrupad::session_readable {channel index session run} {
 
 # Check a finished session and move it into the cache
 proc thrupad::session_problem {run status outputs {log_name ngspice.log}} {
+    variable log_problems
+    set status [string trim $status]
+    if {![regexp {^[0-9]+$} $status]} {
+        if {$status eq ""} {
+            return "no exit status was read from the session"
+        }
+        return "the exit status read from the session is not an integer: '$status'"
+    }
     if {$status ne "0"} {
         return "ngspice exited with status $status"
     }
@@ -176,8 +191,10 @@ proc thrupad::session_problem {run status outputs {log_name ngspice.log}} {
         return "no log was written"
     }
     foreach line [split [read_file $log] \n] {
-        if {[regexp -nocase {^\s*error|timestep too small|\sfailed!|^\s*stuck\M} $line]} {
-            return "the log says: [string trim $line]"
+        foreach pattern $log_problems {
+            if {[regexp -nocase $pattern $line]} {
+                return "the log says: [string trim $line]"
+            }
         }
     }
     dict for {file rows} $outputs {

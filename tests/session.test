@@ -75,6 +75,178 @@ test session-cached {a finished session enters the cache and is reused} -body {
         [lmap value [thrupad::vector $data i(v1)] {format %.3g $value}]
 } -result {1 1 {0 -0.0005 -0.001}}
 
+# Stand-in ngspice and pool order
+
+# write a stand-in ngspice that sleeps and ends as the deck's comment lines say
+proc fake_ngspice {} {
+    set folder [scratch fake_ngspice]
+    set path [write_text [file join $folder ngspice] [join {
+        "#!/bin/sh"
+        "deck=$2"
+        "seconds=$(sed -n 's/^\\* sleep //p' \"$deck\")"
+        "ending=$(sed -n 's/^\\* end //p' \"$deck\")"
+        "sleep \"${seconds:-0}\""
+        "echo \"stand-in ngspice slept ${seconds:-0} s\""
+        "case $ending in"
+        "    \"kill shell\") kill -KILL \"$PPID\" ;;"
+        "    status\\ *) exit \"${ending#status }\" ;;"
+        "esac"
+        "exit 0"} \n]\n]
+    file attributes $path -permissions 0755
+    return $folder
+}
+
+proc fake_session {label seconds {ending ""}} {
+    set text "* $label\n* sleep $seconds\n"
+    if {$ending ne ""} {
+        append text "* end $ending\n"
+    }
+    return [literal_session $label $text {}]
+}
+
+# run a script with a folder first on PATH and the pool's progress lines recorded
+proc with_path {folder script} {
+    set saved $::env(PATH)
+    set ::env(PATH) $folder:$saved
+    set ::progress_lines {}
+    rename thrupad::progress saved_progress
+    proc thrupad::progress {message} {
+        lappend ::progress_lines $message
+        saved_progress $message
+    }
+    try {
+        uplevel 1 $script
+    } finally {
+        set ::env(PATH) $saved
+        rename thrupad::progress {}
+        rename saved_progress thrupad::progress
+    }
+}
+
+# labels and times of the sessions in the order the pool saw them end
+proc finished_sessions {} {
+    set sessions {}
+    foreach line $::progress_lines {
+        if {[regexp {^\[\d+/\d+\] (.+): done in ([0-9.]+) s} $line -> label seconds]} {
+            lappend sessions $label $seconds
+        }
+    }
+    return $sessions
+}
+
+test session-pool-refill {a freed slot is refilled while the long session runs} -body {
+    set sessions [list [fake_session "short 1" 0.2] [fake_session long 2] \
+        [fake_session "short 2" 0.2] [fake_session "short 3" 0.2]]
+    with_path [fake_ngspice] {
+        thrupad::run_sessions $sessions 2
+    }
+    set finished [finished_sessions]
+    set long [dict get $finished long]
+    list [dict keys $finished] [expr {$long >= 2.0}] \
+        [lmap label {{short 1} {short 2} {short 3}} {expr {[dict get $finished $label] < $long}}]
+} -result {{{short 1} {short 2} {short 3} long} 1 {1 1 1}}
+
+test session-exit-status {a non-zero exit status fails the session} -body {
+    with_path [fake_ngspice] {
+        thrupad::run_sessions [list [fake_session "exit 3" 0 "status 3"]] 1
+    }
+} -returnCodes error -match glob -result {session exit 3 failed: ngspice exited with status 3 (run folder *}
+
+test session-status-missing {a session whose shell dies without a status fails} -body {
+    with_path [fake_ngspice] {
+        thrupad::run_sessions [list [fake_session "killed shell" 0 "kill shell"]] 1
+    }
+} -returnCodes error -match glob -result {session killed shell failed: no exit status was read from the session (run folder *}
+
+test session-no-ngspice {a session fails when ngspice is not on PATH} -body {
+    set folder [scratch shell_only]
+    file link -symbolic [file join $folder sh] [auto_execok sh]
+    set saved $::env(PATH)
+    set ::env(PATH) $folder
+    try {
+        thrupad::run_sessions [list [fake_session "no ngspice" 0]] 1
+    } finally {
+        set ::env(PATH) $saved
+    }
+} -returnCodes error -match glob -result {session no ngspice failed: ngspice exited with status 127 *}
+
+# Session check on given logs
+
+proc log_folder {text} {
+    set folder [scratch log_check]
+    write_text [file join $folder ngspice.log] $text
+    return $folder
+}
+
+set clean_log "Circuit: * clean deck\n\nNo. of Data Rows : 1\nNote: Simulation executed from .control section\n"
+
+test session-check-clean {a clean log with status 0 passes} -body {
+    thrupad::session_problem [log_folder $clean_log] 0 {}
+} -result {}
+
+test session-check-log-name {the bench's own log name is read} -body {
+    set folder [log_folder $clean_log]
+    write_text [file join $folder iv.log] "Warning: singular matrix:  check node c\n"
+    thrupad::session_problem $folder 0 {} iv.log
+} -result {the log says: Warning: singular matrix:  check node c}
+
+test session-check-no-log {a missing log fails} -body {
+    thrupad::session_problem [scratch log_check] 0 {}
+} -result {no log was written}
+
+foreach {name status result} {
+    empty    ""      {no exit status was read from the session}
+    garbled  "0x"    {the exit status read from the session is not an integer: '0x'}
+    two      "0\n0"  {the exit status read from the session is not an integer: '0
+0'}
+    negative "-1"    {the exit status read from the session is not an integer: '-1'}
+    nonzero  "1"     {ngspice exited with status 1}
+} {
+    test session-check-status-$name "exit status '$status' fails" -body {
+        thrupad::session_problem [log_folder $clean_log] $status {}
+    } -result $result
+}
+
+# one line of each kind that ngspice 45 prints, as read from its logs
+foreach {name line} {
+    singular       "Warning: singular matrix:  check node xpad.xleveldown.xsecondprot.sub!"
+    dynamic-gmin   "Warning: Dynamic gmin stepping failed"
+    true-gmin      "Warning: True gmin stepping failed"
+    source         "Warning: source stepping failed"
+    tran-started   "Note: Transient op started"
+    tran-finished  "Note: Transient op finished successfully"
+    error          "Error: measure  crossing  :out of interval"
+    timestep       "doAnalyses: TRAN:  Timestep too small; time = 1.2e-09, timestep = 1.25e-22: trouble with node \"pad\""
+    failed         "tran simulation(s) aborted: tran failed!"
+    stuck          "stuck: pad transient ended at 3.1e-09 of 1.2e-08"
+} {
+    test session-check-log-$name "the log line '$line' fails" -body {
+        thrupad::session_problem [log_folder "$clean_log$line\n"] 0 {}
+    } -result "the log says: $line"
+}
+
+test session-floating-node {a node with no DC path fails with the messages in its log} -body {
+    set session [literal_session "floating node" [join {
+        "* floating node"
+        "V1 a 0 1"
+        "R1 a 0 1k"
+        "C1 a b 1p"
+        "R2 b c 1k"
+        "C2 c 0 1p"
+        ".control"
+        "set num_threads=1"
+        "op"
+        ".endc"
+        ".end"} \n] {}]
+    catch {thrupad::run_sessions [list $session] 1} message
+    regexp {log (\S+/ngspice\.log)\)} $message -> log
+    set text [thrupad::read_file $log]
+    list [regexp {^session floating node failed: the log says: Warning: singular matrix:  check node [bc]} $message] \
+        [lmap pattern {{gmin stepping failed} {source stepping failed} {Transient op started} {Transient op finished}} {
+            string match *$pattern* $text
+        }]
+} -result {1 {1 1 1 1}}
+
 test wrdata-truncated {a wrdata file cut inside a row fails} -body {
     set path [write_text [file join [scratch wrdata] cut.txt] \
         " v-sweep i(vpad) \n 0.0e+00 1.0e-03 \n 1.0e-01 2.0e-0"]

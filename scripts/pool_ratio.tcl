@@ -1,0 +1,165 @@
+#!/usr/bin/env tclsh
+# Session pool against bare ngspice
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path $root
+package require thrupad
+
+set cells {}
+set corner typ
+set jobs 0
+set repeat 3
+foreach {option value} $argv {
+    switch -- $option {
+        -cells { set cells $value }
+        -corner { set corner $value }
+        -jobs { set jobs $value }
+        -repeat { set repeat $value }
+        default {
+            puts stderr "usage: pool_ratio.tcl ?-cells LIST? ?-corner typ? ?-jobs N? ?-repeat N?"
+            exit 2
+        }
+    }
+}
+if {![llength $cells]} {
+    set cells [dict keys $thrupad::pad_table]
+}
+if {![string is integer -strict $jobs]} {
+    puts stderr "pool_ratio: -jobs must be a whole number, got '$jobs'"
+    exit 2
+}
+if {$jobs <= 0} {
+    set jobs [thrupad::core_count]
+}
+if {![string is integer -strict $repeat] || $repeat < 1} {
+    puts stderr "pool_ratio: -repeat must be a whole number of at least 1, got '$repeat'"
+    exit 2
+}
+
+set clock_ticks [exec getconf CLK_TCK]
+
+proc report {message} {
+    puts "pool_ratio: $message"
+    flush stdout
+}
+
+# CPU seconds of this process and of its reaped children, from /proc
+proc cpu_seconds {} {
+    set channel [open /proc/self/stat r]
+    set text [read $channel]
+    close $channel
+    set fields [split [string trim [string range $text [string last ")" $text]+2 end]]]
+    lassign [lrange $fields 11 14] user system children_user children_system
+    set tick $::clock_ticks
+    return [list [expr {($user + $system) / double($tick)}] \
+        [expr {($children_user + $children_system) / double($tick)}]]
+}
+
+proc seconds_since {start} {
+    return [expr {([clock milliseconds] - $start) / 1000.0}]
+}
+
+proc median {values} {
+    set sorted [lsort -real $values]
+    set count [llength $sorted]
+    set middle [expr {$count / 2}]
+    if {$count % 2} {
+        return [lindex $sorted $middle]
+    }
+    return [expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
+}
+
+# Extract every cell through the session pool with a fresh cache, then run
+# the same decks bare, and return the wall and CPU times of both
+proc round {kit cells corner jobs scratch} {
+    file delete -force $scratch
+    set thrupad::build_root [file join $scratch pool]
+
+    # run the pool
+    report "pool run"
+    lassign [cpu_seconds] own_before children_before
+    set start [clock milliseconds]
+    if {[catch {thrupad::extract_models $kit $cells $corner {iv ccomp} $jobs} message]} {
+        error "pool run failed: $message"
+    }
+    set pool_wall [seconds_since $start]
+    lassign [cpu_seconds] own_after children_after
+    set pool_own [expr {$own_after - $own_before}]
+    set pool_children [expr {$children_after - $children_before}]
+
+    # copy the inputs of each run folder
+    set folders {}
+    set sessions {}
+    foreach cell $cells {
+        set session [thrupad::pad_session $kit $cell $corner {iv ccomp}]
+        set cached [thrupad::build_dir cache [dict get $session key]]
+        set folder [file join $scratch bare $cell]
+        file mkdir $folder
+        foreach name {deck.sp .spiceinit overlay.lib} {
+            if {[file exists [file join $cached $name]]} {
+                file copy [file join $cached $name] $folder
+            }
+        }
+        lappend folders $folder
+        lappend sessions $session
+    }
+
+    # run the copies bare, as many at once as the pool ran
+    report "bare run"
+    set command {
+        jobs=$1
+        shift
+        printf '%s\n' "$@" | xargs -d '\n' -P "$jobs" -I{} \
+            sh -c 'cd "$1" && exec ngspice -b deck.sp >ngspice.log 2>&1' sh {}
+    }
+    lassign [cpu_seconds] own_before children_before
+    set start [clock milliseconds]
+    set failed [catch {exec sh -c $command sh $jobs {*}$folders} message]
+    set bare_wall [seconds_since $start]
+    lassign [cpu_seconds] own_after children_after
+    set bare_children [expr {$children_after - $children_before}]
+    if {$failed} {
+        error "bare run failed: $message"
+    }
+
+    # check the bare runs as the pool checks its sessions
+    foreach folder $folders session $sessions {
+        set problem [thrupad::session_problem $folder 0 [dict get $session outputs]]
+        if {$problem ne ""} {
+            error "bare run in $folder failed: $problem"
+        }
+    }
+
+    report [format "pool wall %.2f s, ngspice CPU %.2f s, tclsh CPU %.2f s" \
+        $pool_wall $pool_children $pool_own]
+    report [format "bare wall %.2f s, ngspice CPU %.2f s" $bare_wall $bare_children]
+    return [list $pool_wall $bare_wall]
+}
+
+set ::env(PDK) ihp-sg13g2
+set scratch [file join $root build pool_ratio]
+if {[catch {thrupad::kit ihp-sg13g2} kit]} {
+    puts stderr "pool_ratio: $kit"
+    exit 1
+}
+report "[llength $cells] cells at $corner, $jobs jobs, $repeat rounds, scratch $scratch"
+
+set pool_walls {}
+set bare_walls {}
+for {set number 1} {$number <= $repeat} {incr number} {
+    report "round $number of $repeat"
+    if {[catch {round $kit $cells $corner $jobs $scratch} walls]} {
+        puts stderr "pool_ratio: $walls"
+        exit 1
+    }
+    lassign $walls pool_wall bare_wall
+    lappend pool_walls $pool_wall
+    lappend bare_walls $bare_wall
+    report [format "round %d ratio %.3f" $number [expr {$pool_wall / $bare_wall}]]
+}
+
+# compare medians, because other work on the machine moves single rounds
+set pool_median [median $pool_walls]
+set bare_median [median $bare_walls]
+report [format "median wall: pool %.2f s, bare %.2f s" $pool_median $bare_median]
+report [format "ratio %.3f (median pool wall over median bare wall)" [expr {$pool_median / $bare_median}]]

@@ -83,6 +83,6 @@ The last line of a `signoff run` is its verdict, and only `SIGNOFF PASS` is sign
 | `tests/` | tcltest files, `cases/` (inputs the project writes), `fixtures/` (files from elsewhere), `faults/` |
 | `doc/` | design notes, with the design review table in `doc/design_review.rst` |
 | `reports/` | short reports, each naming the run that made it |
-| `scripts/` | set-up, IBIS writing and the pending report |
+| `scripts/` | set-up, IBIS writing, the pending report and the session pool benchmark (`pool_ratio.tcl`) |
 
 `build/` holds run folders, the cache and written files, and is not committed.
