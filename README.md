@@ -31,7 +31,9 @@ The package is found through `auto_path`. Add the repository root to it, or set 
 | `thrupad::write_ibs -cells LIST -out FILE ?-jobs N?` | extracts every cell at every landed corner and writes one IBIS file |
 | `thrupad::read_ibs FILE` | a dict of the file's header fields and its model dicts |
 
-`thrupad::kit` fails on an unknown kit name with the list of known kits, and on an unset `PDK_ROOT`. Sessions run in `build/runs/` under the current folder, up to `-jobs N` at once (default: the number of cores), and print one line per finished session with its time and ngspice's peak memory. A session that fails raises an error that names its run folder and log, and nothing of it is cached.
+`thrupad::kit` fails on an unknown kit name with the list of known kits, and on an unset `PDK_ROOT`. Sessions run in `build/runs/` under the current folder, up to `-jobs N` at once (default: the number of cores), and print one line per finished session with its own time and ngspice's peak memory. A session that fails raises an error that names its run folder and log, and nothing of it is cached. A session fails on a non-zero exit, on an error line in its log, and also when ngspice reports a singular matrix, failed gmin or source stepping, or an operating point reached only by its transient fallback, because ngspice carries on after those and exits 0.
+
+The kit's pad netlist names the substrate `sub!` inside its subcircuits without a `.global` line, so each instance would get a floating node of its own. Every deck that the package and the benches write therefore reads section `substrate` of an overlay library in its run folder (`overlay.lib`, or `substrate.lib` in a bench folder), which declares `.global sub!` and ties it to ground with a 0 V source. Without the tie, the four pads with a p2c port stop with a singular matrix.
 
 ## Tables
 
@@ -81,8 +83,8 @@ The last line of a `signoff run` is its verdict, and only `SIGNOFF PASS` is sign
 | `bench/` | signoff benches |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tests/` | tcltest files, `cases/` (inputs the project writes), `fixtures/` (files from elsewhere), `faults/` |
-| `doc/` | design notes, with the design review table in `doc/design_review.rst` |
+| `doc/` | design notes: the design review table in `doc/design_review.rst`, and how the I-V tables are formed in `doc/iv_tables.rst` |
 | `reports/` | short reports, each naming the run that made it |
-| `scripts/` | set-up, IBIS writing, the pending report and the session pool benchmark (`pool_ratio.tcl`) |
+| `scripts/` | set-up, IBIS writing, the pending report, the session pool benchmark (`pool_ratio.tcl`) and two device studies (`study_*.sh`) |
 
 `build/` holds run folders, the cache and written files, and is not committed.
