@@ -77,5 +77,7 @@ proc thrupad::write_ibs {args} {
         }
     }
     set ordered [lmap cell $cells {dict get $merged $cell}]
-    return [write_ibs_file $ordered $path [dict get $kit name]]
+    write_ibs_file $ordered $path [dict get $kit name] [dict get $settings tables]
+    report_ibs $path
+    return $path
 }

@@ -56,3 +56,22 @@ proc out16_model {} {
     }
     return $model
 }
+
+# IBIS file of the 16 mA pad alone, written from the committed tables
+proc written_file {name} {
+    set path [file join [scratch ibis_$name] $name.ibs]
+    thrupad::write_ibs_file [list [out16_model]] $path ihp-sg13g2
+    return $path
+}
+
+# Copy of a written file with one match of a line pattern replaced
+proc garbled {name pattern replacement} {
+    set path [written_file $name]
+    set text [thrupad::read_file $path]
+    set count [regsub -line $pattern $text $replacement text]
+    if {$count != 1} {
+        error "garbled $name: pattern matched $count times"
+    }
+    write_text $path $text
+    return $path
+}

@@ -1,26 +1,8 @@
 # IBIS writer and reader
 source [file join [file dirname [info script]] common.tcl]
 
-proc written_file {name} {
-    set path [file join [scratch ibis_$name] $name.ibs]
-    thrupad::write_ibs_file [list [out16_model]] $path ihp-sg13g2
-    return $path
-}
-
 proc within {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance * abs($expected)}
-}
-
-# copy of a written file with one line replaced
-proc garbled {name pattern replacement} {
-    set path [written_file $name]
-    set text [thrupad::read_file $path]
-    set count [regsub -line $pattern $text $replacement text]
-    if {$count != 1} {
-        error "garbled $name: pattern matched $count times"
-    }
-    write_text $path $text
-    return $path
 }
 
 test number-suffix {numbers take an engineering suffix and six digits} -body {
@@ -35,6 +17,10 @@ test number-parse {suffixes and units parse to SI values} -body {
         expr {$value eq "NA" ? "NA" : [format %.6g $value]}
     }
 } -result {0.0123237 -0.0525198 9.24007e-10 3.3 1500 NA}
+
+test number-na-any-case {NA is a reserved word and reads in any case} -body {
+    lmap token {NA na Na} {thrupad::ibis_value $token A here}
+} -result {NA NA NA}
 
 test number-wrong-unit {a unit that does not fit the column fails} -body {
     thrupad::ibis_value 12mV A here:7
@@ -98,7 +84,7 @@ test reader-unknown-parameter {an unknown parameter inside a model fails} -body 
 
 test reader-column-count {a row with a missing column fails with its line} -body {
     thrupad::read_ibs [garbled columns {^(-3.3\s+-52.5198m\s+NA)\s+NA$} {\1}]
-} -returnCodes error -match glob -result {*/columns.ibs:*: \[pulldown\] row has 3 columns, expected 4}
+} -returnCodes error -match glob -result {*/columns.ibs:38: \[Pulldown\] row has 3 columns, expected 4}
 
 test reader-bad-number {an unparsable number fails with its line} -body {
     thrupad::read_ibs [garbled number {^-3.3(\s+)-52.5198m} {-3.3\1-52.51x98m}]
@@ -114,7 +100,7 @@ test reader-missing-end {a file without [End] fails} -body {
 
 test reader-partial-na {a column that is NA in only some rows fails} -body {
     thrupad::read_ibs [garbled partial {^(-3.3\s+)-52.5198m} {\1NA}]
-} -returnCodes error -match glob -result {*/partial.ibs: \[Pulldown\] of sg13g2_IOPadOut16mA has NA in only some rows of column typ}
+} -returnCodes error -match glob -result {*/partial.ibs:35: \[Pulldown\] of sg13g2_IOPadOut16mA has NA in only some rows of column typ}
 
 test reader-missing-file {a missing file fails} -body {
     thrupad::read_ibs [file join [scratch ibis_none] none.ibs]

@@ -1,0 +1,414 @@
+# IBIS reader checks
+source [file join [file dirname [info script]] common.tcl]
+
+set cells {sg13g2_IOPadOut16mA sg13g2_IOPadTriOut4mA}
+
+# Data rows of one table in a written file
+proc table_rows {path keyword} {
+    set lines [split [thrupad::read_file $path] \n]
+    set first [expr {[lsearch -exact $lines "\[$keyword\]"] + 3}]
+    set last $first
+    while {[regexp {^[-0-9]} [lindex $lines $last]]} {
+        incr last
+    }
+    return [list $first [expr {$last - 1}] [lrange $lines $first [expr {$last - 1}]]]
+}
+
+# Copy of a written file with the data rows of one table replaced
+proc with_rows {name keyword rows} {
+    set path [written_file $name]
+    lassign [table_rows $path $keyword] first last
+    set lines [lreplace [split [thrupad::read_file $path] \n] $first $last {*}$rows]
+    write_text $path [join $lines \n]
+}
+
+# count rows from -3.3 V to 6.6 V
+proc even_rows {count} {
+    set rows {}
+    for {set i 0} {$i < $count} {incr i} {
+        set voltage [expr {$count > 1 ? -3.3 + 9.9 * $i / ($count - 1) : 0.0}]
+        lappend rows [format "%-14s%-14s%-14s%s" [format %.6g $voltage] [format %.6g [expr {$i * 1e-4}]] NA NA]
+    }
+    return $rows
+}
+
+# Copy of a written file with every match of a pattern replaced, over lines
+proc edited {name pattern replacement} {
+    set path [written_file $name]
+    set text [thrupad::read_file $path]
+    if {![regsub -all $pattern $text $replacement text]} {
+        error "edited $name: pattern did not match"
+    }
+    write_text $path $text
+}
+
+# Model of the 16 mA pad without some of its keys, written with some table sets
+proc subset_file {name tables drop} {
+    set model [out16_model]
+    foreach key $drop {
+        dict unset model $key
+    }
+    thrupad::write_ibs_file [list $model] [file join [scratch reader_$name] $name.ibs] ihp-sg13g2 $tables
+}
+
+# Every non-empty combination of the table sets
+proc table_set_options {} {
+    set sets $thrupad::table_sets
+    set options {}
+    for {set mask 1} {$mask < (1 << [llength $sets])} {incr mask} {
+        set option {}
+        for {set i 0} {$i < [llength $sets]} {incr i} {
+            if {$mask & (1 << $i)} {
+                lappend option [lindex $sets $i]
+            }
+        }
+        lappend options $option
+    }
+    return $options
+}
+
+proc model_keys {model} {
+    lmap key {pulldown pullup gnd_clamp power_clamp c_comp} {
+        expr {[dict exists $model $key typ] ? $key : [continue]}
+    }
+}
+
+# table order
+
+test order-falling-accepted-ibis-sets-no-order {a table with falling voltages reads as the same table,\
+        because IBIS does not require rising voltages} -body {
+    set rising [written_file rising]
+    lassign [table_rows $rising Pulldown] - - rows
+    set falling [with_rows falling Pulldown [lreverse $rows]]
+    expr {[dict get [thrupad::read_ibs $falling] models sg13g2_IOPadOut16mA pulldown]
+        eq [dict get [thrupad::read_ibs $rising] models sg13g2_IOPadOut16mA pulldown]}
+} -result 1
+
+test order-mixed-rising {a rising table with one row out of order fails at that row} -body {
+    thrupad::read_ibs [garbled mixed_rising {^-2.18(\s)} {-3\1}]
+} -returnCodes error -match glob -result {*/mixed_rising.ibs:40: voltage -3 breaks the rising order of \[Pulldown\]}
+
+test order-mixed-falling {a falling table that turns to rise fails at that row} -body {
+    set path [written_file mixed_falling_source]
+    lassign [table_rows $path Pulldown] - - rows
+    thrupad::read_ibs [with_rows mixed_falling Pulldown [list {*}[lreverse [lrange $rows 1 end]] [lindex $rows 0] \
+        "7             1             NA            NA"]]
+} -returnCodes error -match glob -result {*/mixed_falling.ibs:*: voltage 7 breaks the falling order of \[Pulldown\]}
+
+test order-repeated-voltage {a voltage repeated with another current fails} -body {
+    thrupad::read_ibs [garbled repeated {^-2.66(\s)} {-3.3\1}]
+} -returnCodes error -match glob -result {*/repeated.ibs:39: \[Pulldown\] repeats the voltage -3.3 of the row above}
+
+# row count
+
+test rows-100-accepted {a table of 100 rows reads} -body {
+    llength [dict get [thrupad::read_ibs [with_rows rows100 Pulldown [even_rows 100]]] \
+        models sg13g2_IOPadOut16mA pulldown typ]
+} -result 100
+
+test rows-101 {a table of 101 rows fails at its 101st row} -body {
+    thrupad::read_ibs [with_rows rows101 Pulldown [even_rows 101]]
+} -returnCodes error -match glob -result {*/rows101.ibs:138: \[Pulldown\] has more than the 100 rows that IBIS allows}
+
+test rows-2-accepted {a table of 2 rows reads} -body {
+    dict get [thrupad::read_ibs [with_rows rows2 Pulldown [even_rows 2]]] models sg13g2_IOPadOut16mA pulldown typ
+} -result {{-3.3 0} {6.6 0.0001}}
+
+test rows-1 {a table of one row fails with the line of its keyword} -body {
+    thrupad::read_ibs [with_rows rows1 Pulldown [even_rows 1]]
+} -returnCodes error -match glob -result {*/rows1.ibs:35: \[Pulldown\] of sg13g2_IOPadOut16mA has fewer than the 2 rows that IBIS requires}
+
+test rows-typ-na {a table whose typ column is NA in every row fails} -body {
+    set path [written_file typ_na_source]
+    lassign [table_rows $path Pullup] - - rows
+    thrupad::read_ibs [with_rows typ_na Pullup [lmap row $rows {regsub {^(\S+\s+)\S+} $row {\1NA}}]]
+} -returnCodes error -match glob -result {*/typ_na.ibs:97: \[Pullup\] of sg13g2_IOPadOut16mA is NA in every row of column typ}
+
+# keywords once per model
+
+test twice-table {the same table twice in a model fails} -body {
+    thrupad::read_ibs [garbled table_twice {^\[Pullup\]$} {[Pulldown]}]
+} -returnCodes error -match glob -result {*/table_twice.ibs:97: \[Pulldown\] appears twice in \[Model\] sg13g2_IOPadOut16mA, first at line 35}
+
+test twice-parameter {a parameter twice in a model fails} -body {
+    thrupad::read_ibs [garbled parameter_twice {^(Polarity .*)$} "\\1\n\\1"]
+} -returnCodes error -match glob -result {*/parameter_twice.ibs:32: Polarity appears twice in \[Model\] sg13g2_IOPadOut16mA, first at line 31}
+
+test twice-range {a range keyword twice in a model fails} -body {
+    thrupad::read_ibs [garbled range_twice {^(\[Voltage Range\] .*)$} "\\1\n\\1"]
+} -returnCodes error -match glob -result {*/range_twice.ibs:35: \[Voltage Range\] appears twice in \[Model\] sg13g2_IOPadOut16mA, first at line 34}
+
+test twice-model {a model name used twice fails} -body {
+    thrupad::read_ibs [edited model_twice {(\[Model\][^\n]*\n(?:[^\[]|\[[^EM])*)\[End\]} {\1\1[End]}]
+} -returnCodes error -match glob -result {*/model_twice.ibs:154: \[Model\] sg13g2_IOPadOut16mA is named twice, first at line 29}
+
+# driving tables
+
+test driver-no-pulldown {an Output model without [Pulldown] fails} -body {
+    thrupad::read_ibs [edited no_pulldown {\[Pulldown\]\n(?:[^\[][^\n]*\n)*} {}]
+} -returnCodes error -match glob -result {*/no_pulldown.ibs:29: \[Model\] sg13g2_IOPadOut16mA of Model_type Output has no \[Pulldown\]}
+
+test driver-no-pullup {an Output model without [Pullup] fails} -body {
+    thrupad::read_ibs [edited no_pullup {\[Pullup\]\n(?:[^\[][^\n]*\n)*} {}]
+} -returnCodes error -match glob -result {*/no_pullup.ibs:29: \[Model\] sg13g2_IOPadOut16mA of Model_type Output has no \[Pullup\]}
+
+test driver-input-accepted {an Input model without driving tables reads, since an input has no driver} -body {
+    set path [edited input {\[Pull(?:down|up)\]\n(?:[^\[][^\n]*\n)*} {}]
+    set text [string map {{Model_type      Output} {Model_type      Input}} [thrupad::read_file $path]]
+    model_keys [dict get [thrupad::read_ibs [write_text $path $text]] models sg13g2_IOPadOut16mA]
+} -result c_comp
+
+# pins and models
+
+test pin-missing-model {a pin that names a missing model fails} -body {
+    thrupad::read_ibs [garbled pin_model {^(1\s+out16ma_pad\s+)sg13g2_IOPadOut16mA$} {\1sg13g2_IOPadOut99mA}]
+} -returnCodes error -match glob -result {*/pin_model.ibs:25: pin 1 names model sg13g2_IOPadOut99mA, which no \[Model\] defines}
+
+test pin-model-unnamed {a model that no pin names fails} -body {
+    thrupad::read_ibs [garbled model_unnamed {^(1\s+out16ma_pad\s+)sg13g2_IOPadOut16mA$} {\1POWER}]
+} -returnCodes error -match glob -result {*/model_unnamed.ibs:29: \[Model\] sg13g2_IOPadOut16mA is named by no \[Pin\]}
+
+test pin-reserved-accepted {pins of the reserved models POWER, GND and NC need no [Model]} -body {
+    set path [garbled reserved {^(3\s+iovss\s+GND)$} "\\1\n4               spare                 NC\n5               vss                   Gnd"]
+    lmap pin [dict get [thrupad::read_ibs $path] file components sg13g2_io pins] {lindex $pin 2}
+} -result {sg13g2_IOPadOut16mA POWER GND NC Gnd}
+
+test pin-no-section {a component without [Pin] fails} -body {
+    thrupad::read_ibs [edited no_pin {\[Pin\][^\n]*\n(?:[^\[|][^\n]*\n)*} {}]
+} -returnCodes error -match glob -result {*/no_pin.ibs:17: \[Component\] sg13g2_io has no \[Pin\] rows}
+
+test pin-no-model {a file without any model fails} -body {
+    set path [edited no_model {\[Model\](?:[^\[]|\[[^E])*} {}]
+    set text [regsub -line {^1\s+out16ma_pad\s+\S+\n} [thrupad::read_file $path] {}]
+    thrupad::read_ibs [write_text $path $text]
+} -returnCodes error -match glob -result {*/no_model.ibs: the file holds no \[Model\]}
+
+# components
+
+test component-second-accepted-ibis-allows-several {a second [Component] reads with its own pins,\
+        because an IBIS file may hold several components} -body {
+    set block "\[Component\]     sg13g2_io_copy\n\[Manufacturer\]  IHP Open PDK (kit ihp-sg13g2)\n\[Pin\]           signal_name           model_name\n1               pad                   sg13g2_IOPadOut16mA\n"
+    set path [edited second_component {(\|\n\[Model\])} "$block\\1"]
+    set file [dict get [thrupad::read_ibs $path] file]
+    dict for {name component} [dict get $file components] {
+        lappend result $name [llength [dict get $component pins]]
+    }
+    lappend result [dict get $file kit]
+} -result {sg13g2_io 3 sg13g2_io_copy 1 ihp-sg13g2}
+
+test component-other-kit {a second [Component] of another kit fails} -body {
+    set block "\[Component\]     sg13g2_io_copy\n\[Manufacturer\]  IHP Open PDK (kit nokit)\n\[Pin\]           signal_name           model_name\n1               pad                   sg13g2_IOPadOut16mA\n"
+    thrupad::read_ibs [edited other_kit {(\|\n\[Model\])} "$block\\1"]
+} -returnCodes error -match glob -result {*/other_kit.ibs:29: \[Manufacturer\] of sg13g2_io_copy names kit nokit, another component kit ihp-sg13g2}
+
+test component-same-name {a [Component] name used twice fails} -body {
+    thrupad::read_ibs [edited component_twice {(\|\n\[Model\])} "\[Component\]     sg13g2_io\n\\1"]
+} -returnCodes error -match glob -result {*/component_twice.ibs:28: \[Component\] sg13g2_io is named twice, first at line 17}
+
+test component-missing {a file without [Component] fails} -body {
+    thrupad::read_ibs [edited no_component {\[Component\].*?(?=\|\n\[Model\])} {}]
+} -returnCodes error -match glob -result {*/no_component.ibs: the file has no \[Component\]}
+
+test component-late {[Manufacturer] ahead of any [Component] fails} -body {
+    thrupad::read_ibs [garbled component_late {^\[Component\].*\n} {}]
+} -returnCodes error -match glob -result {*/component_late.ibs:17: \[Manufacturer\] comes before any \[Component\]}
+
+test component-no-name {a [Component] without a name fails} -body {
+    thrupad::read_ibs [garbled component_name {^\[Component\].*$} {[Component]}]
+} -returnCodes error -match glob -result {*/component_name.ibs:17: \[Component\] has no name}
+
+test component-no-kit {a [Manufacturer] that names no kit fails} -body {
+    thrupad::read_ibs [garbled no_kit {^(\[Manufacturer\]\s+).*$} {\1IHP Open PDK}]
+} -returnCodes error -match glob -result {*/no_kit.ibs:18: \[Manufacturer\] of sg13g2_io does not name the kit}
+
+# file header
+
+test header-no-version {a file without [IBIS Ver] fails} -body {
+    thrupad::read_ibs [garbled no_version {^\[IBIS Ver\].*\n} {}]
+} -returnCodes error -match glob -result {*/no_version.ibs: keyword \[IBIS Ver\] is missing}
+
+test header-text-after-end {text on the [End] line fails} -body {
+    thrupad::read_ibs [garbled end_text {^\[End\]$} {[End] of file}]
+} -returnCodes error -match glob -result {*/end_text.ibs:154: unexpected text after \[End\]}
+
+test model-no-type {a model without Model_type fails} -body {
+    thrupad::read_ibs [garbled no_type {^Model_type.*\n} {}]
+} -returnCodes error -match glob -result {*/no_type.ibs:29: \[Model\] sg13g2_IOPadOut16mA has no Model_type}
+
+# C_comp
+
+test ccomp-typ-na {a C_comp that is NA in typ fails} -body {
+    thrupad::read_ibs [garbled ccomp_na {^C_comp(\s+)\S+} {C_comp\1NA}]
+} -returnCodes error -match glob -result {*/ccomp_na.ibs:32: C_comp is NA in column typ}
+
+test ccomp-zero {a C_comp of zero fails} -body {
+    thrupad::read_ibs [garbled ccomp_zero {^C_comp(\s+)\S+} {C_comp\10}]
+} -returnCodes error -match glob -result {*/ccomp_zero.ibs:32: C_comp 0 in column typ is not positive}
+
+test ccomp-negative-max {a negative C_comp in column max fails} -body {
+    thrupad::read_ibs [garbled ccomp_negative {^(C_comp\s+\S+\s+NA\s+)NA$} {\1-1f}]
+} -returnCodes error -match glob -result {*/ccomp_negative.ibs:32: C_comp -1f in column max is not positive}
+
+test ccomp-small-accepted {a C_comp of 1 fF reads} -body {
+    dict get [thrupad::read_ibs [garbled ccomp_small {^C_comp(\s+)\S+} {C_comp\11f}]] models sg13g2_IOPadOut16mA c_comp
+} -result {typ 1e-15}
+
+test ccomp-missing {a complete file without C_comp fails} -body {
+    thrupad::read_ibs [garbled ccomp_missing {^C_comp.*\n} {}]
+} -returnCodes error -match glob -result {*/ccomp_missing.ibs:29: \[Model\] sg13g2_IOPadOut16mA of Model_type Output has no C_comp}
+
+# voltage range
+
+test vrange-missing {a model without [Voltage Range] fails} -body {
+    thrupad::read_ibs [garbled vrange_missing {^\[Voltage Range\].*\n} {}]
+} -returnCodes error -match glob -result {*/vrange_missing.ibs:29: \[Model\] sg13g2_IOPadOut16mA has no \[Voltage Range\]}
+
+test vrange-typ-na {a [Voltage Range] that is NA in typ fails} -body {
+    thrupad::read_ibs [garbled vrange_na {^(\[Voltage Range\]\s+)3.3} {\1NA}]
+} -returnCodes error -match glob -result {*/vrange_na.ibs:34: \[Voltage Range\] is NA in column typ}
+
+test vrange-zero {a [Voltage Range] of zero in typ fails} -body {
+    thrupad::read_ibs [garbled vrange_zero {^(\[Voltage Range\]\s+)3.3} {\10}]
+} -returnCodes error -match glob -result {*/vrange_zero.ibs:34: \[Voltage Range\] 0 in column typ is not positive}
+
+test vrange-small-accepted {a [Voltage Range] of 1 mV reads} -body {
+    dict get [thrupad::read_ibs [garbled vrange_small {^(\[Voltage Range\]\s+)3.3} {\11m}]] \
+        models sg13g2_IOPadOut16mA corners typ vio
+} -result 0.001
+
+# numbers, model types and versions
+
+test number-largest-accepted {the largest double parses} -body {
+    thrupad::ibis_value 1.7976931348623157e308 A here:3
+} -result 1.7976931348623157e+308
+
+test number-not-finite {a number beyond the double range fails} -body {
+    thrupad::ibis_value 1e309 A here:3
+} -returnCodes error -result {here:3: '1e309' is not a finite number}
+
+test number-not-finite-file {a number beyond the double range in a table fails with its line} -body {
+    thrupad::read_ibs [garbled infinite {^-3.3(\s+)-52.5198m} {-3.3\11e400}]
+} -returnCodes error -match glob -result {*/infinite.ibs:38: '1e400' is not a finite number}
+
+test model-type-unknown {a Model_type that is no IBIS type fails} -body {
+    thrupad::read_ibs [garbled type_unknown {^Model_type(\s+)Output$} {Model_type\1Driver}]
+} -returnCodes error -match glob -result {*/type_unknown.ibs:30: Model_type Driver is not one that this reader knows (Input, Output, 3-state, I/O)}
+
+test model-type-unread {an IBIS Model_type that the pads do not use fails} -body {
+    thrupad::read_ibs [garbled type_unread {^Model_type(\s+)Output$} {Model_type\1Open_drain}]
+} -returnCodes error -match glob -result {*/type_unread.ibs:30: Model_type Open_drain is not one that this reader knows (*)}
+
+test version-unknown {an [IBIS Ver] that the reader does not know fails} -body {
+    thrupad::read_ibs [garbled version {^(\[IBIS Ver\]\s+)5.0$} {\17.2}]
+} -returnCodes error -match glob -result {*/version.ibs:8: \[IBIS Ver\] '7.2' is not a version that this reader knows (5.0)}
+
+# files written with some of the table sets
+
+test subset-keys-cover-sets {every table set names the model keys that it writes} -body {
+    expr {[lsort [dict keys $thrupad::set_keys]] eq [lsort $thrupad::table_sets]}
+} -result 1
+
+test subset-note {the header line names what a subset lacks, and all sets need none} -body {
+    list [thrupad::subset_note {iv ccomp}] [thrupad::subset_note {ccomp iv}] \
+        [thrupad::subset_note iv] [thrupad::subset_note ccomp]
+} -result {{} {} {not complete IBIS: written with -tables iv, without C_comp} {not complete IBIS: written with -tables ccomp, without [Pulldown], [Pullup], [GND Clamp], [POWER Clamp]}}
+
+test subset-note-unknown {an unknown table set fails} -body {
+    thrupad::subset_note {iv vt}
+} -returnCodes error -result {unknown table set 'vt': known sets are iv, ccomp}
+
+test subset-note-empty {no table set fails} -body {
+    thrupad::subset_note {}
+} -returnCodes error -result {no table set named: known sets are iv, ccomp}
+
+test subset-iv-accepted {a file written with -tables iv reads without C_comp and writes back the same text} -body {
+    set path [subset_file iv iv c_comp]
+    set read [thrupad::read_ibs $path]
+    set models [lmap cell [dict keys [dict get $read models]] {dict get $read models $cell}]
+    list [dict get $read file tables] [model_keys [lindex $models 0]] \
+        [expr {[thrupad::ibis_text $models [dict get $read file]] eq [thrupad::read_file $path]}]
+} -result {iv {pulldown pullup} 1}
+
+test subset-ccomp-accepted {a file written with -tables ccomp reads without I-V tables} -body {
+    set read [thrupad::read_ibs [subset_file ccomp ccomp {pulldown pullup}]]
+    list [dict get $read file tables] [model_keys [dict get $read models sg13g2_IOPadOut16mA]]
+} -result {ccomp c_comp}
+
+test subset-line-missing {a file without C_comp whose header line is gone fails} -body {
+    set path [subset_file line_missing iv c_comp]
+    write_text $path [regsub -line {^\| not complete IBIS.*\n} [thrupad::read_file $path] {}]
+    thrupad::read_ibs $path
+} -returnCodes error -match glob -result {*/line_missing.ibs:29: \[Model\] sg13g2_IOPadOut16mA of Model_type Output has no C_comp}
+
+test subset-holds-lacked {a model that holds what the header line says the file lacks fails} -body {
+    thrupad::read_ibs [subset_file holds iv {}]
+} -returnCodes error -match glob -result {*/holds.ibs:30: \[Model\] sg13g2_IOPadOut16mA holds C_comp, which the header says the file lacks}
+
+test subset-line-garbled {a header line that does not fit its table sets fails} -body {
+    set path [subset_file garbled_line iv c_comp]
+    write_text $path [string map {{without C_comp} {without C_pkg}} [thrupad::read_file $path]]
+    thrupad::read_ibs $path
+} -returnCodes error -match glob -result {*/garbled_line.ibs:7: header line does not fit the table sets it names, expected '| not complete IBIS: written with -tables iv, without C_comp'}
+
+test subset-line-unknown-set {a header line that names an unknown table set fails} -body {
+    set path [subset_file unknown_set iv c_comp]
+    write_text $path [string map {{-tables iv,} {-tables vt,}} [thrupad::read_file $path]]
+    thrupad::read_ibs $path
+} -returnCodes error -match glob -result {*/unknown_set.ibs:7: unknown table set 'vt': known sets are iv, ccomp}
+
+# monotonic stretches
+
+test reversals-rising {a rising table has no reversal} -body {
+    thrupad::reversals {{-1 -2} {0 0} {1 0} {2 5}}
+} -result {}
+
+test reversals-dip {a table with one dip gives that stretch and its size} -body {
+    thrupad::reversals {{0 0} {1 2} {2 1.5} {3 1} {4 3}}
+} -result {{1 3 1}}
+
+test reversals-falling {a falling table reports its rise} -body {
+    thrupad::reversals {{0 0} {1 -2} {2 -1} {3 -3}}
+} -result {{1 2 1}}
+
+test reversals-last-interval {a dip in the last interval is reported} -body {
+    thrupad::reversals {{0 0} {1 1} {2 2} {3 1.75}}
+} -result {{2 3 0.25}}
+
+test reversals-empty {an empty table fails} -body {
+    thrupad::reversals {}
+} -returnCodes error -result {reversals: 0 points, at least 2 are needed}
+
+test reversals-garbled {a point that is no number fails} -body {
+    thrupad::reversals {{0 0} {1 1m}}
+} -returnCodes error -result {reversals: '1 1m' is not a voltage and a current}
+
+test reversals-unsorted {voltages that do not rise fail} -body {
+    thrupad::reversals {{0 0} {0 1}}
+} -returnCodes error -result {reversals: voltage 0 does not rise}
+
+test report-prints {the report names a subset and each reversal} -body {
+    set model [out16_model]
+    dict set model pulldown typ {{-1 -0.01} {0 -0.02} {1 0.01}}
+    dict unset model c_comp
+    thrupad::report_ibs [thrupad::write_ibs_file [list $model] [file join [scratch reader_report] report.ibs] ihp-sg13g2 iv]
+    return
+} -output "thrupad: report.ibs is not complete IBIS: written with -tables iv, without C_comp\nthrupad: sg13g2_IOPadOut16mA \[Pulldown\] typ is not monotonic from -1 V to 0 V, reversal 10mA\n"
+
+# every table set option, through ngspice and the cache
+
+test write-read-each-option {write_ibs writes a file that read_ibs reads under each -tables option} -body {
+    test_kit
+    set folder [scratch reader_options]
+    set result {}
+    foreach option [table_set_options] {
+        set path [thrupad::write_ibs -cells $cells -out [file join $folder [join $option _].ibs] -jobs 2 -tables $option]
+        set read [thrupad::read_ibs $path]
+        lappend result $option [dict get $read file tables]
+        dict for {cell model} [dict get $read models] {
+            lappend result [model_keys $model]
+        }
+    }
+    set result
+} -result {iv iv {pulldown pullup} {pulldown pullup gnd_clamp power_clamp} ccomp ccomp c_comp c_comp {iv ccomp} {iv ccomp} {pulldown pullup c_comp} {pulldown pullup gnd_clamp power_clamp c_comp}}
+
+cleanupTests
