@@ -77,6 +77,12 @@ The IBIS rules in the table were read in the I-V table usage rules of IBIS 3.2 a
    * - Model_type other than Input, Output, 3-state or I/O
      - error
      - The reader handles the types of the sg13g2_io pads only.
+   * - [IBIS Ver] missing, or after another keyword
+     - error
+     - IBIS requires [IBIS Ver] as the first keyword of a file.
+   * - a file header keyword ([File Name], [Date] and the like) twice
+     - error
+     - The reader's rule, because the second would hide the first.
    * - [IBIS Ver] other than 5.0
      - error
      - The reader knows the rules of the version that the writer writes.

@@ -288,7 +288,7 @@ proc thrupad::read_ibs {path} {
     }
     set reader [dict create path $path line 0 started 0 ended 0 section {} \
         file [dict create tables $table_sets] components {} component {} pins {} \
-        models {} model_lines {} model {} seen {} table {}]
+        models {} model_lines {} model {} seen {} table {} header_lines {}]
 
     foreach line [split [read_file $path] \n] {
         dict incr reader line
@@ -347,6 +347,11 @@ proc thrupad::read_keyword {reader_name keyword rest where} {
     }
     if {!$in_model && $keyword ni $file_keywords} {
         error "$where: unknown keyword \[$keyword\]"
+    }
+
+    # IBIS puts [IBIS Ver] ahead of every other keyword
+    if {![dict exists $reader file ibis_ver] && $keyword ne "ibis ver"} {
+        error "$where: \[$keyword\] comes before \[IBIS Ver\], which must be the first keyword"
     }
 
     # close the open table and model
@@ -411,6 +416,10 @@ proc thrupad::read_row {reader_name fields where} {
 proc thrupad::read_header_keyword {reader_name keyword rest where} {
     upvar 1 $reader_name reader
     variable ibis_versions
+    if {[dict exists $reader header_lines $keyword]} {
+        error "$where: \[$keyword\] appears twice, first at line [dict get $reader header_lines $keyword]"
+    }
+    dict set reader header_lines $keyword [dict get $reader line]
     switch -- $keyword {
         {ibis ver} {
             if {$rest ni $ibis_versions} {

@@ -223,9 +223,19 @@ test component-no-kit {a [Manufacturer] that names no kit fails} -body {
 
 # file header
 
-test header-no-version {a file without [IBIS Ver] fails} -body {
+test header-no-version {a file without [IBIS Ver] fails at its first keyword} -body {
     thrupad::read_ibs [garbled no_version {^\[IBIS Ver\].*\n} {}]
-} -returnCodes error -match glob -result {*/no_version.ibs: keyword \[IBIS Ver\] is missing}
+} -returnCodes error -match glob \
+    -result {*/no_version.ibs:8: \[file name\] comes before \[IBIS Ver\], which must be the first keyword}
+
+test header-version-late {[IBIS Ver] after another keyword fails} -body {
+    thrupad::read_ibs [garbled late_version {^(\[IBIS Ver\].*)\n(\[File Name\].*)$} "\\2\n\\1"]
+} -returnCodes error -match glob \
+    -result {*/late_version.ibs:8: \[file name\] comes before \[IBIS Ver\], which must be the first keyword}
+
+test header-twice {a header keyword given twice fails at the second} -body {
+    thrupad::read_ibs [garbled date_twice {^(\[Date\].*)$} "\\1\n\\1"]
+} -returnCodes error -match glob -result {*/date_twice.ibs:12: \[date\] appears twice, first at line 11}
 
 test header-text-after-end {text on the [End] line fails} -body {
     thrupad::read_ibs [garbled end_text {^\[End\]$} {[End] of file}]
