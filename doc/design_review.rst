@@ -121,7 +121,7 @@ A later review read the changed sections of the architecture (surrogate frames, 
      - A reader that fails on a missing C_comp would crash the ``iv`` bench on the file that the enable_inverted fault builds with ``-tables iv``, and signoff counts a crash as no catch.
      - high
      - ``read_ibs`` reads every file that ``write_ibs`` writes under each ``-tables`` option, and a subset file says in its header which keywords it lacks.
-     - @READER_TEST@ Fault enable_inverted, which signoff catches with tables_iv.
+     - ``tests/reader.test``: write-read-each-option, subset-iv-accepted, subset-line-missing. Fault enable_inverted, which signoff catches with tables_iv.
    * - 17
      - spicelib 1.6.4 rejects ``Vsub sub! 0 0`` in a deck, follows ``.include`` into the same error, and rejects lower-case element names such as ``vvdd``.
      - medium
@@ -137,3 +137,43 @@ A later review read the changed sections of the architecture (surrogate frames, 
      - medium
      - The unseen points are the grid {3.05, 3.15, 3.55} V by {-30, 85, 118} C, and an interval lies between neighbouring training levels.
      - Not built. Comes with rows surrogate_iv and surrogate_vt (``todo:surrogate``).
+
+Review of the landed tree
+-------------------------
+
+A review of the first slice ran all ten pads through extraction and the ``iv`` and ``ccomp`` benches, timed the session pool against bare ngspice, and fed about thirty garbled files to ``read_ibs``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - The kit netlist names the substrate ``sub!`` without ``.global``, so it floats in every instance. On the four pads with a p2c port the operating point came from a transient fallback, the InOut16mA off sweep held a false +0.31 mA, and the ``iv`` bench read 97.5% on IOPadIn.
+     - high
+     - Section ``substrate`` of the overlay library declares ``.global sub!`` and ties it to ground. Every extraction and bench deck reads it with ``.lib`` ahead of the kit.
+     - ``tests/extract.test``: substrate-tie-decks, substrate-tie-input, substrate-tie-inout16. ``tests/bench.test``: bench-substrate-line, bench-substrate-input. All ten pads at typ give iv figures of 0.241% to 0.304% with the tie.
+   * - 21
+     - The session check accepted a log with a singular matrix, failed gmin and source stepping, and a transient fallback operating point.
+     - high
+     - Each of those log lines fails the session with its run folder and log.
+     - ``tests/session.test``: session-floating-node and one case per log pattern.
+   * - 22
+     - The session pipe reached end of file when ngspice started, and the handler's blocking ``close`` stalled the event loop, so freed slots stayed empty and ten pads took 1.48 times the wall time of bare ngspice.
+     - medium
+     - The pipe stays open until ngspice exits and carries its exit status. Each model is built from its session's folder as the session ends, while the others run.
+     - ``tests/session.test``: session-pool-refill, session-hand-over-order, session-status-missing. ``scripts/pool_ratio.tcl`` gives the ratio, 0.977 over six rounds of all ten pads at four jobs.
+   * - 23
+     - ``read_ibs`` returned silently on files that are broken as a whole, such as a table whose voltages turn back, a [Pin] naming a missing model, or a C_comp of zero.
+     - medium
+     - The reader has a procedure per section and checks the whole file. The cases and their basis are listed in ``doc/ibis_reader.rst``.
+     - ``tests/reader.test``.
+   * - 24
+     - The ``ccomp`` bench set ``c2p_en`` and ``c2p`` on every pad that is not an Output, so it failed on IOPadIn, which has neither.
+     - medium
+     - The off state sets only the inputs of the pad's model type.
+     - ``tests/ccomp.test``: deck-input-inputs, deck-io-inputs.

@@ -69,42 +69,42 @@ proc median {values} {
     return [expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
 }
 
-# Extract every cell through the session pool with a fresh cache, then run
-# the same decks bare, and return the wall and CPU times of both
-proc round {kit cells corner jobs scratch} {
-    file delete -force $scratch
+# Extract every cell through the session pool with a fresh cache
+proc pool_run {kit cells corner jobs scratch} {
+    file delete -force [file join $scratch pool]
     set thrupad::build_root [file join $scratch pool]
-
-    # run the pool
     report "pool run"
     lassign [cpu_seconds] own_before children_before
     set start [clock milliseconds]
     if {[catch {thrupad::extract_models $kit $cells $corner {iv ccomp} $jobs} message]} {
         error "pool run failed: $message"
     }
-    set pool_wall [seconds_since $start]
+    set wall [seconds_since $start]
     lassign [cpu_seconds] own_after children_after
-    set pool_own [expr {$own_after - $own_before}]
-    set pool_children [expr {$children_after - $children_before}]
+    report [format "pool wall %.2f s, ngspice CPU %.2f s, tclsh CPU %.2f s" \
+        $wall [expr {$children_after - $children_before}] [expr {$own_after - $own_before}]]
+    return $wall
+}
 
-    # copy the inputs of each run folder
+# Run the same decks bare, as many at once as the pool runs
+proc bare_run {kit cells corner jobs scratch} {
+    file delete -force [file join $scratch bare]
     set folders {}
     set sessions {}
     foreach cell $cells {
         set session [thrupad::pad_session $kit $cell $corner {iv ccomp}]
-        set cached [thrupad::build_dir cache [dict get $session key]]
         set folder [file join $scratch bare $cell]
         file mkdir $folder
-        foreach name {deck.sp .spiceinit overlay.lib} {
-            if {[file exists [file join $cached $name]]} {
-                file copy [file join $cached $name] $folder
-            }
+        foreach {name text} [list deck.sp [dict get $session deck] overlay.lib [dict get $session overlay]] {
+            set channel [open [file join $folder $name] w]
+            puts -nonewline $channel $text
+            close $channel
         }
+        file copy [dict get $kit spiceinit] $folder
         lappend folders $folder
         lappend sessions $session
     }
 
-    # run the copies bare, as many at once as the pool ran
     report "bare run"
     set command {
         jobs=$1
@@ -115,9 +115,8 @@ proc round {kit cells corner jobs scratch} {
     lassign [cpu_seconds] own_before children_before
     set start [clock milliseconds]
     set failed [catch {exec sh -c $command sh $jobs {*}$folders} message]
-    set bare_wall [seconds_since $start]
+    set wall [seconds_since $start]
     lassign [cpu_seconds] own_after children_after
-    set bare_children [expr {$children_after - $children_before}]
     if {$failed} {
         error "bare run failed: $message"
     }
@@ -129,10 +128,20 @@ proc round {kit cells corner jobs scratch} {
             error "bare run in $folder failed: $problem"
         }
     }
+    report [format "bare wall %.2f s, ngspice CPU %.2f s" $wall [expr {$children_after - $children_before}]]
+    return $wall
+}
 
-    report [format "pool wall %.2f s, ngspice CPU %.2f s, tclsh CPU %.2f s" \
-        $pool_wall $pool_children $pool_own]
-    report [format "bare wall %.2f s, ngspice CPU %.2f s" $bare_wall $bare_children]
+# Run both, the pool first in odd rounds and the bare decks first in even ones,
+# so that neither always meets a cold file cache
+proc round {number kit cells corner jobs scratch} {
+    if {$number % 2} {
+        set pool_wall [pool_run $kit $cells $corner $jobs $scratch]
+        set bare_wall [bare_run $kit $cells $corner $jobs $scratch]
+    } else {
+        set bare_wall [bare_run $kit $cells $corner $jobs $scratch]
+        set pool_wall [pool_run $kit $cells $corner $jobs $scratch]
+    }
     return [list $pool_wall $bare_wall]
 }
 
@@ -148,7 +157,7 @@ set pool_walls {}
 set bare_walls {}
 for {set number 1} {$number <= $repeat} {incr number} {
     report "round $number of $repeat"
-    if {[catch {round $kit $cells $corner $jobs $scratch} walls]} {
+    if {[catch {round $number $kit $cells $corner $jobs $scratch} walls]} {
         puts stderr "pool_ratio: $walls"
         exit 1
     }

@@ -261,7 +261,6 @@ proc thrupad::pairs {xs ys} {
 
 # Extract the models of several cells at one corner, sharing the session pool
 proc thrupad::extract_models {kit cells corner tables jobs} {
-    variable driver_states
     variable table_sets
     if {![llength $tables]} {
         error "no table set asked for: known sets are [join $table_sets {, }]"
@@ -271,37 +270,49 @@ proc thrupad::extract_models {kit cells corner tables jobs} {
             error "unknown table set '$table': known sets are [join $table_sets {, }]"
         }
     }
-    set values [corner $corner]
     set sessions {}
     foreach cell $cells {
         lappend sessions [pad_session $kit $cell $corner $tables]
     }
-    set folders [run_sessions $sessions $jobs]
 
+    # build each model as its session ends, while the others run
+    variable built
+    array unset built
+    run_sessions $sessions $jobs [list thrupad::build_model $kit $cells $corner $tables]
     set models {}
-    foreach cell $cells folder $folders {
-        set pad [pad $kit $cell]
-        set vio [dict get $values vio]
-        set model [dict create \
-            cell $cell \
-            model_type [dict get $pad type] \
-            kit [dict get $kit name] \
-            corners [dict create $corner $values]]
-        if {"iv" in $tables} {
-            set sweeps {}
-            foreach state [dict keys [dict get $driver_states [dict get $pad type]]] {
-                dict set sweeps $state [iv_state $folder $state $vio]
-            }
-            dict for {name points} [iv_tables [dict get $pad type] $sweeps $vio] {
-                dict set model $name $corner $points
-            }
-        }
-        if {"ccomp" in $tables} {
-            dict set model c_comp $corner [ccomp_value $folder [ccomp_states $pad]]
-        }
-        dict set models $cell $model
+    for {set index 0} {$index < [llength $cells]} {incr index} {
+        dict set models [lindex $cells $index] $built($index)
     }
+    array unset built
     return $models
+}
+
+# Model of one cell from its finished session
+proc thrupad::build_model {kit cells corner tables index folder} {
+    variable driver_states
+    variable built
+    set cell [lindex $cells $index]
+    set values [corner $corner]
+    set pad [pad $kit $cell]
+    set vio [dict get $values vio]
+    set model [dict create \
+        cell $cell \
+        model_type [dict get $pad type] \
+        kit [dict get $kit name] \
+        corners [dict create $corner $values]]
+    if {"iv" in $tables} {
+        set sweeps {}
+        foreach state [dict keys [dict get $driver_states [dict get $pad type]]] {
+            dict set sweeps $state [iv_state $folder $state $vio]
+        }
+        dict for {name points} [iv_tables [dict get $pad type] $sweeps $vio] {
+            dict set model $name $corner $points
+        }
+    }
+    if {"ccomp" in $tables} {
+        dict set model c_comp $corner [ccomp_value $folder [ccomp_states $pad]]
+    }
+    set built($index) $model
 }
 
 # Write the tables of one corner as plain text, one file per table

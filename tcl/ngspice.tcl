@@ -47,8 +47,10 @@ proc thrupad::session {kit label template values outputs {overlay ""}} {
         key [cache_key $kit $text $overlay]]
 }
 
-# Run sessions, up to jobs at once, and return their cache folders in order
-proc thrupad::run_sessions {sessions {jobs 0}} {
+# Run sessions, up to jobs at once, and return their cache folders in order.
+# Each finished session's folder is handed to the command prefix done, if given,
+# while the other sessions run on.
+proc thrupad::run_sessions {sessions {jobs 0} {done {}}} {
     variable pool
     if {$jobs <= 0} {
         set jobs [core_count]
@@ -59,6 +61,7 @@ proc thrupad::run_sessions {sessions {jobs 0}} {
     set pool(total) $total
     set pool(running) 0
     set pool(failures) {}
+    set pool(finished) {}
     set folders {}
 
     # take cache hits first
@@ -68,6 +71,7 @@ proc thrupad::run_sessions {sessions {jobs 0}} {
         set folder [build_dir cache [dict get $session key]]
         if {[file exists [file join $folder complete]]} {
             set pool(result,$index) $folder
+            lappend pool(finished) $index
             incr pool(done)
             progress "\[$pool(done)/$total\] [dict get $session label]: cached"
         } else {
@@ -76,12 +80,22 @@ proc thrupad::run_sessions {sessions {jobs 0}} {
         incr index
     }
 
-    # start sessions as slots free up
-    while {[llength $waiting] || $pool(running)} {
+    # start sessions as slots free up, and hand on one finished session at a
+    # time in between, so that a freed slot never waits for the hand-over
+    while {[llength $waiting] || $pool(running) || [llength $pool(finished)]} {
         while {$pool(running) < $jobs && [llength $waiting] && ![llength $pool(failures)]} {
             lassign [lindex $waiting 0] index session
             set waiting [lrange $waiting 1 end]
             start_session $index $session
+        }
+        if {[llength $pool(finished)]} {
+            set index [lindex $pool(finished) 0]
+            set pool(finished) [lrange $pool(finished) 1 end]
+            if {$done ne "" && ![llength $pool(failures)]
+                    && [catch {{*}$done $index $pool(result,$index)} message]} {
+                lappend pool(failures) "session [dict get [lindex $sessions $index] label]: $message"
+            }
+            continue
         }
         if {$pool(running)} {
             vwait thrupad::pool(running)
@@ -166,6 +180,7 @@ proc thrupad::session_readable {channel index session run} {
         progress "\[$pool(done)/$pool(total)\] $label: FAILED after [format %.1f $seconds] s"
     } else {
         set pool(result,$index) $result
+        lappend pool(finished) $index
         incr pool(done)
         set memory [session_memory [file join $result ngspice.log]]
         progress "\[$pool(done)/$pool(total)\] $label: done in [format %.1f $seconds] s, $memory"

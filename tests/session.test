@@ -146,6 +146,33 @@ test session-pool-refill {a freed slot is refilled while the long session runs} 
         [lmap label {{short 1} {short 2} {short 3}} {expr {[dict get $finished $label] < $long}}]
 } -result {{{short 1} {short 2} {short 3} long} 1 {1 1 1}}
 
+# record each hand-over of a finished session
+proc hand_over {index folder} {
+    lappend ::handed $index
+}
+
+test session-hand-over-order {each session is handed over as it ends, before the long one ends} -body {
+    set ::handed {}
+    set sessions [list [fake_session "hand 1" 0.2] [fake_session "hand long" 1.5] [fake_session "hand 2" 0.2]]
+    with_path [fake_ngspice] {
+        thrupad::run_sessions $sessions 2 hand_over
+    }
+    set first $::handed
+    set ::handed {}
+    with_path [fake_ngspice] {
+        thrupad::run_sessions $sessions 2 hand_over
+    }
+    list $first $::handed
+} -result {{0 2 1} {0 1 2}}
+
+test session-hand-over-error {an error in the hand-over fails the run with the session's label} -body {
+    with_path [fake_ngspice] {
+        thrupad::run_sessions [list [fake_session "hand broken" 0]] 1 {apply {{index folder} {
+            error "no tables in $index"
+        }}}
+    }
+} -returnCodes error -result {session hand broken: no tables in 0}
+
 test session-exit-status {a non-zero exit status fails the session} -body {
     with_path [fake_ngspice] {
         thrupad::run_sessions [list [fake_session "exit 3" 0 "status 3"]] 1
