@@ -33,5 +33,11 @@ with its gate at 0 V turns on once the pad is a threshold below ground, and
 from about -2.25 V down its current grows faster than that of the finger
 with its gate at 3.3 V.
 
-The table is therefore written as extracted. Making it monotonic would move
+The 16 mA and 30 mA pads of the 3-state and I/O kinds show the same stretch in
+their [Pulldown] at typ, from -3.3 V to -2.31 V (1.09 mA) and from -3.3 V to
+-2.24 V (2.06 mA), as ``write_ibs`` printed for all ten pads. The finger study
+was run on the 4 mA driver only. The I/O pads give the same stretches as the
+3-state pads of the same strength.
+
+The tables are therefore written as extracted. Making it monotonic would move
 current between states and break the sum that the ``iv`` bench checks.

@@ -56,6 +56,8 @@ An Output pad cannot be put in three-state, so its driving tables keep the clamp
 
 Only the typ column has landed.
 
+`write_ibs` reads every file back with `read_ibs` after writing it, and prints each stretch of a table whose current turns back, which the IBIS golden parser would warn about. The 3-state and I/O pads have one such stretch in [Pulldown] below -2.2 V, and `doc/iv_tables.rst` shows that it belongs to the driver transistors. A file written with `-tables iv` or `-tables ccomp` lacks keywords that IBIS requires, so it carries a header line that says so and `write_ibs` prints that it is not complete IBIS. `doc/ibis_reader.rst` lists what the reader accepts and refuses.
+
 C_comp is the mean over the swing of the small-signal pad capacitance, from an AC analysis at 1 MHz at 21 pad biases from 0 to Vcc. It is taken with the driver off on a 3-state pad, and on an Output pad, which cannot be turned off, as the average of the driver holding low and holding high.
 
 ## Peer readers
