@@ -28,7 +28,7 @@ The package is found through `auto_path`. Add the repository root to it, or set 
 |---|---|
 | `thrupad::kit ihp-sg13g2 ?-netlist FILE?` | loads the kit; `-netlist` names another pad netlist, such as a modified copy |
 | `thrupad::extract -cell C ?-corner typ? ?-out DIR? ?-jobs N? ?-tables iv?` | a model dict; `-out` also writes each table as text into DIR |
-| `thrupad::write_ibs -cells LIST -out FILE ?-jobs N?` | extracts every cell at every landed corner and writes one IBIS file |
+| `thrupad::write_ibs -cells LIST -out FILE ?-jobs N? ?-tables LIST?` | extracts every cell at every landed corner, writes one IBIS file and reads it back |
 | `thrupad::read_ibs FILE` | a dict of the file's header fields and its model dicts |
 
 `thrupad::kit` fails on an unknown kit name with the list of known kits, and on an unset `PDK_ROOT`. Sessions run in `build/runs/` under the current folder, up to `-jobs N` at once (default: the number of cores), and print one line per finished session with its own time and ngspice's peak memory. A session that fails raises an error that names its run folder and log, and nothing of it is cached. A session fails on a non-zero exit, on an error line in its log, and also when ngspice reports a singular matrix, failed gmin or source stepping, or an operating point reached only by its transient fallback, because ngspice carries on after those and exits 0.
