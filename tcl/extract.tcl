@@ -259,17 +259,22 @@ proc thrupad::pairs {xs ys} {
     return $points
 }
 
-# Extract the models of several cells at one corner, sharing the session pool
-proc thrupad::extract_models {kit cells corner tables jobs} {
+# Fail on an empty or unknown list of table sets
+proc thrupad::check_table_sets {tables} {
     variable table_sets
     if {![llength $tables]} {
-        error "no table set asked for: known sets are [join $table_sets {, }]"
+        error "no table set named: known sets are [join $table_sets {, }]"
     }
     foreach table $tables {
         if {$table ni $table_sets} {
             error "unknown table set '$table': known sets are [join $table_sets {, }]"
         }
     }
+}
+
+# Extract the models of several cells at one corner, sharing the session pool
+proc thrupad::extract_models {kit cells corner tables jobs} {
+    check_table_sets $tables
     set sessions {}
     foreach cell $cells {
         lappend sessions [pad_session $kit $cell $corner $tables]

@@ -232,14 +232,7 @@ proc thrupad::subset_note {tables} {
     variable table_sets
     variable set_keys
     variable key_names
-    if {![llength $tables]} {
-        error "no table set named: known sets are [join $table_sets {, }]"
-    }
-    foreach set $tables {
-        if {$set ni $table_sets} {
-            error "unknown table set '$set': known sets are [join $table_sets {, }]"
-        }
-    }
+    check_table_sets $tables
 
     # name the missing keywords in the order of the sets
     set written {}
