@@ -409,10 +409,7 @@ proc thrupad::read_row {reader_name fields where} {
 proc thrupad::read_header_keyword {reader_name keyword rest where} {
     upvar 1 $reader_name reader
     variable ibis_versions
-    if {[dict exists $reader header_lines $keyword]} {
-        error "$where: \[$keyword\] appears twice, first at line [dict get $reader header_lines $keyword]"
-    }
-    dict set reader header_lines $keyword [dict get $reader line]
+    note_once reader "\[$keyword\]" $where header_lines
     switch -- $keyword {
         {ibis ver} {
             if {$rest ni $ibis_versions} {
@@ -498,15 +495,18 @@ proc thrupad::start_model {reader_name cell where} {
     dict set reader seen {}
 }
 
-# Keywords and parameters may appear once in a model
-proc thrupad::note_once {reader_name name where} {
+# Keywords and parameters may appear once in a model, and header keywords once in the file
+proc thrupad::note_once {reader_name name where {registry seen}} {
     upvar 1 $reader_name reader
     set key [string tolower $name]
-    if {[dict exists $reader seen $key]} {
-        error "$where: $name appears twice in \[Model\] [dict get $reader model cell],\
-            first at line [dict get $reader seen $key]"
+    set place ""
+    if {$registry eq "seen"} {
+        set place " in \[Model\] [dict get $reader model cell]"
     }
-    dict set reader seen $key [dict get $reader line]
+    if {[dict exists $reader $registry $key]} {
+        error "$where: $name appears twice$place, first at line [dict get $reader $registry $key]"
+    }
+    dict set reader $registry $key [dict get $reader line]
 }
 
 # Model_type, Polarity, Enable and C_comp
