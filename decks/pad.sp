@@ -10,8 +10,10 @@ VIOVDD iovdd 0 @VIO@
 * driver inputs and input load
 @DRIVERS@
 
-* pad source; current into the pad is -i(vpad)
-VPAD pad 0 dc 0 ac 1
+* pad source behind the fixture resistor; current into the pad is -i(vpad)
+* RFIX is 1 uohm in the sweeps and the fixture's 50 ohm in the transients
+VPAD fix 0 dc 0 ac 1
+RFIX pad fix 1u
 
 @INSTANCE@
 
@@ -20,7 +22,7 @@ set num_threads=1
 set norefvalue
 set wr_singlescale
 set wr_vecnames
-save i(vpad)
+save i(vpad) v(pad)
 @MEASUREMENTS@
 rusage space
 .endc

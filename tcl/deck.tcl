@@ -30,10 +30,43 @@ proc thrupad::deck {template values} {
 proc thrupad::deck_libraries {kit corner} {
     set models [dict get $kit models]
     set sections [thrupad::corner $corner]
-    set lines [list ".lib overlay.lib substrate"]
+    set lines [list ".lib overlay.lib substrate" ".lib overlay.lib diodes"]
     foreach {file key} {cornerMOSlv.lib mos cornerMOShv.lib mos cornerRES.lib res cornerDIO.lib dio} {
         lappend lines ".lib [file join $models $file] [dict get $sections $key]"
     }
+    return [join $lines \n]
+}
+
+# Copy of the kit's diodes.lib with the darea transit time set to zero
+#
+# With the kit's 0.7 us transit time every output-pad transient stops with
+# "Timestep too small" or crawls at femtosecond steps in ngspice 45. The diodes
+# stay at or below zero bias while the pad swings between the rails, so the
+# diffusion charge that tt sets does not enter the tables.
+proc thrupad::diode_overlay {kit} {
+    set path [file join [dict get $kit models] diodes.lib]
+    if {![file exists $path]} {
+        error "the kit has no diode library $path"
+    }
+    set lines [split [read_file $path] \n]
+    set found {}
+    set index 0
+    foreach line $lines {
+        if {[regexp -nocase {^\s*\.model\s+darea\s} $line]} {
+            lappend found $index
+        }
+        incr index
+    }
+    if {[llength $found] != 1} {
+        error "$path: [llength $found] .MODEL darea lines, expected exactly one"
+    }
+    set index [lindex $found 0]
+    set line [lindex $lines $index]
+    set count [regsub -nocase {(\s)tt\s*=\s*[-+0-9.eE]+} $line {\1tt=0} line]
+    if {$count != 1} {
+        error "$path: the darea model line holds $count transit times, expected exactly one"
+    }
+    lset lines $index $line
     return [join $lines \n]
 }
 
@@ -42,17 +75,22 @@ proc thrupad::deck_libraries {kit corner} {
 # The kit netlist names the substrate sub! without a .global line, so every
 # subcircuit instance would get a floating node of its own. Section substrate
 # makes it global and ties it to ground. It sits in a .lib section because
-# spicelib rejects a deck line that names sub!.
-proc thrupad::overlay_library {} {
-    return [join {
-        "* thru-pad overlay library"
-        ""
-        "* substrate tie"
-        ".lib substrate"
-        ".global sub!"
-        "VSUB sub! 0 0"
-        ".endl substrate"
-    } \n]\n
+# spicelib rejects a deck line that names sub!. Section diodes comes ahead of
+# the kit's corner libraries, and ngspice keeps the first definition.
+proc thrupad::overlay_library {kit} {
+    return [join [list \
+        "* thru-pad overlay library" \
+        "" \
+        "* substrate tie" \
+        ".lib substrate" \
+        ".global sub!" \
+        "VSUB sub! 0 0" \
+        ".endl substrate" \
+        "" \
+        "* kit diode models, darea transit time zero" \
+        ".lib diodes" \
+        [string trimright [diode_overlay $kit] \n] \
+        ".endl diodes"] \n]\n
 }
 
 proc thrupad::read_file {path} {

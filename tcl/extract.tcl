@@ -12,7 +12,17 @@ namespace eval thrupad {
     variable ccomp_biases 21
     variable ccomp_frequency 1e6
 
-    variable table_sets {iv ccomp}
+    # waveforms: fixture, c2p edge, window, steps, settling band, table end and placement
+    variable vt_fixture 50.0
+    variable vt_edge 50e-12
+    variable vt_window 15e-9
+    variable vt_step 5e-12
+    variable vt_settle 1e-3
+    variable vt_margin 1.2
+    variable vt_tolerance 2e-4
+    variable vt_rows 1000
+
+    variable table_sets {iv ccomp vt}
 
     # driver states of each model type: c2p_en and c2p, as 0 or 1
     variable driver_states {
@@ -33,11 +43,13 @@ proc thrupad::instance_line {pad cell} {
     return "$line $cell"
 }
 
-proc thrupad::driver_lines {pad} {
+# c2p holds its dc value in the sweeps, and its edge from t = 0 in transients
+proc thrupad::driver_lines {pad vcore} {
+    variable vt_edge
     set lines {}
     set ports [dict get $pad ports]
     if {"c2p" in $ports} {
-        lappend lines "VC2P c2p 0 0"
+        lappend lines "VC2P c2p 0 dc 0 pwl(0 0 [format %.12g $vt_edge] $vcore)"
     }
     if {"c2p_en" in $ports} {
         lappend lines "VEN c2p_en 0 0"
@@ -112,6 +124,59 @@ proc thrupad::ccomp_sweeps {pad vcore vio} {
     return [list [join $lines \n] $outputs]
 }
 
+# Waveform fixtures of every driving pad, in table order: Vf = 0, then Vf = Vcc
+proc thrupad::vt_fixtures {vio} {
+    return [list 0 0.0 vcc $vio]
+}
+
+# Waveform part: one transient per edge and fixture, into 50 ohm
+#
+# Each transient stops after four times the steps that its window needs, and
+# a run that ends short says "stuck" and ends the session. A crawling run,
+# as the kit's own darea diode gives, thus fails instead of hanging.
+proc thrupad::vt_sweeps {pad vcore vio} {
+    variable vt_fixture
+    variable vt_edge
+    variable vt_window
+    variable vt_step
+    set lines {}
+    set outputs {}
+    if {[dict get $pad type] eq "Input"} {
+        return [list "" {}]
+    }
+    set edge [format %.12g $vt_edge]
+    set limit [expr {int(ceil(4.0 * $vt_window / $vt_step))}]
+    set window [format %.12g $vt_window]
+    set step [format %.12g $vt_step]
+    set ports [dict get $pad ports]
+    foreach {direction from to} [list rising 0 $vcore falling $vcore 0] {
+        foreach {name voltage} [vt_fixtures $vio] {
+            set voltage [format %.6g $voltage]
+            set file vt_${direction}_$name.txt
+            lappend lines "* $direction edge into $vt_fixture ohm to $voltage V"
+            if {"c2p_en" in $ports} {
+                lappend lines "alter VEN dc=$vcore"
+            }
+            lappend lines \
+                "alter @VC2P\[pwl\] = \[ 0 $from $edge $to \]" \
+                "alter RFIX = $vt_fixture" \
+                "alter VPAD dc=$voltage" \
+                "stop after $limit" \
+                "tran 1p $window 0 $step" \
+                "let reached = time\[length(time) - 1\]" \
+                "if reached < [format %.12g [expr {$vt_window * (1.0 - 1e-9)}]]" \
+                "echo stuck: $direction edge into $voltage V ended at \$&reached s of $window s" \
+                "quit" \
+                "end" \
+                "wrdata $file v(pad)" \
+                "destroy all"
+            dict set outputs $file [dict create rows 2 stop $vt_window]
+        }
+    }
+    lappend lines "alter RFIX = 1u" "alter VPAD dc=0"
+    return [list [join $lines \n] $outputs]
+}
+
 # One session per cell and corner, holding every measurement asked for
 proc thrupad::pad_session {kit cell corner tables} {
     set pad [pad $kit $cell]
@@ -120,7 +185,13 @@ proc thrupad::pad_session {kit cell corner tables} {
     set vcore [dict get $values vdd]
     set parts {}
     set outputs {}
-    foreach table $tables {
+
+    # measure in the fixed order of the sets, whatever order was asked for
+    variable table_sets
+    foreach table $table_sets {
+        if {$table ni $tables} {
+            continue
+        }
         lassign [${table}_sweeps $pad $vcore $vio] lines files
         lappend parts $lines
         set outputs [dict merge $outputs $files]
@@ -133,9 +204,9 @@ proc thrupad::pad_session {kit cell corner tables} {
         temp [dict get $values temp] \
         vdd $vcore \
         vio $vio \
-        drivers [driver_lines $pad] \
+        drivers [driver_lines $pad $vcore] \
         instance [instance_line $pad $cell] \
-        measurements [join $parts \n]] $outputs [overlay_library]]
+        measurements [join $parts \n]] $outputs [overlay_library $kit]]
 }
 
 # Mean over the swing of C against bias, by the trapezoid rule
@@ -169,6 +240,120 @@ proc thrupad::ccomp_value {folder states} {
         set sum [expr {$sum + [swing_mean [vector $data bias] $capacitance]}]
     }
     return [expr {$sum / [llength $states]}]
+}
+
+# First time at which sampled values cross a level, by linear interpolation
+proc thrupad::first_crossing {times values level} {
+    if {[llength $times] < 2 || [llength $times] != [llength $values]} {
+        error "first_crossing: [llength $times] times against [llength $values] values"
+    }
+    set previous [lindex $values 0]
+    if {$previous == $level} {
+        return [lindex $times 0]
+    }
+    for {set i 1} {$i < [llength $values]} {incr i} {
+        set value [lindex $values $i]
+        if {($previous - $level) * ($value - $level) <= 0} {
+            set ta [lindex $times $i-1]
+            set tb [lindex $times $i]
+            return [expr {$ta + ($tb - $ta) * ($level - $previous) / double($value - $previous)}]
+        }
+        set previous $value
+    }
+    error "the waveform never crosses [format %.6g $level] V"
+}
+
+# Last time at which the values lie outside a band around their final value
+proc thrupad::settle_time {times values band} {
+    set final [lindex $values end]
+    for {set i [expr {[llength $values] - 1}]} {$i >= 0} {incr i -1} {
+        if {abs([lindex $values $i] - $final) > $band} {
+            return [lindex $times $i]
+        }
+    }
+    return [lindex $times 0]
+}
+
+# Swing of a transient from its first to its last value; a pad that does not
+# switch fails here instead of giving a flat table
+proc thrupad::vt_swing {path values} {
+    set swing [expr {[lindex $values end] - [lindex $values 0]}]
+    if {abs($swing) < 1e-3} {
+        error "$path: the pad moves [format %.3g $swing] V, so it did not switch"
+    }
+    return $swing
+}
+
+# Waveform table from one transient: cut once the pad has settled, with
+# points placed where the edge bends
+proc thrupad::waveform_points {path times values} {
+    variable vt_settle
+    variable vt_margin
+    variable vt_tolerance
+    variable vt_rows
+    set swing [vt_swing $path $values]
+    set window [lindex $times end]
+    set settled [settle_time $times $values [expr {$vt_settle * abs($swing)}]]
+    set end [expr {$vt_margin * $settled}]
+    if {$end > $window} {
+        error "$path: the pad settles to [expr {100 * $vt_settle}] % of its swing only at\
+            [format %.4g $settled] s, too late for a window of [format %.4g $window] s"
+    }
+
+    # keep the samples up to the first one at or past the end
+    set last 0
+    while {$last < [llength $times] - 1 && [lindex $times $last] < $end} {
+        incr last
+    }
+    set kept_times [lrange $times 0 $last]
+    set start [lindex $values 0]
+    set scaled [lmap value [lrange $values 0 $last] {expr {($value - $start) / $swing}}]
+
+    # place on the swing's scale, then map back to volts
+    set points {}
+    foreach point [place_points $kept_times $scaled $vt_tolerance 1.0 $vt_rows] {
+        lassign $point time fraction
+        lappend points [list $time [expr {$start + $fraction * $swing}]]
+    }
+    return $points
+}
+
+# 20 % to 80 % voltage change and time of a transient, as {dv dt}
+proc thrupad::ramp_of {path times values} {
+    set swing [vt_swing $path $values]
+    set start [lindex $values 0]
+    set early [first_crossing $times $values [expr {$start + 0.2 * $swing}]]
+    set late [first_crossing $times $values [expr {$start + 0.8 * $swing}]]
+    if {$late <= $early} {
+        error "$path: the 80 % point comes before the 20 % point"
+    }
+    return [list [expr {0.6 * abs($swing)}] [expr {$late - $early}]]
+}
+
+# Waveform tables and ramp of a driving pad from its transients
+proc thrupad::vt_tables {folder vio} {
+    variable vt_fixture
+    set tables {}
+    set runs {}
+    foreach direction {rising falling} {
+        foreach {name voltage} [vt_fixtures $vio] {
+            set path [file join $folder vt_${direction}_$name.txt]
+            set data [read_wrdata $path]
+            set times [lindex [dict get $data columns] 0]
+            set values [vector $data v(pad)]
+            dict set runs $direction $name [list $path $times $values]
+            dict lappend tables $direction [dict create \
+                r_fixture $vt_fixture \
+                v_fixture [expr {double($voltage)}] \
+                points [waveform_points $path $times $values]]
+        }
+    }
+
+    # ramp: rising into the load to ground, falling into the load to Vcc
+    dict set tables ramp [dict create \
+        rising [ramp_of {*}[dict get $runs rising 0]] \
+        falling [ramp_of {*}[dict get $runs falling vcc]]]
+    return $tables
 }
 
 # Read one state's sweep as voltages and currents into the pad
@@ -317,6 +502,13 @@ proc thrupad::build_model {kit cells corner tables index folder} {
     if {"ccomp" in $tables} {
         dict set model c_comp $corner [ccomp_value $folder [ccomp_states $pad]]
     }
+    if {"vt" in $tables && [dict get $pad type] ne "Input"} {
+        variable vt_fixture
+        dict for {name value} [vt_tables $folder $vio] {
+            dict set model $name $corner $value
+        }
+        dict set model r_load $vt_fixture
+    }
     set built($index) $model
 }
 
@@ -346,6 +538,35 @@ proc thrupad::write_tables {model corner folder} {
         puts $channel "# $name: $axis (V), current into the pad (A)"
         foreach point [dict get $model $name $corner] {
             puts $channel [format "%.6e %.6e" {*}$point]
+        }
+        close $channel
+        lappend written $path
+    }
+    foreach direction {rising falling} {
+        if {![dict exists $model $direction $corner]} {
+            continue
+        }
+        foreach waveform [dict get $model $direction $corner] {
+            set fixture [format %gohm_%gV [dict get $waveform r_fixture] [dict get $waveform v_fixture]]
+            set path [file join $folder $corner.$direction.$fixture.txt]
+            set channel [open $path w]
+            puts $channel [join $header \n]
+            puts $channel "# $direction waveform into [format %g [dict get $waveform r_fixture]] ohm to\
+                [format %g [dict get $waveform v_fixture]] V: time from the c2p edge (s), pad voltage (V)"
+            foreach point [dict get $waveform points] {
+                puts $channel [format "%.6e %.6e" {*}$point]
+            }
+            close $channel
+            lappend written $path
+        }
+    }
+    if {[dict exists $model ramp $corner]} {
+        set path [file join $folder $corner.ramp.txt]
+        set channel [open $path w]
+        puts $channel [join $header \n]
+        puts $channel "# ramp into [format %g [dict get $model r_load]] ohm: edge, 20 % to 80 % voltage change (V) and time (s)"
+        dict for {direction pair} [dict get $model ramp $corner] {
+            puts $channel [format "%s %.6e %.6e" $direction {*}$pair]
         }
         close $channel
         lappend written $path

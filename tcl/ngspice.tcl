@@ -212,7 +212,7 @@ proc thrupad::session_problem {run status outputs {log_name ngspice.log}} {
             }
         }
     }
-    dict for {file rows} $outputs {
+    dict for {file expected} $outputs {
         set path [file join $run $file]
         if {![file exists $path]} {
             return "output $file is missing"
@@ -220,9 +220,22 @@ proc thrupad::session_problem {run status outputs {log_name ngspice.log}} {
         if {[catch {read_wrdata $path} data]} {
             return $data
         }
-        set count [llength [lindex [dict get $data columns] 0]]
+
+        # a row count, or rows and the stop time of a transient
+        if {[llength $expected] == 1} {
+            set expected [dict create rows $expected]
+        }
+        set rows [dict get $expected rows]
+        set first [lindex [dict get $data columns] 0]
+        set count [llength $first]
         if {$count < $rows} {
             return "output $path is short: $count rows, expected $rows"
+        }
+        if {[dict exists $expected stop]} {
+            set stop [dict get $expected stop]
+            if {[lindex $first end] < $stop * (1.0 - 1e-9)} {
+                return "output $path is stuck: the transient ended at [lindex $first end] s of $stop s"
+            }
         }
     }
     return ""

@@ -21,7 +21,7 @@ proc operating_point {name cell ports levels pad_voltage} {
     lappend lines "xdut [lmap port $ports {dict get $nets $port}] $cell" \
         ".control" "op" "print -i(vpad)" ".endc" ".end"
     write_text [file join $folder op.sp] [join $lines \n]\n
-    write_text [file join $folder overlay.lib] [thrupad::overlay_library]
+    write_text [file join $folder overlay.lib] [thrupad::overlay_library $kit]
     file copy [dict get $kit spiceinit] $folder
     set ::env(PDK) ihp-sg13g2
     set output [exec sh -c "cd '$folder' && ngspice -b op.sp 2>&1"]
@@ -144,8 +144,8 @@ test extract-no-cell {extract without -cell fails} -body {
 } -returnCodes error -result {thrupad::extract: -cell is required}
 
 test extract-unknown-tables {an unknown table set fails} -body {
-    thrupad::extract -cell sg13g2_IOPadOut16mA -tables vt
-} -returnCodes error -result {unknown table set 'vt': known sets are iv, ccomp}
+    thrupad::extract -cell sg13g2_IOPadOut16mA -tables waveforms
+} -returnCodes error -result {unknown table set 'waveforms': known sets are iv, ccomp, vt}
 
 test extract-unknown-option {an unknown option fails with the known ones} -body {
     thrupad::extract -cell sg13g2_IOPadOut16mA -corners typ

@@ -252,6 +252,24 @@ foreach {name line} {
     } -result "the log says: $line"
 }
 
+# transient outputs must reach their stop time
+foreach {name last result} {
+    reached  1e-08     {}
+    short    9.99e-09  {output */tran.txt is stuck: the transient ended at 9.99e-09 s of 1e-08 s}
+} {
+    test session-check-stop-$name "a transient that ends at $last s of 10 ns" -body {
+        set folder [log_folder $clean_log]
+        write_text [file join $folder tran.txt] "time v(pad)\n0 0\n5e-09 1\n$last 1\n"
+        thrupad::session_problem $folder 0 {tran.txt {rows 2 stop 1e-08}}
+    } -match glob -result $result
+}
+
+test session-check-stop-rows {a transient output with too few rows fails on its rows} -body {
+    set folder [log_folder $clean_log]
+    write_text [file join $folder tran.txt] "time v(pad)\n1e-08 1\n"
+    thrupad::session_problem $folder 0 {tran.txt {rows 2 stop 1e-08}}
+} -match glob -result {output */tran.txt is short: 1 rows, expected 2}
+
 test session-floating-node {a node with no DC path fails with the messages in its log} -body {
     set session [literal_session "floating node" [join {
         "* floating node"
