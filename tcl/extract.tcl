@@ -148,16 +148,14 @@ proc thrupad::vt_sweeps {pad vcore vio} {
     set limit [expr {int(ceil(4.0 * $vt_window / $vt_step))}]
     set window [format %.12g $vt_window]
     set step [format %.12g $vt_step]
-    set ports [dict get $pad ports]
-    foreach {direction from to} [list rising 0 $vcore falling $vcore 0] {
+    foreach {direction state from to} [list rising low 0 $vcore falling high $vcore 0] {
         foreach {name voltage} [vt_fixtures $vio] {
             set voltage [format %.6g $voltage]
             set file vt_${direction}_$name.txt
-            lappend lines "* $direction edge into $vt_fixture ohm to $voltage V"
-            if {"c2p_en" in $ports} {
-                lappend lines "alter VEN dc=$vcore"
-            }
-            lappend lines \
+
+            # enable as in the state that the edge starts from
+            lappend lines "* $direction edge into $vt_fixture ohm to $voltage V" \
+                {*}[lrange [state_lines $pad $state $vcore] 1 end] \
                 "alter @VC2P\[pwl\] = \[ 0 $from $edge $to \]" \
                 "alter RFIX = $vt_fixture" \
                 "alter VPAD dc=$voltage" \
