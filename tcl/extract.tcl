@@ -12,7 +12,7 @@ namespace eval thrupad {
     variable ccomp_biases 21
     variable ccomp_frequency 1e6
 
-    variable table_sets {iv ccomp}
+    variable table_sets {iv ccomp vt}
 
     # driver states of each model type: c2p_en and c2p, as 0 or 1
     variable driver_states {

@@ -18,7 +18,10 @@ namespace eval thrupad {
         {ibis ver} {file name} {file rev} date source notes disclaimer copyright
         component manufacturer package pin model end
     }
-    variable model_keywords {{temperature range} {voltage range} pulldown pullup {gnd clamp} {power clamp}}
+    variable model_keywords {
+        {temperature range} {voltage range} pulldown pullup {gnd clamp} {power clamp}
+        ramp {rising waveform} {falling waveform}
+    }
     variable model_parameters {model_type polarity enable}
 
     # what the reader accepts
@@ -27,14 +30,23 @@ namespace eval thrupad {
     variable driver_types {Output 3-state I/O}
     variable reserved_models {POWER GND NC}
 
+    # waveform tables: model dict key, IBIS keyword, and the row limit
+    variable waveform_keywords {
+        rising {Rising Waveform}
+        falling {Falling Waveform}
+    }
+    variable waveform_rows 1000
+
     # model keys that each -tables set writes, and their IBIS names
     variable set_keys {
         iv {pulldown pullup gnd_clamp power_clamp}
         ccomp {c_comp}
+        vt {ramp rising falling}
     }
     variable key_names {
         pulldown {[Pulldown]} pullup {[Pullup]} gnd_clamp {[GND Clamp]} power_clamp {[POWER Clamp]}
         c_comp C_comp
+        ramp {[Ramp]} rising {[Rising Waveform]} falling {[Falling Waveform]}
     }
 }
 
@@ -120,10 +132,199 @@ proc thrupad::ibis_row {fields} {
     return [string trimright $line]
 }
 
+# One DV/DT field of [Ramp], both parts positive
+proc thrupad::ramp_field {model corner edge} {
+    set label "[dict get $model cell] \[Ramp\] $corner $edge"
+    if {![dict exists $model ramp $corner $edge]} {
+        error "$label: no DV and DT given"
+    }
+    set pair [dict get $model ramp $corner $edge]
+    if {[llength $pair] != 2} {
+        error "$label: '$pair' is not a DV and a DT"
+    }
+    foreach name {DV DT} value $pair {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "$label: $name '$value' is not a positive number"
+        }
+    }
+    lassign $pair dv dt
+    return "[ibis_number $dv]/[ibis_number $dt]"
+}
+
+# [Ramp] lines; a column that holds data is wide enough for a DV/DT pair
+proc thrupad::ramp_lines {model} {
+    variable ibis_columns
+    set cell [dict get $model cell]
+    if {![dict exists $model ramp typ]} {
+        error "$cell \[Ramp\] has no typ column"
+    }
+    if {![dict exists $model r_load]} {
+        error "$cell \[Ramp\] has no R_load"
+    }
+    set r_load [dict get $model r_load]
+    if {![string is double -strict $r_load] || $r_load <= 0} {
+        error "$cell \[Ramp\]: R_load '$r_load' is not a positive number"
+    }
+
+    set header [list "| variable"]
+    set rising [list dV/dt_r]
+    set falling [list dV/dt_f]
+    set widths [list 16]
+    foreach corner $ibis_columns {
+        lappend header $corner
+        if {[dict exists $model ramp $corner]} {
+            lappend rising [ramp_field $model $corner rising]
+            lappend falling [ramp_field $model $corner falling]
+            lappend widths 23
+        } else {
+            lappend rising NA
+            lappend falling NA
+            lappend widths 14
+        }
+    }
+    set lines [list {[Ramp]}]
+    foreach fields [list $header $rising $falling] {
+        set line ""
+        foreach field $fields width $widths {
+            append line [format %-*s [expr {max($width, [string length $field] + 1)}] $field]
+        }
+        lappend lines [string trimright $line]
+    }
+    lappend lines "R_load = [ibis_number $r_load]"
+    return $lines
+}
+
+# Check one corner's waveform dict and return its points
+proc thrupad::waveform_points {waveform label} {
+    if {[catch {dict size $waveform}]} {
+        error "$label: '$waveform' is not a waveform dict"
+    }
+    foreach key {r_fixture v_fixture points} {
+        if {![dict exists $waveform $key]} {
+            error "$label has no $key"
+        }
+    }
+    set r_fixture [dict get $waveform r_fixture]
+    if {![string is double -strict $r_fixture] || $r_fixture <= 0} {
+        error "$label: r_fixture '$r_fixture' is not a positive number"
+    }
+    if {![string is double -strict [dict get $waveform v_fixture]]} {
+        error "$label: v_fixture '[dict get $waveform v_fixture]' is not a number"
+    }
+
+    # times rise from 0
+    set points [dict get $waveform points]
+    if {[llength $points] < 2} {
+        error "$label has [llength $points] points, at least 2 are needed"
+    }
+    set last {}
+    foreach point $points {
+        lassign $point time voltage
+        if {[llength $point] != 2 || ![string is double -strict $time] || ![string is double -strict $voltage]} {
+            error "$label: '$point' is not a time and a voltage"
+        }
+        if {$last eq "" && $time != 0} {
+            error "$label starts at time $time, not at 0"
+        }
+        if {$last ne "" && $time <= $last} {
+            error "$label: time $time does not rise"
+        }
+        set last $time
+    }
+    return $points
+}
+
+# Waveform tables of one edge; the rows of a table are the union of the corners' times
+proc thrupad::waveform_lines {model edge} {
+    variable ibis_columns
+    variable waveform_keywords
+    variable waveform_rows
+    set cell [dict get $model cell]
+    if {![dict exists $model $edge typ] || ![llength [dict get $model $edge typ]]} {
+        error "$cell $edge: no waveform table at typ"
+    }
+
+    # every corner holds as many tables as typ
+    set count [llength [dict get $model $edge typ]]
+    set corners {}
+    foreach corner $ibis_columns {
+        if {![dict exists $model $edge $corner]} {
+            continue
+        }
+        set held [llength [dict get $model $edge $corner]]
+        if {$held != $count} {
+            error "$cell $edge: $held waveform tables at $corner against $count at typ"
+        }
+        lappend corners $corner
+    }
+
+    set lines {}
+    for {set index 0} {$index < $count} {incr index} {
+        set label "$cell $edge table [expr {$index + 1}]"
+
+        # check each corner against typ
+        set points {}
+        set fixtures {}
+        set times {}
+        foreach corner $corners {
+            set waveform [lindex [dict get $model $edge $corner] $index]
+            dict set points $corner [waveform_points $waveform "$label at $corner"]
+            dict set fixtures $corner [dict get $waveform v_fixture]
+            set r_fixture [dict get $waveform r_fixture]
+            if {$corner eq "typ"} {
+                set typ_r_fixture $r_fixture
+            } elseif {$r_fixture != $typ_r_fixture} {
+                error "$label: R_fixture $r_fixture at $corner differs from $typ_r_fixture at typ"
+            }
+            foreach point [dict get $points $corner] {
+                lappend times [lindex $point 0]
+            }
+        }
+
+        # corners' times that are equal to six digits share a row
+        set rows {}
+        foreach time [lsort -real -unique $times] {
+            set text [ibis_number $time]
+            if {$text ne [lindex $rows end]} {
+                lappend rows $text
+            }
+        }
+        if {[llength $rows] > $waveform_rows} {
+            error "$label: [llength $rows] rows over the corners, more than the $waveform_rows that IBIS allows"
+        }
+
+        lappend lines "\[[dict get $waveform_keywords $edge]\]" \
+            "R_fixture = [ibis_number $typ_r_fixture]" \
+            "V_fixture = [ibis_number [dict get $fixtures typ]]"
+        foreach corner {min max} {
+            if {$corner in $corners} {
+                lappend lines "V_fixture_$corner = [ibis_number [dict get $fixtures $corner]]"
+            }
+        }
+        lappend lines "[format %-16s {| time}][ibis_row {V(typ) V(min) V(max)}]"
+
+        # a corner holds its last value past its own end
+        foreach text $rows {
+            set time [ibis_value $text s $label]
+            set row {}
+            foreach corner $ibis_columns {
+                if {$corner in $corners} {
+                    lappend row [ibis_number [interp [dict get $points $corner] $time]]
+                } else {
+                    lappend row NA
+                }
+            }
+            lappend lines "[format %-16s $text][ibis_row $row]"
+        }
+    }
+    return $lines
+}
+
 # IBIS text of a list of model dicts; file holds the file name and date
 proc thrupad::ibis_text {models file} {
     variable ibis_columns
     variable iv_keywords
+    variable waveform_keywords
     set lines {}
 
     # header comment with the kit sections behind each column
@@ -144,7 +345,7 @@ proc thrupad::ibis_text {models file} {
     if {[dict exists $file tables]} {
         set note [subset_note [dict get $file tables]]
         if {$note ne ""} {
-            lappend lines "| $note"
+            lappend lines {*}[note_lines $note]
         }
     }
     lappend lines "|"
@@ -216,6 +417,14 @@ proc thrupad::ibis_text {models file} {
                 lappend lines [ibis_row $row]
             }
         }
+        if {[dict exists $model ramp]} {
+            lappend lines {*}[ramp_lines $model]
+        }
+        foreach {key keyword} $waveform_keywords {
+            if {[dict exists $model $key]} {
+                lappend lines {*}[waveform_lines $model $key]
+            }
+        }
     }
     lappend lines "|" "\[End\]"
 
@@ -255,6 +464,23 @@ proc thrupad::subset_note {tables} {
     return "not complete IBIS: written with -tables [join $written], without [join $missing {, }]"
 }
 
+# Header comment lines of a subset note, broken after a comma to stay within 120 characters
+proc thrupad::note_lines {note} {
+    set parts [split [string map {", " \n} $note] \n]
+    set lines {}
+    set line "| [lindex $parts 0]"
+    foreach part [lrange $parts 1 end] {
+        if {[string length "$line, $part,"] > 120} {
+            lappend lines "$line,"
+            set line "|   $part"
+        } else {
+            append line ", " $part
+        }
+    }
+    lappend lines $line
+    return $lines
+}
+
 proc thrupad::write_ibs_file {models path kit {tables {}}} {
     variable table_sets
     if {![llength $tables]} {
@@ -280,8 +506,8 @@ proc thrupad::read_ibs {path} {
         error "IBIS file $path does not exist"
     }
     set reader [dict create path $path line 0 started 0 ended 0 section {} \
-        file [dict create tables $table_sets] components {} component {} pins {} \
-        models {} model_lines {} model {} seen {} table {} header_lines {}]
+        file [dict create tables $table_sets] note {} note_line 0 components {} component {} pins {} \
+        models {} model_lines {} model {} seen {} table {} waveforms {} header_lines {}]
 
     foreach line [split [read_file $path] \n] {
         dict incr reader line
@@ -299,6 +525,9 @@ proc thrupad::read_ibs {path} {
         if {[dict get $reader ended]} {
             error "$where: text after \[End\]"
         }
+        if {![dict get $reader started]} {
+            read_note reader
+        }
         dict set reader started 1
 
         if {[regexp {^\[([^\]]+)\]\s*(.*)$} $line -> keyword rest]} {
@@ -313,17 +542,41 @@ proc thrupad::read_ibs {path} {
     return [check_file $reader]
 }
 
-# The line that a file written with some table sets carries
+# The note that a file written with some table sets carries, which goes on
+# over the following comment lines while it ends in a comma
 proc thrupad::read_header_comment {reader_name comment where} {
     upvar 1 $reader_name reader
-    if {![regexp {^not complete IBIS: written with -tables ([^,]*),} $comment -> sets]} {
+    set note [dict get $reader note]
+    if {[string index $note end] eq ","} {
+        dict set reader note "$note $comment"
         return
     }
-    if {[catch {subset_note $sets} note]} {
-        error "$where: $note"
+    if {![regexp {^not complete IBIS: written with -tables } $comment]} {
+        return
     }
-    if {$comment ne $note} {
-        error "$where: header line does not fit the table sets it names, expected '| $note'"
+    if {$note ne ""} {
+        error "$where: a second header line on table sets, the first at line [dict get $reader note_line]"
+    }
+    dict set reader note $comment
+    dict set reader note_line [dict get $reader line]
+}
+
+# Check the note against the sets it names, once the header comments end
+proc thrupad::read_note {reader_name} {
+    upvar 1 $reader_name reader
+    set note [dict get $reader note]
+    if {$note eq ""} {
+        return
+    }
+    set where "[dict get $reader path]:[dict get $reader note_line]"
+    if {![regexp {^not complete IBIS: written with -tables ([^,]*),} $note -> sets]} {
+        error "$where: header line names no table sets"
+    }
+    if {[catch {subset_note $sets} expected]} {
+        error "$where: $expected"
+    }
+    if {$note ne $expected} {
+        error "$where: header line does not fit the table sets it names, expected '| $expected'"
     }
     dict set reader file tables $sets
 }
@@ -370,6 +623,12 @@ proc thrupad::read_keyword {reader_name keyword rest where} {
         pulldown - pullup - {gnd clamp} - {power clamp} {
             start_table reader $keyword $where
         }
+        ramp {
+            start_ramp reader $rest $where
+        }
+        {rising waveform} - {falling waveform} {
+            start_waveform reader $keyword $rest $where
+        }
         component - manufacturer - package - pin {
             read_component_keyword reader $keyword $rest $where
         }
@@ -384,7 +643,7 @@ proc thrupad::read_row {reader_name fields where} {
     upvar 1 $reader_name reader
     set section [dict get $reader section]
     if {[dict get $reader table] ne ""} {
-        read_iv_row reader $fields $where
+        read_[dict get $reader table kind]_row reader $fields $where
         return
     }
     if {[dict get $reader model] ne "" && $section eq "model"} {
@@ -493,6 +752,7 @@ proc thrupad::start_model {reader_name cell where} {
     dict set reader model_lines $cell [dict get $reader line]
     dict set reader model [dict create cell $cell corners {}]
     dict set reader seen {}
+    dict set reader waveforms {}
 }
 
 # Keywords and parameters may appear once in a model, and header keywords once in the file
@@ -589,7 +849,7 @@ proc thrupad::start_table {reader_name keyword where} {
         }
     }
     note_once reader "\[$title\]" $where
-    dict set reader table [dict create title $title key $key where $where direction 0 rows {}]
+    dict set reader table [dict create kind iv title $title key $key where $where direction 0 rows {}]
 }
 
 # One row of an I-V table; voltages must rise or fall throughout
@@ -628,30 +888,32 @@ proc thrupad::read_iv_row {reader_name fields where} {
     dict set reader table $table
 }
 
-# Split a finished table into its columns, with voltages rising
+# Close the open table of any kind
 proc thrupad::finish_table {reader_name} {
     upvar 1 $reader_name reader
-    variable ibis_columns
     set table [dict get $reader table]
     if {$table eq ""} {
         return
     }
     dict set reader table {}
     set label "[dict get $table where]: \[[dict get $table title]\] of [dict get $reader model cell]"
-    set rows [dict get $table rows]
+    finish_[dict get $table kind] reader $table $label
+}
+
+# Columns of table rows {x {y_typ y_min y_max}} as corner -> points; a column is
+# NA throughout or nowhere, and never in typ
+proc thrupad::table_columns {rows label} {
+    variable ibis_columns
     if {[llength $rows] < 2} {
         error "$label has fewer than the 2 rows that IBIS requires"
     }
-    if {[dict get $table direction] < 0} {
-        set rows [lreverse $rows]
-    }
-
+    set columns {}
     foreach corner $ibis_columns index {0 1 2} {
         set points {}
         foreach row $rows {
-            set current [lindex $row 1 $index]
-            if {$current ne "NA"} {
-                lappend points [list [lindex $row 0] $current]
+            set value [lindex $row 1 $index]
+            if {$value ne "NA"} {
+                lappend points [list [lindex $row 0] $value]
             }
         }
         if {![llength $points]} {
@@ -663,8 +925,235 @@ proc thrupad::finish_table {reader_name} {
         if {[llength $points] != [llength $rows]} {
             error "$label has NA in only some rows of column $corner"
         }
+        dict set columns $corner $points
+    }
+    return $columns
+}
+
+# Split a finished I-V table into its columns, with voltages rising
+proc thrupad::finish_iv {reader_name table label} {
+    upvar 1 $reader_name reader
+    set rows [dict get $table rows]
+    if {[dict get $table direction] < 0} {
+        set rows [lreverse $rows]
+    }
+    dict for {corner points} [table_columns $rows $label] {
         dict set reader model [dict get $table key] $corner $points
     }
+}
+
+# A subparameter line as {name value}, with or without spaces around =, else empty
+proc thrupad::subparameter {fields} {
+    if {[regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)$} [join $fields " "] -> name value]} {
+        return [list $name $value]
+    }
+    return {}
+}
+
+proc thrupad::start_ramp {reader_name rest where} {
+    upvar 1 $reader_name reader
+    if {$rest ne ""} {
+        error "$where: unexpected text after \[Ramp\]"
+    }
+    note_once reader {[Ramp]} $where
+    dict set reader table [dict create kind ramp title Ramp where $where rows {} r_load {}]
+}
+
+# dV/dt_r and dV/dt_f as DV/DT in each column, and R_load
+proc thrupad::read_ramp_row {reader_name fields where} {
+    upvar 1 $reader_name reader
+    variable ibis_columns
+    set table [dict get $reader table]
+
+    # R_load
+    lassign [subparameter $fields] name value
+    if {$name ne ""} {
+        if {[string tolower $name] ne "r_load"} {
+            error "$where: subparameter $name is not read in \[Ramp\]"
+        }
+        if {[dict get $table r_load] ne ""} {
+            error "$where: R_load appears twice in \[Ramp\]"
+        }
+        set r_load [ibis_value $value Ohm $where]
+        if {$r_load eq "NA" || $r_load <= 0} {
+            error "$where: R_load $value is not a positive resistance"
+        }
+        dict set table r_load [expr {double($r_load)}]
+        dict set reader table $table
+        return
+    }
+
+    # one row per edge
+    set given [lindex $fields 0]
+    set edges {dv/dt_r rising dv/dt_f falling}
+    if {![dict exists $edges [string tolower $given]]} {
+        error "$where: \[Ramp\] row must be dV/dt_r, dV/dt_f or R_load"
+    }
+    set edge [dict get $edges [string tolower $given]]
+    if {[dict exists $table rows $edge]} {
+        error "$where: $given appears twice in \[Ramp\]"
+    }
+    if {[llength $fields] != 4} {
+        error "$where: $given has [expr {[llength $fields] - 1}] columns, expected 3"
+    }
+    set values {}
+    foreach corner $ibis_columns field [lrange $fields 1 end] {
+        if {[string toupper $field] eq "NA"} {
+            if {$corner eq "typ"} {
+                error "$where: $given is NA in column typ"
+            }
+            lappend values NA
+            continue
+        }
+        set parts [split $field /]
+        if {[llength $parts] != 2} {
+            error "$where: $given '$field' in column $corner is not of the form DV/DT"
+        }
+        set dv [ibis_value [lindex $parts 0] V $where]
+        set dt [ibis_value [lindex $parts 1] s $where]
+        if {$dv eq "NA" || $dt eq "NA" || $dv <= 0 || $dt <= 0} {
+            error "$where: $given '$field' in column $corner is not a positive DV over a positive DT"
+        }
+        lappend values [list [expr {double($dv)}] [expr {double($dt)}]]
+    }
+    dict set table rows $edge $values
+    dict set reader table $table
+}
+
+proc thrupad::finish_ramp {reader_name table label} {
+    upvar 1 $reader_name reader
+    variable ibis_columns
+    foreach {edge row} {rising dV/dt_r falling dV/dt_f} {
+        if {![dict exists $table rows $edge]} {
+            error "$label has no $row row"
+        }
+    }
+    foreach corner $ibis_columns index {0 1 2} {
+        set rising [lindex [dict get $table rows rising] $index]
+        set falling [lindex [dict get $table rows falling] $index]
+        if {($rising eq "NA") != ($falling eq "NA")} {
+            error "$label is NA in column $corner of one row only"
+        }
+        if {$rising ne "NA"} {
+            dict set reader model ramp $corner [dict create rising $rising falling $falling]
+        }
+    }
+
+    # IBIS takes 50 ohm when R_load is not given
+    set r_load [dict get $table r_load]
+    if {$r_load eq ""} {
+        set r_load 50.0
+    }
+    dict set reader model r_load $r_load
+}
+
+# [Rising Waveform] and [Falling Waveform] may repeat, so they are not noted once
+proc thrupad::start_waveform {reader_name keyword rest where} {
+    upvar 1 $reader_name reader
+    variable waveform_keywords
+    dict for {edge title} $waveform_keywords {
+        if {[string tolower $title] eq $keyword} {
+            break
+        }
+    }
+    if {$rest ne ""} {
+        error "$where: unexpected text after \[$title\]"
+    }
+    dict set reader table [dict create kind waveform title $title edge $edge where $where \
+        line [dict get $reader line] fixture {} rows {}]
+}
+
+# Fixture subparameters, then rows of time and three voltages with times rising from 0
+proc thrupad::read_waveform_row {reader_name fields where} {
+    upvar 1 $reader_name reader
+    variable waveform_rows
+    set table [dict get $reader table]
+    set title [dict get $table title]
+    set rows [dict get $table rows]
+
+    # fixture
+    lassign [subparameter $fields] name value
+    if {$name ne ""} {
+        set key [string tolower $name]
+        if {$key ni {r_fixture v_fixture v_fixture_min v_fixture_max}} {
+            error "$where: subparameter $name of \[$title\] is not read by this reader"
+        }
+        if {[llength $rows]} {
+            error "$where: $name comes after the rows of \[$title\]"
+        }
+        if {[dict exists $table fixture $key]} {
+            error "$where: $name appears twice in \[$title\]"
+        }
+        set number [ibis_value $value [expr {$key eq "r_fixture" ? "Ohm" : "V"}] $where]
+        if {$number eq "NA"} {
+            error "$where: $name cannot be NA"
+        }
+        if {$key eq "r_fixture" && $number <= 0} {
+            error "$where: R_fixture $value is not a positive resistance"
+        }
+        dict set table fixture $key [expr {double($number)}]
+        dict set reader table $table
+        return
+    }
+
+    # data row
+    if {[llength $fields] != 4} {
+        error "$where: \[$title\] row has [llength $fields] columns, expected 4"
+    }
+    set time [ibis_value [lindex $fields 0] s $where]
+    if {$time eq "NA"} {
+        error "$where: a time cannot be NA"
+    }
+    set voltages {}
+    foreach field [lrange $fields 1 end] {
+        set voltage [ibis_value $field V $where]
+        lappend voltages [expr {$voltage eq "NA" ? "NA" : double($voltage)}]
+    }
+    if {[llength $rows] >= $waveform_rows} {
+        error "$where: \[$title\] has more than the $waveform_rows rows that IBIS allows"
+    }
+    if {![llength $rows] && $time != 0} {
+        error "$where: \[$title\] starts at time [lindex $fields 0], not at 0"
+    }
+    if {[llength $rows] && $time <= [lindex $rows end 0]} {
+        error "$where: time [lindex $fields 0] of \[$title\] is not later than the row above"
+    }
+    dict lappend table rows [list [expr {double($time)}] $voltages]
+    dict set reader table $table
+}
+
+# Each column of a waveform table is one waveform dict of its corner
+proc thrupad::finish_waveform {reader_name table label} {
+    upvar 1 $reader_name reader
+    foreach {key name} {r_fixture R_fixture v_fixture V_fixture} {
+        if {![dict exists $table fixture $key]} {
+            error "$label has no $name"
+        }
+    }
+    set fixture [dict get $table fixture]
+    set columns [table_columns [dict get $table rows] $label]
+
+    # the writer gives V_fixture_min and V_fixture_max only with their columns
+    foreach corner {min max} {
+        if {[dict exists $fixture v_fixture_$corner] && ![dict exists $columns $corner]} {
+            error "$label gives V_fixture_$corner, but its column $corner is NA"
+        }
+    }
+
+    set edge [dict get $table edge]
+    dict for {corner points} $columns {
+        set v_fixture [dict get $fixture v_fixture]
+        if {[dict exists $fixture v_fixture_$corner]} {
+            set v_fixture [dict get $fixture v_fixture_$corner]
+        }
+        set tables {}
+        if {[dict exists $reader model $edge $corner]} {
+            set tables [dict get $reader model $edge $corner]
+        }
+        lappend tables [dict create r_fixture [dict get $fixture r_fixture] v_fixture $v_fixture points $points]
+        dict set reader model $edge $corner $tables
+    }
+    dict lappend reader waveforms [list $edge [dict get $table line] [dict keys $columns]]
 }
 
 # Checks of a finished model; the header line says which sets the file lacks
@@ -674,6 +1163,7 @@ proc thrupad::finish_model {reader_name} {
     variable set_keys
     variable key_names
     variable driver_types
+    variable waveform_keywords
     set model [dict get $reader model]
     set cell [dict get $model cell]
     set label "[dict get $reader path]:[dict get $reader model_lines $cell]: \[Model\] $cell"
@@ -701,10 +1191,56 @@ proc thrupad::finish_model {reader_name} {
         if {$set eq "iv" && [dict get $model model_type] in $driver_types} {
             set required {pulldown pullup}
         }
+        if {$set eq "vt" && [dict get $model model_type] in $driver_types} {
+            set required {ramp rising falling}
+        }
         foreach key $required {
             if {![dict exists $model $key]} {
                 error "$label of Model_type [dict get $model model_type] has no [dict get $key_names $key]"
             }
+        }
+    }
+
+    # first line of each transient keyword
+    set path [dict get $reader path]
+    set first {}
+    if {[dict exists $reader seen {[ramp]}]} {
+        dict set first ramp [dict get $reader seen {[ramp]}]
+    }
+    foreach table [dict get $reader waveforms] {
+        lassign $table edge line
+        if {![dict exists $first $edge]} {
+            dict set first $edge $line
+        }
+    }
+
+    # an input has no driver to switch
+    set type [dict get $model model_type]
+    if {$type ni $driver_types} {
+        dict for {key line} $first {
+            error "$path:$line: [dict get $key_names $key] in \[Model\] $cell of Model_type $type, which has no driver"
+        }
+    }
+
+    # every corner that [Voltage Range] gives has a column in each transient table
+    set present {}
+    dict for {corner values} [dict get $model corners] {
+        if {[dict exists $values vio]} {
+            lappend present $corner
+        }
+    }
+    foreach table [dict get $reader waveforms] {
+        lassign $table edge line corners
+        foreach corner $present {
+            if {$corner ni $corners} {
+                error "$path:$line: \[[dict get $waveform_keywords $edge]\] of $cell has no column $corner,\
+                    which \[Voltage Range\] gives"
+            }
+        }
+    }
+    foreach corner $present {
+        if {[dict exists $model ramp] && ![dict exists $model ramp $corner]} {
+            error "$path:[dict get $first ramp]: \[Ramp\] of $cell has no column $corner, which \[Voltage Range\] gives"
         }
     }
 

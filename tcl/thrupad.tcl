@@ -68,10 +68,13 @@ proc thrupad::write_ibs {args} {
             }
             set into [dict get $merged $cell]
             dict set into corners $corner [dict get $model corners $corner]
-            foreach key {pulldown pullup gnd_clamp power_clamp c_comp} {
+            foreach key {pulldown pullup gnd_clamp power_clamp c_comp rising falling ramp} {
                 if {[dict exists $model $key $corner]} {
                     dict set into $key $corner [dict get $model $key $corner]
                 }
+            }
+            if {[dict exists $model r_load]} {
+                dict set into r_load [dict get $model r_load]
             }
             dict set merged $cell $into
         }

@@ -61,10 +61,31 @@ proc out16_model {} {
     return $model
 }
 
-# IBIS file of the 16 mA pad alone, written from the committed tables
+# Waveform dict of hand-made times (ns) and pad voltages
+proc hand_waveform {v_fixture times voltages} {
+    set points [lmap time $times voltage $voltages {list [expr {$time * 1e-9}] $voltage}]
+    return [dict create r_fixture 50.0 v_fixture $v_fixture points $points]
+}
+
+# The out16 model with hand-made waveforms and [Ramp] at typ, into 50 ohm to 0 V and to 3.3 V
+proc vt_model {} {
+    set model [out16_model]
+    set times {0 0.2 0.4 0.6 0.8 1.0 1.5 3.0}
+    dict set model rising typ [list \
+        [hand_waveform 0.0 $times {0 0.001 0.05 0.45 1.05 1.45 1.62 1.65}] \
+        [hand_waveform 3.3 $times {1.62 1.621 1.66 2.1 2.7 3.05 3.22 3.25}]]
+    dict set model falling typ [list \
+        [hand_waveform 0.0 $times {1.65 1.649 1.6 1.2 0.6 0.2 0.03 0}] \
+        [hand_waveform 3.3 $times {3.25 3.249 3.2 2.8 2.2 1.8 1.64 1.62}]]
+    dict set model ramp typ {rising {0.99 0.36e-9} falling {0.978 0.34e-9}}
+    dict set model r_load 50.0
+    return $model
+}
+
+# IBIS file of the 16 mA pad alone, complete, from the committed tables and the hand-made waveforms
 proc written_file {name} {
     set path [file join [scratch ibis_$name] $name.ibs]
-    thrupad::write_ibs_file [list [out16_model]] $path ihp-sg13g2
+    thrupad::write_ibs_file [list [vt_model]] $path ihp-sg13g2
     return $path
 }
 

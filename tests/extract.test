@@ -144,8 +144,8 @@ test extract-no-cell {extract without -cell fails} -body {
 } -returnCodes error -result {thrupad::extract: -cell is required}
 
 test extract-unknown-tables {an unknown table set fails} -body {
-    thrupad::extract -cell sg13g2_IOPadOut16mA -tables vt
-} -returnCodes error -result {unknown table set 'vt': known sets are iv, ccomp}
+    thrupad::extract -cell sg13g2_IOPadOut16mA -tables waveforms
+} -returnCodes error -result {unknown table set 'waveforms': known sets are iv, ccomp, vt}
 
 test extract-unknown-option {an unknown option fails with the known ones} -body {
     thrupad::extract -cell sg13g2_IOPadOut16mA -corners typ

@@ -30,7 +30,7 @@ test number-garbled {a token that is no number fails} -body {
     thrupad::ibis_value 1.2.3m A here:9
 } -returnCodes error -result {here:9: '1.2.3m' is not a number}
 
-test round-trip {a written file read and written again gives the same text} -body {
+test round-trip {a written file with waveforms at typ, read and written again, gives the same text} -body {
     set path [written_file round]
     set read [thrupad::read_ibs $path]
     set models [lmap cell [dict keys [dict get $read models]] {dict get $read models $cell}]
@@ -49,6 +49,120 @@ test round-trip-values {values read back agree with the tables to six digits} -b
     }
     list [expr {$worst < 1e-5}] [dict get $read corners] [dict get $read model_type]
 } -result {1 {typ {temp 25 vio 3.3}} Output}
+
+# Waveform dict with its times and voltages scaled, on another fixture voltage
+proc scaled {waveform time_scale voltage_scale v_fixture} {
+    set points [lmap point [dict get $waveform points] {
+        list [expr {[lindex $point 0] * $time_scale}] [expr {[lindex $point 1] * $voltage_scale}]
+    }]
+    dict replace $waveform v_fixture $v_fixture points $points
+}
+
+# The hand-made model at typ, min and max, each corner on its own times
+proc corner_model {} {
+    set model [vt_model]
+    dict set model corners min {vio 3.0 temp 125}
+    dict set model corners max {vio 3.6 temp -40}
+    foreach edge {rising falling} {
+        lassign [dict get $model $edge typ] ground supply
+        dict set model $edge min [list [scaled $ground 1.3 0.9 0.0] [scaled $supply 1.3 0.9 3.0]]
+        dict set model $edge max [list [scaled $ground 0.8 1.1 0.0] [scaled $supply 0.8 1.1 3.6]]
+    }
+    dict set model ramp min {rising {0.89 0.47e-9} falling {0.88 0.44e-9}}
+    dict set model ramp max {rising {1.09 0.29e-9} falling {1.08 0.27e-9}}
+    return $model
+}
+
+proc write_models {models name} {
+    thrupad::write_ibs_file $models [file join [scratch ibis_$name] $name.ibs] ihp-sg13g2
+}
+
+test round-trip-corners {waveforms of three corners on their own times write as their union, interpolated and held,\
+        and read and written again give the same text} -body {
+    set path [write_models [list [corner_model]] corners]
+    set read [thrupad::read_ibs $path]
+    set models [dict values [dict get $read models]]
+    set text [thrupad::read_file $path]
+    list [expr {[thrupad::ibis_text $models [dict get $read file]] eq $text}] \
+        [llength [dict get [lindex [dict get [lindex $models 0] rising max] 0] points]] \
+        [regexp -inline -line {^260p .*$} $text] [regexp -inline -line {^3.9n .*$} $text] \
+        [regexp -all -line {^V_fixture_max = 3.6$} $text] \
+        [regexp -inline -line {^dV/dt_r .*$} $text]
+} -result {1 21 {{260p            15.7m         900u          34.7875m}} {{3.9n            1.65          1.485         1.815}} 2 {{dV/dt_r         990m/360p              890m/470p              1.09/290p}}}
+
+test ramp-hand-value {a [Ramp] of 0.6 V over 0.3 ns writes as 600m/300p and reads back} -body {
+    set model [vt_model]
+    dict set model ramp typ rising {0.6 0.3e-9}
+    set path [write_models [list $model] ramp_hand]
+    list [regexp -inline -line {^dV/dt_r .*$} [thrupad::read_file $path]] \
+        [dict get [thrupad::read_ibs $path] models sg13g2_IOPadOut16mA ramp typ rising]
+} -result {{{dV/dt_r         600m/300p              NA            NA}} {0.6 3e-10}}
+
+test writer-ramp-dt {a [Ramp] with a DT of zero fails} -body {
+    set model [vt_model]
+    dict set model ramp typ falling {0.6 0}
+    thrupad::ibis_text [list $model] {file_name x.ibs date 2026-01-01 kit ihp-sg13g2}
+} -returnCodes error -result {sg13g2_IOPadOut16mA [Ramp] typ falling: DT '0' is not a positive number}
+
+# Model with one waveform table of an edge changed: key set to value
+proc with_waveform {model edge corner index key value} {
+    set tables [dict get $model $edge $corner]
+    lset tables $index [dict replace [lindex $tables $index] $key $value]
+    dict set model $edge $corner $tables
+    return $model
+}
+
+# Model whose first rising table holds count points 1 ps apart at typ, and at min also the extra times
+proc long_model {count extra} {
+    set points {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend points [list [expr {$i * 1e-12}] [expr {$i * 1e-3}]]
+    }
+    set model [with_waveform [vt_model] rising typ 0 points $points]
+    dict set model rising min [dict get $model rising typ]
+    foreach time $extra {
+        lappend points [list $time 1.0]
+    }
+    with_waveform $model rising min 0 points [lsort -real -index 0 $points]
+}
+
+test writer-waveform-rows-1000-accepted {a waveform table of 1000 rows over its corners writes} -body {
+    set text [thrupad::ibis_text [list [long_model 1000 {}]] {file_name x.ibs date 2026-01-01 kit ihp-sg13g2}]
+    regexp -all -line {^999p\s} $text
+} -result 1
+
+test writer-waveform-rows-1001 {a waveform table of 1001 rows over its corners fails} -body {
+    thrupad::ibis_text [list [long_model 1000 0.5e-12]] {file_name x.ibs date 2026-01-01 kit ihp-sg13g2}
+} -returnCodes error -result {sg13g2_IOPadOut16mA rising table 1: 1001 rows over the corners, more than the 1000 that IBIS allows}
+
+test writer-waveform-close-times {times of two corners that are equal to six digits share one row} -body {
+    set model [vt_model]
+    set points [lmap point [dict get [lindex [dict get $model rising typ] 0] points] {
+        list [expr {[lindex $point 0] * (1 + 1e-9)}] [lindex $point 1]
+    }]
+    dict set model rising min [dict get $model rising typ]
+    set model [with_waveform $model rising min 0 points $points]
+    set text [thrupad::ibis_text [list $model] {file_name x.ibs date 2026-01-01 kit ihp-sg13g2}]
+    regexp -all -line {^1.5n\s} $text
+} -result 4
+
+test writer-waveform-start {a waveform that does not start at 0 fails} -body {
+    set model [vt_model]
+    set points [dict get [lindex [dict get $model falling typ] 1] points]
+    set model [with_waveform $model falling typ 1 points [lreplace $points 0 0 {1e-12 3.25}]]
+    thrupad::ibis_text [list $model] {file_name x.ibs date 2026-01-01 kit ihp-sg13g2}
+} -returnCodes error -result {sg13g2_IOPadOut16mA falling table 2 at typ starts at time 1e-12, not at 0}
+
+test writer-waveform-fixture {a corner whose R_fixture differs from typ fails} -body {
+    set model [with_waveform [corner_model] rising max 1 r_fixture 75.0]
+    thrupad::ibis_text [list $model] {file_name x.ibs date 2026-01-01 kit ihp-sg13g2}
+} -returnCodes error -result {sg13g2_IOPadOut16mA rising table 2: R_fixture 75.0 at max differs from 50.0 at typ}
+
+test writer-waveform-count {a corner with fewer waveform tables than typ fails} -body {
+    set model [corner_model]
+    dict set model falling min [lrange [dict get $model falling min] 0 0]
+    thrupad::ibis_text [list $model] {file_name x.ibs date 2026-01-01 kit ihp-sg13g2}
+} -returnCodes error -result {sg13g2_IOPadOut16mA falling: 1 waveform tables at min against 2 at typ}
 
 test writer-na-columns {corners that were not extracted are written as NA} -body {
     set text [thrupad::read_file [written_file na]]

@@ -84,7 +84,8 @@ proc differences {ours theirs} {
     return $found
 }
 
-# Written files: both pads with every table set, the I-V stage alone, and the committed case
+# Written files: both pads with the extracted table sets, the I-V stage alone, and the committed
+# case with the hand-made waveforms as a complete file
 proc written_files {} {
     if {[info exists ::written]} {
         return $::written
@@ -94,7 +95,7 @@ proc written_files {} {
     set ::written [list \
         [thrupad::write_ibs -cells $::cells -out [file join $folder full.ibs]] \
         [thrupad::write_ibs -cells $::cells -out [file join $folder iv.ibs] -tables iv]]
-    lappend ::written [thrupad::write_ibs_file [list [out16_model]] [file join $folder out16.ibs] ihp-sg13g2]
+    lappend ::written [thrupad::write_ibs_file [list [vt_model]] [file join $folder out16.ibs] ihp-sg13g2]
     return $::written
 }
 

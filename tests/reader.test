@@ -67,8 +67,30 @@ proc table_set_options {} {
     return $options
 }
 
+# Copy of a written file with the data rows of its first [Rising Waveform] replaced
+proc with_waveform_rows {name rows} {
+    set path [written_file $name]
+    set lines [split [thrupad::read_file $path] \n]
+    set first [expr {[lsearch -exact $lines {[Rising Waveform]}] + 4}]
+    set last $first
+    while {[regexp {^[0-9]} [lindex $lines $last]]} {
+        incr last
+    }
+    write_text $path [join [lreplace $lines $first [expr {$last - 1}] {*}$rows] \n]
+}
+
+# count waveform rows 1 ps apart from t = 0
+proc time_rows {count} {
+    set rows {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend rows [format "%-16s%-14s%-14s%s" [thrupad::ibis_number [expr {$i * 1e-12}]] \
+            [thrupad::ibis_number [expr {$i * 1e-3}]] NA NA]
+    }
+    return $rows
+}
+
 proc model_keys {model} {
-    lmap key {pulldown pullup gnd_clamp power_clamp c_comp} {
+    lmap key {pulldown pullup gnd_clamp power_clamp c_comp ramp rising falling} {
         expr {[dict exists $model $key typ] ? $key : [continue]}
     }
 }
@@ -140,7 +162,7 @@ test twice-range {a range keyword twice in a model fails} -body {
 
 test twice-model {a model name used twice fails} -body {
     thrupad::read_ibs [edited model_twice {(\[Model\][^\n]*\n(?:[^\[]|\[[^EM])*)\[End\]} {\1\1[End]}]
-} -returnCodes error -match glob -result {*/model_twice.ibs:154: \[Model\] sg13g2_IOPadOut16mA is named twice, first at line 29}
+} -returnCodes error -match glob -result {*/model_twice.ibs:207: \[Model\] sg13g2_IOPadOut16mA is named twice, first at line 29}
 
 # driving tables
 
@@ -152,8 +174,8 @@ test driver-no-pullup {an Output model without [Pullup] fails} -body {
     thrupad::read_ibs [edited no_pullup {\[Pullup\]\n(?:[^\[][^\n]*\n)*} {}]
 } -returnCodes error -match glob -result {*/no_pullup.ibs:29: \[Model\] sg13g2_IOPadOut16mA of Model_type Output has no \[Pullup\]}
 
-test driver-input-accepted {an Input model without driving tables reads, since an input has no driver} -body {
-    set path [edited input {\[Pull(?:down|up)\]\n(?:[^\[][^\n]*\n)*} {}]
+test driver-input-accepted {an Input model without driving and transient tables reads, since an input has no driver} -body {
+    set path [edited input {\[(?:Pull(?:down|up)|Ramp|Rising Waveform|Falling Waveform)\]\n(?:[^\[][^\n]*\n)*} {}]
     set text [string map {{Model_type      Output} {Model_type      Input}} [thrupad::read_file $path]]
     model_keys [dict get [thrupad::read_ibs [write_text $path $text]] models sg13g2_IOPadOut16mA]
 } -result c_comp
@@ -239,7 +261,7 @@ test header-twice {a header keyword given twice fails at the second} -body {
 
 test header-text-after-end {text on the [End] line fails} -body {
     thrupad::read_ibs [garbled end_text {^\[End\]$} {[End] of file}]
-} -returnCodes error -match glob -result {*/end_text.ibs:154: unexpected text after \[End\]}
+} -returnCodes error -match glob -result {*/end_text.ibs:207: unexpected text after \[End\]}
 
 test model-no-type {a model without Model_type fails} -body {
     thrupad::read_ibs [garbled no_type {^Model_type.*\n} {}]
@@ -312,6 +334,110 @@ test version-unknown {an [IBIS Ver] that the reader does not know fails} -body {
     thrupad::read_ibs [garbled version {^(\[IBIS Ver\]\s+)5.0$} {\17.2}]
 } -returnCodes error -match glob -result {*/version.ibs:8: \[IBIS Ver\] '7.2' is not a version that this reader knows (5.0)}
 
+# [Ramp] and waveform tables
+
+test vt-read {the hand-made [Ramp] and waveform tables read back with their fixtures} -body {
+    set model [dict get [thrupad::read_ibs [written_file vt_read]] models sg13g2_IOPadOut16mA]
+    list [dict get $model ramp] [dict get $model r_load] \
+        [lmap table [dict get $model rising typ] {list [dict get $table r_fixture] [dict get $table v_fixture] \
+            [llength [dict get $table points]]}] \
+        [lindex [dict get [lindex [dict get $model falling typ] 1] points] 4]
+} -result {{typ {rising {0.99 3.6e-10} falling {0.978 3.4e-10}}} 50.0 {{50.0 0.0 8} {50.0 3.3 8}} {8e-10 2.2}}
+
+test vt-equals-spacing-accepted {subparameters read with or without spaces around =} -body {
+    set path [edited equals {R_load = 50\n\[Rising Waveform\]\nR_fixture = 50\nV_fixture = 0\n} \
+        "R_load=47\n\[Rising Waveform\]\nR_fixture =51\nV_fixture= 0.1\n"]
+    set model [dict get [thrupad::read_ibs $path] models sg13g2_IOPadOut16mA]
+    list [dict get $model r_load] [dict get [lindex [dict get $model rising typ] 0] r_fixture] \
+        [dict get [lindex [dict get $model rising typ] 0] v_fixture]
+} -result {47.0 51.0 0.1}
+
+test vt-row-columns {a waveform row with 3 columns fails with its line} -body {
+    thrupad::read_ibs [garbled wave_columns {^200p(\s+1m\s+NA)\s+NA$} {200p\1}]
+} -returnCodes error -match glob -result {*/wave_columns.ibs:163: \[Rising Waveform\] row has 3 columns, expected 4}
+
+test vt-time-not-rising {a time that does not rise fails with its line} -body {
+    thrupad::read_ibs [garbled wave_order {^400p(\s+50m\s)} {200p\1}]
+} -returnCodes error -match glob -result {*/wave_order.ibs:164: time 200p of \[Rising Waveform\] is not later than the row above}
+
+test vt-first-time {a waveform that does not start at 0 fails at its first row} -body {
+    thrupad::read_ibs [garbled wave_start {^0(\s+0\s+NA)} {10p\1}]
+} -returnCodes error -match glob -result {*/wave_start.ibs:162: \[Rising Waveform\] starts at time 10p, not at 0}
+
+test vt-rows-1000-accepted {a waveform table of 1000 rows reads} -body {
+    llength [dict get [lindex [dict get [thrupad::read_ibs [with_waveform_rows wave1000 [time_rows 1000]]] \
+        models sg13g2_IOPadOut16mA rising typ] 0] points]
+} -result 1000
+
+test vt-rows-1001 {a waveform table of 1001 rows fails at its 1001st row} -body {
+    thrupad::read_ibs [with_waveform_rows wave1001 [time_rows 1001]]
+} -returnCodes error -match glob -result {*/wave1001.ibs:1162: \[Rising Waveform\] has more than the 1000 rows that IBIS allows}
+
+test vt-rows-1 {a waveform table of one row fails with the line of its keyword} -body {
+    thrupad::read_ibs [with_waveform_rows wave1 [time_rows 1]]
+} -returnCodes error -match glob -result {*/wave1.ibs:158: \[Rising Waveform\] of sg13g2_IOPadOut16mA has fewer than the 2 rows that IBIS requires}
+
+test vt-partial-na {a waveform column that is NA in only some rows fails} -body {
+    thrupad::read_ibs [garbled wave_na {^200p(\s+)1m} {200p\1NA}]
+} -returnCodes error -match glob -result {*/wave_na.ibs:158: \[Rising Waveform\] of sg13g2_IOPadOut16mA has NA in only some rows of column typ}
+
+test vt-unknown-subparameter {a fixture subparameter that the reader does not read fails} -body {
+    thrupad::read_ibs [garbled c_fixture {^(V_fixture = 0\n)(\| time.*\n0 +0 )} "\\1C_fixture = 1p\n\\2"]
+} -returnCodes error -match glob -result {*/c_fixture.ibs:161: subparameter C_fixture of \[Rising Waveform\] is not read by this reader}
+
+test vt-missing-v-fixture {a waveform table without V_fixture fails with the line of its keyword} -body {
+    thrupad::read_ibs [garbled no_v_fixture {^V_fixture = 3.3\n(\| time.*\n0 +1.62 )} {\1}]
+} -returnCodes error -match glob -result {*/no_v_fixture.ibs:170: \[Rising Waveform\] of sg13g2_IOPadOut16mA has no V_fixture}
+
+test vt-v-fixture-na-column {V_fixture_min over an NA column fails} -body {
+    thrupad::read_ibs [garbled v_fixture_min {^(V_fixture = 3.3\n)(\| time.*\n0 +1.62 )} "\\1V_fixture_min = 3\n\\2"]
+} -returnCodes error -match glob -result {*/v_fixture_min.ibs:170: \[Rising Waveform\] of sg13g2_IOPadOut16mA gives V_fixture_min, but its column min is NA}
+
+test vt-subparameter-late {a subparameter after the rows fails} -body {
+    thrupad::read_ibs [garbled late_fixture {^(200p\s+1m\s+NA\s+NA)$} "\\1\nR_fixture = 50"]
+} -returnCodes error -match glob -result {*/late_fixture.ibs:164: R_fixture comes after the rows of \[Rising Waveform\]}
+
+test vt-missing-column {a waveform table without a column that [Voltage Range] gives fails} -body {
+    thrupad::read_ibs [garbled vt_corner {^(\[Voltage Range\]\s+3.3\s+)NA} {\13}]
+} -returnCodes error -match glob -result {*/vt_corner.ibs:158: \[Rising Waveform\] of sg13g2_IOPadOut16mA has no column min, which \[Voltage Range\] gives}
+
+test ramp-typ-na {a [Ramp] row that is NA in typ fails} -body {
+    thrupad::read_ibs [garbled ramp_na {^(dV/dt_r\s+)\S+} {\1NA}]
+} -returnCodes error -match glob -result {*/ramp_na.ibs:155: dV/dt_r is NA in column typ}
+
+test ramp-no-slash {a dV/dt without '/' fails} -body {
+    thrupad::read_ibs [garbled ramp_slash {^(dV/dt_r\s+)990m/360p} {\1990m}]
+} -returnCodes error -match glob -result {*/ramp_slash.ibs:155: dV/dt_r '990m' in column typ is not of the form DV/DT}
+
+test ramp-unit {a dV/dt in amperes fails} -body {
+    thrupad::read_ibs [garbled ramp_unit {^(dV/dt_r\s+)990m/} {\1990mA/}]
+} -returnCodes error -match glob -result {*/ramp_unit.ibs:155: unit 'A' of '990mA' does not belong in a column of V}
+
+test ramp-zero-dt {a dV/dt over zero time fails} -body {
+    thrupad::read_ibs [garbled ramp_dt {^(dV/dt_f\s+)978m/340p} {\1978m/0}]
+} -returnCodes error -match glob -result {*/ramp_dt.ibs:156: dV/dt_f '978m/0' in column typ is not a positive DV over a positive DT}
+
+test ramp-twice {[Ramp] twice in a model fails} -body {
+    thrupad::read_ibs [garbled ramp_twice {^(R_load = 50)$} "\\1\n\[Ramp\]"]
+} -returnCodes error -match glob -result {*/ramp_twice.ibs:158: \[Ramp\] appears twice in \[Model\] sg13g2_IOPadOut16mA, first at line 153}
+
+test ramp-no-r-load-accepted {a [Ramp] without R_load reads with the 50 ohm that IBIS takes} -body {
+    dict get [thrupad::read_ibs [garbled no_r_load {^R_load = 50\n} {}]] models sg13g2_IOPadOut16mA r_load
+} -result 50.0
+
+test ramp-missing {an Output model of a complete file without [Ramp] fails} -body {
+    thrupad::read_ibs [edited no_ramp {\[Ramp\]\n(?:[^\[][^\n]*\n)*} {}]
+} -returnCodes error -match glob -result {*/no_ramp.ibs:29: \[Model\] sg13g2_IOPadOut16mA of Model_type Output has no \[Ramp\]}
+
+test ramp-input {an Input model with [Ramp] fails at the [Ramp] line} -body {
+    thrupad::read_ibs [garbled ramp_input {^Model_type(\s+)Output$} {Model_type\1Input}]
+} -returnCodes error -match glob -result {*/ramp_input.ibs:153: \[Ramp\] in \[Model\] sg13g2_IOPadOut16mA of Model_type Input, which has no driver}
+
+test vt-lacked {a model with waveforms in a file whose header says it lacks them fails} -body {
+    thrupad::read_ibs [thrupad::write_ibs_file [list [vt_model]] [file join [scratch reader_vt_lacked] lacked.ibs] \
+        ihp-sg13g2 {iv ccomp}]
+} -returnCodes error -match glob -result {*/lacked.ibs:30: \[Model\] sg13g2_IOPadOut16mA holds \[Ramp\], which the header says the file lacks}
+
 # files written with some of the table sets
 
 test subset-keys-cover-sets {every table set names the model keys that it writes} -body {
@@ -319,17 +445,17 @@ test subset-keys-cover-sets {every table set names the model keys that it writes
 } -result 1
 
 test subset-note {the header line names what a subset lacks, and all sets need none} -body {
-    list [thrupad::subset_note {iv ccomp}] [thrupad::subset_note {ccomp iv}] \
+    list [thrupad::subset_note {iv ccomp vt}] [thrupad::subset_note {vt ccomp iv}] \
         [thrupad::subset_note iv] [thrupad::subset_note ccomp]
-} -result {{} {} {not complete IBIS: written with -tables iv, without C_comp} {not complete IBIS: written with -tables ccomp, without [Pulldown], [Pullup], [GND Clamp], [POWER Clamp]}}
+} -result {{} {} {not complete IBIS: written with -tables iv, without C_comp, [Ramp], [Rising Waveform], [Falling Waveform]} {not complete IBIS: written with -tables ccomp, without [Pulldown], [Pullup], [GND Clamp], [POWER Clamp], [Ramp], [Rising Waveform], [Falling Waveform]}}
 
 test subset-note-unknown {an unknown table set fails} -body {
-    thrupad::subset_note {iv vt}
-} -returnCodes error -result {unknown table set 'vt': known sets are iv, ccomp}
+    thrupad::subset_note {iv waveforms}
+} -returnCodes error -result {unknown table set 'waveforms': known sets are iv, ccomp, vt}
 
 test subset-note-empty {no table set fails} -body {
     thrupad::subset_note {}
-} -returnCodes error -result {no table set named: known sets are iv, ccomp}
+} -returnCodes error -result {no table set named: known sets are iv, ccomp, vt}
 
 test subset-iv-accepted {a file written with -tables iv reads without C_comp and writes back the same text} -body {
     set path [subset_file iv iv c_comp]
@@ -358,13 +484,13 @@ test subset-line-garbled {a header line that does not fit its table sets fails} 
     set path [subset_file garbled_line iv c_comp]
     write_text $path [string map {{without C_comp} {without C_pkg}} [thrupad::read_file $path]]
     thrupad::read_ibs $path
-} -returnCodes error -match glob -result {*/garbled_line.ibs:7: header line does not fit the table sets it names, expected '| not complete IBIS: written with -tables iv, without C_comp'}
+} -returnCodes error -match glob -result {*/garbled_line.ibs:7: header line does not fit the table sets it names, expected '| not complete IBIS: written with -tables iv, without C_comp, \[Ramp\], \[Rising Waveform\], \[Falling Waveform\]'}
 
 test subset-line-unknown-set {a header line that names an unknown table set fails} -body {
     set path [subset_file unknown_set iv c_comp]
-    write_text $path [string map {{-tables iv,} {-tables vt,}} [thrupad::read_file $path]]
+    write_text $path [string map {{-tables iv,} {-tables waveforms,}} [thrupad::read_file $path]]
     thrupad::read_ibs $path
-} -returnCodes error -match glob -result {*/unknown_set.ibs:7: unknown table set 'vt': known sets are iv, ccomp}
+} -returnCodes error -match glob -result {*/unknown_set.ibs:7: unknown table set 'waveforms': known sets are iv, ccomp, vt}
 
 # monotonic stretches
 
@@ -402,15 +528,61 @@ test report-prints {the report names a subset and each reversal} -body {
     dict unset model c_comp
     thrupad::report_ibs [thrupad::write_ibs_file [list $model] [file join [scratch reader_report] report.ibs] ihp-sg13g2 iv]
     return
-} -output "thrupad: report.ibs is not complete IBIS: written with -tables iv, without C_comp\nthrupad: sg13g2_IOPadOut16mA \[Pulldown\] typ is not monotonic from -1 V to 0 V, reversal 10mA\n"
+} -output "thrupad: report.ibs is not complete IBIS: written with -tables iv, without C_comp, \[Ramp\], \[Rising Waveform\], \[Falling Waveform\]\nthrupad: sg13g2_IOPadOut16mA \[Pulldown\] typ is not monotonic from -1 V to 0 V, reversal 10mA\n"
 
-# every table set option, through ngspice and the cache
+test subset-note-wrapped {a note longer than one line goes on after a comma and reads back} -body {
+    set path [subset_file wrapped ccomp {pulldown pullup}]
+    set lines [lrange [split [thrupad::read_file $path] \n] 6 7]
+    list [lmap line $lines {string length $line}] [dict get [thrupad::read_ibs $path] file tables]
+} -result {{114 41} ccomp}
 
-test write-read-each-option {write_ibs writes a file that read_ibs reads under each -tables option} -body {
+test subset-note-cut {a wrapped note cut after its comma fails} -body {
+    set path [subset_file cut ccomp {pulldown pullup}]
+    write_text $path [regsub -line {^\|   \[Rising Waveform\].*\n} [thrupad::read_file $path] {}]
+    thrupad::read_ibs $path
+} -returnCodes error -match glob -result {*/cut.ibs:7: header line does not fit the table sets it names, expected *}
+
+test subset-note-twice {a second header line on table sets fails} -body {
+    set path [subset_file note_twice iv c_comp]
+    write_text $path [regsub -line {^(\| not complete IBIS.*)$} [thrupad::read_file $path] "\\1\n\\1"]
+    thrupad::read_ibs $path
+} -returnCodes error -match glob -result {*/note_twice.ibs:8: a second header line on table sets, the first at line 7}
+
+test write-read-hand-options {a hand-made model written under each -tables option reads back with the keys of its sets\
+        and writes back the same text} -body {
+    set folder [scratch reader_hand_options]
+    set result {}
+    foreach option [table_set_options] {
+        set model [vt_model]
+        foreach set $thrupad::table_sets {
+            if {$set ni $option} {
+                set model [dict remove $model {*}[dict get $thrupad::set_keys $set]]
+            }
+        }
+        if {"vt" ni $option} {
+            dict unset model r_load
+        }
+        set path [thrupad::write_ibs_file [list $model] [file join $folder [join $option _].ibs] ihp-sg13g2 $option]
+        set read [thrupad::read_ibs $path]
+        set models [dict values [dict get $read models]]
+        lappend result [dict get $read file tables] [model_keys [lindex $models 0]] \
+            [expr {[thrupad::ibis_text $models [dict get $read file]] eq [thrupad::read_file $path]}]
+    }
+    set result
+} -result {iv {pulldown pullup} 1 ccomp c_comp 1 {iv ccomp} {pulldown pullup c_comp} 1 vt {ramp rising falling} 1 {iv vt} {pulldown pullup ramp rising falling} 1 {ccomp vt} {c_comp ramp rising falling} 1 {iv ccomp vt} {pulldown pullup c_comp ramp rising falling} 1}
+
+# every table set option that the extraction builds, through ngspice and the cache
+
+# The extraction does not build vt yet, so the options that name it are covered
+# by write-read-hand-options alone.
+test write-read-each-option {write_ibs writes a file that read_ibs reads under each -tables option without vt} -body {
     test_kit
     set folder [scratch reader_options]
     set result {}
     foreach option [table_set_options] {
+        if {"vt" in $option} {
+            continue
+        }
         set path [thrupad::write_ibs -cells $cells -out [file join $folder [join $option _].ibs] -jobs 2 -tables $option]
         set read [thrupad::read_ibs $path]
         lappend result $option [dict get $read file tables]
