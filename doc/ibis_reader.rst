@@ -6,11 +6,39 @@ IBIS reader
 Files written with some table sets
 ----------------------------------
 
-``write_ibs -tables iv`` or ``-tables ccomp`` writes a file that lacks keywords which IBIS requires. Such a file carries a header comment that names the sets and the missing keywords, and ``write_ibs`` prints it when the file is written::
+There are three table sets: ``iv`` (the four I-V tables), ``ccomp`` (C_comp) and ``vt`` ([Ramp], [Rising Waveform] and [Falling Waveform]). A file written without one of them lacks keywords which IBIS requires. Such a file carries a header comment that names the sets and the missing keywords, and ``write_ibs`` prints it when the file is written::
 
-    | not complete IBIS: written with -tables iv, without C_comp
+    | not complete IBIS: written with -tables iv, without C_comp, [Ramp], [Rising Waveform], [Falling Waveform]
 
-The reader accepts a missing C_comp or missing driving tables only in a file whose header says so, and it fails on a model that holds a keyword that the header says is missing. The iv bench reads the file that the enable_inverted fault builds with ``-tables iv``, so the reader must accept it.
+A note longer than one line is broken after a comma and goes on in the next comment line. ``write_ibs`` writes ``-tables iv ccomp`` by default until the transient tables are extracted, so you will find this note in every file that it writes today.
+
+The reader accepts missing keywords of a set only in a file whose header says so, and it fails on a model that holds a keyword that the header says is missing. The iv bench reads the file that the enable_inverted fault builds with ``-tables iv``, so the reader must accept it.
+
+Transient tables
+----------------
+
+Each Output, 3-state and I/O model carries one [Ramp] and two waveform tables per edge, the first into 50 ohm to ground (V_fixture = 0) and the second into 50 ohm to the pad supply of the corner. Time 0 is the start of the 50 ps edge on c2p. [Ramp] gives the voltage change between the 20 % and 80 % points of the swing over the time between them, with the rising edge taken into 50 ohm to ground and the falling edge into 50 ohm to the pad supply::
+
+    [Ramp]
+    | variable      typ                    min           max
+    dV/dt_r         990m/360p              NA            NA
+    dV/dt_f         978m/340p              NA            NA
+    R_load = 50
+
+The rows of a waveform table are the union of the times of its corners. A corner that has no point at a row's time is interpolated linearly, and past its own last point it holds its last value, as an IBIS simulator does. Times that are equal to six digits share one row. V_fixture_min and V_fixture_max are written only when their column holds data. The reader returns these model dict keys:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Key
+     - Contents
+   * - ``ramp``
+     - corner to ``{rising {DV DT} falling {DV DT}}``, in volts and seconds
+   * - ``r_load``
+     - the R_load of [Ramp] in ohm
+   * - ``rising``, ``falling``
+     - corner to a list of waveform dicts in file order, each ``{r_fixture R v_fixture V points {{t v} ...}}``
 
 Non-monotonic tables
 --------------------
@@ -20,7 +48,7 @@ Non-monotonic tables
 Rules
 -----
 
-The IBIS rules in the table were read in the I-V table usage rules of IBIS 3.2 as quoted on the IBIS Open Forum mailing lists, in the IBIS 5.0 table of contents and keyword descriptions of [IBIS Ver] and [Component], in the IBIS keyword trees of versions 3.2 and 6.1, and in the BIRD *Section 3 Reserved Word Guideline Update*. The full IBIS 5.0 text was not read. The other rules are the reader's own, because the benches and playback need what they check.
+The IBIS rules in the table were read in the I-V table usage rules and the [Ramp] keyword description of IBIS 3.2 as quoted on the IBIS Open Forum mailing lists, in the note *Tables in IBIS* of the IEEE P1076.1 table-driven modelling project, in the IBIS 5.0 table of contents and keyword descriptions of [IBIS Ver] and [Component], in the IBIS keyword trees of versions 3.2 and 6.1, and in the BIRD *Section 3 Reserved Word Guideline Update*. The full IBIS 5.0 text was not read. The other rules are the reader's own, because the benches and playback need what they check.
 
 .. list-table::
    :header-rows: 1
@@ -44,12 +72,72 @@ The IBIS rules in the table were read in the I-V table usage rules of IBIS 3.2 a
    * - I-V column that is NA in only some rows
      - error
      - The reader's rule. IBIS allows NA inside a column, but the writer never writes it.
-   * - the same keyword or parameter twice in a [Model]
+   * - the same keyword or parameter twice in a [Model], other than [Rising Waveform] and [Falling Waveform]
      - error
      - The reader's rule.
    * - Output, 3-state or I/O model without [Pulldown] or [Pullup]
      - error
      - ibischk warns on it, and the benches need both tables.
+   * - Output, 3-state or I/O model without [Ramp]
+     - error
+     - IBIS requires [Ramp] in every model type that drives.
+   * - Output, 3-state or I/O model without a [Rising Waveform] or a [Falling Waveform]
+     - error
+     - The reader's rule, because the transient bench and playback need both edges.
+   * - [Ramp], [Rising Waveform] or [Falling Waveform] in an Input model
+     - error
+     - The reader's rule, because an input has no driver to switch.
+   * - [Rising Waveform] or [Falling Waveform] given several times in a model
+     - read
+     - IBIS allows several waveform tables per edge, one for each fixture.
+   * - [Ramp] row other than dV/dt_r, dV/dt_f or R_load, or a dV/dt row missing or given twice
+     - error
+     - IBIS names these three subparameters, and the two rates are both needed.
+   * - dV/dt that is NA in typ
+     - error
+     - IBIS allows NA in the min and max columns only.
+   * - dV/dt that is not DV/DT, with a unit other than V over s, or with DV or DT zero or negative
+     - error
+     - IBIS gives the rate as a fraction that is not reduced. The sign rule is the reader's, because DV is the size of the swing and DT a time.
+   * - dV/dt that is NA in a column of one row only
+     - error
+     - The reader's rule.
+   * - [Ramp] without R_load
+     - read as 50 ohm
+     - IBIS takes the 50 ohm load when R_load is not given.
+   * - subparameter written ``name=value``, ``name = value`` or with a space on one side only
+     - read
+     - The reader's rule, so that files from other writers read.
+   * - waveform table without R_fixture or V_fixture
+     - error
+     - IBIS requires both.
+   * - waveform table without V_fixture_min or V_fixture_max
+     - read
+     - The column takes V_fixture.
+   * - V_fixture_min or V_fixture_max over a column that is NA
+     - error
+     - The reader's rule, because the value would be lost when the file is written again.
+   * - C_fixture, L_fixture, R_dut, L_dut, C_dut or any other waveform subparameter
+     - error
+     - The reader's rule. The benches and playback load the pad with a resistor alone, so a table taken with another fixture would be misread.
+   * - a subparameter after the first row of its table, or twice in one table
+     - error
+     - The reader's rule.
+   * - R_load or R_fixture zero or negative
+     - error
+     - The reader's rule.
+   * - waveform table of 1001 or more rows, or of 1 row
+     - error
+     - IBIS allows at most 1000 rows, and a waveform needs two points.
+   * - waveform table whose first time is not 0, or whose times do not rise
+     - error
+     - The reader's rule, because every waveform starts with its edge and a lookup needs one order.
+   * - waveform column that is NA in every row of typ, or in only some rows
+     - error
+     - IBIS requires data in the typ column. NA inside a column is allowed by IBIS but never written.
+   * - [Ramp] or a waveform table without a column for a corner that [Voltage Range] gives
+     - error
+     - The reader's rule, because the transient bench judges every corner of the file.
    * - [Model] name used twice
      - error
      - The reader's rule.

@@ -2,7 +2,7 @@
 
 thru-pad is a Tcl 8.6 package that extracts IBIS buffer models from the transistor netlists of the IHP sg13g2_io pads with ngspice 45. It runs the IBIS cookbook DC sweeps on each pad at each corner, one ngspice session per cell and corner, turns the sweeps into [Pulldown], [Pullup], [GND Clamp] and [POWER Clamp] tables, and writes them as an IBIS 5.0 file that its own reader reads back. Every number in a written model comes from the project's own ngspice runs of the kit netlist. Results are cached under `build/cache/` by a hash of the deck, the netlist, the kit's model files and the ngspice version.
 
-The first slice is built: the I-V tables and C_comp of sg13g2_IOPadOut16mA (Model_type Output) and sg13g2_IOPadTriOut4mA (3-state) at the typ corner, judged by `signoff` with four planted faults. Waveforms, [Ramp], playback, the kit reference, the min and max corners, the other pads and the surrogate (`thrupad::train`, `thrupad::predict`) are not built yet. `signoff/pending` lists each of them with its reason.
+The first slice is built: the I-V tables and C_comp of sg13g2_IOPadOut16mA (Model_type Output) and sg13g2_IOPadTriOut4mA (3-state) at the typ corner, judged by `signoff` with four planted faults. The writer and reader also handle [Ramp], [Rising Waveform] and [Falling Waveform], but their extraction is not built yet, nor are playback, the kit reference, the min and max corners, the other pads and the surrogate (`thrupad::train`, `thrupad::predict`). `signoff/pending` lists each of them with its reason.
 
 ## Quick start
 
@@ -27,8 +27,10 @@ The package is found through `auto_path`. Add the repository root to it, or set 
 | command | result |
 |---|---|
 | `thrupad::kit ihp-sg13g2 ?-netlist FILE?` | loads the kit; `-netlist` names another pad netlist, such as a modified copy |
-| `thrupad::extract -cell C ?-corner typ? ?-out DIR? ?-jobs N? ?-tables iv?` | a model dict; `-out` also writes each table as text into DIR |
+| `thrupad::extract -cell C ?-corner typ? ?-out DIR? ?-jobs N? ?-tables LIST?` | a model dict; `-out` also writes each table as text into DIR |
 | `thrupad::write_ibs -cells LIST -out FILE ?-jobs N? ?-tables LIST?` | extracts every cell at every landed corner, writes one IBIS file and reads it back |
+
+The table sets are `iv` (the I-V tables), `ccomp` (C_comp) and `vt` ([Ramp] and the waveform tables). `-tables` defaults to `iv ccomp` in both commands until `vt` is extracted.
 | `thrupad::read_ibs FILE` | a dict of the file's header fields and its model dicts |
 
 `thrupad::kit` fails on an unknown kit name with the list of known kits, and on an unset `PDK_ROOT`. Sessions run in `build/runs/` under the current folder, up to `-jobs N` at once (default: the number of cores), and print one line per finished session with its own time and ngspice's peak memory. A session that fails raises an error that names its run folder and log, and nothing of it is cached. A session fails on a non-zero exit, on an error line in its log, and also when ngspice reports a singular matrix, failed gmin or source stepping, or an operating point reached only by its transient fallback, because ngspice carries on after those and exits 0.
@@ -56,13 +58,13 @@ An Output pad cannot be put in three-state, so its driving tables keep the clamp
 
 Only the typ column has landed.
 
-`write_ibs` reads every file back with `read_ibs` after writing it, and prints each stretch of a table whose current turns back, which the IBIS golden parser would warn about. The 3-state and I/O pads have one such stretch in [Pulldown] below -2.2 V, and `doc/iv_tables.rst` shows that it belongs to the driver transistors. A file written with `-tables iv` or `-tables ccomp` lacks keywords that IBIS requires, so it carries a header line that says so and `write_ibs` prints that it is not complete IBIS. `doc/ibis_reader.rst` lists what the reader accepts and refuses.
+`write_ibs` reads every file back with `read_ibs` after writing it, and prints each stretch of a table whose current turns back, which the IBIS golden parser would warn about. The 3-state and I/O pads have one such stretch in [Pulldown] below -2.2 V, and `doc/iv_tables.rst` shows that it belongs to the driver transistors. A file written without one of the table sets lacks keywords that IBIS requires, so it carries a header line that says so and `write_ibs` prints that it is not complete IBIS. Every file that `write_ibs` writes today lacks [Ramp] and the waveform tables. `doc/ibis_reader.rst` lists what the reader accepts and refuses.
 
 C_comp is the mean over the swing of the small-signal pad capacitance, from an AC analysis at 1 MHz at 21 pad biases from 0 to Vcc. It is taken with the driver off on a 3-state pad, and on an Output pad, which cannot be turned off, as the average of the driver holding low and holding high.
 
 ## Peer readers
 
-The tests check every written file with two IBIS readers from PyPI besides the package's own. The name pybis on PyPI belongs to an unrelated package, so the nearest served IBIS readers are used: the IBIS parser of `pyibis-ami` and `eda-ibis-parser`. A test reads each written file with both and compares their numbers with `thrupad::read_ibs` at every row. `eda-ibis-parser` reads every written file with the same numbers. `pyibis-ami` refuses every written file for now, because it requires [Ramp] in an Output or 3-state model and [Ramp] is not extracted yet, so that test is a listed miss in `tests/misses`. The IBIS golden parser (ibischk) is served neither by PyPI nor by Debian, so it could not be installed and its check was not run.
+The tests check every written file with two IBIS readers from PyPI besides the package's own. The name pybis on PyPI belongs to an unrelated package, so the nearest served IBIS readers are used: the IBIS parser of `pyibis-ami` and `eda-ibis-parser`. A test reads each written file with both and compares their numbers with `thrupad::read_ibs` at every row. `eda-ibis-parser` reads every written file with the same numbers. `pyibis-ami` reads the complete file that the tests write from the committed case with hand-made waveforms, and refuses the extracted files, because it requires [Ramp] in an Output or 3-state model and [Ramp] is not extracted yet. That test is a listed miss in `tests/misses`. The IBIS golden parser (ibischk) is served neither by PyPI nor by Debian, so it could not be installed and its check was not run.
 
 `spicelib` from PyPI reads every deck that the extraction and the benches generate, and a test compares the elements and nodes that it finds with the deck text. Deck elements are named in upper case because spicelib rejects lower-case element names. Its editor cannot rewrite the kit netlist, which names the global node `sub!`, so it is not used to edit decks.
 
