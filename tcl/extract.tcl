@@ -284,7 +284,7 @@ proc thrupad::vt_swing {path values} {
 
 # Waveform table from one transient: cut once the pad has settled, with
 # points placed where the edge bends
-proc thrupad::waveform_points {path times values} {
+proc thrupad::place_waveform {path times values} {
     variable vt_settle
     variable vt_margin
     variable vt_tolerance
@@ -343,7 +343,7 @@ proc thrupad::vt_tables {folder vio} {
             dict lappend tables $direction [dict create \
                 r_fixture $vt_fixture \
                 v_fixture [expr {double($voltage)}] \
-                points [waveform_points $path $times $values]]
+                points [place_waveform $path $times $values]]
         }
     }
 

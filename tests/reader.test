@@ -572,17 +572,11 @@ test write-read-hand-options {a hand-made model written under each -tables optio
 } -result {iv {pulldown pullup} 1 ccomp c_comp 1 {iv ccomp} {pulldown pullup c_comp} 1 vt {ramp rising falling} 1 {iv vt} {pulldown pullup ramp rising falling} 1 {ccomp vt} {c_comp ramp rising falling} 1 {iv ccomp vt} {pulldown pullup c_comp ramp rising falling} 1}
 
 # every table set option that the extraction builds, through ngspice and the cache
-
-# The extraction does not build vt yet, so the options that name it are covered
-# by write-read-hand-options alone.
-test write-read-each-option {write_ibs writes a file that read_ibs reads under each -tables option without vt} -body {
+test write-read-each-option {write_ibs writes a file that read_ibs reads under each -tables option} -body {
     test_kit
     set folder [scratch reader_options]
     set result {}
     foreach option [table_set_options] {
-        if {"vt" in $option} {
-            continue
-        }
         set path [thrupad::write_ibs -cells $cells -out [file join $folder [join $option _].ibs] -jobs 2 -tables $option]
         set read [thrupad::read_ibs $path]
         lappend result $option [dict get $read file tables]

@@ -46,14 +46,14 @@ test settle-outside {a value just outside the band does not} -body {
 lassign [edge_samples 0.0 0.78 1.29e-9 0.67e-9 10e-9 5e-12] edge_times edge_values
 
 test table-ends-settled {the table starts at 0 and ends 1.2 times past the settling point} -body {
-    set points [thrupad::waveform_points rising $edge_times $edge_values]
+    set points [thrupad::place_waveform rising $edge_times $edge_values]
     set settled [thrupad::settle_time $edge_times $edge_values [expr {1e-3 * 0.78}]]
     list [expr {[lindex $points 0 0] == 0}] [expr {abs([lindex $points end 0] - 1.2 * $settled) <= 5e-12}] \
         [expr {[llength $points] <= 1000}]
 } -result {1 1 1}
 
 test table-follows-edge {the table stays within 0.02 % of the swing of the samples it keeps} -body {
-    set points [thrupad::waveform_points rising $edge_times $edge_values]
+    set points [thrupad::place_waveform rising $edge_times $edge_values]
     set worst 0.0
     foreach t $edge_times v $edge_values {
         if {$t > [lindex $points end 0]} {
@@ -66,11 +66,11 @@ test table-follows-edge {the table stays within 0.02 % of the swing of the sampl
 
 test table-late {a pad that settles too late for its window fails} -body {
     lassign [edge_samples 0.0 0.78 8.5e-9 0.67e-9 10e-9 5e-12] times values
-    thrupad::waveform_points late $times $values
+    thrupad::place_waveform late $times $values
 } -returnCodes error -match glob -result {late: the pad settles to 0.1 % of its swing only at * s, too late for a window of 1e-08 s}
 
 test table-no-switch {a pad that moves less than 1 mV did not switch} -body {
-    thrupad::waveform_points flat {0 1e-9 2e-9} {3.3 3.3005 3.3009}
+    thrupad::place_waveform flat {0 1e-9 2e-9} {3.3 3.3005 3.3009}
 } -returnCodes error -result {flat: the pad moves 0.0009 V, so it did not switch}
 
 test ramp-hand {a straight edge from 0 V to 1 V between 0.2 ns and 0.7 ns gives 0.6 V in 0.3 ns} -body {
