@@ -11,8 +11,7 @@ namespace eval bench {
     # The kit netlist leaves its substrate node sub! local to each subcircuit,
     # so every deck ties it to ground. The tie sits in a .lib section because
     # spicelib rejects a deck line that names sub!.
-    variable substrate_library {* substrate tie of the bench decks
-.lib substrate
+    variable substrate_section {.lib substrate
 .global sub!
 VSUB sub! 0 0
 .endl substrate
@@ -77,7 +76,7 @@ proc bench::subckt_ports {netlist cell} {
 proc bench::prologue {title cell header netlist vdd vio} {
     variable nets
     set ports [subckt_ports $netlist $cell]
-    set lines [list "* $title" ".lib substrate.lib substrate" ".include $header" ".include $netlist" \
+    set lines [list "* $title" ".lib overlay.lib substrate" ".lib overlay.lib diodes" ".include $header" ".include $netlist" \
         "VVDD vdd 0 $vdd" "VIOVDD iovdd 0 $vio"]
     if {"c2p" in $ports} {
         lappend lines "VC2P c2p 0 0"
@@ -107,12 +106,49 @@ proc bench::state_lines {inputs vdd} {
     return $lines
 }
 
+# Copy of the kit's diodes.lib with the transit time of darea set to 0
+#
+# With the kit's 0.7 us the pad transients in ngspice 45 stop with a timestep
+# too small or crawl at femtosecond steps. The copy is read ahead of the kit's
+# corner libraries, and ngspice keeps the first definition of each model and
+# subcircuit and warns about the later ones.
+proc bench::diode_section {path} {
+    set text [thrupad::read_file $path]
+
+    set lines [split $text \n]
+    set found [lsearch -all -regexp -nocase $lines {^\s*\.model\s+darea\s}]
+    if {[llength $found] != 1} {
+        error "$path: [llength $found] .MODEL darea lines, expected exactly one"
+    }
+    set index [lindex $found 0]
+    set line [lindex $lines $index]
+    set count [regsub -all -nocase {(\mtt\s*=\s*)[^\s()]+} $line {\10} patched]
+    if {$count != 1} {
+        error "$path: the darea model sets tt $count times, expected exactly once"
+    }
+    if {[lsearch -regexp -nocase $lines {^\s*\.(lib|endl)\M}] >= 0} {
+        error "$path: holds .lib or .endl lines and cannot be placed in a section"
+    }
+    set lines [lreplace $lines $index $index $patched]
+    return ".lib diodes\n[string trimright [join $lines \n]]\n.endl diodes\n"
+}
+
+# Overlay library of a bench deck: the substrate tie and the diode copy
+proc bench::overlay_library {{diodes ""}} {
+    variable substrate_section
+    if {$diodes eq ""} {
+        set diodes [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models diodes.lib]
+    }
+    return "* bench overlay library\n\n* substrate tie\n$substrate_section\n* kit diodes, darea tt=0\n[diode_section $diodes]"
+}
+
 # Run a deck in its own folder beside the kit's .spiceinit, and fail on any error
 proc bench::run {folder name text} {
-    variable substrate_library
     file mkdir $folder
-    set channel [open [file join $folder substrate.lib] w]
-    puts -nonewline $channel $substrate_library
+    set overlay [overlay_library]
+    set channel [open [file join $folder overlay.lib] w]
+    fconfigure $channel -translation binary
+    puts -nonewline $channel $overlay
     close $channel
     set channel [open [file join $folder $name.sp] w]
     puts -nonewline $channel $text

@@ -92,23 +92,71 @@ test points-na {test points of a missing column fail} -body {
     iv::test_points $model max 3.0
 } -returnCodes error -result {hand: [gnd_clamp] has no max column (NA)}
 
-# substrate tie of the bench decks
-test bench-substrate-line {a bench deck reads the substrate section ahead of the header and the netlist} -body {
+# overlay of the bench decks: substrate tie and diode copy
+test bench-substrate-line {a bench deck reads the substrate and diode sections ahead of the header and the netlist} -body {
     set kit [test_kit]
     lassign [bench::prologue title sg13g2_IOPadIn header.spice [dict get $kit netlist] 1.2 3.3] lines
-    string map [list [dict get $kit netlist] NETLIST] [lrange $lines 0 3]
-} -result {{* title} {.lib substrate.lib substrate} {.include header.spice} {.include NETLIST}}
+    string map [list [dict get $kit netlist] NETLIST] [lrange $lines 0 4]
+} -result {{* title} {.lib overlay.lib substrate} {.lib overlay.lib diodes} {.include header.spice} {.include NETLIST}}
+
+test bench-overlay-substrate {the overlay ties sub! to ground in section substrate} -body {
+    regexp {\n\.lib substrate\n\.global sub!\nVSUB sub! 0 0\n\.endl substrate\n} [bench::overlay_library]
+} -result 1
+
+# lines of section diodes in the overlay against the kit's diodes.lib
+proc diode_differences {} {
+    set kit_file [file join [dict get [test_kit] models] diodes.lib]
+    if {![regexp {\n\.lib diodes\n(.*)\n\.endl diodes\n$} [bench::overlay_library] -> section]} {
+        error "the overlay has no section diodes at its end"
+    }
+    set ours [split $section \n]
+    set theirs [split [string trimright [thrupad::read_file $kit_file]] \n]
+    if {[llength $ours] != [llength $theirs]} {
+        return "[llength $ours] lines against [llength $theirs]"
+    }
+    set result {}
+    foreach a $ours b $theirs {
+        if {$a ne $b} {
+            lappend result [list $b $a]
+        }
+    }
+    return $result
+}
+
+test bench-diode-copy {the diode section differs from the kit's diodes.lib in the darea tt alone} -body {
+    set differences [diode_differences]
+    lassign [lindex $differences 0] kit ours
+    list [llength $differences] [regexp -nocase {^\.model darea d } $kit] \
+        [string equal [string map {tt=7.009E-007 tt=0} $kit] $ours]
+} -result {1 1 1}
+
+proc garbled_diodes {name pattern replacement} {
+    set text [thrupad::read_file [file join [dict get [test_kit] models] diodes.lib]]
+    regsub -line $pattern $text $replacement text
+    return [write_text [file join [scratch diodes_$name] diodes.lib] $text]
+}
+
+test bench-diode-missing {a diodes.lib without the darea model fails} -body {
+    bench::overlay_library [garbled_diodes missing {^\.MODEL darea } {.MODEL dareb }]
+} -returnCodes error -match glob -result {*diodes.lib: 0 .MODEL darea lines, expected exactly one}
+
+test bench-diode-twice {a diodes.lib with two darea models fails} -body {
+    bench::overlay_library [garbled_diodes twice {^(\.MODEL darea .*)$} "\\1\n\\1"]
+} -returnCodes error -match glob -result {*diodes.lib: 2 .MODEL darea lines, expected exactly one}
+
+test bench-diode-no-tt {a darea model without tt fails} -body {
+    bench::overlay_library [garbled_diodes no_tt {^(\.MODEL darea .*) tt=7.009E-007\)$} {\1)}]
+} -returnCodes error -match glob -result {*diodes.lib: the darea model sets tt 0 times, expected exactly once}
+
+test bench-diode-tt-twice {a darea model that sets tt twice fails} -body {
+    bench::overlay_library [garbled_diodes tt_twice {^(\.MODEL darea .*) tt=7.009E-007\)$} {\1 tt=1n tt=7.009E-007)}]
+} -returnCodes error -match glob -result {*diodes.lib: the darea model sets tt 2 times, expected exactly once}
 
 test bench-substrate-input {the iv bench reads no current into IOPadIn at 0 V} -body {
     # 4.16 uA was seen with the node floating, and under 0.1 nA with it tied
     set kit [test_kit]
     set folder [scratch bench_substrate]
-    set lines {}
-    foreach {file section} {cornerMOSlv.lib mos_tt cornerMOShv.lib mos_tt cornerRES.lib res_typ cornerDIO.lib dio_tt} {
-        lappend lines ".lib [file join [dict get $kit models] $file] $section"
-    }
-    lappend lines ".temp 25"
-    set header [write_text [file join $folder header.spice] [join $lines \n]\n]
+    set header [typ_header $folder]
     set model {cell sg13g2_IOPadIn model_type Input}
     set simulated [iv::simulate $model {0.0 0.3} $folder $header [dict get $kit netlist] 1.2 3.3]
     lassign [dict get $simulated off] voltages currents

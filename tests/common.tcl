@@ -79,3 +79,14 @@ proc garbled {name pattern replacement} {
     write_text $path $text
     return $path
 }
+
+# Corner header of the typ column for bench runs, with the kit's own sections
+proc typ_header {folder} {
+    set models [dict get [test_kit] models]
+    set lines {}
+    foreach {file section} {cornerMOSlv.lib mos_tt cornerMOShv.lib mos_tt cornerRES.lib res_typ cornerDIO.lib dio_tt} {
+        lappend lines ".lib [file join $models $file] $section"
+    }
+    lappend lines ".temp 25"
+    return [write_text [file join $folder header.spice] [join $lines \n]\n]
+}

@@ -33,7 +33,9 @@ The package is found through `auto_path`. Add the repository root to it, or set 
 
 `thrupad::kit` fails on an unknown kit name with the list of known kits, and on an unset `PDK_ROOT`. Sessions run in `build/runs/` under the current folder, up to `-jobs N` at once (default: the number of cores), and print one line per finished session with its own time and ngspice's peak memory. A session that fails raises an error that names its run folder and log, and nothing of it is cached. A session fails on a non-zero exit, on an error line in its log, and also when ngspice reports a singular matrix, failed gmin or source stepping, or an operating point reached only by its transient fallback, because ngspice carries on after those and exits 0.
 
-The kit's pad netlist names the substrate `sub!` inside its subcircuits without a `.global` line, so each instance would get a floating node of its own. Every deck that the package and the benches write therefore reads section `substrate` of an overlay library in its run folder (`overlay.lib`, or `substrate.lib` in a bench folder), which declares `.global sub!` and ties it to ground with a 0 V source. Without the tie, the four pads with a p2c port stop with a singular matrix.
+The kit's pad netlist names the substrate `sub!` inside its subcircuits without a `.global` line, so each instance would get a floating node of its own. Every deck that the package and the benches write therefore reads section `substrate` of an overlay library in its run folder (`overlay.lib`), which declares `.global sub!` and ties it to ground with a 0 V source. Without the tie, the four pads with a p2c port stop with a singular matrix.
+
+The kit's `darea` diode model has a transit time of 0.7 us (`tt=7.009E-007`), with which every output-pad transient in ngspice 45 stops with "Timestep too small" or crawls at femtosecond steps. A bench deck therefore also reads section `diodes` of its overlay, ahead of the corner header. The section is a copy of the kit's `diodes.lib`, made at run time, in which the darea `tt` alone is set to 0. ngspice keeps the first definition of a model or subcircuit, so the kit's own copy that the corner header reads later is ignored, with warnings such as "redefinition of .subckt dantenna, ignored". The benches make this copy themselves and do not use the package's overlay, so a fault in the package's overlay shows up as a disagreement. The copy fails unless the kit file holds exactly one darea model line with exactly one `tt`.
 
 ## Tables
 
