@@ -167,9 +167,12 @@ proc bench::run {folder name text} {
 }
 
 # Step limit of a transient: four times its stop time over its maximum step
+#
+# A stop condition outlives its run and halts every later run that reaches
+# its count, so the conditions of earlier runs are deleted first.
 proc bench::tran_lines {step stop maximum} {
     set limit [expr {int(ceil(4.0 * $stop / $maximum))}]
-    return [list "stop after $limit" "tran $step $stop 0 $maximum"]
+    return [list "delete all" "stop after $limit" "tran $step $stop 0 $maximum"]
 }
 
 # A transient that stopped short of its stop time is stuck

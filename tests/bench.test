@@ -152,6 +152,30 @@ test bench-diode-tt-twice {a darea model that sets tt twice fails} -body {
     bench::overlay_library [garbled_diodes tt_twice {^(\.MODEL darea .*) tt=7.009E-007\)$} {\1 tt=1n tt=7.009E-007)}]
 } -returnCodes error -match glob -result {*diodes.lib: the darea model sets tt 2 times, expected exactly once}
 
+# step limit of each transient
+test tran-limit-own {a later, longer run is not halted by the step limit of an earlier, shorter one} -body {
+    set folder [scratch bench_limit]
+    set lines {"* step limits" "R1 a b 1k" "C1 b 0 1p" "VA a 0 pwl(0 0 1n 1)" ".control" \
+        "set num_threads=1" "set wr_singlescale" "set wr_vecnames"}
+    foreach {name stop} {short 0.2e-9 long 2e-9} {
+        lappend lines {*}[bench::tran_lines 1e-12 $stop 5e-12] "wrdata $name.txt v(b)" "destroy all"
+    }
+    lappend lines ".endc" ".end"
+    bench::run $folder limits [join $lines \n]\n
+    set path [file join $folder long.txt]
+    bench::check_reached $path [lindex [dict get [thrupad::read_wrdata $path] columns] 0] 2e-9
+} -result {}
+
+test tran-limit-stuck {a run that its step limit halts is reported as stuck} -body {
+    set folder [scratch bench_stuck]
+    set lines {"* step limit" "R1 a b 1k" "C1 b 0 1p" "VA a 0 pwl(0 0 1n 1)" ".control" \
+        "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "stop after 100" "tran 1p 2n 0 5p" \
+        "wrdata run.txt v(b)" ".endc" ".end"}
+    bench::run $folder limit [join $lines \n]\n
+    set path [file join $folder run.txt]
+    bench::check_reached $path [lindex [dict get [thrupad::read_wrdata $path] columns] 0] 2e-9
+} -returnCodes error -match glob -result {*run.txt: stuck, the transient ended at * s of 2e-9 s}
+
 test bench-substrate-input {the iv bench reads no current into IOPadIn at 0 V} -body {
     # 4.16 uA was seen with the node floating, and under 0.1 nA with it tied
     set kit [test_kit]
