@@ -36,12 +36,12 @@ The document *Design review of the thru-pad architecture* gives twelve faults th
      - Crossing-time errors divided by the time from the input edge let a table of Out30mA stretched by 1.49 about its 50% point pass.
      - medium
      - The 50% crossing is judged against the delay, and the 10% and 90% crossings, taken from the 50% crossing, against the edge time, each with a 40 ps floor.
-     - Not built. Comes with the ``transient`` bench, row tables_vt and a stretched-table test (``todo:waveforms``).
+     - ``tests/transient.test``: vt-stretched-table, floor-delay-inside, floor-delay-past, floor-edge-inside, floor-edge-past. Row tables_vt judges written tables once they are extracted (``todo:waveforms``).
    * - 6
      - A step-count rule for stuck sessions failed every healthy run, and a crawling 4 mA session never ends.
      - medium
      - ``stop after N`` with N four times stop time over maximum step, then a check that the last time point reached the stop time.
-     - Not built, because no transient runs yet. A test with the kit's unpatched diode comes with the overlay (``todo:diode_overlay``).
+     - ``tests/transient.test``: real-tri4-kit-diodes, where the kit's darea halts TriOut4mA at 1.04 ns of 2 ns by its step limit in about 7 s. ``tests/bench.test``: tran-limit-stuck, tran-limit-own.
    * - 7
      - A cache key over the deck's includes misses the OSDI models and the files that corner sections pull in, so a rebuilt model would reuse stale tables.
      - medium
@@ -126,12 +126,12 @@ A later review read the changed sections of the architecture (surrogate frames, 
      - spicelib 1.6.4 rejects ``Vsub sub! 0 0`` in a deck, follows ``.include`` into the same error, and rejects lower-case element names such as ``vvdd``.
      - medium
      - The substrate tie is section ``substrate`` of the overlay library, read with ``.lib``, and deck elements are named in upper case.
-     - ``tests/peers.test``: spicelib-decks and spicelib-values, on the extraction deck and both bench decks of both landed pads.
+     - ``tests/peers.test``: spicelib-decks and spicelib-values, on the extraction deck and the three bench decks of both landed pads.
    * - 18
      - signoff names a figure by bench and name, so ``vt.*`` and ``playback.*`` figures printed by a bench named ``transient`` would match no row.
      - medium
      - Rows use ``transient.vt_worst_pct``, ``transient.ramp_worst_pct`` and ``transient.playback_worst_pct``.
-     - Not built. Comes with the ``transient`` bench (``todo:waveforms``, ``todo:ramp``, ``todo:playback``).
+     - Rows tables_vt and ramp and the ``transient`` bench that prints their figures. The tables and [Ramp] are not extracted yet, and playback is not built (``todo:waveforms``, ``todo:ramp``, ``todo:playback``).
    * - 19
      - signoff's ``at`` runs every combination of its values, so six listed pairs would become 36 points against a budget of nine. The last interval was defined between the outermost training levels and the domain edge, which is empty because the corners are training points.
      - medium

@@ -2,6 +2,7 @@
 source [file join [file dirname [info script]] common.tcl]
 source [file join $test_root bench iv.tcl]
 source [file join $test_root bench ccomp.tcl]
+source [file join $test_root bench transient.tcl]
 
 set python [file join $test_root build venv bin python]
 set cells {sg13g2_IOPadOut16mA sg13g2_IOPadTriOut4mA}
@@ -192,6 +193,9 @@ proc generated_decks {} {
             [iv::deck $model {-1.0 0.5 2.0} $header $netlist 1.2 3.3]]
         lassign [ccomp::deck $model 3.3 $header $netlist 1.2] text
         lappend paths [write_text [file join $folder ccomp_$cell.sp] $text]
+        set runs [dict create [transient::run_key rising 50.0 0.0] 6e-9 [transient::run_key falling 50.0 3.3] 6e-9]
+        lassign [transient::deck $model $runs $header $netlist 1.2 3.3] text
+        lappend paths [write_text [file join $folder transient_$cell.sp] $text]
     }
     return $paths
 }
@@ -209,7 +213,7 @@ test spicelib-decks {spicelib reads every element of the generated decks with it
 } -result {}
 
 test spicelib-values {spicelib reads the supplies and the pad instance of an extraction deck} -body {
-    set path [lindex [generated_decks] 3]
+    set path [lindex [generated_decks] 4]
     set values {}
     foreach element [spicelib_elements $path] {
         lassign $element name nodes value

@@ -70,7 +70,18 @@ The tests check every written file with two IBIS readers from PyPI besides the p
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the machine and not part of this repository. `signoff/thrupad.toml` configures it and includes `signoff/thrupad.limits.toml`, an unchanged copy of the locked limits. Two benches run under signoff. The `iv` bench (`bench/iv.tcl`) reads `build/ibis/thrupad.ibs`, runs fresh DC sweeps of each pad from the netlist and corner header that signoff hands over, sums the tables as an IBIS simulator does in each state (each table holding its end values outside its range), and prints the worst error at the written points and the midpoints between them, as 100 |I_model - I_spice| / max(|I_spice|, 2 mA). The `ccomp` bench (`bench/ccomp.tcl`) measures C_comp a second way and prints its difference from the written value in percent: as the charge drawn by a slow ramp from 0 to Vcc over Vcc on an off pad, and from 50 mV steps at 11 biases in each held state of an Output pad, less the charge that the DC current carries.
+The project needs the `signoff` command, which is installed on the machine and not part of this repository. `signoff/thrupad.toml` configures it and includes `signoff/thrupad.limits.toml`, an unchanged copy of the locked limits. Three benches run under signoff. The `iv` bench (`bench/iv.tcl`) reads `build/ibis/thrupad.ibs`, runs fresh DC sweeps of each pad from the netlist and corner header that signoff hands over, sums the tables as an IBIS simulator does in each state (each table holding its end values outside its range), and prints the worst error at the written points and the midpoints between them, as 100 |I_model - I_spice| / max(|I_spice|, 2 mA). The `ccomp` bench (`bench/ccomp.tcl`) measures C_comp a second way and prints its difference from the written value in percent: as the charge drawn by a slow ramp from 0 to Vcc over Vcc on an off pad, and from 50 mV steps at 11 biases in each held state of an Output pad, less the charge that the DC current carries.
+
+The `transient` bench (`bench/transient.tcl`) runs one deck per driving pad, with c2p driven by a 50 ps edge from t = 0 and c2p_en held at the core supply. Each fixture of a waveform table gets one transient, to 1.5 times the table's last time, with a 5 ps maximum step and a step limit. The [Ramp] fixtures (R_load to 0 V for the rising edge, R_load to Vcc for the falling edge) share the runs of the waveform tables with the same fixture. A run that ends short of its stop time fails as stuck, and so does a run whose c2p did not make its edge or whose fixture current does not match its fixture. Each figure is taken on the run's own swing, from its first to its last pad voltage (at least 1 mV), and is the greatest of its terms:
+
+| figure | term | percent of |
+|---|---|---|
+| `vt_worst_pct` (row tables_vt) | first and last table voltage against the run's | the swing |
+| | time of the 50 % crossing | max(run's 50 % time, 40 ps) |
+| | time of each crossing at 10 % to 90 %, taken from the 50 % crossing | max(run's 10 % to 90 % time, 40 ps) |
+| `ramp_worst_pct` (row ramp) | dV/dt of the [Ramp] entry against 60 % of the swing over the run's 20 % to 80 % time | the run's slope |
+
+A crossing is the first time at which the table or the run is at or past the level, by linear interpolation. A level that either never reaches fails with the cell, edge and fixture in the message.
 
 Four planted faults are `[[fault]]` entries in `signoff/thrupad.toml`, each a patch in `tests/faults/` that signoff applies to a copy of the project, and each must turn row tables_iv from passing to failing: the writer exchanging [Pullup] and [Pulldown], the writer writing milliamperes under an ampere header, the extraction driving `c2p_en` inverted on the 3-state pad (built with `-tables iv`, because its transients would never switch), and one finger of the 4 mA pad's NMOS clamp at twice its length in a netlist copy.
 
