@@ -35,7 +35,9 @@ The table sets are `iv` (the I-V tables), `ccomp` (C_comp) and `vt` ([Ramp] and 
 
 `thrupad::kit` fails on an unknown kit name with the list of known kits, and on an unset `PDK_ROOT`. Sessions run in `build/runs/` under the current folder, up to `-jobs N` at once (default: the number of cores), and print one line per finished session with its own time and ngspice's peak memory. A session that fails raises an error that names its run folder and log, and nothing of it is cached. A session fails on a non-zero exit, on an error line in its log, and also when ngspice reports a singular matrix, failed gmin or source stepping, or an operating point reached only by its transient fallback, because ngspice carries on after those and exits 0.
 
-The kit's pad netlist names the substrate `sub!` inside its subcircuits without a `.global` line, so each instance would get a floating node of its own. Every deck that the package and the benches write therefore reads section `substrate` of an overlay library in its run folder (`overlay.lib`, or `substrate.lib` in a bench folder), which declares `.global sub!` and ties it to ground with a 0 V source. Without the tie, the four pads with a p2c port stop with a singular matrix.
+The kit's pad netlist names the substrate `sub!` inside its subcircuits without a `.global` line, so each instance would get a floating node of its own. Every deck that the package and the benches write therefore reads section `substrate` of an overlay library in its run folder (`overlay.lib`), which declares `.global sub!` and ties it to ground with a 0 V source. Without the tie, the four pads with a p2c port stop with a singular matrix.
+
+The kit's `darea` diode model has a transit time of 0.7 us (`tt=7.009E-007`), with which every output-pad transient in ngspice 45 stops with "Timestep too small" or crawls at femtosecond steps. A bench deck therefore also reads section `diodes` of its overlay, ahead of the corner header. The section is a copy of the kit's `diodes.lib`, made at run time, in which the darea `tt` alone is set to 0. ngspice keeps the first definition of a model or subcircuit, so the kit's own copy that the corner header reads later is ignored, with warnings such as "redefinition of .subckt dantenna, ignored". The benches make this copy themselves and do not use the package's overlay, so a fault in the package's overlay shows up as a disagreement. The copy fails unless the kit file holds exactly one darea model line with exactly one `tt`.
 
 ## Tables
 
@@ -70,7 +72,18 @@ The tests check every written file with two IBIS readers from PyPI besides the p
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the machine and not part of this repository. `signoff/thrupad.toml` configures it and includes `signoff/thrupad.limits.toml`, an unchanged copy of the locked limits. Two benches run under signoff. The `iv` bench (`bench/iv.tcl`) reads `build/ibis/thrupad.ibs`, runs fresh DC sweeps of each pad from the netlist and corner header that signoff hands over, sums the tables as an IBIS simulator does in each state (each table holding its end values outside its range), and prints the worst error at the written points and the midpoints between them, as 100 |I_model - I_spice| / max(|I_spice|, 2 mA). The `ccomp` bench (`bench/ccomp.tcl`) measures C_comp a second way and prints its difference from the written value in percent: as the charge drawn by a slow ramp from 0 to Vcc over Vcc on an off pad, and from 50 mV steps at 11 biases in each held state of an Output pad, less the charge that the DC current carries.
+The project needs the `signoff` command, which is installed on the machine and not part of this repository. `signoff/thrupad.toml` configures it and includes `signoff/thrupad.limits.toml`, an unchanged copy of the locked limits. Three benches run under signoff. The `iv` bench (`bench/iv.tcl`) reads `build/ibis/thrupad.ibs`, runs fresh DC sweeps of each pad from the netlist and corner header that signoff hands over, sums the tables as an IBIS simulator does in each state (each table holding its end values outside its range), and prints the worst error at the written points and the midpoints between them, as 100 |I_model - I_spice| / max(|I_spice|, 2 mA). The `ccomp` bench (`bench/ccomp.tcl`) measures C_comp a second way and prints its difference from the written value in percent: as the charge drawn by a slow ramp from 0 to Vcc over Vcc on an off pad, and from 50 mV steps at 11 biases in each held state of an Output pad, less the charge that the DC current carries.
+
+The `transient` bench (`bench/transient.tcl`) runs one deck per driving pad, with c2p driven by a 50 ps edge from t = 0 and c2p_en held at the core supply. Each fixture of a waveform table gets one transient, to 1.5 times the table's last time, with a 5 ps maximum step and a step limit. The [Ramp] fixtures (R_load to 0 V for the rising edge, R_load to Vcc for the falling edge) share the runs of the waveform tables with the same fixture. A run that ends short of its stop time fails as stuck, and so does a run whose c2p did not make its edge or whose fixture current does not match its fixture. Each figure is taken on the run's own swing, from its first to its last pad voltage (at least 1 mV), and is the greatest of its terms:
+
+| figure | term | percent of |
+|---|---|---|
+| `vt_worst_pct` (row tables_vt) | first and last table voltage against the run's | the swing |
+| | time of the 50 % crossing | max(run's 50 % time, 40 ps) |
+| | time of each crossing at 10 % to 90 %, taken from the 50 % crossing | max(run's 10 % to 90 % time, 40 ps) |
+| `ramp_worst_pct` (row ramp) | dV/dt of the [Ramp] entry against 60 % of the swing over the run's 20 % to 80 % time | the run's slope |
+
+A crossing is the first time at which the table or the run is at or past the level, by linear interpolation. A level that either never reaches fails with the cell, edge and fixture in the message.
 
 Four planted faults are `[[fault]]` entries in `signoff/thrupad.toml`, each a patch in `tests/faults/` that signoff applies to a copy of the project, and each must turn row tables_iv from passing to failing: the writer exchanging [Pullup] and [Pulldown], the writer writing milliamperes under an ampere header, the extraction driving `c2p_en` inverted on the 3-state pad (built with `-tables iv`, because its transients would never switch), and one finger of the 4 mA pad's NMOS clamp at twice its length in a netlist copy.
 
