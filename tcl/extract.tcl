@@ -132,7 +132,8 @@ proc thrupad::vt_fixtures {vio} {
 # Waveform part: one transient per edge and fixture, into 50 ohm
 #
 # Each transient stops after four times the steps that its window needs, and
-# a run that ends short says "stuck" and ends the session. A crawling run,
+# a run that ends short says "stuck" and ends the session. ngspice keeps a stop
+# condition across analyses, so each transient deletes the one before. A crawling run,
 # as the kit's own darea diode gives, thus fails instead of hanging.
 proc thrupad::vt_sweeps {pad vcore vio} {
     variable vt_fixture
@@ -159,6 +160,7 @@ proc thrupad::vt_sweeps {pad vcore vio} {
                 "alter @VC2P\[pwl\] = \[ 0 $from $edge $to \]" \
                 "alter RFIX = $vt_fixture" \
                 "alter VPAD dc=$voltage" \
+                "delete all" \
                 "stop after $limit" \
                 "tran 1p $window 0 $step" \
                 "let reached = time\[length(time) - 1\]" \

@@ -57,13 +57,15 @@ test handcheck-tri4-pullup {TriOut4mA pullup at pad 0 V is the high-state curren
     list [expr {$high < -1e-3}] [expr {abs($table - ($high - $off)) / abs($high) < 0.01}]
 } -result {1 1}
 
-test extract-committed-case {a fresh extraction agrees with tests/cases/out16 to six digits} -body {
+test extract-committed-case {a fresh extraction agrees with every table in tests/cases/out16 to six digits} -body {
     set folder [scratch out16]
     thrupad::extract -cell sg13g2_IOPadOut16mA -corner typ -out $folder
-    set same 1
-    foreach name {pulldown pullup} {
-        set fresh [split [thrupad::read_file [file join $folder typ.$name.txt]] \n]
-        set committed [split [thrupad::read_file [file join $test_root tests cases out16 typ.$name.txt]] \n]
+    set written [lsort [lmap path [glob -directory $folder typ.*.txt] {file tail $path}]]
+    set names [lsort [lmap path [glob -directory [file join $test_root tests cases out16] typ.*.txt] {file tail $path}]]
+    set same [expr {$written eq $names && [llength $names] == 8}]
+    foreach name $names {
+        set fresh [split [thrupad::read_file [file join $folder $name]] \n]
+        set committed [split [thrupad::read_file [file join $test_root tests cases out16 $name]] \n]
         if {[llength $fresh] != [llength $committed]} {
             set same 0
             continue
@@ -74,7 +76,11 @@ test extract-committed-case {a fresh extraction agrees with tests/cases/out16 to
                 continue
             }
             foreach x $a y $b {
-                if {abs($x - $y) > 1e-5 * max(abs($y), 1e-9)} { set same 0 }
+                if {[string is double -strict $y]} {
+                    if {abs($x - $y) > 1e-5 * max(abs($y), 1e-9)} { set same 0 }
+                } elseif {$x ne $y} {
+                    set same 0
+                }
             }
         }
     }

@@ -100,9 +100,12 @@ proc written_files {} {
     return $::written
 }
 
-proc peer_check {peer} {
+proc peer_check {peer {files {}}} {
     set result {}
-    foreach path [written_files] {
+    if {![llength $files]} {
+        set files [written_files]
+    }
+    foreach path $files {
         set ours [tcl_lines $path]
         if {[catch {peer peer_ibis.py $peer $path} theirs]} {
             lappend result "[file tail $path]: $theirs"
@@ -141,6 +144,16 @@ test eda-ibis-parser {eda-ibis-parser reads every written file with the Tcl read
 test pyibis-ami {pyibis-ami reads every written file with the Tcl reader's numbers} -body {
     peer_check pyibis-ami
 } -result {}
+
+test pyibis-ami-complete {pyibis-ami reads every complete written file with the Tcl reader's numbers} -body {
+    set complete {}
+    foreach path [written_files] {
+        if {[dict get [thrupad::read_ibs $path] file tables] eq $thrupad::table_sets} {
+            lappend complete $path
+        }
+    }
+    list [lmap path $complete {file tail $path}] [peer_check pyibis-ami $complete]
+} -result {{full.ibs out16.ibs} {}}
 
 test peer-garbled {a file without [End] fails in both peers} -body {
     set path [file join [scratch peers_garbled] garbled.ibs]
@@ -187,7 +200,7 @@ proc generated_decks {} {
     set netlist [dict get $kit netlist]
     set paths {}
     foreach cell $::cells {
-        set session [thrupad::pad_session $kit $cell typ {iv ccomp}]
+        set session [thrupad::pad_session $kit $cell typ {iv ccomp vt}]
         lappend paths [write_text [file join $folder pad_$cell.sp] [dict get $session deck]]
         set model [dict create cell $cell model_type [dict get [thrupad::pad $kit $cell] type]]
         lappend paths [write_text [file join $folder iv_$cell.sp] \

@@ -585,6 +585,14 @@ test write-read-each-option {write_ibs writes a file that read_ibs reads under e
         }
     }
     set result
-} -result {iv iv {pulldown pullup} {pulldown pullup gnd_clamp power_clamp} ccomp ccomp c_comp c_comp {iv ccomp} {iv ccomp} {pulldown pullup c_comp} {pulldown pullup gnd_clamp power_clamp c_comp}}
+} -result [list \
+    iv iv {pulldown pullup} {pulldown pullup gnd_clamp power_clamp} \
+    ccomp ccomp c_comp c_comp \
+    {iv ccomp} {iv ccomp} {pulldown pullup c_comp} {pulldown pullup gnd_clamp power_clamp c_comp} \
+    vt vt {ramp rising falling} {ramp rising falling} \
+    {iv vt} {iv vt} {pulldown pullup ramp rising falling} {pulldown pullup gnd_clamp power_clamp ramp rising falling} \
+    {ccomp vt} {ccomp vt} {c_comp ramp rising falling} {c_comp ramp rising falling} \
+    {iv ccomp vt} {iv ccomp vt} {pulldown pullup c_comp ramp rising falling} \
+    {pulldown pullup gnd_clamp power_clamp c_comp ramp rising falling}]
 
 cleanupTests
