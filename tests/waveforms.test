@@ -83,4 +83,35 @@ test ramp-falling {a falling edge gives a positive change and time} -body {
     list [format %.6g $dv] [format %.6g $dt]
 } -result {0.6 3e-10}
 
+# ramp of a written file against its own waveform table, crossing by hand
+proc table_crossing {points level} {
+    foreach a [lrange $points 0 end-1] b [lrange $points 1 end] {
+        lassign $a ta va
+        lassign $b tb vb
+        if {($va - $level) * ($vb - $level) <= 0 && $va != $vb} {
+            return [expr {$ta + ($tb - $ta) * ($level - $va) / ($vb - $va)}]
+        }
+    }
+    error "table never crosses $level V"
+}
+
+test ramp-written-table {each written dV/dt agrees within 1 % with two crossing points of its written waveform table} -body {
+    test_kit
+    set path [thrupad::write_ibs -cells sg13g2_IOPadOut16mA -out [file join [scratch ramp_written] out16.ibs]]
+    set model [dict get [thrupad::read_ibs $path] models sg13g2_IOPadOut16mA]
+    set result {}
+    foreach edge {rising falling} fixture {0 1} {
+        set points [dict get [lindex [dict get $model $edge typ] $fixture] points]
+        set start [lindex $points 0 1]
+        set swing [expr {[lindex $points end 1] - $start}]
+        set early [table_crossing $points [expr {$start + 0.2 * $swing}]]
+        set late [table_crossing $points [expr {$start + 0.8 * $swing}]]
+        set by_hand [expr {0.6 * abs($swing) / ($late - $early)}]
+        lassign [dict get $model ramp typ $edge] dv dt
+        puts "ramp: $edge [format %.4g [expr {$dv / $dt}]] V/s written, [format %.4g $by_hand] V/s from the table"
+        lappend result $edge [expr {abs($dv / $dt - $by_hand) / $by_hand < 0.01}]
+    }
+    set result
+} -result {rising 1 falling 1}
+
 cleanupTests
