@@ -26,7 +26,7 @@ The document *Design review of the thru-pad architecture* gives twelve faults th
      - The CI budget summed to about 103 CPU minutes with separate transistor runs per bench, fixed 40 ns windows and all ten pads at three corners.
      - high
      - One shared transient bench, windows that end at settling, a CI sample of four cells, and a full run of ten pads outside CI.
-     - CI wall time, given in each issue's closing note. The I-V sessions of this slice take 1 s to 2 s each.
+     - CI wall time, given in each issue's closing note. An extraction session of Out16mA at typ (I-V, C_comp and four transients) takes about 7 s, and the ``transient`` bench ran the nine driving pads at typ in 23.5 s.
    * - 4
      - The typ surrogate scored against ss and ff runs mixes process into the score (11.6% and 10.2% off at 3.15 V, 85 C).
      - high
@@ -36,12 +36,12 @@ The document *Design review of the thru-pad architecture* gives twelve faults th
      - Crossing-time errors divided by the time from the input edge let a table of Out30mA stretched by 1.49 about its 50% point pass.
      - medium
      - The 50% crossing is judged against the delay, and the 10% and 90% crossings, taken from the 50% crossing, against the edge time, each with a 40 ps floor.
-     - ``tests/transient.test``: vt-stretched-table, floor-delay-inside, floor-delay-past, floor-edge-inside, floor-edge-past. Row tables_vt judges written tables once they are extracted (``todo:waveforms``).
+     - ``tests/transient.test``: vt-stretched-table, floor-delay-inside, floor-delay-past, floor-edge-inside, floor-edge-past. Row tables_vt on the written tables of both CI pads, with fault swap_rising_falling.
    * - 6
      - A step-count rule for stuck sessions failed every healthy run, and a crawling 4 mA session never ends.
      - medium
      - ``stop after N`` with N four times stop time over maximum step, then a check that the last time point reached the stop time.
-     - ``tests/transient.test``: real-tri4-kit-diodes, where the kit's darea halts TriOut4mA at 1.04 ns of 2 ns by its step limit in about 7 s. ``tests/bench.test``: tran-limit-stuck, tran-limit-own.
+     - ``tests/overlay.test``: overlay-kit-darea-stuck, where the extraction session of TriOut4mA with the kit's darea ends as stuck at 1.04 ns of 2 ns by its step limit in about 7.5 s. ``tests/transient.test``: real-tri4-kit-diodes, the same for the bench. ``tests/bench.test``: tran-limit-stuck, tran-limit-own. ``tests/session.test``: session-check-stop-reached, session-check-stop-short.
    * - 7
      - A cache key over the deck's includes misses the OSDI models and the files that corner sections pull in, so a rebuilt model would reuse stale tables.
      - medium
@@ -51,7 +51,7 @@ The document *Design review of the thru-pad architecture* gives twelve faults th
      - A session looping over six training points and four edges keeps 24 plots, about 0.76 GB for InOut30mA.
      - medium
      - ``save`` only the written vectors, ``destroy all`` after each ``wrdata``, ``set norefvalue``.
-     - The I-V decks do all three, and each session's progress line gives ngspice's peak size (27 MB for the I-V sessions of both pads). Transient sessions are not built.
+     - Every extraction deck does all three, and each session's progress line gives ngspice's peak size: 27 MB for the sessions of all ten pads at typ with I-V sweeps, C_comp and four transients.
    * - 9
      - At min and max the columns are NA, so a bench would error or print nothing.
      - medium
@@ -131,7 +131,7 @@ A later review read the changed sections of the architecture (surrogate frames, 
      - signoff names a figure by bench and name, so ``vt.*`` and ``playback.*`` figures printed by a bench named ``transient`` would match no row.
      - medium
      - Rows use ``transient.vt_worst_pct``, ``transient.ramp_worst_pct`` and ``transient.playback_worst_pct``.
-     - Rows tables_vt and ramp and the ``transient`` bench that prints their figures. The tables and [Ramp] are not extracted yet, and playback is not built (``todo:waveforms``, ``todo:ramp``, ``todo:playback``).
+     - Rows tables_vt and ramp and the ``transient`` bench that prints their figures. Playback is not built (``todo:playback``).
    * - 19
      - signoff's ``at`` runs every combination of its values, so six listed pairs would become 36 points against a budget of nine. The last interval was defined between the outermost training levels and the domain edge, which is empty because the corners are training points.
      - medium

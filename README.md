@@ -1,14 +1,14 @@
 # thru-pad
 
-thru-pad is a Tcl 8.6 package that extracts IBIS buffer models from the transistor netlists of the IHP sg13g2_io pads with ngspice 45. It runs the IBIS cookbook DC sweeps on each pad at each corner, one ngspice session per cell and corner, turns the sweeps into [Pulldown], [Pullup], [GND Clamp] and [POWER Clamp] tables, and writes them as an IBIS 5.0 file that its own reader reads back. Every number in a written model comes from the project's own ngspice runs of the kit netlist. Results are cached under `build/cache/` by a hash of the deck, the netlist, the kit's model files and the ngspice version.
+thru-pad is a Tcl 8.6 package that extracts IBIS buffer models from the transistor netlists of the IHP sg13g2_io pads with ngspice 45. It runs the IBIS cookbook DC sweeps, AC runs and transients on each pad at each corner, one ngspice session per cell and corner, turns them into [Pulldown], [Pullup], [GND Clamp], [POWER Clamp], C_comp, [Ramp] and waveform tables, and writes them as an IBIS 5.0 file that its own reader reads back. Every number in a written model comes from the project's own ngspice runs of the kit netlist. Results are cached under `build/cache/` by a hash of the deck, the netlist, the kit's model files and the ngspice version.
 
-The first slice is built: the I-V tables and C_comp of sg13g2_IOPadOut16mA (Model_type Output) and sg13g2_IOPadTriOut4mA (3-state) at the typ corner, judged by `signoff` with four planted faults. The writer and reader also handle [Ramp], [Rising Waveform] and [Falling Waveform], but their extraction is not built yet, nor are playback, the kit reference, the min and max corners, the other pads and the surrogate (`thrupad::train`, `thrupad::predict`). `signoff/pending` lists each of them with its reason.
+The I-V tables, C_comp, [Ramp] and the [Rising Waveform] and [Falling Waveform] tables of sg13g2_IOPadOut16mA (Model_type Output) and sg13g2_IOPadTriOut4mA (3-state) are built at the typ corner and judged by `signoff` with six planted faults. Playback, the kit reference, Vinl and Vinh, the min and max corners, the other pads in the written file and the surrogate (`thrupad::train`, `thrupad::predict`) are not built yet. `signoff/pending` lists each of them with its reason.
 
 ## Quick start
 
 You need Debian with ngspice-45 on PATH, the ihp-sg13g2 kit in `$PDK_ROOT/ihp-sg13g2`, Python 3 and the `signoff` command. Both commands below do all set-up first: they install `tcllib`, `tcllib-critcl`, `tcl-dev` and `python3-venv` with apt, check ngspice and the kit, and install the test peers from PyPI into `build/venv`.
 
-    make ibis    # extract both pads at typ and write build/ibis/thrupad.ibs
+    make ibis    # extract both pads at typ and write build/ibis/thrupad.ibs (about 10 s)
     make test    # run the tests; the last line is "N passed, N failed"
 
 `make signoff` writes the IBIS file and runs `signoff run signoff/thrupad.toml`. CI runs `.ci/run`, which does all three and prints the pending list.
@@ -29,15 +29,15 @@ The package is found through `auto_path`. Add the repository root to it, or set 
 | `thrupad::kit ihp-sg13g2 ?-netlist FILE?` | loads the kit; `-netlist` names another pad netlist, such as a modified copy |
 | `thrupad::extract -cell C ?-corner typ? ?-out DIR? ?-jobs N? ?-tables LIST?` | a model dict; `-out` also writes each table as text into DIR |
 | `thrupad::write_ibs -cells LIST -out FILE ?-jobs N? ?-tables LIST?` | extracts every cell at every landed corner, writes one IBIS file and reads it back |
-
-The table sets are `iv` (the I-V tables), `ccomp` (C_comp) and `vt` ([Ramp] and the waveform tables). `-tables` defaults to `iv ccomp` in both commands until `vt` is extracted.
 | `thrupad::read_ibs FILE` | a dict of the file's header fields and its model dicts |
+
+The table sets are `iv` (the I-V tables), `ccomp` (C_comp) and `vt` ([Ramp] and the waveform tables). `-tables` defaults to all three in both commands. `-tables iv` gives a quick DC model: a session of Out16mA at typ took 1.0 s with `iv` alone and 6.6 s with all three sets on this machine.
 
 `thrupad::kit` fails on an unknown kit name with the list of known kits, and on an unset `PDK_ROOT`. Sessions run in `build/runs/` under the current folder, up to `-jobs N` at once (default: the number of cores), and print one line per finished session with its own time and ngspice's peak memory. A session that fails raises an error that names its run folder and log, and nothing of it is cached. A session fails on a non-zero exit, on an error line in its log, and also when ngspice reports a singular matrix, failed gmin or source stepping, or an operating point reached only by its transient fallback, because ngspice carries on after those and exits 0.
 
 The kit's pad netlist names the substrate `sub!` inside its subcircuits without a `.global` line, so each instance would get a floating node of its own. Every deck that the package and the benches write therefore reads section `substrate` of an overlay library in its run folder (`overlay.lib`), which declares `.global sub!` and ties it to ground with a 0 V source. Without the tie, the four pads with a p2c port stop with a singular matrix.
 
-The kit's `darea` diode model has a transit time of 0.7 us (`tt=7.009E-007`), with which every output-pad transient in ngspice 45 stops with "Timestep too small" or crawls at femtosecond steps. A bench deck therefore also reads section `diodes` of its overlay, ahead of the corner header. The section is a copy of the kit's `diodes.lib`, made at run time, in which the darea `tt` alone is set to 0. ngspice keeps the first definition of a model or subcircuit, so the kit's own copy that the corner header reads later is ignored, with warnings such as "redefinition of .subckt dantenna, ignored". The benches make this copy themselves and do not use the package's overlay, so a fault in the package's overlay shows up as a disagreement. The copy fails unless the kit file holds exactly one darea model line with exactly one `tt`.
+The kit's `darea` diode model has a transit time of 0.7 us (`tt=7.009E-007`), with which every output-pad transient in ngspice 45 stops with "Timestep too small" or crawls at femtosecond steps. Every deck therefore also reads section `diodes` of its overlay, ahead of the kit's corner libraries (a bench deck: ahead of the corner header). The section is a copy of the kit's `diodes.lib`, made at run time, in which the darea `tt` alone is set to 0. ngspice keeps the first definition of a model or subcircuit, so the kit's own copy that the corner header reads later is ignored, with warnings such as "redefinition of .subckt dantenna, ignored". The benches make this copy themselves and do not use the package's overlay, so a fault in the package's overlay shows up as a disagreement. The copy fails unless the kit file holds exactly one darea model line with exactly one `tt`. `doc/waveforms.rst` gives the study behind the overlay and what it changes.
 
 ## Tables
 
@@ -60,13 +60,15 @@ An Output pad cannot be put in three-state, so its driving tables keep the clamp
 
 Only the typ column has landed.
 
-`write_ibs` reads every file back with `read_ibs` after writing it, and prints each stretch of a table whose current turns back, which the IBIS golden parser would warn about. The 3-state and I/O pads have one such stretch in [Pulldown] below -2.2 V, and `doc/iv_tables.rst` shows that it belongs to the driver transistors. A file written without one of the table sets lacks keywords that IBIS requires, so it carries a header line that says so and `write_ibs` prints that it is not complete IBIS. Every file that `write_ibs` writes today lacks [Ramp] and the waveform tables. `doc/ibis_reader.rst` lists what the reader accepts and refuses.
+Each driving pad is also run into a 50 ohm fixture to 0 V and to Vcc, with c2p switching at t = 0 with a 50 ps edge. The waveform tables start at that instant, so they hold the pad's delay, and end at 1.2 times the time after which the pad stays within 0.1 % of its final voltage. [Ramp] gives the 20 % to 80 % dV/dt of the rising edge into the load to ground and of the falling edge into the load to Vcc, with R_load = 50 ohm. `doc/waveforms.rst` describes the runs, the step limit that turns a crawling run into an error, and the measured figures.
+
+`write_ibs` reads every file back with `read_ibs` after writing it, and prints each stretch of a table whose current turns back, which the IBIS golden parser would warn about. The 3-state and I/O pads have one such stretch in [Pulldown] below -2.2 V, and `doc/iv_tables.rst` shows that it belongs to the driver transistors. A file written without one of the table sets lacks keywords that IBIS requires, so it carries a header line that says so and `write_ibs` prints that it is not complete IBIS. `doc/ibis_reader.rst` lists what the reader accepts and refuses.
 
 C_comp is the mean over the swing of the small-signal pad capacitance, from an AC analysis at 1 MHz at 21 pad biases from 0 to Vcc. It is taken with the driver off on a 3-state pad, and on an Output pad, which cannot be turned off, as the average of the driver holding low and holding high.
 
 ## Peer readers
 
-The tests check every written file with two IBIS readers from PyPI besides the package's own. The name pybis on PyPI belongs to an unrelated package, so the nearest served IBIS readers are used: the IBIS parser of `pyibis-ami` and `eda-ibis-parser`. A test reads each written file with both and compares their numbers with `thrupad::read_ibs` at every row. `eda-ibis-parser` reads every written file with the same numbers. `pyibis-ami` reads the complete file that the tests write from the committed case with hand-made waveforms, and refuses the extracted files, because it requires [Ramp] in an Output or 3-state model and [Ramp] is not extracted yet. That test is a listed miss in `tests/misses`. The IBIS golden parser (ibischk) is served neither by PyPI nor by Debian, so it could not be installed and its check was not run.
+The tests check every written file with two IBIS readers from PyPI besides the package's own. The name pybis on PyPI belongs to an unrelated package, so the nearest served IBIS readers are used: the IBIS parser of `pyibis-ami` and `eda-ibis-parser`. A test reads each written file with both and compares their numbers with `thrupad::read_ibs` at every row. `eda-ibis-parser` reads every written file with the same numbers. `pyibis-ami` reads every complete written file with the same numbers. It refuses the file written with `-tables iv`, because it requires [Ramp] in an Output or 3-state model, so the test over every written file is a listed miss in `tests/misses`. The peers' numbers are compared on the I-V tables, C_comp and the ranges, and not yet on [Ramp] and the waveform tables. The IBIS golden parser (ibischk) is served neither by PyPI nor by Debian, so it could not be installed and its check was not run.
 
 `spicelib` from PyPI reads every deck that the extraction and the benches generate, and a test compares the elements and nodes that it finds with the deck text. Deck elements are named in upper case because spicelib rejects lower-case element names. Its editor cannot rewrite the kit netlist, which names the global node `sub!`, so it is not used to edit decks.
 
@@ -85,7 +87,7 @@ The `transient` bench (`bench/transient.tcl`) runs one deck per driving pad, wit
 
 A crossing is the first time at which the table or the run is at or past the level, by linear interpolation. A level that either never reaches fails with the cell, edge and fixture in the message.
 
-Four planted faults are `[[fault]]` entries in `signoff/thrupad.toml`, each a patch in `tests/faults/` that signoff applies to a copy of the project, and each must turn row tables_iv from passing to failing: the writer exchanging [Pullup] and [Pulldown], the writer writing milliamperes under an ampere header, the extraction driving `c2p_en` inverted on the 3-state pad (built with `-tables iv`, because its transients would never switch), and one finger of the 4 mA pad's NMOS clamp at twice its length in a netlist copy.
+Six planted faults are `[[fault]]` entries in `signoff/thrupad.toml`, each a patch in `tests/faults/` that signoff applies to a copy of the project. Four must turn row tables_iv from passing to failing: the writer exchanging [Pullup] and [Pulldown], the writer writing milliamperes under an ampere header, the extraction driving `c2p_en` inverted on the 3-state pad (built with `-tables iv`, because its transients would never switch), and one finger of the 4 mA pad's NMOS clamp at twice its length in a netlist copy. The writer putting each edge's waveform tables under the other edge's keyword must fail row tables_vt, and the writer exchanging dV/dt_r and dV/dt_f must fail row ramp.
 
 The last line of a `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list.
 
@@ -100,7 +102,7 @@ The last line of a `signoff run` is its verdict, and only `SIGNOFF PASS` is sign
 | `bench/` | signoff benches |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tests/` | tcltest files, `cases/` (inputs the project writes), `fixtures/` (files from elsewhere), `faults/` |
-| `doc/` | design notes: the design review table in `doc/design_review.rst`, and how the I-V tables are formed in `doc/iv_tables.rst` |
+| `doc/` | design notes: the design review table in `doc/design_review.rst`, how the I-V tables are formed in `doc/iv_tables.rst`, the transient tables and the diode overlay in `doc/waveforms.rst`, and the reader's rules in `doc/ibis_reader.rst` |
 | `reports/` | short reports, each naming the run that made it |
 | `scripts/` | set-up, IBIS writing, the pending report, the session pool benchmark (`pool_ratio.tcl`) and two device studies (`study_*.sh`) |
 
