@@ -42,6 +42,13 @@ def pyibis_ami(path):
             for voltage, currents in raw.get(table, []):
                 print(f"row {table} {text(voltage)} {columns(currents)}")
 
+        # the peer keeps [Ramp] as slopes and skips the waveform tables
+        ramp = raw.get("ramp")
+        if ramp is not None:
+            for edge in ("rising", "falling"):
+                print(f"ramp {edge} {columns(ramp[edge])}")
+            print(f"ramp load {text(ramp['load'])}")
+
 
 # The file-level message only says where parsing stopped, so parse each
 # [Model] on its own to give the reason that the peer found
@@ -62,6 +69,12 @@ def eda_ibis_parser(path):
 
     def number(token):
         return None if token.upper() == "NA" else IBISParser.string2float(token, True)
+
+    def slope(token):
+        if token.upper() == "NA":
+            return None
+        dv, dt = token.split("/")
+        return number(dv) / number(dt)
 
     reader = IBISParser(path)
     reader.reader()
@@ -91,6 +104,31 @@ def eda_ibis_parser(path):
                 raise SystemExit(f"eda-ibis-parser: {path}: [{child.name}] of {model.title} has no rows")
             for voltage, typ, low, high in zip(*table.get().values()):
                 print(f"row {blocks[child.name]} {text(number(voltage))} {columns(number(v) for v in (typ, low, high))}")
+
+        # [Ramp] as slopes, as pyibis-ami keeps it
+        for child in model.blocks:
+            if child.name != "Ramp":
+                continue
+            for edge, node in (("rising", "dV/dt_r"), ("falling", "dV/dt_f")):
+                values = child.get_node(node).get()
+                print(f"ramp {edge} {columns(slope(values[corner]) for corner in ('typ', 'min', 'max'))}")
+            load = child.get_node("R_load")
+            print(f"ramp load {text(50.0 if load is None else number(str(load.get())))}")
+
+        # waveform tables in file order, with their fixture
+        counts = {"Rising Waveform": 0, "Falling Waveform": 0}
+        for child in model.blocks:
+            if child.name not in counts:
+                continue
+            counts[child.name] += 1
+            edge = child.name.split()[0].lower()
+            fixture = f"{text(number(str(child.get_node('R_fixture').get())))} {text(number(str(child.get_node('V_fixture').get())))}"
+            table = child.get_node("table")
+            if table is None:
+                raise SystemExit(f"eda-ibis-parser: {path}: [{child.name}] of {model.title} has no rows")
+            for time, typ, low, high in zip(*table.get().values()):
+                print(f"wave {edge} {counts[child.name]} {fixture} {text(number(time))} "
+                      f"{columns(number(v) for v in (typ, low, high))}")
 
 
 def main():

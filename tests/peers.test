@@ -20,8 +20,8 @@ proc peer {script args} {
     return [split [string trim $output] \n]
 }
 
-# The same lines as peer_ibis.py prints, from the Tcl reader
-proc tcl_lines {path} {
+# The same lines as peer_ibis.py prints for a peer, from the Tcl reader
+proc tcl_lines {path peer} {
     set lines {}
     dict for {cell model} [dict get [thrupad::read_ibs $path] models] {
         lappend lines "model $cell [dict get $model model_type]"
@@ -51,6 +51,49 @@ proc tcl_lines {path} {
                 }
                 lappend lines "row $table [join $row]"
                 incr index
+            }
+        }
+
+        # [Ramp] as slopes
+        if {[dict exists $model ramp]} {
+            foreach edge {rising falling} {
+                set row {}
+                foreach corner {typ min max} {
+                    if {[dict exists $model ramp $corner]} {
+                        lassign [dict get $model ramp $corner $edge] dv dt
+                        lappend row [expr {$dv / $dt}]
+                    } else {
+                        lappend row NA
+                    }
+                }
+                lappend lines "ramp $edge [join $row]"
+            }
+            lappend lines "ramp load [dict get $model r_load]"
+        }
+
+        # waveform tables, which only eda-ibis-parser reads
+        if {$peer ne "eda-ibis-parser"} {
+            continue
+        }
+        foreach edge {rising falling} {
+            if {![dict exists $model $edge typ]} {
+                continue
+            }
+            set number 0
+            foreach waveform [dict get $model $edge typ] {
+                set fixture "[dict get $waveform r_fixture] [dict get $waveform v_fixture]"
+                set index 0
+                foreach point [dict get $waveform points] {
+                    set row [lindex $point 0]
+                    foreach corner {typ min max} {
+                        lappend row [expr {[dict exists $model $edge $corner]
+                            ? [lindex [dict get [lindex [dict get $model $edge $corner] $number] points] $index 1]
+                            : "NA"}]
+                    }
+                    lappend lines "wave $edge [expr {$number + 1}] $fixture [join $row]"
+                    incr index
+                }
+                incr number
             }
         }
     }
@@ -106,7 +149,7 @@ proc peer_check {peer {files {}}} {
         set files [written_files]
     }
     foreach path $files {
-        set ours [tcl_lines $path]
+        set ours [tcl_lines $path $peer]
         if {[catch {peer peer_ibis.py $peer $path} theirs]} {
             lappend result "[file tail $path]: $theirs"
             continue

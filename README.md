@@ -68,7 +68,7 @@ C_comp is the mean over the swing of the small-signal pad capacitance, from an A
 
 ## Peer readers
 
-The tests check every written file with two IBIS readers from PyPI besides the package's own. The name pybis on PyPI belongs to an unrelated package, so the nearest served IBIS readers are used: the IBIS parser of `pyibis-ami` and `eda-ibis-parser`. A test reads each written file with both and compares their numbers with `thrupad::read_ibs` at every row. `eda-ibis-parser` reads every written file with the same numbers. `pyibis-ami` reads every complete written file with the same numbers. It refuses the file written with `-tables iv`, because it requires [Ramp] in an Output or 3-state model, so the test over every written file is a listed miss in `tests/misses`. The peers' numbers are compared on the I-V tables, C_comp and the ranges, and not yet on [Ramp] and the waveform tables. The IBIS golden parser (ibischk) is served neither by PyPI nor by Debian, so it could not be installed and its check was not run.
+The tests check every written file with two IBIS readers from PyPI besides the package's own. The name pybis on PyPI belongs to an unrelated package, so the nearest served IBIS readers are used: the IBIS parser of `pyibis-ami` and `eda-ibis-parser`. A test reads each written file with both and compares their numbers with `thrupad::read_ibs` at every row. `eda-ibis-parser` reads every written file with the same numbers. `pyibis-ami` reads every complete written file with the same numbers. It refuses the file written with `-tables iv`, because it requires [Ramp] in an Output or 3-state model, so the test over every written file is a listed miss in `tests/misses`. The numbers are compared on the I-V tables, C_comp, the ranges and the [Ramp] slopes with both peers, and on the waveform tables with `eda-ibis-parser` alone, because `pyibis-ami` skips waveform tables. The IBIS golden parser (ibischk) is served neither by PyPI nor by Debian, so it could not be installed and its check was not run.
 
 `spicelib` from PyPI reads every deck that the extraction and the benches generate, and a test compares the elements and nodes that it finds with the deck text. Deck elements are named in upper case because spicelib rejects lower-case element names. Its editor cannot rewrite the kit netlist, which names the global node `sub!`, so it is not used to edit decks.
 
