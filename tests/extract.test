@@ -105,7 +105,7 @@ test substrate-tie-decks {every pad's deck reads the substrate section of its ov
     set kit [test_kit]
     set result {}
     foreach cell [dict keys $thrupad::pad_table] {
-        set session [thrupad::pad_session $kit $cell typ {iv ccomp}]
+        set session [thrupad::pad_session $kit $cell typ {iv ccomp vt}]
         set libraries [regexp -all -inline -line {^\.lib .*$} [dict get $session deck]]
         set overlay [dict get $session overlay]
         if {[lindex $libraries 0] ne ".lib overlay.lib substrate"
@@ -119,8 +119,8 @@ test substrate-tie-decks {every pad's deck reads the substrate section of its ov
 test substrate-tie-input {IOPadIn draws no current from 0 V to 0.4 V once its substrate is tied} -body {
     # 4.16 uA was seen at 0 V with the node floating, and 30 pA with it tied
     set kit [test_kit]
-    thrupad::extract -cell sg13g2_IOPadIn -corner typ
-    set session [thrupad::pad_session $kit sg13g2_IOPadIn typ {iv ccomp}]
+    thrupad::extract -cell sg13g2_IOPadIn -corner typ -tables {iv ccomp vt}
+    set session [thrupad::pad_session $kit sg13g2_IOPadIn typ {iv ccomp vt}]
     set data [thrupad::read_wrdata [thrupad::build_dir cache [dict get $session key] iv_off.txt]]
     set worst 0.0
     foreach voltage [lindex [dict get $data columns] 0] current [thrupad::vector $data i(vpad)] {
