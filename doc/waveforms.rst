@@ -22,7 +22,7 @@ A table ends at 1.2 times the settling time, the last time at which the pad lies
 Results at typ
 --------------
 
-The table gives, for each driving pad, the rows and the last time of each waveform table and the two [Ramp] slopes, as read back from the file written by ``tclsh scripts/ibis.tcl`` with all ten cells and ``-out build/ibis/all.ibs``. The last two columns are the figures that ``bench/transient.tcl`` printed for the same file, run by hand with the typ header and netlist of a ``signoff run`` (rows tables_vt and ramp, bound 5 %).
+The table gives, for each driving pad, the rows and the last time of each waveform table and the two [Ramp] slopes, as read back from the file written by ``tclsh scripts/ibis.tcl`` with all ten cells and ``-out build/ibis/all.ibs``. The last two columns are the figures that ``bench/transient.tcl`` printed for the same file, run outside signoff with the typ header and netlist of a ``signoff run`` (rows tables_vt and ramp, bound 5 %).
 
 .. list-table::
    :header-rows: 1

@@ -512,6 +512,16 @@ proc thrupad::build_model {kit cells corner tables index folder} {
     set built($index) $model
 }
 
+# One table file: the header lines, what the columns hold, and the rows
+proc thrupad::write_table_file {path header columns rows} {
+    set channel [open $path w]
+    puts $channel [join $header \n]
+    puts $channel "# $columns"
+    puts $channel [join $rows \n]
+    close $channel
+    return $path
+}
+
 # Write the tables of one corner as plain text, one file per table
 proc thrupad::write_tables {model corner folder} {
     file mkdir $folder
@@ -529,56 +539,39 @@ proc thrupad::write_tables {model corner folder} {
             pullup "Vcc minus pad voltage"
             gnd_clamp "pad voltage"
             power_clamp "Vcc minus pad voltage"} {
-        if {![dict exists $model $name $corner]} {
-            continue
+        if {[dict exists $model $name $corner]} {
+            set rows [lmap point [dict get $model $name $corner] {format "%.6e %.6e" {*}$point}]
+            lappend written [write_table_file [file join $folder $corner.$name.txt] $header \
+                "$name: $axis (V), current into the pad (A)" $rows]
         }
-        set path [file join $folder $corner.$name.txt]
-        set channel [open $path w]
-        puts $channel [join $header \n]
-        puts $channel "# $name: $axis (V), current into the pad (A)"
-        foreach point [dict get $model $name $corner] {
-            puts $channel [format "%.6e %.6e" {*}$point]
-        }
-        close $channel
-        lappend written $path
     }
     foreach direction {rising falling} {
         if {![dict exists $model $direction $corner]} {
             continue
         }
         foreach waveform [dict get $model $direction $corner] {
-            set fixture [format %gohm_%gV [dict get $waveform r_fixture] [dict get $waveform v_fixture]]
-            set path [file join $folder $corner.$direction.$fixture.txt]
-            set channel [open $path w]
-            puts $channel [join $header \n]
-            puts $channel "# $direction waveform into [format %g [dict get $waveform r_fixture]] ohm to\
-                [format %g [dict get $waveform v_fixture]] V: time from the c2p edge (s), pad voltage (V)"
-            foreach point [dict get $waveform points] {
-                puts $channel [format "%.6e %.6e" {*}$point]
-            }
-            close $channel
-            lappend written $path
+            set resistance [format %g [dict get $waveform r_fixture]]
+            set voltage [format %g [dict get $waveform v_fixture]]
+            set rows [lmap point [dict get $waveform points] {format "%.6e %.6e" {*}$point}]
+            lappend written [write_table_file \
+                [file join $folder $corner.$direction.${resistance}ohm_${voltage}V.txt] $header \
+                "$direction waveform into $resistance ohm to $voltage V: time from the c2p edge (s), pad voltage (V)" \
+                $rows]
         }
     }
     if {[dict exists $model ramp $corner]} {
-        set path [file join $folder $corner.ramp.txt]
-        set channel [open $path w]
-        puts $channel [join $header \n]
-        puts $channel "# ramp into [format %g [dict get $model r_load]] ohm: edge, 20 % to 80 % voltage change (V) and time (s)"
+        set rows {}
         dict for {direction pair} [dict get $model ramp $corner] {
-            puts $channel [format "%s %.6e %.6e" $direction {*}$pair]
+            lappend rows [format "%s %.6e %.6e" $direction {*}$pair]
         }
-        close $channel
-        lappend written $path
+        lappend written [write_table_file [file join $folder $corner.ramp.txt] $header \
+            "ramp into [format %g [dict get $model r_load]] ohm: edge, 20 % to 80 % voltage change (V) and time (s)" \
+            $rows]
     }
     if {[dict exists $model c_comp $corner]} {
-        set path [file join $folder $corner.c_comp.txt]
-        set channel [open $path w]
-        puts $channel [join $header \n]
-        puts $channel "# C_comp (F): mean over the swing of the small-signal pad capacitance"
-        puts $channel [format %.6e [dict get $model c_comp $corner]]
-        close $channel
-        lappend written $path
+        lappend written [write_table_file [file join $folder $corner.c_comp.txt] $header \
+            "C_comp (F): mean over the swing of the small-signal pad capacitance" \
+            [list [format %.6e [dict get $model c_comp $corner]]]]
     }
     return $written
 }
