@@ -105,14 +105,14 @@ proc ccomp::deck {model vcc header netlist vdd} {
                 set bias [expr {$vcc * $i / ($biases - 1.0)}]
                 set file step_${state}_$i.txt
                 lappend lines "alter VBIAS dc=[format %.12g $bias]" \
-                    {*}[bench::tran_lines 1e-12 $step_stop $step_maximum] \
+                    {*}[bench::tran_lines 1e-12 $step_stop $step_maximum i(vbias)] \
                     "wrdata $file i(vbias)" "destroy all"
                 lappend runs [list $state $bias $file]
             }
         }
     } else {
         lappend lines {*}[bench::state_lines [dict get $off_inputs [dict get $model model_type]] $vdd] \
-            {*}[bench::tran_lines 0.1e-9 $ramp_stop $ramp_maximum] \
+            {*}[bench::tran_lines 0.1e-9 $ramp_stop $ramp_maximum i(vbias)] \
             "wrdata ramp.txt i(vbias)" "destroy all"
         lappend runs [list off 0 ramp.txt]
     }

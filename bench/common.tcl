@@ -170,9 +170,11 @@ proc bench::run {folder name text} {
 #
 # A stop condition outlives its run and halts every later run that reaches
 # its count, so the conditions of earlier runs are deleted first.
-proc bench::tran_lines {step stop maximum} {
+proc bench::tran_lines {step stop maximum saves} {
     set limit [expr {int(ceil(4.0 * $stop / $maximum))}]
-    return [list "delete all" "stop after $limit" "tran $step $stop 0 $maximum"]
+
+    # delete all drops the save list with the stop conditions, so it is given again
+    return [list "delete all" "save $saves" "stop after $limit" "tran $step $stop 0 $maximum"]
 }
 
 # A transient that stopped short of its stop time is stuck

@@ -12,6 +12,9 @@ namespace eval transient {
     variable maximum_step 5e-12
     variable stretch 1.5
 
+    # longest table judged; a longer one would make a run of millions of steps
+    variable longest_table 50e-9
+
     # time floor of the delay and edge terms, and the least swing judged
     variable time_floor 40e-12
     variable minimum_swing 1e-3
@@ -127,17 +130,32 @@ proc transient::vt_figure {points run_times run_voltages where} {
         set difference [expr {($time_model - $middle_model) - ($time_spice - $middle_spice)}]
         lappend terms [list [expr {100.0 * abs($difference) / $edge}] "edge [format %g [expr {100 * $fraction}]] %"]
     }
+
+    # voltage away from the edge, where the crossings see nothing: before the
+    # run's 10 % crossing and after its 90 % crossing, each less one edge time
+    # so that a timing error on the edge is not counted twice. The table holds
+    # its last value past its end.
+    set table [thrupad::pairs $times $voltages]
+    set early [expr {min([lindex $spice 0], [lindex $spice 8]) - $edge}]
+    set late [expr {max([lindex $spice 0], [lindex $spice 8]) + $edge}]
+    foreach time $run_times voltage $run_voltages {
+        if {$time > $early && $time < $late} {
+            continue
+        }
+        set error [expr {100.0 * abs([thrupad::interp $table $time] - $voltage) / $magnitude}]
+        lappend terms [list $error "voltage at [format %.4g [expr {1e12 * $time}]] ps"]
+    }
     return [bench::worst $terms]
 }
 
-# Slew rate of a run between 20 % and 80 % of its own swing
-proc transient::run_slope {times voltages where} {
+# Voltage change and time of a run between 20 % and 80 % of its own swing
+proc transient::run_ramp {times voltages where} {
     lassign [run_swing $voltages $where] start swing sign
     lassign [level_times $times $voltages {0.2 0.8} $start $swing $sign $where run] low high
     if {$high <= $low} {
         error "$where: the run reaches 80 % no later than 20 %"
     }
-    return [expr {0.6 * abs($swing) / ($high - $low)}]
+    return [list [expr {0.6 * abs($swing)}] [expr {$high - $low}]]
 }
 
 # Figure of a [Ramp] entry {DV DT} against a fresh run, in percent
@@ -150,8 +168,14 @@ proc transient::ramp_figure {entry times voltages where} {
     if {$dv <= 0 || $dt <= 0} {
         error "$where: the \[Ramp\] entry $dv/$dt is not positive"
     }
-    set slope [run_slope $times $voltages $where]
-    return [expr {100.0 * abs($dv / $dt - $slope) / $slope}]
+    lassign [run_ramp $times $voltages $where] run_dv run_dt
+    set slope [expr {$run_dv / $run_dt}]
+
+    # DV and DT apart too, since IBIS defines both and a simulator may read either
+    return [lindex [bench::worst [list \
+        [list [expr {100.0 * abs($dv / $dt - $slope) / $slope}] slope] \
+        [list [expr {100.0 * abs($dv - $run_dv) / $run_dv}] DV] \
+        [list [expr {100.0 * abs($dt - $run_dt) / $run_dt}] DT]]] 0]
 }
 
 # Waveform tables of a driving model's column; NA fails
@@ -197,6 +221,7 @@ proc transient::ramp {model corner} {
 # fixture. The [Ramp] fixtures must share the run of a waveform table.
 proc transient::runs {model corner vcc} {
     variable stretch
+    variable longest_table
     set cell [dict get $model cell]
     set runs {}
     foreach edge {rising falling} {
@@ -211,6 +236,10 @@ proc transient::runs {model corner vcc} {
             set stop [format %.6g [expr {$stretch * [lindex $times end]}]]
             if {$stop <= 0} {
                 error "$where: the table ends at [lindex $times end] s"
+            }
+            if {[lindex $times end] > $longest_table} {
+                error "$where: the table ends at [lindex $times end] s, later than the\
+                    [format %g $longest_table] s that the bench runs"
             }
             set key [run_key $edge $resistance $voltage]
             if {![dict exists $runs $key] || [dict get $runs $key] < $stop} {
@@ -252,7 +281,7 @@ proc transient::deck {model runs header netlist vdd vcc} {
             "alter RFIX = $resistance" "alter VFIX dc=$voltage" \
             "alter @VC2P\[pwl\] = \[ 0 [format %.6g [expr {$from * $vdd}]] [format %.6g $edge_time]\
                 [format %.6g [expr {$to * $vdd}]] \]" \
-            {*}[bench::tran_lines $print_step $stop $maximum_step] \
+            {*}[bench::tran_lines $print_step $stop $maximum_step "v(pad) v(c2p) i(vfix)"] \
             "wrdata $file v(pad) v(c2p) i(vfix)" "destroy all"
         dict set files $key $file
     }

@@ -133,7 +133,8 @@ proc thrupad::vt_fixtures {vio} {
 #
 # Each transient stops after four times the steps that its window needs, and
 # a run that ends short says "stuck" and ends the session. ngspice keeps a stop
-# condition across analyses, so each transient deletes the one before. A crawling run,
+# condition across analyses, so each transient deletes the one before, and
+# then saves its vector again, since delete all drops the save list too. A crawling run,
 # as the kit's own darea diode gives, thus fails instead of hanging.
 proc thrupad::vt_sweeps {pad vcore vio} {
     variable vt_fixture
@@ -161,6 +162,7 @@ proc thrupad::vt_sweeps {pad vcore vio} {
                 "alter RFIX = $vt_fixture" \
                 "alter VPAD dc=$voltage" \
                 "delete all" \
+                "save v(pad)" \
                 "stop after $limit" \
                 "tran 1p $window 0 $step" \
                 "let reached = time\[length(time) - 1\]" \

@@ -158,13 +158,25 @@ test tran-limit-own {a later, longer run is not halted by the step limit of an e
     set lines {"* step limits" "R1 a b 1k" "C1 b 0 1p" "VA a 0 pwl(0 0 1n 1)" ".control" \
         "set num_threads=1" "set wr_singlescale" "set wr_vecnames"}
     foreach {name stop} {short 0.2e-9 long 2e-9} {
-        lappend lines {*}[bench::tran_lines 1e-12 $stop 5e-12] "wrdata $name.txt v(b)" "destroy all"
+        lappend lines {*}[bench::tran_lines 1e-12 $stop 5e-12 v(b)] "wrdata $name.txt v(b)" "destroy all"
     }
     lappend lines ".endc" ".end"
     bench::run $folder limits [join $lines \n]\n
     set path [file join $folder long.txt]
     bench::check_reached $path [lindex [dict get [thrupad::read_wrdata $path] columns] 0] 2e-9
 } -result {}
+
+test tran-limit-saves {each run keeps only the vectors that it saves, after the limits of the run before are deleted} -body {
+    set folder [scratch bench_saves]
+    set lines {"* saves" "R1 a b 1k" "C1 b c 1p" "R2 c 0 1k" "VA a 0 pwl(0 0 1n 1)" ".control" \
+        "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "save v(b)"}
+    foreach name {first second} {
+        lappend lines {*}[bench::tran_lines 1e-12 1e-9 5e-12 v(b)] "wrdata $name.txt all" "destroy all"
+    }
+    lappend lines ".endc" ".end"
+    bench::run $folder saves [join $lines \n]\n
+    lmap name {first second} {dict get [thrupad::read_wrdata [file join $folder $name.txt]] names}
+} -result {{time b time} {time b time}}
 
 test tran-limit-stuck {a run that its step limit halts is reported as stuck} -body {
     set folder [scratch bench_stuck]

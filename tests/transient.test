@@ -48,6 +48,49 @@ test vt-stretched-table {the same table stretched by 1.2 about its 50 % point is
     list [expr {$pct > 5}] [lindex $term 0]
 } -result {1 edge}
 
+# table of the smooth edge with the voltage raised by a share of the swing from one time to another
+proc raised_table {share from to} {
+    lmap point [smooth_table 1.0] {
+        lassign $point time voltage
+        if {$time >= $from && $time <= $to} {
+            set voltage [expr {$voltage + $share}]
+        }
+        list $time $voltage
+    }
+}
+
+test vt-late-bump {a bump of 30 % of the swing after the edge, which no crossing sees, is past 5 %} -body {
+    lassign [smooth_run] times voltages
+    lassign [transient::vt_figure [raised_table 0.3 1.8e-9 2.5e-9] $times $voltages $where] pct term
+    list [format %.1f $pct] [lindex $term 0]
+} -result {30.0 voltage}
+
+test vt-early-step {a table that starts at 9 % of the swing and holds it up to the edge is past 5 %} -body {
+    lassign [smooth_run] times voltages
+    set points [lmap point [smooth_table 1.0] {
+        lassign $point time voltage
+        list $time [expr {max($voltage, 0.09)}]
+    }]
+    lassign [transient::vt_figure $points $times $voltages $where] pct term
+    list [expr {$pct > 8.9}] [lindex $term 0]
+} -result {1 start}
+
+test vt-late-offset-inside-past {a stretch after the edge raised by 4.9 % and by 5.1 % of the swing} -body {
+    lassign [smooth_run] times voltages
+    lmap share {0.049 0.051} {
+        lassign [transient::vt_figure [raised_table $share 2.0e-9 2.5e-9] $times $voltages $::where] pct term
+        list [format %.2f $pct] [lindex $term 0]
+    }
+} -result {{4.90 voltage} {5.10 voltage}}
+
+test vt-edge-not-counted-twice {a table 10 ps late on the smooth edge is judged by its delay alone} -body {
+    lassign [smooth_run] times voltages
+    set points [lmap point [smooth_table 1.0] {list [expr {[lindex $point 0] + 10e-12}] [lindex $point 1]}]
+    set points [linsert $points 0 {0 0.0}]
+    lassign [transient::vt_figure $points $times $voltages $where] pct term
+    list [format %.2f $pct] $term
+} -result {1.00 delay}
+
 # straight run from 0 to 1 V in 40 ps, crossing 50 % at 20 ps, then held
 set fast_times {0 40e-12 100e-12}
 set fast_voltages {0.0 1.0 1.0}
@@ -147,8 +190,23 @@ test ramp-inside-past {a [Ramp] entry 4.9 % and 5.1 % fast} -body {
 } -result {4.90 5.10}
 
 test ramp-swapped {a rising entry judged against a falling run of 8 V/ns is far off} -body {
+    # slope 75 % off, DT 0.6 ns against 0.15 ns 300 % off
     ramp_pct {1.2 0.6e-9} {0 1e-9 1.25e-9 4e-9} {2.0 2.0 0.0 0.0}
-} -result 75.00
+} -result 300.00
+
+test ramp-scaled-parts {an entry with DV and DT both doubled has the right slope and fails on DV} -body {
+    ramp_pct {2.4 1.2e-9} $ramp_times $ramp_voltages
+} -result 100.00
+
+test ramp-parts-inside-past {an entry with DV and DT both 4.9 % and 5.1 % long} -body {
+    list [ramp_pct [list [expr {1.2 * 1.049}] [expr {0.6e-9 * 1.049}]] $ramp_times $ramp_voltages] \
+        [ramp_pct [list [expr {1.2 * 1.051}] [expr {0.6e-9 * 1.051}]] $ramp_times $ramp_voltages]
+} -result {4.90 5.10}
+
+test ramp-worst-both-orders {the greater of the DV and DT terms is picked in either order} -body {
+    list [ramp_pct [list [expr {1.2 * 1.03}] [expr {0.6e-9 * 1.04}]] $ramp_times $ramp_voltages] \
+        [ramp_pct [list [expr {1.2 * 1.04}] [expr {0.6e-9 * 1.03}]] $ramp_times $ramp_voltages]
+} -result {4.00 4.00}
 
 test ramp-not-positive {a [Ramp] entry with a zero time fails} -body {
     ramp_pct {1.2 0} $ramp_times $ramp_voltages
@@ -181,6 +239,20 @@ proc format_runs {runs} {
 test runs-shared {each table gets a run of 1.5 times its length, and the [Ramp] fixtures share them} -body {
     format_runs [transient::runs [hand_model] typ 3.3]
 } -result {{rising 50 0} 6e-09 {rising 50 3.3} 9e-09 {falling 50 0} 1.2e-08 {falling 50 3.3} 1.5e-08}
+
+test runs-longest-table {a table that ends at 50 ns is run, and one that ends later fails before any run} -body {
+    set result {}
+    foreach end {50e-9 50.001e-9 1.0} {
+        set model [hand_model]
+        dict set model falling typ [list [waveform 50.0 0.0 $end] [waveform 50.0 3.3 10e-9]]
+        if {[catch {transient::runs $model typ 3.3} message]} {
+            lappend result $message
+        } else {
+            lappend result [format %.3g [dict get $message {falling 50 0}]]
+        }
+    }
+    set result
+} -result {7.5e-08 {hand falling 50 ohm to 0 V: the table ends at 50.001e-9 s, later than the 5e-08 s that the bench runs} {hand falling 50 ohm to 0 V: the table ends at 1.0 s, later than the 5e-08 s that the bench runs}}
 
 test runs-ramp-alone {a [Ramp] fixture that no waveform table has fails} -body {
     set model [hand_model]

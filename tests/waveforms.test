@@ -114,4 +114,14 @@ test ramp-written-table {each written dV/dt agrees within 1 % with two crossing 
     set result
 } -result {rising 1 falling 1}
 
+test vt-deck-limits {every transient of the session deletes the stop condition before it, saves its vector again and sets its own limit} -body {
+    set session [thrupad::pad_session [test_kit] sg13g2_IOPadTriOut4mA typ vt]
+    set lines [split [dict get $session deck] \n]
+    set result {}
+    foreach index [lsearch -all -regexp $lines {^tran }] {
+        lappend result [lrange $lines [expr {$index - 3}] $index]
+    }
+    list [llength $result] [lsort -unique $result]
+} -result {4 {{{delete all} {save v(pad)} {stop after 12000} {tran 1p 1.5e-08 0 5e-12}}}}
+
 cleanupTests
