@@ -177,3 +177,55 @@ A review of the first slice ran all ten pads through extraction and the ``iv`` a
      - medium
      - The off state sets only the inputs of the pad's model type.
      - ``tests/ccomp.test``: deck-input-inputs, deck-io-inputs.
+
+Review of the transient part
+----------------------------
+
+One fresh reviewer read the landed transient part (waveform and [Ramp] extraction, the diode overlay, the step limit, the ``transient`` bench and its rows, and the writer and reader of the new keywords) against the specification and the architecture. The review extracted six cells at min and max and three at typ, ran the bench at min on a three-corner file, scored altered tables with the bench's own procedures, and found seven cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - Row tables_vt saw nothing before the 10 % or after the 90 % crossing apart from the first and last voltage. On TriOut4mA falling into 50 ohm to 3.3 V, a table with its 4.78 % overshoot clipped, one with a bump of 30 % of the swing after the edge, and one held at 9 % of the swing up to the edge all scored 0.0131 %, as the true table did.
+     - medium
+     - The vt figure also takes the voltage at every run point outside the edge, from one edge time before the 10 % crossing and after the 90 % crossing, with the table holding its last value, in percent of the swing.
+     - ``tests/transient.test``: vt-late-bump, vt-early-step, vt-late-offset-inside-past, vt-edge-not-counted-twice.
+   * - 26
+     - Row ramp judged only the ratio DV/DT, so 776.419m/743.517p (the whole swing) and 465.852u/446.11f (a unit slip on both parts) passed at 0.0000 % on Out16mA.
+     - medium
+     - The ramp figure is the greatest of the slope, DV against 60 % of the run's swing, and DT against the run's 20 % to 80 % time.
+     - ``tests/transient.test``: ramp-scaled-parts, ramp-parts-inside-past, ramp-worst-both-orders, ramp-swapped.
+   * - 27
+     - ``write_ibs`` with typ, min and max fails on every driving pad, because each corner places its I-V points alone on its own -Vcc to 2 Vcc, so the union holds 168 rows in Out16mA's [Pulldown] against the 100 that IBIS allows.
+     - medium
+     - Not fixed in this part. The min and max columns must share one set of points, which belongs to their landing.
+     - ``tests/extract.test``: write-three-corners, a listed miss. ``signoff/pending`` todo:corner:min.
+   * - 28
+     - At 125 C the overlay lowers C_comp by 1.07 % on IOPadIn (0.71 % on TriOut4mA), more than the figures measured at typ.
+     - low
+     - None. The quasi-static diffusion capacitance of the kit's 0.7 us transit time holds only far below the 1 MHz of the AC runs, and the ``ccomp`` bench's transient cannot run without the overlay. The effect is measured and bounded at typ, and the min figures are given in ``doc/waveforms.rst``.
+     - ``tests/overlay.test``: overlay-ccomp-typ (under 0.5 %, 0.242 % worst on IOPadIn).
+   * - 29
+     - At 125 C darea transit times of 1 ns and 10 ns stop TriOut4mA with "Timestep too small", so the overlay study as written would fail at its 1 ns point once min lands. 1 ps to 0.3 ns give the crossings of 0 to five digits.
+     - low
+     - The study takes transit times up to 0.3 ns at min when that column lands.
+     - ``signoff/pending`` todo:corner:min.
+   * - 30
+     - ``delete all``, which clears the stop condition of the run before, also clears the ``save`` list, so each transient kept 194 vectors instead of 2.
+     - low
+     - Each transient gives its ``save`` line again after ``delete all``, in the extraction and in the benches.
+     - ``tests/waveforms.test``: vt-deck-limits. ``tests/bench.test``: tran-limit-saves.
+   * - 31
+     - The bench took its run length from the file, so a table whose last row is at 1 s gave a run of 3e11 steps that would hang until the CI limit.
+     - low
+     - The bench refuses a table that ends after 50 ns, before any run.
+     - ``tests/transient.test``: runs-longest-table.
+
+The review found sound: the first and last table voltages against the DC levels of the file's own I-V tables in the same fixture (within 0.21 % of the swing in 16 cell and corner cases), the 15 ns window (longest table 8.08 ns, InOut30mA at min), the 5 ps step against 1 ps (0.17 ps at most on Out4mA at max), both new faults, the union of the waveform tables' corner times (206 to 263 rows), and the 1 uohm ``RFIX``.

@@ -143,4 +143,8 @@ The kit's ``darea`` diode model, which the pads use for the gate protection of t
 
 The Input pad has no transient in the extraction, so the study runs on the three driving types. Its C_comp ramp in the ``ccomp`` bench, which stalled at 12.6 ns of 120 ns without the overlay, now ends.
 
-The overlay is not free of effect on small-signal runs. The AC analysis includes the diffusion capacitance (tt times the diode conductance) of the diodes near zero bias, so C_comp moves by a small amount: 371.06 fF with the kit's darea against 370.88 fF with the overlay on Out16mA, 110.17 fF against 109.99 fF on TriOut4mA, and 111.14 fF against 110.87 fF on IOPadIn (0.05 % to 0.24 %, from one pair of C_comp sessions per pad). The written C_comp comes from the session with the overlay, like every other table.
+The overlay is not free of effect on small-signal runs. The AC analysis includes the diffusion capacitance (tt times the diode conductance) of the diodes near zero bias, so C_comp moves by a small amount. ``tests/overlay.test`` (overlay-ccomp-typ) measures it at typ on every run and holds it under 0.5 %: 370.88 fF with the overlay against 371.06 fF with the kit's darea on Out16mA (0.048 %), 109.99 fF against 110.17 fF on TriOut4mA (0.162 %), and 110.87 fF against 111.14 fF on IOPadIn (0.242 %). At the min corner (125 C) the review of this part measured 115.01 fF against 116.24 fF on IOPadIn (1.07 %), 0.71 % on TriOut4mA and 0.22 % on Out16mA, and 0.05 % at max.
+
+The written C_comp is the one with the overlay, like every other table, for two reasons. The quasi-static diffusion capacitance of a 0.7 us transit time only holds well below 1/(2 pi tt), about 0.23 MHz, which is under the 1 MHz of the AC runs and far under the frequencies of a pad edge. The second method of the ``ccomp`` bench is a transient, which cannot run with the kit's darea, so both methods use the overlay.
+
+At 125 C the study's margin is smaller than at typ. The review found that transit times of 1 ns and 10 ns stop with "Timestep too small" on TriOut4mA at min, while 1 ps, 10 ps, 0.1 ns and 0.3 ns give the crossings of 0 to five digits, and that the clamp gate goes at most 11 mV below iovss during the edges. The study must therefore take transit times up to 0.3 ns once the min column lands (``signoff/pending`` todo:corner:min).

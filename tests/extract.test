@@ -145,6 +145,15 @@ test substrate-tie-inout16 {InOut16mA off current stays under 1 uA from 0 V to V
         [expr {[llength [dict get $model pulldown typ]] < 100}]
 } -result {1 1 1}
 
+test write-three-corners {write_ibs writes the I-V tables of Out16mA at typ, min and max} -body {
+    # each corner places its own points on its own -Vcc to 2 Vcc, so their union passes 100 rows
+    test_kit
+    set path [thrupad::write_ibs -cells sg13g2_IOPadOut16mA -corners {typ min max} -tables iv \
+        -out [file join [scratch three_corners] out16.ibs]]
+    set model [dict get [thrupad::read_ibs $path] models sg13g2_IOPadOut16mA]
+    lmap corner {typ min max} {dict exists $model pulldown $corner}
+} -result {1 1 1}
+
 test extract-no-cell {extract without -cell fails} -body {
     thrupad::extract -corner typ
 } -returnCodes error -result {thrupad::extract: -cell is required}

@@ -153,6 +153,27 @@ test overlay-dc-equal {the I-V tables of every pad type are equal with and witho
     set result
 } -result {sg13g2_IOPadOut16mA 1 sg13g2_IOPadTriOut4mA 1 sg13g2_IOPadInOut30mA 1 sg13g2_IOPadIn 1}
 
+test overlay-ccomp-typ {at typ the overlay lowers C_comp by less than 0.5 %, the diffusion capacitance of the kit's darea} -body {
+    # 0.05 % to 0.24 % was seen at typ, and 1.07 % on IOPadIn at min
+    set cells {sg13g2_IOPadOut16mA sg13g2_IOPadTriOut4mA sg13g2_IOPadIn}
+    set sessions {}
+    foreach cell $cells {
+        lappend sessions [study_session $cell ccomp 0] [study_session $cell ccomp kit]
+    }
+    set folders [thrupad::run_sessions $sessions $study_jobs]
+    set result {}
+    foreach cell $cells {with_folder without_folder} $folders {
+        set states [thrupad::ccomp_states [thrupad::pad $kit $cell]]
+        set with [thrupad::ccomp_value $with_folder $states]
+        set without [thrupad::ccomp_value $without_folder $states]
+        set change [expr {100.0 * ($without - $with) / $without}]
+        puts "overlay: $cell C_comp [format %.2f [expr {1e15 * $with}]] fF with the overlay,\
+            [format %.2f [expr {1e15 * $without}]] fF with the kit's darea, [format %.3f $change] % lower"
+        lappend result $cell [expr {$change > 0 && $change < 0.5}]
+    }
+    set result
+} -result {sg13g2_IOPadOut16mA 1 sg13g2_IOPadTriOut4mA 1 sg13g2_IOPadIn 1}
+
 test overlay-kit-darea-stuck {with the kit's own darea the 4 mA pad's transient ends as stuck by its step limit} -setup {
     set window $thrupad::vt_window
     set thrupad::vt_window 2e-9
