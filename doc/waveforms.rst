@@ -44,7 +44,7 @@ The table gives, for each driving pad, the rows and the last time of each wavefo
      - 0.782
      - 0.789
      - 0.069
-     - 0.0001
+     - 0.0004
    * - Out16mA
      - 85, 3.20 ns
      - 98, 2.66 ns
@@ -71,7 +71,7 @@ The table gives, for each driving pad, the rows and the last time of each wavefo
      - 0.772
      - 0.924
      - 0.041
-     - 0.0003
+     - 0.0004
    * - TriOut16mA
      - 86, 3.26 ns
      - 95, 2.73 ns
@@ -89,7 +89,7 @@ The table gives, for each driving pad, the rows and the last time of each wavefo
      - 1.031
      - 0.890
      - 0.035
-     - 0.0000
+     - 0.0001
    * - InOut4mA
      - 105, 1.89 ns
      - 104, 1.63 ns
@@ -98,7 +98,7 @@ The table gives, for each driving pad, the rows and the last time of each wavefo
      - 0.771
      - 0.920
      - 0.029
-     - 0.0003
+     - 0.0004
    * - InOut16mA
      - 85, 3.27 ns
      - 94, 2.74 ns
