@@ -73,6 +73,31 @@ test table-no-switch {a pad that moves less than 1 mV did not switch} -body {
     thrupad::place_waveform flat {0 1e-9 2e-9} {3.3 3.3005 3.3009}
 } -returnCodes error -result {flat: the pad moves 0.0009 V, so it did not switch}
 
+# step from 0 V to 1 V after the sample at last_low, in a 10 ns window of 5 ps samples
+proc step_samples {last_low} {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 2000} {incr i} {
+        set t [expr {$i * 5e-12}]
+        lappend times $t
+        lappend values [expr {$t <= $last_low + 1e-15 ? 0.0 : 1.0}]
+    }
+    return [list $times $values]
+}
+
+test table-settle-limit {a pad that settles at 8.33 ns fits a 10 ns window, and one at 8.335 ns does not} -body {
+    set result {}
+    foreach last_low {8.330e-9 8.335e-9} {
+        lassign [step_samples $last_low] times values
+        lappend result [catch {thrupad::place_waveform step $times $values}]
+    }
+    set result
+} -result {0 1}
+
+test table-switch-limit {a pad that moves 1.1 mV has switched} -body {
+    llength [thrupad::place_waveform small {0 1e-9 2e-9 3e-9} {3.3 3.3 3.3011 3.3011}]
+} -result 3
+
 test ramp-hand {a straight edge from 0 V to 1 V between 0.2 ns and 0.7 ns gives 0.6 V in 0.3 ns} -body {
     lassign [thrupad::ramp_of straight {0 0.2e-9 0.7e-9 1e-9} {0.0 0.0 1.0 1.0}] dv dt
     list [format %.6g $dv] [format %.6g $dt]
