@@ -83,9 +83,12 @@ The `transient` bench (`bench/transient.tcl`) runs one deck per driving pad, wit
 | `vt_worst_pct` (row tables_vt) | first and last table voltage against the run's | the swing |
 | | time of the 50 % crossing | max(run's 50 % time, 40 ps) |
 | | time of each crossing at 10 % to 90 %, taken from the 50 % crossing | max(run's 10 % to 90 % time, 40 ps) |
+| | table voltage at each run point more than one edge time before the 10 % or after the 90 % crossing, the table held at its last value | the swing |
 | `ramp_worst_pct` (row ramp) | dV/dt of the [Ramp] entry against 60 % of the swing over the run's 20 % to 80 % time | the run's slope |
+| | DV of the entry against 60 % of the run's swing | that 60 % |
+| | DT of the entry against the run's 20 % to 80 % time | that time |
 
-A crossing is the first time at which the table or the run is at or past the level, by linear interpolation. A level that either never reaches fails with the cell, edge and fixture in the message.
+A crossing is the first time at which the table or the run is at or past the level, by linear interpolation. A level that either never reaches fails with the cell, edge and fixture in the message. The edge time in the voltage term is the run's 10 % to 90 % time with the 40 ps floor, so that a timing error on the edge is judged by the crossing terms alone. A table that ends after 50 ns is refused before any run.
 
 Six planted faults are `[[fault]]` entries in `signoff/thrupad.toml`, each a patch in `tests/faults/` that signoff applies to a copy of the project. Four must turn row tables_iv from passing to failing: the writer exchanging [Pullup] and [Pulldown], the writer writing milliamperes under an ampere header, the extraction driving `c2p_en` inverted on the 3-state pad (built with `-tables iv`, because its transients would never switch), and one finger of the 4 mA pad's NMOS clamp at twice its length in a netlist copy. The writer putting each edge's waveform tables under the other edge's keyword must fail row tables_vt, and the writer exchanging dV/dt_r and dV/dt_f must fail row ramp.
 
