@@ -29,7 +29,8 @@ proc thrupad::options {command defaults arguments} {
 }
 
 proc thrupad::extract {args} {
-    set settings [options thrupad::extract {cell {} corner typ out {} jobs 0 tables {iv ccomp vt}} $args]
+    variable table_sets
+    set settings [options thrupad::extract [list cell {} corner typ out {} jobs 0 tables $table_sets] $args]
     set cell [dict get $settings cell]
     if {$cell eq ""} {
         error "thrupad::extract: -cell is required"
@@ -46,7 +47,9 @@ proc thrupad::extract {args} {
 # Extract every cell at every landed corner and write one IBIS file
 proc thrupad::write_ibs {args} {
     variable landed_corners
-    set settings [options thrupad::write_ibs {cells {} out {} jobs 0 corners {} tables {iv ccomp vt}} $args]
+    variable set_keys
+    variable table_sets
+    set settings [options thrupad::write_ibs [list cells {} out {} jobs 0 corners {} tables $table_sets] $args]
     set cells [dict get $settings cells]
     set path [dict get $settings out]
     if {![llength $cells] || $path eq ""} {
@@ -68,7 +71,7 @@ proc thrupad::write_ibs {args} {
             }
             set into [dict get $merged $cell]
             dict set into corners $corner [dict get $model corners $corner]
-            foreach key {pulldown pullup gnd_clamp power_clamp c_comp rising falling ramp} {
+            foreach key [concat {*}[dict values $set_keys]] {
                 if {[dict exists $model $key $corner]} {
                     dict set into $key $corner [dict get $model $key $corner]
                 }
