@@ -21,6 +21,9 @@ namespace eval transient {
 
     # c2p before and after each edge, in units of the core supply
     variable edge_levels {rising {0 1} falling {1 0}}
+
+    # loads that the extraction never used
+    variable unseen_loads {{Rf 33 Vf 0} {Cf 5p} {Rf 1k Vf 0 Cf 10p}}
 }
 
 proc transient::fixture_text {resistance voltage} {
@@ -315,7 +318,7 @@ proc transient::read_runs {runs files folder vdd} {
             error "$path: the fixture current [lindex $currents end] A does not match\
                 [fixture_text $resistance $voltage] ($expected A)"
         }
-        dict set result $key [list $times $pads]
+        dict set result $key [list $times $pads $inputs]
     }
     return $result
 }
@@ -356,11 +359,121 @@ proc transient::model_figures {model corner vcc simulated} {
     return [list vt [bench::worst $vt] ramp [bench::worst $ramp]]
 }
 
+# Behavioural buffer of one edge in one load, in its own folder: {times pads inputs settled}
+proc transient::buffer_run {model corner edge settings folder supplies ports} {
+    set text [thrupad::playback_deck $model $corner $edge $settings $thrupad::buffer_window $ports $supplies]
+    bench::run $folder buffer $text
+    set path [file join $folder playback.txt]
+    set where "[dict get $model cell] behavioural buffer $edge into [thrupad::load_text $settings]"
+    set run [thrupad::playback_run $path $where]
+    bench::check_reached $path [lindex $run 0] $thrupad::buffer_window
+    return $run
+}
+
+# Transistor deck of one cell in one load, both edges, each to its own stop time
+proc transient::load_deck {model settings stops header netlist vdd vcc} {
+    variable edge_time
+    variable print_step
+    variable maximum_step
+    variable edge_levels
+    set cell [dict get $model cell]
+    set text [thrupad::load_text $settings]
+    lassign [bench::prologue "thru-pad transient bench: $cell into $text" $cell $header $netlist $vdd $vcc] lines instance
+    lappend lines [thrupad::load_lines $settings] $instance ".control" "set num_threads=1" \
+        "set norefvalue" "set wr_singlescale" "set wr_vecnames"
+    if {[dict get $model model_type] ne "Output"} {
+        lappend lines {*}[bench::state_lines {c2p_en 1} $vdd]
+    }
+    set files {}
+    dict for {edge stop} $stops {
+        lassign [dict get $edge_levels $edge] from to
+        lappend lines "* $edge edge" \
+            "alter @VC2P\[pwl\] = \[ 0 [format %.6g [expr {$from * $vdd}]] [format %.6g $edge_time]\
+                [format %.6g [expr {$to * $vdd}]] \]" \
+            {*}[bench::tran_lines $print_step $stop $maximum_step "v(pad) v(c2p)"] \
+            "wrdata $edge.txt v(pad) v(c2p)" "destroy all"
+        dict set files $edge $edge.txt
+    }
+    lappend lines ".endc" ".end"
+    return [list "[join $lines \n]\n" $files]
+}
+
+# Playback figure of one edge in one load: {pct term}, and its line
+proc transient::playback_figure {buffer transistor vdd where} {
+    lassign $buffer times pads inputs
+    set model [thrupad::edge_timing $times $pads $inputs $vdd "$where, behavioural buffer"]
+    lassign $transistor times pads inputs
+    set spice [thrupad::edge_timing $times $pads $inputs $vdd "$where, transistor pad"]
+    set terms {}
+    foreach name {delay edge_time} label {delay "20-80 %"} {
+        set pct [thrupad::timing_error [dict get $model $name] [dict get $spice $name] "$where $name"]
+        lappend terms [list $pct $label]
+        append line [format " %s %.1f ps against %.1f ps (%.3f %%)," $label \
+            [expr {1e12 * [dict get $model $name]}] [expr {1e12 * [dict get $spice $name]}] $pct]
+    }
+    puts "transient: playback $where:[string trimright $line ,]"
+    return [bench::worst $terms]
+}
+
+# Playback figures of one model: {fixtures {pct where} unseen {pct where}}
+#
+# The 50 ohm fixtures reuse the runs of the waveform tables. In each unseen
+# load the behavioural buffer runs first, and the transistor pad then runs
+# for 1.5 times the time the buffer took to settle, and must settle in it too.
+proc transient::playback_figures {model corner vcc simulated folder} {
+    variable unseen_loads
+    set cell [dict get $model cell]
+    set vdd $::env(SIGNOFF_VDD)
+    set supplies [dict create temp [dict get $model corners $corner temp] vdd $vdd vio $vcc]
+    set ports [bench::subckt_ports $::env(SIGNOFF_NETLIST) $cell]
+    set fixtures {}
+    set index 0
+    foreach edge {rising falling} {
+        foreach table [waveforms $model $corner $edge] {
+            set settings [thrupad::load_settings [list Rf [dict get $table r_fixture] Vf [dict get $table v_fixture]]]
+            set where "$cell $edge [thrupad::load_text $settings]"
+            set buffer [buffer_run $model $corner $edge $settings \
+                [file join $folder $cell buffer_[incr index]] $supplies $ports]
+            set transistor [dict get $simulated [run_key $edge [dict get $table r_fixture] [dict get $table v_fixture]]]
+            lassign [playback_figure $buffer $transistor $vdd $where] pct term
+            lappend fixtures [list $pct "$edge [thrupad::load_text $settings], $term"]
+        }
+    }
+
+    set unseen {}
+    foreach load $unseen_loads {
+        set settings [thrupad::load_settings $load]
+        set text [thrupad::load_text $settings]
+        set buffers {}
+        set stops {}
+        foreach edge {rising falling} {
+            set run [buffer_run $model $corner $edge $settings [file join $folder $cell buffer_[incr index]] \
+                $supplies $ports]
+            dict set buffers $edge $run
+            dict set stops $edge [format %.6g [expr {$thrupad::playback_stretch * [lindex $run 3]}]]
+        }
+        lassign [load_deck $model $settings $stops $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $vdd $vcc] deck files
+        set run [file join $folder $cell load_[incr index]]
+        bench::run $run transient $deck
+        foreach edge {rising falling} {
+            set path [file join $run [dict get $files $edge]]
+            set where "$cell $edge $text"
+            set transistor [thrupad::playback_run $path "$where, transistor pad"]
+            bench::check_reached $path [lindex $transistor 0] [dict get $stops $edge]
+            lassign [playback_figure [dict get $buffers $edge] $transistor $vdd $where] pct term
+            lappend unseen [list $pct "$edge $text, $term"]
+        }
+    }
+    return [list fixtures [bench::worst $fixtures] unseen [bench::worst $unseen]]
+}
+
 proc transient::main {} {
     variable driver_types
     lassign [bench::setup] corner models
     set vt {}
     set ramp {}
+    set playback {}
+    set unseen {}
     dict for {cell model} $models {
         if {[dict get $model model_type] ni $driver_types} {
             puts "transient: $cell is [dict get $model model_type], no waveforms to judge"
@@ -375,14 +488,26 @@ proc transient::main {} {
         set figures [model_figures $model $corner $vcc $simulated]
         lappend vt [list [lindex [dict get $figures vt] 0] $cell]
         lappend ramp [list [lindex [dict get $figures ramp] 0] $cell]
+
+        set figures [playback_figures $model $corner $vcc $simulated $::env(SIGNOFF_DIR)]
+        lappend playback [list [lindex [dict get $figures fixtures] 0] $cell [lindex [dict get $figures fixtures] 1]]
+        lappend unseen [list [lindex [dict get $figures unseen] 0] $cell [lindex [dict get $figures unseen] 1]]
     }
-    foreach vt_result $vt ramp_result $ramp {
+    foreach vt_result $vt ramp_result $ramp playback_result $playback unseen_result $unseen {
         set name [string tolower [lindex $vt_result 1]]
         puts "vt_pct_$name = [format %.4f [lindex $vt_result 0]]"
         puts "ramp_pct_$name = [format %.4f [lindex $ramp_result 0]]"
+        puts "playback_pct_$name = [format %.4f [lindex $playback_result 0]]"
+        puts "playback_unseen_pct_$name = [format %.4f [lindex $unseen_result 0]]"
+    }
+    foreach {label results} [list playback $playback "unseen load" $unseen] {
+        lassign [bench::worst $results] pct cell term
+        puts "transient: worst $label: $cell [format %.3f $pct] % ($term)"
     }
     puts "vt_worst_pct = [format %.4f [lindex [bench::worst $vt] 0]]"
     puts "ramp_worst_pct = [format %.4f [lindex [bench::worst $ramp] 0]]"
+    puts "playback_worst_pct = [format %.4f [lindex [bench::worst $playback] 0]]"
+    puts "playback_unseen_worst_pct = [format %.4f [lindex [bench::worst $unseen] 0]]"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

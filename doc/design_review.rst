@@ -61,12 +61,12 @@ The document *Design review of the thru-pad architecture* gives twelve faults th
      - The specification's walk-through plays back sg13g2_IOPadOut16mA from a file written without it.
      - medium
      - The README's walk-through writes the 16 mA pad too, and playback names the models a file holds.
-     - Not built. Comes with playback (``todo:playback``).
+     - ``tests/playback.test``: walk-through-playback runs the README's playback line on a written file, playback-unknown-cell-in-file and playback-missing-model check the list of models in the error.
    * - 11
      - ngspice's ``pwl()`` continues the end segments linearly, where the model holds end values.
      - medium
      - Each table gets a guard point far outside its range that repeats its end value.
-     - Not built for playback (``todo:playback``). The ``iv`` bench holds end values in its sum: ``tests/bench.test`` sum-hold-below, sum-hold-above.
+     - ``tests/playback.test``: guard-points-hold sweeps the behavioural buffer from -15 V to 15 V in ngspice and finds the end currents past every table end. The ``iv`` bench holds end values in its sum: ``tests/bench.test`` sum-hold-below, sum-hold-above.
    * - 12
      - With the enable fault planted, the enabled transients never switch and the extraction stops with an error, which signoff counts as no catch.
      - medium
@@ -131,7 +131,7 @@ A later review read the changed sections of the architecture (surrogate frames, 
      - signoff names a figure by bench and name, so ``vt.*`` and ``playback.*`` figures printed by a bench named ``transient`` would match no row.
      - medium
      - Rows use ``transient.vt_worst_pct``, ``transient.ramp_worst_pct`` and ``transient.playback_worst_pct``.
-     - Rows tables_vt and ramp and the ``transient`` bench that prints their figures. Playback is not built (``todo:playback``).
+     - Rows tables_vt, ramp, playback_timing and playback_unseen, whose figures the ``transient`` bench prints.
    * - 19
      - signoff's ``at`` runs every combination of its values, so six listed pairs would become 36 points against a budget of nine. The last interval was defined between the outermost training levels and the domain edge, which is empty because the corners are training points.
      - medium
@@ -296,3 +296,39 @@ A review of the landed tree fed 64 edited copies of a written file to ``read_ibs
      - ``tests/end_points.test``: corners-clamps-hand.
 
 The fresh review found sound: the written Out16mA and TriOut4mA files read back with no warning (worst end points 0.178 % and 0.180 % of the swing), a 4 mA pad whose driving tables are 5 % low stays a warning, so the 10 % limit never refuses a model that passes row tables_iv, an Output pad's driving tables count no clamp current twice, the multiple operating points arise only with swapped tables, and the two I-V faults built with ``-tables iv`` write the same I-V tables as a complete build.
+
+Playback
+--------
+
+The review of the transient part and the corners in *Design review of the thru-pad architecture* gives three findings on playback, which its fixes placed in the architecture before playback was built. Building playback found two more, each shown by the run named in the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 42
+     - Playback judged on 50 ohm and 100 ohm to Vcc/2 within 10 % would leave every driving cell out of the written file. The two-waveform method misses there by up to 23.25 % in 20 % to 80 % time (Out30mA rising into 100 ohm to 1.65 V) with the end voltages in agreement, because the output gates couple to the pad and the pre-driver's timing moves with the load.
+     - high
+     - Row playback_timing judges the two 50 ohm fixtures and row playback_unseen three loads to ground (33 ohm, 5 pF, 1 kohm with 10 pF) at twice the 5 % of unseen points. The mid-rail loads are tests that stand as listed misses, and the README and ``doc/playback.rst`` give them as a limit.
+     - Rows playback_timing and playback_unseen. ``tests/playback.test``: mid-rail-50-ohm and mid-rail-100-ohm in ``tests/misses``. ``reports/playback_typ.txt`` (nine pads): fixtures 0.04 %, unseen loads 9.02 %, mid-rail 23.25 %. ``scripts/study_gate_coupling.sh``: the Out30mA pull-up gate's 50 % crossing moves by 158 ps (rising) and 452 ps (falling) between loads.
+   * - 43
+     - Solving Ku and Kd without the C_comp current, while the buffer keeps C_comp, misses the fixtures themselves.
+     - medium
+     - The clamp and C_comp currents are taken out of the fixture current in the solve.
+     - ``tests/playback.test``: solve-hand-rising, solve-hand-falling and solve-needs-c-comp, on waveforms integrated from known Ku, Kd and C_comp. Row playback_timing.
+   * - 44
+     - The solve took dV/dt at the first row from the first segment of the table, where the pad already moves. On Out4mA into 50 ohm to 3.3 V, rising, the buffer then started 2.3 mV (1.2 % of the swing) off the table, and its 20 % to 80 % time was 2.4 % off against 0.00 % after the fix.
+     - medium
+     - The first and last rows are held states, where dV/dt is taken as zero, so the buffer's operating point is the table's first voltage.
+     - ``tests/playback.test``: solve-held-start. Row playback_timing.
+   * - 45
+     - A behavioural buffer held high into a capacitor alone starts Newton at 0 V, where its tables are flat, and ngspice reports a singular matrix, which fails the session.
+     - low
+     - The buffer deck sets ``.nodeset`` on the pad to the rail of the edge's held state.
+     - Row playback_unseen, whose 5 pF load runs on both cells of the CI sample.
+

@@ -37,7 +37,11 @@ proc thrupad::core_count {} {
 
 # Make a session description
 proc thrupad::session {kit label template values outputs {overlay ""}} {
-    set text [deck $template $values]
+    return [deck_session $kit $label [deck $template $values] $outputs $overlay]
+}
+
+# Make a session description from a deck's text
+proc thrupad::deck_session {kit label text outputs {overlay ""}} {
     return [dict create \
         kit $kit \
         label $label \

@@ -207,11 +207,19 @@ test peer-garbled {a file without [End] fails in both peers} -body {
 # Elements before .control as {name nodes value}, read from the deck text
 proc deck_elements {text} {
     set elements {}
+    set inside 0
     foreach line [split $text \n] {
         if {[regexp -nocase {^\.control} $line]} {
             break
         }
-        if {![regexp {^[A-Za-z]} $line]} {
+
+        # top level only, as spicelib lists it
+        if {[regexp -nocase {^\.subckt\M} $line]} {
+            set inside 1
+        } elseif {[regexp -nocase {^\.ends\M} $line]} {
+            set inside 0
+        }
+        if {$inside || ![regexp {^[A-Za-z]} $line]} {
             continue
         }
         set fields [regexp -all -inline {\S+} $line]
@@ -235,7 +243,7 @@ proc spicelib_elements {path} {
     return $elements
 }
 
-# Every deck that the extraction and the benches write for both pads
+# Every deck that the extraction, the benches and playback write for both pads
 proc generated_decks {} {
     set kit [test_kit]
     set folder [scratch peer_decks]
@@ -253,7 +261,21 @@ proc generated_decks {} {
         set runs [dict create [transient::run_key rising 50.0 0.0] 6e-9 [transient::run_key falling 50.0 3.3] 6e-9]
         lassign [transient::deck $model $runs $header $netlist 1.2 3.3] text
         lappend paths [write_text [file join $folder transient_$cell.sp] $text]
+        set load [thrupad::load_settings {Rf 1k Cf 10p}]
+        lassign [transient::load_deck $model $load {rising 6e-9 falling 6e-9} $header $netlist 1.2 3.3] text
+        lappend paths [write_text [file join $folder load_$cell.sp] $text]
     }
+
+    # behavioural buffer and transistor pad of playback, on the committed Out16mA tables
+    set model [case_model]
+    set ports [dict get [thrupad::pad $kit sg13g2_IOPadOut16mA] ports]
+    set supplies {temp 25 vdd 1.2 vio 3.3}
+    set load [thrupad::load_settings {Rf 50 Vf 0 Cf 5p}]
+    lappend paths [write_text [file join $folder buffer.sp] \
+        [thrupad::playback_deck $model typ rising $load 6e-9 $ports $supplies]]
+    lappend paths [write_text [file join $folder playback.sp] \
+        [thrupad::playback_deck $model typ falling $load 6e-9 $ports $supplies \
+            "[thrupad::deck_libraries $kit typ]\n.include $netlist"]]
     return $paths
 }
 
@@ -270,7 +292,7 @@ test spicelib-decks {spicelib reads every element of the generated decks with it
 } -result {}
 
 test spicelib-values {spicelib reads the supplies and the pad instance of an extraction deck} -body {
-    set path [lindex [generated_decks] 4]
+    set path [lindex [generated_decks] 5]
     set values {}
     foreach element [spicelib_elements $path] {
         lassign $element name nodes value

@@ -325,9 +325,9 @@ proc read_hand {name c2p current {stop 2e-9}} {
     transient::read_runs [dict create $key $stop] [dict create $key rising_1.txt] $folder 1.2
 }
 
-test read-good {a run that reached its stop time with c2p high and the fixture set is read} -body {
+test read-good {a run that reached its stop time with c2p high and the fixture set is read, with its c2p for playback} -body {
     read_hand good 1.2 0.004
-} -result {{rising 50 0} {{0 1e-9 2e-9} {0 0.2 0.2}}}
+} -result {{rising 50 0} {{0 1e-9 2e-9} {0 0.2 0.2} {0 1.2 1.2}}}
 
 test read-c2p-inside {c2p 0.9 mV short of the core supply passes} -body {
     llength [read_hand c2p_inside 1.1991 0.004]
@@ -395,5 +395,40 @@ test real-tri4-kit-diodes {with the kit's darea the same rising edge is stopped 
     set limited [regexp "condition met: stop\\s+after $limit\n" [thrupad::read_file [file join $folder transient.log]]]
     list $count $limited [catch {transient::read_runs $runs $files $folder 1.2} message] $message
 } -match glob -result {1 1 1 {*/rising_1.txt: stuck, the transient ended at * s of 2e-9 s}}
+
+
+# playback figures of the bench
+
+# Hand runs: c2p crosses 0.6 V at 25 ps, the pad moves 2 V from 100 ps to 300 ps on the
+# transistor (delay 175 ps, 20 % to 80 % 120 ps) and from 100 ps to 320 ps on the buffer
+# (50 % at 210 ps, delay 185 ps, 20 % to 80 % 132 ps): 5.714 % and 10 %.
+proc playback_hand {stop} {
+    set times {0 25e-12 50e-12 100e-12}
+    lappend times $stop 500e-12
+    list $times {0.0 0.0 0.0 0.0 2.0 2.0} {0.0 0.6 1.2 1.2 1.2 1.2}
+}
+
+test playback-figure-edge {the worse of delay and edge time is picked, here the edge time} -body {
+    lassign [transient::playback_figure [playback_hand 320e-12] [playback_hand 300e-12] 1.2 hand] pct term
+    list [format %.3f $pct] $term
+} -result {10.000 {20-80 %}}
+
+test playback-figure-swapped {the buffer and the pad exchanged give the share of the other's figures} -body {
+    lassign [transient::playback_figure [playback_hand 300e-12] [playback_hand 320e-12] 1.2 hand] pct term
+    list [format %.3f $pct] $term
+} -result {9.091 {20-80 %}}
+
+test playback-figure-garbled {a buffer run whose input never moves fails} -body {
+    lassign [playback_hand 320e-12] times pads
+    transient::playback_figure [list $times $pads {0 0 0 0 0 0}] [playback_hand 300e-12] 1.2 hand
+} -returnCodes error -result {hand, behavioural buffer: the input moves from 0 V to 0 V, not by 1.2 V}
+
+test load-deck-capacitor {the deck of 1 kohm with 10 pF holds the load and both edges to their own stops} -body {
+    set model {cell sg13g2_IOPadOut16mA model_type Output}
+    set header [write_text [file join [scratch load_deck] header.lib] "* corner header\n"]
+    lassign [transient::load_deck $model [thrupad::load_settings {Rf 1k Cf 10p}] {rising 4e-9 falling 6e-9} \
+        $header [dict get [test_kit] netlist] 1.2 3.3] text files
+    list [regexp -all -line {^(RLOAD|VLOAD|CLOAD) .*$} $text] [regexp -all -line {^tran 1e-12 (4e-9|6e-9) 0 5e-12$} $text] $files
+} -result {3 2 {rising rising.txt falling falling.txt}}
 
 cleanupTests

@@ -2,7 +2,7 @@
 
 thru-pad is a Tcl 8.6 package that extracts IBIS buffer models from the transistor netlists of the IHP sg13g2_io pads with ngspice 45. It runs the IBIS cookbook DC sweeps, AC runs and transients on each pad at each corner, one ngspice session per cell and corner, turns them into [Pulldown], [Pullup], [GND Clamp], [POWER Clamp], C_comp, [Ramp] and waveform tables, and writes them as an IBIS 5.0 file that its own reader reads back. Every number in a written model comes from the project's own ngspice runs of the kit netlist. Results are cached under `build/cache/` by a hash of the deck, the netlist, the kit's model files and the ngspice version.
 
-The I-V tables, C_comp, [Ramp] and the [Rising Waveform] and [Falling Waveform] tables of sg13g2_IOPadOut16mA (Model_type Output) and sg13g2_IOPadTriOut4mA (3-state) are built at the typ corner and judged by `signoff` with six planted faults. Playback, the kit reference, Vinl and Vinh, the min and max corners, the other pads in the written file and the surrogate (`thrupad::train`, `thrupad::predict`) are not built yet. `signoff/pending` lists each of them with its reason.
+The I-V tables, C_comp, [Ramp] and the [Rising Waveform] and [Falling Waveform] tables of sg13g2_IOPadOut16mA (Model_type Output) and sg13g2_IOPadTriOut4mA (3-state) are built at the typ corner and judged by `signoff` with planted faults. `thrupad::playback` turns a written model into an ngspice behavioural buffer and compares it with the transistor pad in the same load. The kit reference, Vinl and Vinh, the min and max corners, the other pads in the written file and the surrogate (`thrupad::train`, `thrupad::predict`) are not built yet. `signoff/pending` lists each of them with its reason.
 
 ## Quick start
 
@@ -21,8 +21,12 @@ The package is found through `auto_path`. Add the repository root to it, or set 
     package require thrupad
     thrupad::kit ihp-sg13g2
     thrupad::extract -cell sg13g2_IOPadOut16mA -corner typ -out tests/cases/out16
-    thrupad::write_ibs -cells {sg13g2_IOPadOut16mA sg13g2_IOPadTriOut4mA} -out pads.ibs
-    set read [thrupad::read_ibs pads.ibs]
+    thrupad::train -cell sg13g2_IOPadTriOut4mA -samples 6
+    thrupad::predict -cell sg13g2_IOPadTriOut4mA -vdd 3.15 -temp 85
+    thrupad::write_ibs -cells {sg13g2_IOPadOut4mA sg13g2_IOPadOut30mA sg13g2_IOPadInOut30mA sg13g2_IOPadIn sg13g2_IOPadOut16mA} -out pads.ibs
+    thrupad::playback pads.ibs -cell sg13g2_IOPadOut16mA -fixture {Vf 0 Rf 50}
+
+These are the commands of the specification in their order, with one change: sg13g2_IOPadOut16mA is added to `write_ibs`, because the last line plays back that model and `playback` fails on a file that does not hold it (it names the models that the file holds). `thrupad::train` and `thrupad::predict` are not built yet, so their two lines fail with an unknown command. The `write_ibs` line writes all five pads, but the I/O and Input models are written without Vinl and Vinh, which are not measured yet. The test `walk-through-playback` in `tests/playback.test` runs the playback line on a file that holds sg13g2_IOPadOut16mA alone. `thrupad::read_ibs pads.ibs` returns the file's header fields and model dicts.
 
 | command | result |
 |---|---|
@@ -30,6 +34,7 @@ The package is found through `auto_path`. Add the repository root to it, or set 
 | `thrupad::extract -cell C ?-corner typ? ?-out DIR? ?-jobs N? ?-tables LIST?` | a model dict; `-out` also writes each table as text into DIR |
 | `thrupad::write_ibs -cells LIST -out FILE ?-jobs N? ?-tables LIST?` | extracts every cell at every landed corner, writes one IBIS file and reads it back |
 | `thrupad::read_ibs FILE` | a dict of the file's header fields and its model dicts |
+| `thrupad::playback FILE -cell C -fixture LOAD ?-corner typ? ?-jobs N?` | plays the model of C back against the transistor pad in LOAD; a dict of delay and edge time per edge, with the error of each |
 
 The table sets are `iv` (the I-V tables), `ccomp` (C_comp) and `vt` ([Ramp] and the waveform tables). `-tables` defaults to all three in both commands. `-tables iv` gives a quick DC model: a session of Out16mA at typ took 1.0 s with `iv` alone and 6.6 s with all three sets on this machine.
 
@@ -66,6 +71,22 @@ Each driving pad is also run into a 50 ohm fixture to 0 V and to Vcc, with c2p s
 
 C_comp is the mean over the swing of the small-signal pad capacitance, from an AC analysis at 1 MHz at 21 pad biases from 0 to Vcc. It is taken with the driver off on a 3-state pad, and on an Output pad, which cannot be turned off, as the average of the driver holding low and holding high.
 
+## Playback
+
+`thrupad::playback` reads one model of a written file with `read_ibs` and turns it into an ngspice behavioural buffer, a subcircuit with the pad's ports (`decks/buffer.sp`) whose pad current is
+
+    I = Ku(t) Ipu(Vcc - V) + Kd(t) Ipd(V) + Igc(V) + Ipc(Vcc - V) + C_comp dV/dt
+
+Each I-V table is a B-source `pwl()` with a guard point 100 V past each end that repeats the end value, because ngspice continues the end segments of `pwl()` linearly and an IBIS simulator holds the end values. Ku(t) and Kd(t) are PWL sources that start with the input edge. For each edge they are solved from the two waveform tables (Vf = 0 and Vf = Vcc into 50 ohm), with the clamp and C_comp currents taken out of the fixture current, at every row time of both tables and every 5 ps between. The buffer and the transistor pad then run in the same load with the same 50 ps c2p edge, each edge in its own ngspice session, and playback prints for each edge the delay from the input's 50 % point to the pad's 50 % point and the pad's 20 % to 80 % time, each on the run's own swing, with the buffer's error in percent of the transistor's value.
+
+A load is a dict of `Rf` and `Vf` (a resistor to a voltage, Vf 0 V if left out) and `Cf` (a capacitor to ground), in ohm, V and F with SPICE suffixes: `{Vf 0 Rf 50}`, `{Cf 5p}` or `{Rf 1k Cf 10p}`. A load with neither Rf nor Cf, an unknown key or a value that is not a positive number fails. `doc/playback.rst` gives the solve, its limits and the measured figures.
+
+On all nine driving pads at typ (`reports/playback_typ.txt`), the buffer matches the transistor pad within 0.04 % in the two 50 ohm fixtures, and within 9.02 % in three loads that the extraction never used (33 ohm to 0 V, 5 pF, 1 kohm with 10 pF; the worst is sg13g2_IOPadTriOut30mA falling into 5 pF, edge time). Rows playback_timing and playback_unseen hold the CI sample to 10 %.
+
+### Limits
+
+A model with switching coefficients from two fixtures does not follow these pads into a load terminated at mid-rail. Into 50 ohm and 100 ohm to Vcc/2 the edge time is off by up to 23.3 % (sg13g2_IOPadOut30mA rising into 100 ohm to 1.65 V) and the delay by up to 6.5 %, while the start and end voltages agree. The output devices' gates couple to the pad, so the pre-driver switches earlier or later as the load changes: on Out30mA the pull-up gate's 50 % crossing moved by 158 ps on the rising edge and by 452 ps on the falling edge between six loads (`scripts/study_gate_coupling.sh`). The mid-rail cases are tests that stand as listed misses in `tests/misses`. Nothing in the method is tuned to them.
+
 ## Peer readers
 
 The tests check every written file with two IBIS readers from PyPI besides the package's own. The name pybis on PyPI belongs to an unrelated package, so the nearest served IBIS readers are used: the IBIS parser of `pyibis-ami` and `eda-ibis-parser`. A test reads each written file with both and compares their numbers with `thrupad::read_ibs` at every row. `eda-ibis-parser` reads every written file with the same numbers. `pyibis-ami` reads every complete written file with the same numbers. It refuses the file written with `-tables iv`, because it requires [Ramp] in an Output or 3-state model, so the test over every written file is a listed miss in `tests/misses`. The numbers are compared on the I-V tables, C_comp, the ranges and the [Ramp] slopes with both peers, and on the waveform tables with `eda-ibis-parser` alone, because `pyibis-ami` skips waveform tables. The IBIS golden parser (ibischk) is served neither by PyPI nor by Debian, so it could not be installed and its check was not run.
@@ -90,6 +111,8 @@ The `transient` bench (`bench/transient.tcl`) runs one deck per driving pad, wit
 
 A crossing is the first time at which the table or the run is at or past the level, by linear interpolation. A level that either never reaches fails with the cell, edge and fixture in the message. The edge time in the voltage term is the run's 10 % to 90 % time with the 40 ps floor, so that a timing error on the edge is judged by the crossing terms alone. A table that ends after 50 ns is refused before any run.
 
+The same bench plays every driving model back. The behavioural buffer from the package (`thrupad::buffer_subckt`) runs in each 50 ohm fixture of the waveform tables beside the transistor runs above, and in three unseen loads (33 ohm to 0 V, 5 pF to ground, 1 kohm to 0 V with 10 pF). In an unseen load the buffer runs first, in a 100 ns window, and the transistor pad then runs for 1.5 times the time that the buffer took to settle within 0.1 % of its swing, and must settle within its own window too. `playback_worst_pct` (row playback_timing, bound 10 %) is the worst error of delay and 20 % to 80 % time over both edges and both fixtures, and `playback_unseen_worst_pct` (row playback_unseen, bound 10 %) the same over the unseen loads. The bound on unseen loads is twice the 5 % of unseen points for the measured reason given under Limits above.
+
 Seven planted faults are `[[fault]]` entries in `signoff/thrupad.toml`, each a patch in `tests/faults/` that signoff applies to a copy of the project. Four must turn row tables_iv from passing to failing: the writer exchanging [Pullup] and [Pulldown], the writer writing milliamperes under an ampere header, the extraction driving `c2p_en` inverted on the 3-state pad, and one finger of the 4 mA pad's NMOS clamp at twice its length in a netlist copy. With the first two, the waveform end points of a complete file no longer fit its I-V tables, so `write_ibs` refuses the file, and these two faults are built with `-tables iv` for the row (the enable fault too, because its transients would never switch). Two more entries plant the same two writer faults and expect `write_ibs` to refuse the complete file. The writer starting each waveform table where the pad starts to move, which drops the pad's delay and keeps the end voltages, must fail row tables_vt, and the writer exchanging dV/dt_r and dV/dt_f must fail row ramp. The writer putting each edge's waveform tables under the other edge's keyword starts every table at the wrong rail, so that fault is refused by `write_ibs` and is entered as such.
 
 The last line of a `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list.
@@ -105,8 +128,8 @@ The last line of a `signoff run` is its verdict, and only `SIGNOFF PASS` is sign
 | `bench/` | signoff benches |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tests/` | tcltest files, `cases/` (inputs the project writes), `fixtures/` (files from elsewhere), `faults/` |
-| `doc/` | design notes: the design review table in `doc/design_review.rst`, how the I-V tables are formed in `doc/iv_tables.rst`, the transient tables and the diode overlay in `doc/waveforms.rst`, and the reader's rules in `doc/ibis_reader.rst` |
+| `doc/` | design notes: the design review table in `doc/design_review.rst`, how the I-V tables are formed in `doc/iv_tables.rst`, the transient tables and the diode overlay in `doc/waveforms.rst`, the reader's rules in `doc/ibis_reader.rst`, and the behavioural buffer in `doc/playback.rst` |
 | `reports/` | short reports, each naming the run that made it |
-| `scripts/` | set-up, IBIS writing, the pending report, the session pool benchmark (`pool_ratio.tcl`) and two device studies (`study_*.sh`) |
+| `scripts/` | set-up, IBIS writing, the pending report, the session pool benchmark (`pool_ratio.tcl`), the playback of every driving pad (`playback_study.tcl`) and three device studies (`study_*.sh`) |
 
 `build/` holds run folders, the cache and written files, and is not committed.
