@@ -398,6 +398,35 @@ proc transient::load_deck {model settings stops header netlist vdd vcc} {
     return [list "[join $lines \n]\n" $files]
 }
 
+# Transistor runs of one cell in one load: edge -> trace. An edge whose pad
+# has not settled in its window runs again in twice the window, at most
+# playback_rounds times in all, so that a wrong model cannot cut the reference short.
+proc transient::load_runs {model settings stops folder vdd vcc} {
+    set cell [dict get $model cell]
+    set traces {}
+    for {set round 1} {[dict size $stops]} {incr round} {
+        lassign [load_deck $model $settings $stops $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $vdd $vcc] deck files
+        set run ${folder}_$round
+        bench::run $run transient $deck
+        set again {}
+        dict for {edge stop} $stops {
+            set path [file join $run [dict get $files $edge]]
+            set trace [thrupad::playback_trace $path]
+            bench::check_reached $path [lindex $trace 0] $stop
+            if {[thrupad::settled_in_window $trace]} {
+                dict set traces $edge $trace
+                continue
+            }
+            if {$round >= $thrupad::playback_rounds} {
+                thrupad::playback_run $path "$cell $edge [thrupad::load_text $settings], transistor pad after $round windows"
+            }
+            dict set again $edge [format %.6g [expr {2.0 * $stop}]]
+        }
+        set stops $again
+    }
+    return $traces
+}
+
 # Playback figure of one edge in one load: {pct term}, and its line
 proc transient::playback_figure {buffer transistor vdd where} {
     lassign $buffer times pads inputs
@@ -452,15 +481,10 @@ proc transient::playback_figures {model corner vcc simulated folder} {
             dict set buffers $edge $run
             dict set stops $edge [format %.6g [expr {$thrupad::playback_stretch * [lindex $run 3]}]]
         }
-        lassign [load_deck $model $settings $stops $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $vdd $vcc] deck files
-        set run [file join $folder $cell load_[incr index]]
-        bench::run $run transient $deck
+        set transistors [load_runs $model $settings $stops [file join $folder $cell load_[incr index]] $vdd $vcc]
         foreach edge {rising falling} {
-            set path [file join $run [dict get $files $edge]]
             set where "$cell $edge $text"
-            set transistor [thrupad::playback_run $path "$where, transistor pad"]
-            bench::check_reached $path [lindex $transistor 0] [dict get $stops $edge]
-            lassign [playback_figure [dict get $buffers $edge] $transistor $vdd $where] pct term
+            lassign [playback_figure [dict get $buffers $edge] [dict get $transistors $edge] $vdd $where] pct term
             lappend unseen [list $pct "$edge $text, $term"]
         }
     }

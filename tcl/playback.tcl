@@ -18,6 +18,7 @@ namespace eval thrupad {
     variable playback_settle 1e-3
     variable playback_stretch 1.5
     variable playback_flat 1.2
+    variable playback_rounds 3
 
     # held driver states before and after each edge: {Ku Kd}
     variable held_states {rising {{0 1} {1 0}} falling {{1 0} {0 1}}}
@@ -473,22 +474,35 @@ proc thrupad::timing_error {buffer transistor where} {
 }
 
 # Times, pad and input voltages and settling time of a finished playback run
-# (wrdata of v(pad) and v(c2p)), which must have settled within its window
-# and stayed flat over at least its last sixth
-proc thrupad::playback_run {path where} {
+# (wrdata of v(pad) and v(c2p))
+proc thrupad::playback_trace {path} {
     variable playback_settle
-    variable playback_flat
     set data [read_wrdata $path]
     set times [lindex [dict get $data columns] 0]
     set pads [vector $data v(pad)]
     set inputs [vector $data v(c2p)]
     set swing [expr {abs([lindex $pads end] - [lindex $pads 0])}]
     set settled [settle_time $times $pads [expr {$playback_settle * $swing}]]
-    if {$settled > [lindex $times end] / $playback_flat} {
+    return [list $times $pads $inputs $settled]
+}
+
+# A run has settled when the pad stayed within the band over at least the last sixth of its window
+proc thrupad::settled_in_window {trace} {
+    variable playback_flat
+    lassign $trace times - - settled
+    expr {$settled <= [lindex $times end] / $playback_flat}
+}
+
+# The trace of a playback run, which must have settled within its window
+proc thrupad::playback_run {path where} {
+    variable playback_settle
+    set trace [playback_trace $path]
+    if {![settled_in_window $trace]} {
+        lassign $trace times - - settled
         error "$where: the pad settles within [expr {100 * $playback_settle}] % of its swing only at\
             [format %.4g $settled] s of the [format %.4g [lindex $times end]] s window ($path)"
     }
-    return [list $times $pads $inputs $settled]
+    return $trace
 }
 
 # Play a model of an IBIS file back against the transistor pad in one load
@@ -534,22 +548,20 @@ proc thrupad::playback {path args} {
         dict set buffer $edge [playback_run [file join $folder playback.txt] "$cell behavioural buffer $edge into $text"]
     }
 
-    # transistor pad in 1.5 times the buffer's settling time
-    set sessions {}
+    # transistor pad in 1.5 times the buffer's settling time, doubled while it
+    # has not settled, so that a wrong model cannot cut the reference short
+    set stops {}
     foreach edge {rising falling} {
-        set stop [format %.9g [expr {$playback_stretch * [lindex [dict get $buffer $edge] 3]}]]
-        set deck [playback_deck $model $corner $edge $load $stop $ports $values \
-            "[deck_libraries $kit $corner]\n.include [dict get $kit netlist]"]
-        lappend sessions [deck_session $kit "$cell $corner transistor $edge $text" $deck \
-            [dict create playback.txt [dict create rows 2 stop $stop]] [overlay_library $kit]]
+        dict set stops $edge [expr {$playback_stretch * [lindex [dict get $buffer $edge] 3]}]
     }
+    set transistor [transistor_runs $kit $model $corner $load $ports $values $stops [dict get $settings jobs]]
     set result [dict create cell $cell corner $corner load $text]
-    foreach edge {rising falling} folder [run_sessions $sessions [dict get $settings jobs]] {
+    foreach edge {rising falling} {
         set where "$cell $edge into $text"
         set figures {}
         lassign [dict get $buffer $edge] times pads inputs
         dict set figures buffer [edge_timing $times $pads $inputs [dict get $values vdd] "$where, behavioural buffer"]
-        lassign [playback_run [file join $folder playback.txt] "$where, transistor pad"] times pads inputs
+        lassign [dict get $transistor $edge] times pads inputs
         dict set figures transistor [edge_timing $times $pads $inputs [dict get $values vdd] "$where, transistor pad"]
         foreach name {delay edge_time} {
             set pct [timing_error [dict get $figures buffer $name] [dict get $figures transistor $name] "$where $name"]
@@ -563,6 +575,41 @@ proc thrupad::playback {path args} {
     dict set result worst_pct $pct
     dict set result worst $term
     return $result
+}
+
+# Transistor runs of both edges in one load: edge -> trace. An edge whose pad
+# has not settled in its window runs again in twice the window, at most
+# playback_rounds times in all.
+proc thrupad::transistor_runs {kit model corner load ports values stops jobs} {
+    variable playback_rounds
+    set cell [dict get $model cell]
+    set text [load_text $load]
+    set traces {}
+    for {set round 1} {[dict size $stops]} {incr round} {
+        set sessions {}
+        dict for {edge stop} $stops {
+            set stop [format %.9g $stop]
+            set deck [playback_deck $model $corner $edge $load $stop $ports $values \
+                "[deck_libraries $kit $corner]\n.include [dict get $kit netlist]"]
+            lappend sessions [deck_session $kit "$cell $corner transistor $edge $text" $deck \
+                [dict create playback.txt [dict create rows 2 stop $stop]] [overlay_library $kit]]
+        }
+        set again {}
+        foreach edge [dict keys $stops] folder [run_sessions $sessions $jobs] {
+            set path [file join $folder playback.txt]
+            set trace [playback_trace $path]
+            if {[settled_in_window $trace]} {
+                dict set traces $edge $trace
+                continue
+            }
+            if {$round >= $playback_rounds} {
+                playback_run $path "$cell $edge into $text, transistor pad after $round windows"
+            }
+            dict set again $edge [expr {2.0 * [dict get $stops $edge]}]
+        }
+        set stops $again
+    }
+    return $traces
 }
 
 # Greatest error of a playback result over both edges, delay and edge time: {pct term}

@@ -8,7 +8,7 @@ namespace eval thrupad {
     variable here [file dirname [file normalize [info script]]]
 }
 
-foreach part {kit deck ngspice table extract ibis_write ibis_read playback pending} {
+foreach part {kit deck ngspice table extract ibis_write ibis_read playback liberty pending} {
     source [file join $thrupad::here $part.tcl]
 }
 

@@ -718,4 +718,49 @@ test settle-missing {a missing run file fails with its path} -body {
     thrupad::playback_run [file join [scratch settle_missing] playback.txt] hand
 } -returnCodes error -match glob -result {ngspice output */playback.txt does not exist}
 
+
+# transistor window of an unseen load
+
+# The Out16mA model of the shared file with each waveform table started where the pad has
+# moved by 1 % of its swing, so that the buffer settles about one delay early
+proc trimmed_file {} {
+    set model [dict get [thrupad::read_ibs [shared_file]] models sg13g2_IOPadOut16mA]
+    foreach edge {rising falling} {
+        set tables {}
+        foreach table [dict get $model $edge typ] {
+            set points [dict get $table points]
+            set first [lindex $points 0 1]
+            set swing [expr {abs([lindex $points end 1] - $first)}]
+            set start 0
+            while {abs([lindex $points $start+1 1] - $first) < 0.01 * $swing} {
+                incr start
+            }
+            set offset [lindex $points $start 0]
+            dict set table points [lmap point [lrange $points $start end] {
+                list [expr {[lindex $point 0] - $offset}] [lindex $point 1]
+            }]
+            lappend tables $table
+        }
+        dict set model $edge typ $tables
+    }
+    set path [file join [scratch playback_trimmed] trimmed.ibs]
+    thrupad::write_ibs_file [list $model] $path ihp-sg13g2
+    return $path
+}
+
+# Rising into 33 ohm the trimmed buffer settles 1.93 ns after the edge and the pad 2.58 ns,
+# so the first transistor window of 2.90 ns keeps less than its last sixth flat.
+test window-doubles {a buffer that settles early gives the transistor pad a longer window, and the same pad figures} -body {
+    set trimmed [thrupad::playback [trimmed_file] -cell sg13g2_IOPadOut16mA -fixture {Rf 33} -jobs 2]
+    set true [shared_playback sg13g2_IOPadOut16mA {Rf 33}]
+    set result {}
+    foreach edge {rising falling} {
+        foreach name {delay edge_time} {
+            set difference [expr {abs([dict get $trimmed $edge transistor $name] - [dict get $true $edge transistor $name])}]
+            lappend result [expr {$difference < 0.5e-12}]
+        }
+    }
+    lappend result [expr {[dict get $trimmed worst_pct] > 10}]
+} -result {1 1 1 1 1}
+
 cleanupTests
