@@ -63,7 +63,7 @@ Runs and figures
 
 A load is a dict of ``Rf`` and ``Vf`` (a resistor to a voltage) and ``Cf`` (a capacitor from the pad to ground). Vf is 0 V when it is left out, and values take SPICE suffixes, for example ``{Cf 5p}`` or ``{Rf 1k Cf 10p}``. A load with neither Rf nor Cf, Vf without Rf, an unknown key, or a value that is not a positive number fails.
 
-Each run drives c2p with a 50 ps edge from t = 0, holds c2p_en at the core supply and loads p2c with 10 fF, as in the extraction. The runs use a 5 ps maximum step and a step limit of four times the window over that step. Each edge of each circuit is its own ngspice session. The buffer runs first, in a 100 ns window, and its Newton iteration starts at the rail of the held state (``.nodeset``), because from 0 V a pad held high into a capacitor alone sees flat tables and ngspice reports a singular matrix. The transistor pad then runs for 1.5 times the time that the buffer took to settle within 0.1 % of its swing. Either run fails when it has not settled within the first 1/1.2 of its window.
+Each run drives c2p with a 50 ps edge from t = 0, holds c2p_en at the core supply and loads p2c with 10 fF, as in the extraction. The runs use a 5 ps maximum step and a step limit of four times the window over that step. Each edge of each circuit is its own ngspice session. The buffer runs first, in a 100 ns window, and its Newton iteration starts at the rail of the held state (``.nodeset``), because from 0 V a pad held high into a capacitor alone sees flat tables and ngspice reports a singular matrix. The transistor pad then runs for 1.5 times the time that the buffer took to settle within 0.1 % of its swing. A run has settled when the pad stays within that band over at least the last sixth of its window. The buffer fails when it has not. A transistor run that has not settled runs again in twice the window, at most three times in all, so that a model which settles too early (for example one whose waveform tables lost the pad's delay) cannot cut the reference short. The test ``window-doubles`` plays back such a model.
 
 Each run is measured on its own swing, from its first to its last pad voltage:
 

@@ -111,7 +111,7 @@ The `transient` bench (`bench/transient.tcl`) runs one deck per driving pad, wit
 
 A crossing is the first time at which the table or the run is at or past the level, by linear interpolation. A level that either never reaches fails with the cell, edge and fixture in the message. The edge time in the voltage term is the run's 10 % to 90 % time with the 40 ps floor, so that a timing error on the edge is judged by the crossing terms alone. A table that ends after 50 ns is refused before any run.
 
-The same bench plays every driving model back. The behavioural buffer from the package (`thrupad::buffer_subckt`) runs in each 50 ohm fixture of the waveform tables beside the transistor runs above, and in three unseen loads (33 ohm to 0 V, 5 pF to ground, 1 kohm to 0 V with 10 pF). In an unseen load the buffer runs first, in a 100 ns window, and the transistor pad then runs for 1.5 times the time that the buffer took to settle within 0.1 % of its swing, and must settle within its own window too. `playback_worst_pct` (row playback_timing, bound 10 %) is the worst error of delay and 20 % to 80 % time over both edges and both fixtures, and `playback_unseen_worst_pct` (row playback_unseen, bound 10 %) the same over the unseen loads. The bound on unseen loads is twice the 5 % of unseen points for the measured reason given under Limits above.
+The same bench plays every driving model back. The behavioural buffer from the package (`thrupad::buffer_subckt`) runs in each 50 ohm fixture of the waveform tables beside the transistor runs above, and in three unseen loads (33 ohm to 0 V, 5 pF to ground, 1 kohm to 0 V with 10 pF). In an unseen load the buffer runs first, in a 100 ns window, and the transistor pad then runs for 1.5 times the time that the buffer took to settle within 0.1 % of its swing. A transistor run that has not settled over the last sixth of its window runs again in twice the window, at most three times in all, so that a wrong model cannot cut the reference short. `playback_worst_pct` (row playback_timing, bound 10 %) is the worst error of delay and 20 % to 80 % time over both edges and both fixtures, and `playback_unseen_worst_pct` (row playback_unseen, bound 10 %) the same over the unseen loads. The bound on unseen loads is twice the 5 % of unseen points for the measured reason given under Limits above.
 
 Seven planted faults are `[[fault]]` entries in `signoff/thrupad.toml`, each a patch in `tests/faults/` that signoff applies to a copy of the project. Four must turn row tables_iv from passing to failing: the writer exchanging [Pullup] and [Pulldown], the writer writing milliamperes under an ampere header, the extraction driving `c2p_en` inverted on the 3-state pad, and one finger of the 4 mA pad's NMOS clamp at twice its length in a netlist copy. With the first two, the waveform end points of a complete file no longer fit its I-V tables, so `write_ibs` refuses the file, and these two faults are built with `-tables iv` for the row (the enable fault too, because its transients would never switch). Two more entries plant the same two writer faults and expect `write_ibs` to refuse the complete file. The writer starting each waveform table where the pad starts to move, which drops the pad's delay and keeps the end voltages, must fail row tables_vt, and the writer exchanging dV/dt_r and dV/dt_f must fail row ramp. The writer putting each edge's waveform tables under the other edge's keyword starts every table at the wrong rail, so that fault is refused by `write_ibs` and is entered as such.
 
