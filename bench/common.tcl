@@ -184,6 +184,47 @@ proc bench::check_reached {path times stop} {
     }
 }
 
+# Behavioural buffer of one edge in one load, in its own folder: {times pads inputs settled}
+proc bench::buffer_run {model corner edge settings folder supplies ports} {
+    set text [thrupad::playback_deck $model $corner $edge $settings $thrupad::buffer_window $ports $supplies]
+    bench::run $folder buffer $text
+    set path [file join $folder playback.txt]
+    set where "[dict get $model cell] behavioural buffer $edge into [thrupad::load_text $settings]"
+    set run [thrupad::playback_run $path $where]
+    bench::check_reached $path [lindex $run 0] $thrupad::buffer_window
+    return $run
+}
+
+# Transistor runs that must settle: run key -> trace. deck is a command prefix
+# that takes a dict of run key -> stop time and returns the deck's text and
+# its output file per run key. A run whose pad has not settled in its window
+# runs again in twice the window, at most playback_rounds times in all, so
+# that a wrong model cannot cut the reference short.
+proc bench::settled_runs {stops deck folder where} {
+    set traces {}
+    for {set round 1} {[dict size $stops]} {incr round} {
+        lassign [{*}$deck $stops] text files
+        set run ${folder}_$round
+        bench::run $run [file tail $folder] $text
+        set again {}
+        dict for {key stop} $stops {
+            set path [file join $run [dict get $files $key]]
+            set trace [thrupad::playback_trace $path]
+            check_reached $path [lindex $trace 0] $stop
+            if {[thrupad::settled_in_window $trace]} {
+                dict set traces $key $trace
+                continue
+            }
+            if {$round >= $thrupad::playback_rounds} {
+                thrupad::playback_run $path "$where $key, transistor pad after $round windows"
+            }
+            dict set again $key [format %.6g [expr {2.0 * $stop}]]
+        }
+        set stops $again
+    }
+    return $traces
+}
+
 proc bench::main {name command} {
     if {[catch {uplevel #0 $command} message]} {
         puts stderr "$name: $message"

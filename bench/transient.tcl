@@ -359,19 +359,8 @@ proc transient::model_figures {model corner vcc simulated} {
     return [list vt [bench::worst $vt] ramp [bench::worst $ramp]]
 }
 
-# Behavioural buffer of one edge in one load, in its own folder: {times pads inputs settled}
-proc transient::buffer_run {model corner edge settings folder supplies ports} {
-    set text [thrupad::playback_deck $model $corner $edge $settings $thrupad::buffer_window $ports $supplies]
-    bench::run $folder buffer $text
-    set path [file join $folder playback.txt]
-    set where "[dict get $model cell] behavioural buffer $edge into [thrupad::load_text $settings]"
-    set run [thrupad::playback_run $path $where]
-    bench::check_reached $path [lindex $run 0] $thrupad::buffer_window
-    return $run
-}
-
 # Transistor deck of one cell in one load, both edges, each to its own stop time
-proc transient::load_deck {model settings stops header netlist vdd vcc} {
+proc transient::load_deck {model settings header netlist vdd vcc stops} {
     variable edge_time
     variable print_step
     variable maximum_step
@@ -396,35 +385,6 @@ proc transient::load_deck {model settings stops header netlist vdd vcc} {
     }
     lappend lines ".endc" ".end"
     return [list "[join $lines \n]\n" $files]
-}
-
-# Transistor runs of one cell in one load: edge -> trace. An edge whose pad
-# has not settled in its window runs again in twice the window, at most
-# playback_rounds times in all, so that a wrong model cannot cut the reference short.
-proc transient::load_runs {model settings stops folder vdd vcc} {
-    set cell [dict get $model cell]
-    set traces {}
-    for {set round 1} {[dict size $stops]} {incr round} {
-        lassign [load_deck $model $settings $stops $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $vdd $vcc] deck files
-        set run ${folder}_$round
-        bench::run $run transient $deck
-        set again {}
-        dict for {edge stop} $stops {
-            set path [file join $run [dict get $files $edge]]
-            set trace [thrupad::playback_trace $path]
-            bench::check_reached $path [lindex $trace 0] $stop
-            if {[thrupad::settled_in_window $trace]} {
-                dict set traces $edge $trace
-                continue
-            }
-            if {$round >= $thrupad::playback_rounds} {
-                thrupad::playback_run $path "$cell $edge [thrupad::load_text $settings], transistor pad after $round windows"
-            }
-            dict set again $edge [format %.6g [expr {2.0 * $stop}]]
-        }
-        set stops $again
-    }
-    return $traces
 }
 
 # Playback figure of one edge in one load: {pct term}, and its line
@@ -461,7 +421,7 @@ proc transient::playback_figures {model corner vcc simulated folder} {
         foreach table [waveforms $model $corner $edge] {
             set settings [thrupad::load_settings [list Rf [dict get $table r_fixture] Vf [dict get $table v_fixture]]]
             set where "$cell $edge [thrupad::load_text $settings]"
-            set buffer [buffer_run $model $corner $edge $settings \
+            set buffer [bench::buffer_run $model $corner $edge $settings \
                 [file join $folder $cell buffer_[incr index]] $supplies $ports]
             set transistor [dict get $simulated [run_key $edge [dict get $table r_fixture] [dict get $table v_fixture]]]
             lassign [playback_figure $buffer $transistor $vdd $where] pct term
@@ -476,12 +436,14 @@ proc transient::playback_figures {model corner vcc simulated folder} {
         set buffers {}
         set stops {}
         foreach edge {rising falling} {
-            set run [buffer_run $model $corner $edge $settings [file join $folder $cell buffer_[incr index]] \
+            set run [bench::buffer_run $model $corner $edge $settings [file join $folder $cell buffer_[incr index]] \
                 $supplies $ports]
             dict set buffers $edge $run
             dict set stops $edge [format %.6g [expr {$thrupad::playback_stretch * [lindex $run 3]}]]
         }
-        set transistors [load_runs $model $settings $stops [file join $folder $cell load_[incr index]] $vdd $vcc]
+        set transistors [bench::settled_runs $stops [list transient::load_deck $model $settings \
+            $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $vdd $vcc] [file join $folder $cell load_[incr index]] \
+            "$cell $text"]
         foreach edge {rising falling} {
             set where "$cell $edge $text"
             lassign [playback_figure [dict get $buffers $edge] [dict get $transistors $edge] $vdd $where] pct term

@@ -331,4 +331,9 @@ The review of the transient part and the corners in *Design review of the thru-p
      - low
      - The buffer deck sets ``.nodeset`` on the pad to the rail of the edge's held state.
      - Row playback_unseen, whose 5 pF load runs on both cells of the CI sample.
+   * - 46
+     - The loads of row playback_unseen stop at 5 pF and 33 ohm. The kit reference bench drove the kit's lightest loads and found the 30 mA pads' buffers far from the transistor pad there: into 1 pF the 20 % to 80 % time is 25.1 % off on Out30mA rising and 22.9 % on TriOut30mA falling, and into 2 pF 13.7 % and 16.6 %.
+     - medium
+     - None known. The case is a test that stands as a listed miss, and the README and ``doc/playback.rst`` give it as a limit. Row kit_reference judges the median, which the point does not move past its bound (7.34 % over nine pads).
+     - ``tests/playback.test``: light-load-out30 in ``tests/misses``. ``reports/kit_reference_typ.txt``.
 

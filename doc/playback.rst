@@ -138,4 +138,6 @@ Limits
 
 Switching coefficients from two fixtures do not follow these pads into a load terminated at mid-rail. The edge time is off by up to 23.25 % (sg13g2_IOPadOut30mA rising into 100 ohm to Vcc/2), while the start and end voltages agree. The output devices' gates couple to the pad, so the pre-driver switches earlier or later as the load changes, and the coefficients of the two fixtures hold only for those fixtures. ``scripts/study_gate_coupling.sh`` measured the 50 % crossings of the output gates of sg13g2_IOPadOut30mA and sg13g2_IOPadOut16mA in six loads. On Out30mA the pull-up gate's crossing moved by 158 ps on the rising edge and by 452 ps on the falling edge, and the pull-down gate's by 40 ps and 30 ps. The same coupling gives the smaller errors of the unseen loads to ground.
 
+The same holds at the lightest capacitive loads of the 30 mA pads, which the loads of row playback_unseen do not include. Into 1 pF the 20 % to 80 % time of sg13g2_IOPadOut30mA rising is 25.1 % off (380.8 ps against 304.4 ps) and that of sg13g2_IOPadTriOut30mA falling 22.9 %, and into 2 pF 13.7 % and 16.6 %. sg13g2_IOPadOut16mA stays within 7.6 % there. The kit reference bench showed it first (``doc/kit_reference.rst``), and the test ``light-load-out30`` stands as a listed miss.
+
 A third pair of waveform tables into 50 ohm to Vcc/2 was tried by an independent implementation of the same method, outside this project, and is no remedy (thru-pad architecture, section Playback). It was not tried here. The mid-rail cases are the tests ``mid-rail-50-ohm`` and ``mid-rail-100-ohm`` in ``tests/playback.test``, which play sg13g2_IOPadOut16mA back into 50 ohm and 100 ohm to 1.65 V against a 10 % bound and stand as listed misses in ``tests/misses`` (20.4 % and 14.3 % in edge time). Nothing in the method is tuned to them.

@@ -261,6 +261,28 @@ proc thrupad::liberty_library {path group} {
         dict set thresholds $name $value
     }
 
+    # read the nominal conditions and the supply map, where the file gives them
+    set conditions {}
+    foreach name {nom_voltage nom_temperature} {
+        if {[dict exists $simple $name]} {
+            lassign [dict get $simple $name] text value_line
+            set value [liberty_number $text]
+            if {$value eq ""} {
+                error "$path line $value_line: $name '$text' is not a number"
+            }
+            dict set conditions $name $value
+        }
+    }
+    foreach statement $statements {
+        if {[lindex $statement 0] eq "complex" && [lindex $statement 1] eq "voltage_map"} {
+            lassign [lrange $statement 2 3] given value_line
+            if {[llength $given] != 2 || [liberty_number [lindex $given 1]] eq ""} {
+                error "$path line $value_line: voltage_map ([join $given ,]) is not a supply name and a voltage"
+            }
+            dict set conditions voltage_map [lindex $given 0] [liberty_number [lindex $given 1]]
+        }
+    }
+
     # read templates and cells
     set templates {}
     set cells {}
@@ -285,7 +307,7 @@ proc thrupad::liberty_library {path group} {
             }
         }
     }
-    return [dict create file $path units $units thresholds $thresholds cells $cells]
+    return [dict create file $path units $units thresholds $thresholds conditions $conditions cells $cells]
 }
 
 # Template as {line variables {variable_1 ...} axes {index_1 {arguments argument_lines line} ...}}

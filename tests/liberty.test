@@ -244,4 +244,20 @@ test kit-typ-arcs {in the kit's typ file the input pad has no arc from c2p and t
         [dict keys [dict get $cells sg13g2_IOPadTriOut16mA]]
 } -result {1 {{pad p2c}} {{c2p pad}}}
 
+# nominal conditions and supplies
+
+test kit-typ-conditions {the kit's typ file gives 1.2 V, 25 C and 3.3 V on iovdd} -body {
+    set conditions [dict get [thrupad::read_liberty [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_io lib \
+        sg13g2_io_typ_1p2V_3p3V_25C.lib]] conditions]
+    list [dict get $conditions nom_voltage] [dict get $conditions nom_temperature] [dict get $conditions voltage_map iovdd]
+} -result {1.2 25.0 3.3}
+
+test reference-no-conditions {the reference file gives no nominal conditions and no supplies} -body {
+    dict get [thrupad::read_liberty [file join $test_root tests cases liberty pad_reference.lib]] conditions
+} -result {}
+
+test garbled-voltage-map {a voltage_map without a voltage fails} -body {
+    thrupad::read_liberty [garbled_lib voltage_map {{  voltage_unit : "1V";} {  voltage_unit : "1V"; voltage_map (iovdd, high);}}]
+} -returnCodes error -match glob -result {*/voltage_map.lib line 7: voltage_map (iovdd,high) is not a supply name and a voltage}
+
 cleanupTests

@@ -262,7 +262,7 @@ proc generated_decks {} {
         lassign [transient::deck $model $runs $header $netlist 1.2 3.3] text
         lappend paths [write_text [file join $folder transient_$cell.sp] $text]
         set load [thrupad::load_settings {Rf 1k Cf 10p}]
-        lassign [transient::load_deck $model $load {rising 6e-9 falling 6e-9} $header $netlist 1.2 3.3] text
+        lassign [transient::load_deck $model $load $header $netlist 1.2 3.3 {rising 6e-9 falling 6e-9}] text
         lappend paths [write_text [file join $folder load_$cell.sp] $text]
     }
 

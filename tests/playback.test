@@ -763,4 +763,14 @@ test window-doubles {a buffer that settles early gives the transistor pad a long
     lappend result [expr {[dict get $trimmed worst_pct] > 10}]
 } -result {1 1 1 1 1}
 
+# light capacitive load
+
+# The kit reference bench found the 30 mA pads' buffers far from the pad at the kit's
+# lightest loads. Out30mA into 1 pF is the worst of the pads seen there.
+test light-load-out30 {Out30mA into 1 pF to ground: both edges within 10 % in delay and 20-80 % time} -body {
+    test_kit
+    set path [thrupad::write_ibs -cells sg13g2_IOPadOut30mA -out [file join [scratch playback_out30] out30.ibs] -jobs 2]
+    errors_over [thrupad::playback $path -cell sg13g2_IOPadOut30mA -fixture {Cf 1p} -jobs 2] 10.0
+} -result {}
+
 cleanupTests

@@ -426,8 +426,8 @@ test playback-figure-garbled {a buffer run whose input never moves fails} -body 
 test load-deck-capacitor {the deck of 1 kohm with 10 pF holds the load and both edges to their own stops} -body {
     set model {cell sg13g2_IOPadOut16mA model_type Output}
     set header [write_text [file join [scratch load_deck] header.lib] "* corner header\n"]
-    lassign [transient::load_deck $model [thrupad::load_settings {Rf 1k Cf 10p}] {rising 4e-9 falling 6e-9} \
-        $header [dict get [test_kit] netlist] 1.2 3.3] text files
+    lassign [transient::load_deck $model [thrupad::load_settings {Rf 1k Cf 10p}] \
+        $header [dict get [test_kit] netlist] 1.2 3.3 {rising 4e-9 falling 6e-9}] text files
     list [regexp -all -line {^(RLOAD|VLOAD|CLOAD) .*$} $text] [regexp -all -line {^tran 1e-12 (4e-9|6e-9) 0 5e-12$} $text] $files
 } -result {3 2 {rising rising.txt falling falling.txt}}
 

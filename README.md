@@ -2,7 +2,7 @@
 
 thru-pad is a Tcl 8.6 package that extracts IBIS buffer models from the transistor netlists of the IHP sg13g2_io pads with ngspice 45. It runs the IBIS cookbook DC sweeps, AC runs and transients on each pad at each corner, one ngspice session per cell and corner, turns them into [Pulldown], [Pullup], [GND Clamp], [POWER Clamp], C_comp, [Ramp] and waveform tables, and writes them as an IBIS 5.0 file that its own reader reads back. Every number in a written model comes from the project's own ngspice runs of the kit netlist. Results are cached under `build/cache/` by a hash of the deck, the netlist, the kit's model files and the ngspice version.
 
-The I-V tables, C_comp, [Ramp] and the [Rising Waveform] and [Falling Waveform] tables of sg13g2_IOPadOut16mA (Model_type Output) and sg13g2_IOPadTriOut4mA (3-state) are built at the typ corner and judged by `signoff` with planted faults. `thrupad::playback` turns a written model into an ngspice behavioural buffer and compares it with the transistor pad in the same load. The kit reference, Vinl and Vinh, the min and max corners, the other pads in the written file and the surrogate (`thrupad::train`, `thrupad::predict`) are not built yet. `signoff/pending` lists each of them with its reason.
+The I-V tables, C_comp, [Ramp] and the [Rising Waveform] and [Falling Waveform] tables of sg13g2_IOPadOut16mA (Model_type Output) and sg13g2_IOPadTriOut4mA (3-state) are built at the typ corner and judged by `signoff` with planted faults. `thrupad::playback` turns a written model into an ngspice behavioural buffer and compares it with the transistor pad in the same load. The `kitref` bench compares both with the kit's own pad timing tables. Vinl and Vinh, the min and max corners, the other pads in the written file and the surrogate (`thrupad::train`, `thrupad::predict`) are not built yet. `signoff/pending` lists each of them with its reason.
 
 ## Quick start
 
@@ -85,7 +85,12 @@ On all nine driving pads at typ (`reports/playback_typ.txt`), the buffer matches
 
 ### Limits
 
-A model with switching coefficients from two fixtures does not follow these pads into a load terminated at mid-rail. Into 50 ohm and 100 ohm to Vcc/2 the edge time is off by up to 23.3 % (sg13g2_IOPadOut30mA rising into 100 ohm to 1.65 V) and the delay by up to 6.5 %, while the start and end voltages agree. The output devices' gates couple to the pad, so the pre-driver switches earlier or later as the load changes: on Out30mA the pull-up gate's 50 % crossing moved by 158 ps on the rising edge and by 452 ps on the falling edge between six loads (`scripts/study_gate_coupling.sh`). The mid-rail cases are tests that stand as listed misses in `tests/misses`. Nothing in the method is tuned to them.
+A model with switching coefficients from two fixtures does not follow these pads into a load terminated at mid-rail. Into 50 ohm and 100 ohm to Vcc/2 the edge time is off by up to 23.3 % (sg13g2_IOPadOut30mA rising into 100 ohm to 1.65 V) and the delay by up to 6.5 %, while the start and end voltages agree. The output devices' gates couple to the pad, so the pre-driver switches earlier or later as the load changes: on Out30mA the pull-up gate's 50 % crossing moved by 158 ps on the rising edge and by 452 ps on the falling edge between six loads (`scripts/study_gate_coupling.sh`). The mid-rail cases are tests that stand as listed misses in `tests/misses`. The 30 mA pads miss in the same way at the lightest capacitive loads, which row playback_unseen does not include: into 1 pF the 20 % to 80 % time is 25.1 % off on sg13g2_IOPadOut30mA rising and 22.9 % on sg13g2_IOPadTriOut30mA falling (test `light-load-out30`, a listed miss). Nothing in the method is tuned to these cases.
+
+## Kit reference
+
+The kit's own timing Liberty files of the pads are the independent reference. `thrupad::read_liberty` reads them (units, thresholds, nominal conditions and the combinational arcs' delay and transition tables), and fails with the file and line on anything it cannot parse. The `kitref` bench (`bench/kitref.tcl`) runs every driving model of the written file into every load of its c2p to pad tables (capacitors of 1 pF to 15 pF on Out16mA, 2 pF to 30 pF on Out30mA, 1 pF to 10 pF on the others) at the smallest input transition, 0.02 ns, with the behavioural buffer and with the transistor pad, and measures delay and transition with the file's own thresholds. It fails when the file's nominal supplies or temperature differ from the run's. `median_pct` (row kit_reference, bound 25 %, since the netlists carry no extracted parasitics) is the median error of the buffer's delays and transitions against the kit's values, and the bench prints the transistor pad's median beside it. At typ the CI sample gives 5.41 % for the buffer and 5.62 % for the transistor pad, and all nine driving pads 7.34 % and 6.10 % (`reports/kit_reference_typ.txt`). Nothing of the kit's Liberty files enters a written model. `doc/kit_reference.rst` gives the method and the figures per cell.
+
 
 ## Peer readers
 
@@ -95,7 +100,7 @@ The tests check every written file with two IBIS readers from PyPI besides the p
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the machine and not part of this repository. `signoff/thrupad.toml` configures it and includes `signoff/thrupad.limits.toml`, an unchanged copy of the locked limits. Three benches run under signoff. The `iv` bench (`bench/iv.tcl`) reads `build/ibis/thrupad.ibs`, runs fresh DC sweeps of each pad from the netlist and corner header that signoff hands over, sums the tables as an IBIS simulator does in each state (each table holding its end values outside its range), and prints the worst error at the written points and the midpoints between them, as 100 |I_model - I_spice| / max(|I_spice|, 2 mA). The `ccomp` bench (`bench/ccomp.tcl`) measures C_comp a second way and prints its difference from the written value in percent: as the charge drawn by a slow ramp from 0 to Vcc over Vcc on an off pad, and from 50 mV steps at 11 biases in each held state of an Output pad, less the charge that the DC current carries.
+The project needs the `signoff` command, which is installed on the machine and not part of this repository. `signoff/thrupad.toml` configures it and includes `signoff/thrupad.limits.toml`, an unchanged copy of the locked limits. Four benches run under signoff. The `iv` bench (`bench/iv.tcl`) reads `build/ibis/thrupad.ibs`, runs fresh DC sweeps of each pad from the netlist and corner header that signoff hands over, sums the tables as an IBIS simulator does in each state (each table holding its end values outside its range), and prints the worst error at the written points and the midpoints between them, as 100 |I_model - I_spice| / max(|I_spice|, 2 mA). The `ccomp` bench (`bench/ccomp.tcl`) measures C_comp a second way and prints its difference from the written value in percent: as the charge drawn by a slow ramp from 0 to Vcc over Vcc on an off pad, and from 50 mV steps at 11 biases in each held state of an Output pad, less the charge that the DC current carries.
 
 The `transient` bench (`bench/transient.tcl`) runs one deck per driving pad, with c2p driven by a 50 ps edge from t = 0 and c2p_en held at the core supply. Each fixture of a waveform table gets one transient, to 1.5 times the table's last time, with a 5 ps maximum step and a step limit. The [Ramp] fixtures (R_load to 0 V for the rising edge, R_load to Vcc for the falling edge) share the runs of the waveform tables with the same fixture. A run that ends short of its stop time fails as stuck, and so does a run whose c2p did not make its edge or whose fixture current does not match its fixture. Each figure is taken on the run's own swing, from its first to its last pad voltage (at least 1 mV), and is the greatest of its terms:
 
@@ -128,8 +133,8 @@ The last line of a `signoff run` is its verdict, and only `SIGNOFF PASS` is sign
 | `bench/` | signoff benches |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tests/` | tcltest files, `cases/` (inputs the project writes), `fixtures/` (files from elsewhere), `faults/` |
-| `doc/` | design notes: the design review table in `doc/design_review.rst`, how the I-V tables are formed in `doc/iv_tables.rst`, the transient tables and the diode overlay in `doc/waveforms.rst`, the reader's rules in `doc/ibis_reader.rst`, and the behavioural buffer in `doc/playback.rst` |
+| `doc/` | design notes: the design review table in `doc/design_review.rst`, how the I-V tables are formed in `doc/iv_tables.rst`, the transient tables and the diode overlay in `doc/waveforms.rst`, the reader's rules in `doc/ibis_reader.rst`, the behavioural buffer in `doc/playback.rst`, and the kit reference in `doc/kit_reference.rst` |
 | `reports/` | short reports, each naming the run that made it |
-| `scripts/` | set-up, IBIS writing, the pending report, the session pool benchmark (`pool_ratio.tcl`), the playback of every driving pad (`playback_study.tcl`) and three device studies (`study_*.sh`) |
+| `scripts/` | set-up, IBIS writing, the pending report, the session pool benchmark (`pool_ratio.tcl`), the playback and the kit reference of every driving pad (`playback_study.tcl`, `kitref_study.sh`) and three device studies (`study_*.sh`) |
 
 `build/` holds run folders, the cache and written files, and is not committed.
