@@ -1,6 +1,6 @@
 # thru-pad
 
-.PHONY: setup ibis test signoff
+.PHONY: setup ibis ibis-full test signoff signoff-full
 
 setup:
 	bash scripts/setup.sh
@@ -13,3 +13,10 @@ test: setup
 
 signoff: ibis
 	signoff run signoff/thrupad.toml
+
+# all ten pads, run before a release and at each review
+ibis-full: setup
+	tclsh scripts/ibis.tcl -sample full
+
+signoff-full: ibis-full
+	signoff run signoff/thrupad.toml -D sample=full

@@ -32,6 +32,16 @@ proc bench::worst {pairs} {
     return $best
 }
 
+# Written file of the sample named on the command line (ci if none), or THRUPAD_IBIS
+proc bench::ibis_file {} {
+    if {[info exists ::env(THRUPAD_IBIS)]} {
+        return $::env(THRUPAD_IBIS)
+    }
+    set sample [expr {[llength $::argv] ? [lindex $::argv 0] : "ci"}]
+    source [file join $::bench_root scripts samples.tcl]
+    return [file join build ibis [dict get [sample_settings $sample] file]]
+}
+
 # Check signoff's variables and read the written models
 proc bench::setup {} {
     variable columns
@@ -44,7 +54,7 @@ proc bench::setup {} {
     if {$corner ni $columns} {
         error "corner $corner is not an IBIS column ([join $columns {, }])"
     }
-    set path [expr {[info exists ::env(THRUPAD_IBIS)] ? $::env(THRUPAD_IBIS) : "build/ibis/thrupad.ibs"}]
+    set path [ibis_file]
     set models [dict get [thrupad::read_ibs $path] models]
     if {![dict size $models]} {
         error "$path holds no model"

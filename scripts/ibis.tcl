@@ -1,25 +1,40 @@
 #!/usr/bin/env tclsh
-# Write the IBIS file of the CI sample
+# Write the IBIS file of a cell sample
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path $root
 package require thrupad
 
-set cells {sg13g2_IOPadOut16mA sg13g2_IOPadTriOut4mA}
-set out [file join $root build ibis thrupad.ibs]
+source [file join $root scripts samples.tcl]
+set sample ci
+set cells {}
+set out {}
 set jobs 0
 set tables {}
 foreach {option value} $argv {
     switch -- $option {
+        -sample { set sample $value }
         -cells { set cells $value }
         -out { set out $value }
         -jobs { set jobs $value }
         -tables { set tables $value }
         default {
-            puts stderr "usage: ibis.tcl ?-cells LIST? ?-out FILE? ?-jobs N? ?-tables LIST?"
+            puts stderr "usage: ibis.tcl ?-sample ci|full? ?-cells LIST? ?-out FILE? ?-jobs N? ?-tables LIST?"
             exit 2
         }
     }
+}
+
+# cells and file of the sample, unless given
+if {[catch {sample_settings $sample} settings]} {
+    puts stderr "ibis: $settings"
+    exit 2
+}
+if {![llength $cells]} {
+    set cells [dict get $settings cells]
+}
+if {$out eq ""} {
+    set out [file join $root build ibis [dict get $settings file]]
 }
 
 # extract the cells at every landed corner and write them

@@ -22,7 +22,13 @@ namespace eval thrupad {
     variable vt_tolerance 2e-4
     variable vt_rows 1000
 
-    variable table_sets {iv ccomp vt}
+    # receiver thresholds: DC sweep step of the pad
+    variable vin_step 1e-3
+
+    # Every DC and AC part runs ahead of the transients. After the transients the
+    # DC sweep of an InOut pad with its driver off converged to a second solution,
+    # with 1.1 mA from iovdd into the pad and both unit-gain points 35 mV low.
+    variable table_sets {iv ccomp thresholds vt}
 
     # driver states of each model type: c2p_en and c2p, as 0 or 1
     variable driver_states {
@@ -177,6 +183,80 @@ proc thrupad::vt_sweeps {pad vcore vio} {
     }
     lappend lines "alter RFIX = 1u" "alter VPAD dc=0"
     return [list [join $lines \n] $outputs]
+}
+
+# Receiver part: the pad swept up and then down across the pad supply with the
+# driver off, and p2c written at each point
+proc thrupad::thresholds_sweeps {pad vcore vio} {
+    variable vin_step
+    if {[dict get $pad type] ni {Input I/O}} {
+        return [list "" {}]
+    }
+    set step [format %.12g $vin_step]
+    set stop [format %.12g $vio]
+    set points [expr {int(round($vio / $vin_step)) + 1}]
+    set lines [lrange [state_lines $pad off $vcore] 0 end]
+    lappend lines "delete all" "save v(p2c)" \
+        "dc VPAD 0 $stop $step" "wrdata vin_up.txt v(p2c)" "destroy all" \
+        "dc VPAD $stop 0 -$step" "wrdata vin_down.txt v(p2c)" "destroy all" \
+        "alter VPAD dc=0"
+    return [list [join $lines \n] [dict create vin_up.txt $points vin_down.txt $points]]
+}
+
+# Pad voltages at which a transfer curve has unit gain, from the slope between
+# neighbouring points, as {lower upper}. A receiver gives exactly two: one
+# where the gain rises through 1 and one where it falls back.
+proc thrupad::unit_gain_points {inputs outputs where} {
+    if {[llength $inputs] < 3 || [llength $inputs] != [llength $outputs]} {
+        error "$where: [llength $inputs] pad voltages against [llength $outputs] p2c voltages"
+    }
+    set middles {}
+    set excess {}
+    foreach a [lrange $inputs 0 end-1] b [lrange $inputs 1 end] ya [lrange $outputs 0 end-1] yb [lrange $outputs 1 end] {
+        foreach value [list $a $b $ya $yb] {
+            if {![string is double -strict $value]} {
+                error "$where: '$value' is not a number"
+            }
+        }
+        if {$b <= $a} {
+            error "$where: pad voltages do not rise at $b V"
+        }
+        lappend middles [expr {($a + $b) / 2.0}]
+        lappend excess [expr {abs(($yb - $ya) / ($b - $a)) - 1.0}]
+    }
+    set crossings {}
+    foreach ma [lrange $middles 0 end-1] mb [lrange $middles 1 end] ea [lrange $excess 0 end-1] eb [lrange $excess 1 end] {
+        if {($ea < 0) != ($eb < 0)} {
+            lappend crossings [expr {$ma + ($mb - $ma) * $ea / ($ea - $eb)}]
+        }
+    }
+    if {[llength $crossings] != 2} {
+        set listed [expr {[llength $crossings]
+            ? " ([join [lmap crossing $crossings {format %.4f $crossing}] {, }] V)" : ""}]
+        error "$where: the p2c transfer curve has [llength $crossings] unit-gain points$listed, expected two"
+    }
+    return $crossings
+}
+
+# Vinl and Vinh from the up and down sweeps: the lowest and the highest unit-gain
+# point of either sweep, so that a receiver with hysteresis gets its lower
+# threshold from the falling sweep and its upper one from the rising sweep. At
+# typ the two sweeps of IOPadIn and of the three InOut pads put their unit-gain
+# points within 0.02 mV of each other, so no hysteresis was seen.
+proc thrupad::receiver_thresholds {folder cell corner} {
+    set points {}
+    foreach direction {up down} {
+        set path [file join $folder vin_$direction.txt]
+        set data [read_wrdata $path]
+        set inputs [lindex [dict get $data columns] 0]
+        set outputs [vector $data v(p2c)]
+        if {$direction eq "down"} {
+            set inputs [lreverse $inputs]
+            set outputs [lreverse $outputs]
+        }
+        lappend points {*}[unit_gain_points $inputs $outputs "$cell at $corner, $direction sweep ($path)"]
+    }
+    return [list [tcl::mathfunc::min {*}$points] [tcl::mathfunc::max {*}$points]]
 }
 
 # One session per cell and corner, holding every measurement asked for
@@ -504,6 +584,11 @@ proc thrupad::build_model {kit cells corner tables index folder} {
     if {"ccomp" in $tables} {
         dict set model c_comp $corner [ccomp_value $folder [ccomp_states $pad]]
     }
+    if {"thresholds" in $tables && [dict get $pad type] in {Input I/O}} {
+        lassign [receiver_thresholds $folder $cell $corner] low high
+        dict set model vinl $corner $low
+        dict set model vinh $corner $high
+    }
     if {"vt" in $tables && [dict get $pad type] ne "Input"} {
         variable vt_fixture
         dict for {name value} [vt_tables $folder $vio] {
@@ -569,6 +654,11 @@ proc thrupad::write_tables {model corner folder} {
         lappend written [write_table_file [file join $folder $corner.ramp.txt] $header \
             "ramp into [format %g [dict get $model r_load]] ohm: edge, 20 % to 80 % voltage change (V) and time (s)" \
             $rows]
+    }
+    if {[dict exists $model vinl $corner]} {
+        lappend written [write_table_file [file join $folder $corner.thresholds.txt] $header \
+            "receiver thresholds (V): Vinl and Vinh, the unit-gain points of the pad to p2c transfer curve" \
+            [list [format "Vinl %.6e" [dict get $model vinl $corner]] [format "Vinh %.6e" [dict get $model vinh $corner]]]]
     }
     if {[dict exists $model c_comp $corner]} {
         lappend written [write_table_file [file join $folder $corner.c_comp.txt] $header \

@@ -364,6 +364,21 @@ proc thrupad::read_model_parameter {reader_name fields where} {
     variable ibis_columns
     set given [lindex $fields 0]
     set name [string tolower $given]
+
+    # Vinl and Vinh take one value after an equals sign
+    if {[regexp -nocase {^(vinl|vinh)\s*=\s*(\S*)$} [join $fields " "] -> given field]} {
+        set name [string tolower $given]
+        note_once reader $given $where
+        if {$field eq ""} {
+            error "$where: $given has no value"
+        }
+        set value [ibis_value $field V $where]
+        if {$value eq "NA"} {
+            error "$where: $given is NA"
+        }
+        dict set reader model $name typ $value
+        return
+    }
     if {$name ne "c_comp" && $name ni $model_parameters} {
         error "$where: parameter $given is not known inside a \[Model\]"
     }
@@ -785,6 +800,14 @@ proc thrupad::finish_model {reader_name} {
         }
         if {$set eq "vt" && [dict get $model model_type] in $driver_types} {
             set required {ramp rising falling}
+        }
+        if {$set eq "thresholds" && [dict get $model model_type] in {Input I/O}} {
+            set required {vinl vinh}
+        }
+        if {$set eq "thresholds" && [dict exists $model vinl typ] && [dict exists $model vinh typ]
+                && [dict get $model vinl typ] >= [dict get $model vinh typ]} {
+            error "$label has Vinl [format %.6g [dict get $model vinl typ]] V, not below its Vinh\
+                [format %.6g [dict get $model vinh typ]] V"
         }
         foreach key $required {
             if {![dict exists $model $key]} {

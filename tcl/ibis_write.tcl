@@ -53,10 +53,11 @@ namespace eval thrupad {
         iv {pulldown pullup gnd_clamp power_clamp}
         ccomp {c_comp}
         vt {ramp rising falling}
+        thresholds {vinl vinh}
     }
     variable key_names {
         pulldown {[Pulldown]} pullup {[Pullup]} gnd_clamp {[GND Clamp]} power_clamp {[POWER Clamp]}
-        c_comp C_comp
+        c_comp C_comp vinl Vinl vinh Vinh
         ramp {[Ramp]} rising {[Rising Waveform]} falling {[Falling Waveform]}
     }
 }
@@ -410,6 +411,16 @@ proc thrupad::ibis_text {models file} {
         lappend lines "Polarity        Non-Inverting"
         if {[dict get $model model_type] in {3-state I/O}} {
             lappend lines "Enable          Active-High"
+        }
+        foreach {key name} {vinl Vinl vinh Vinh} {
+            if {![dict exists $model $key]} {
+                continue
+            }
+            if {[dict keys [dict get $model $key]] ne "typ"} {
+                error "[dict get $model cell]: $name is given at [join [dict keys [dict get $model $key]] {, }];\
+                    the \[Model\] line holds typ alone, and other corners are not written yet"
+            }
+            lappend lines "[format %-16s $name]= [ibis_number [dict get $model $key typ]]V"
         }
         if {[dict exists $model c_comp]} {
             set row {}

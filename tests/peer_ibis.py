@@ -38,6 +38,9 @@ def pyibis_ami(path):
 
         # raw rows, before the peer fills NA from the typ column
         raw = model._subDict
+        for key in ("vinl", "vinh"):
+            if key in raw:
+                print(f"{key} {text(raw[key])}")
         for table in TABLES:
             for voltage, currents in raw.get(table, []):
                 print(f"row {table} {text(voltage)} {columns(currents)}")
@@ -96,6 +99,10 @@ def eda_ibis_parser(path):
         if c_comp is not None:
             values = c_comp.get()
             print(f"c_comp {columns(number(values[corner]) for corner in ('typ', 'min', 'max'))}")
+        for key in ("Vinl", "Vinh"):
+            node = model.get_node(key)
+            if node is not None:
+                print(f"{key.lower()} {text(number(str(node.get())))}")
         for child in model.blocks:
             if child.name not in blocks:
                 continue

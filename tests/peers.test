@@ -5,7 +5,7 @@ source [file join $test_root bench ccomp.tcl]
 source [file join $test_root bench transient.tcl]
 
 set python [file join $test_root build venv bin python]
-set cells {sg13g2_IOPadOut16mA sg13g2_IOPadTriOut4mA}
+set cells {sg13g2_IOPadOut16mA sg13g2_IOPadTriOut4mA sg13g2_IOPadInOut30mA sg13g2_IOPadIn}
 
 # Run a peer script and return its lines; a missing venv fails
 proc peer {script args} {
@@ -37,6 +37,11 @@ proc tcl_lines {path peer} {
             lappend lines "c_comp [join [lmap corner {typ min max} {
                 expr {[dict exists $model c_comp $corner] ? [dict get $model c_comp $corner] : "NA"}
             }]]"
+        }
+        foreach key {vinl vinh} {
+            if {[dict exists $model $key typ]} {
+                lappend lines "$key [dict get $model $key typ]"
+            }
         }
         foreach table {pulldown pullup gnd_clamp power_clamp} {
             if {![dict exists $model $table typ]} {

@@ -2,13 +2,13 @@
 
 thru-pad is a Tcl 8.6 package that extracts IBIS buffer models from the transistor netlists of the IHP sg13g2_io pads with ngspice 45. It runs the IBIS cookbook DC sweeps, AC runs and transients on each pad at each corner, one ngspice session per cell and corner, turns them into [Pulldown], [Pullup], [GND Clamp], [POWER Clamp], C_comp, [Ramp] and waveform tables, and writes them as an IBIS 5.0 file that its own reader reads back. Every number in a written model comes from the project's own ngspice runs of the kit netlist. Results are cached under `build/cache/` by a hash of the deck, the netlist, the kit's model files and the ngspice version.
 
-The I-V tables, C_comp, [Ramp] and the [Rising Waveform] and [Falling Waveform] tables of sg13g2_IOPadOut16mA (Model_type Output) and sg13g2_IOPadTriOut4mA (3-state) are built at the typ corner and judged by `signoff` with planted faults. `thrupad::playback` turns a written model into an ngspice behavioural buffer and compares it with the transistor pad in the same load. The `kitref` bench compares both with the kit's own pad timing tables. Vinl and Vinh, the min and max corners, the other pads in the written file and the surrogate (`thrupad::train`, `thrupad::predict`) are not built yet. `signoff/pending` lists each of them with its reason.
+All ten signal pads of sg13g2_io are extracted at the typ corner: the I-V tables, C_comp, [Ramp] and the [Rising Waveform] and [Falling Waveform] tables of the Output, 3-state and I/O pads, and Vinl and Vinh of the I/O and Input pads. CI writes and signs off a sample of four (sg13g2_IOPadOut16mA, Output; sg13g2_IOPadTriOut4mA, 3-state; sg13g2_IOPadInOut30mA, I/O; sg13g2_IOPadIn, Input), and `make signoff-full` runs the same sign-off on all ten. `thrupad::playback` turns a written model into an ngspice behavioural buffer and compares it with the transistor pad in the same load. The `kitref` bench compares both with the kit's own pad timing tables. The min and max corners and the surrogate (`thrupad::train`, `thrupad::predict`) are not built yet. `signoff/pending` lists each of them with its reason.
 
 ## Quick start
 
 You need Debian with ngspice-45 on PATH, the ihp-sg13g2 kit in `$PDK_ROOT/ihp-sg13g2`, Python 3 and the `signoff` command. Both commands below do all set-up first: they install `tcllib`, `tcllib-critcl`, `tcl-dev` and `python3-venv` with apt, check ngspice and the kit, and install the test peers from PyPI into `build/venv`.
 
-    make ibis    # extract both pads at typ and write build/ibis/thrupad.ibs (about 10 s)
+    make ibis    # extract the four pads of the CI sample at typ and write build/ibis/thrupad.ibs (about 25 s)
     make test    # run the tests; the last line is "N passed, N failed"
 
 `make signoff` writes the IBIS file and runs `signoff run signoff/thrupad.toml`. CI runs `.ci/run`, which does all three and prints the pending list.
@@ -26,7 +26,7 @@ The package is found through `auto_path`. Add the repository root to it, or set 
     thrupad::write_ibs -cells {sg13g2_IOPadOut4mA sg13g2_IOPadOut30mA sg13g2_IOPadInOut30mA sg13g2_IOPadIn sg13g2_IOPadOut16mA} -out pads.ibs
     thrupad::playback pads.ibs -cell sg13g2_IOPadOut16mA -fixture {Vf 0 Rf 50}
 
-These are the commands of the specification in their order, with one change: sg13g2_IOPadOut16mA is added to `write_ibs`, because the last line plays back that model and `playback` fails on a file that does not hold it (it names the models that the file holds). `thrupad::train` and `thrupad::predict` are not built yet, so their two lines fail with an unknown command. The `write_ibs` line writes all five pads, but the I/O and Input models are written without Vinl and Vinh, which are not measured yet. The test `walk-through-playback` in `tests/playback.test` runs the playback line on a file that holds sg13g2_IOPadOut16mA alone. `thrupad::read_ibs pads.ibs` returns the file's header fields and model dicts.
+These are the commands of the specification in their order, with one change: sg13g2_IOPadOut16mA is added to `write_ibs`, because the last line plays back that model and `playback` fails on a file that does not hold it (it names the models that the file holds). `thrupad::train` and `thrupad::predict` are not built yet, so their two lines fail with an unknown command. The `write_ibs` line writes all five pads. The test `walk-through-playback` in `tests/playback.test` runs the playback line on a file that holds sg13g2_IOPadOut16mA alone. `thrupad::read_ibs pads.ibs` returns the file's header fields and model dicts.
 
 | command | result |
 |---|---|
@@ -36,7 +36,7 @@ These are the commands of the specification in their order, with one change: sg1
 | `thrupad::read_ibs FILE` | a dict of the file's header fields and its model dicts |
 | `thrupad::playback FILE -cell C -fixture LOAD ?-corner typ? ?-jobs N?` | plays the model of C back against the transistor pad in LOAD; a dict of delay and edge time per edge, with the error of each |
 
-The table sets are `iv` (the I-V tables), `ccomp` (C_comp) and `vt` ([Ramp] and the waveform tables). `-tables` defaults to all three in both commands. `-tables iv` gives a quick DC model: a session of Out16mA at typ took 1.0 s with `iv` alone and 6.6 s with all three sets on this machine.
+The table sets are `iv` (the I-V tables), `ccomp` (C_comp), `thresholds` (Vinl and Vinh) and `vt` ([Ramp] and the waveform tables). `-tables` defaults to all four in both commands. `-tables iv` gives a quick DC model: a session of Out16mA at typ took 1.0 s with `iv` alone and 6.6 s with all three sets on this machine.
 
 `thrupad::kit` fails on an unknown kit name with the list of known kits, and on an unset `PDK_ROOT`. Sessions run in `build/runs/` under the current folder, up to `-jobs N` at once (default: the number of cores), and print one line per finished session with its own time and ngspice's peak memory. A session that fails raises an error that names its run folder and log, and nothing of it is cached. A session fails on a non-zero exit, on an error line in its log, and also when ngspice reports a singular matrix, failed gmin or source stepping, or an operating point reached only by its transient fallback, because ngspice carries on after those and exits 0.
 
@@ -69,7 +69,9 @@ Each driving pad is also run into a 50 ohm fixture to 0 V and to Vcc, with c2p s
 
 `write_ibs` reads every file back with `read_ibs` after writing it, and prints each stretch of a table whose current turns back, which the IBIS golden parser would warn about. The read-back also solves the DC operating point of each model's I-V tables in the fixture of every waveform table and compares it with the table's first and last voltage. It warns when they are more than 2 % of the table's swing apart and fails above 10 %, as the golden parser does, and `write_ibs` then removes the file, so a model whose waveforms do not fit its I-V tables is never written. It prints the worst end point of each model (0.18 % of the swing on sg13g2_IOPadOut16mA at typ). IBIS file names are lower case, so `write_ibs` refuses an output name with an upper-case letter. The 3-state and I/O pads have one such stretch in [Pulldown] below -2.2 V, and `doc/iv_tables.rst` shows that it belongs to the driver transistors. A file written without one of the table sets lacks keywords that IBIS requires, so it carries a header line that says so and `write_ibs` prints that it is not complete IBIS. `doc/ibis_reader.rst` lists what the reader accepts and refuses.
 
-C_comp is the mean over the swing of the small-signal pad capacitance, from an AC analysis at 1 MHz at 21 pad biases from 0 to Vcc. It is taken with the driver off on a 3-state pad, and on an Output pad, which cannot be turned off, as the average of the driver holding low and holding high.
+C_comp is the mean over the swing of the small-signal pad capacitance, from an AC analysis at 1 MHz at 21 pad biases from 0 to Vcc. It is taken with the driver off on a 3-state, I/O or Input pad, and on an Output pad, which cannot be turned off, as the average of the driver holding low and holding high.
+
+Vinl and Vinh of the I/O and Input pads are the two pad voltages at which the DC transfer curve from the pad to p2c has unit gain. The pad is swept from 0 V to Vcc in 1 mV steps, up and then down, with the driver off and p2c loaded with 10 fF, and Vinl is the lowest and Vinh the highest unit-gain point of either sweep, so that a receiver with hysteresis would get its lower threshold from the falling sweep. A curve with no unit-gain point, one, or more than two fails with the cell and corner. At typ the receiver of all four pads is the same level shifter on the core supply: Vinl = 0.5846 V and Vinh = 0.5931 V, with a peak gain near 826, and the two sweeps agree within 0.02 mV, so no hysteresis is seen. The receiver's DC sweep runs ahead of the transients in the session, because after them the sweep of sg13g2_IOPadInOut30mA found a second solution, with 1.1 mA from iovdd through the off driver and both points 35 mV low. Vinl and Vinh are written as `Vinl = ` and `Vinh = ` lines under [Model], with typ's value, since [Model] holds a single value.
 
 ## Playback
 
@@ -100,7 +102,7 @@ The tests check every written file with two IBIS readers from PyPI besides the p
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the machine and not part of this repository. `signoff/thrupad.toml` configures it and includes `signoff/thrupad.limits.toml`, an unchanged copy of the locked limits. Four benches run under signoff. The `iv` bench (`bench/iv.tcl`) reads `build/ibis/thrupad.ibs`, runs fresh DC sweeps of each pad from the netlist and corner header that signoff hands over, sums the tables as an IBIS simulator does in each state (each table holding its end values outside its range), and prints the worst error at the written points and the midpoints between them, as 100 |I_model - I_spice| / max(|I_spice|, 2 mA). The `ccomp` bench (`bench/ccomp.tcl`) measures C_comp a second way and prints its difference from the written value in percent: as the charge drawn by a slow ramp from 0 to Vcc over Vcc on an off pad, and from 50 mV steps at 11 biases in each held state of an Output pad, less the charge that the DC current carries.
+The project needs the `signoff` command, which is installed on the machine and not part of this repository. `signoff/thrupad.toml` configures it and includes `signoff/thrupad.limits.toml`, an unchanged copy of the locked limits. Five benches run under signoff, each on the written file of the sample that variable `sample` names (`ci`, `build/ibis/thrupad.ibs`, unless `make signoff-full` sets `full`, `build/ibis/thrupad-full.ibs`; `scripts/samples.tcl` lists the cells of each). The `iv` bench (`bench/iv.tcl`) reads the file, runs fresh DC sweeps of each pad from the netlist and corner header that signoff hands over, sums the tables as an IBIS simulator does in each state (each table holding its end values outside its range), and prints the worst error at the written points and the midpoints between them, as 100 |I_model - I_spice| / max(|I_spice|, 2 mA). The `ccomp` bench (`bench/ccomp.tcl`) measures C_comp a second way and prints its difference from the written value in percent: as the charge drawn by a slow ramp from 0 to Vcc over Vcc on an off pad, and from 50 mV steps at 11 biases in each held state of an Output pad, less the charge that the DC current carries.
 
 The `transient` bench (`bench/transient.tcl`) runs one deck per driving pad, with c2p driven by a 50 ps edge from t = 0 and c2p_en held at the core supply. Each fixture of a waveform table gets one transient, to 1.5 times the table's last time, with a 5 ps maximum step and a step limit. The [Ramp] fixtures (R_load to 0 V for the rising edge, R_load to Vcc for the falling edge) share the runs of the waveform tables with the same fixture. A run that ends short of its stop time fails as stuck, and so does a run whose c2p did not make its edge or whose fixture current does not match its fixture. Each figure is taken on the run's own swing, from its first to its last pad voltage (at least 1 mV), and is the greatest of its terms:
 
