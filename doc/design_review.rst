@@ -337,3 +337,28 @@ The review of the transient part and the corners in *Design review of the thru-p
      - None known. The case is a test that stands as a listed miss, and the README and ``doc/playback.rst`` give it as a limit. Row kit_reference judges the median, which the point does not move past its bound (7.34 % over nine pads).
      - ``tests/playback.test``: light-load-out30 in ``tests/misses``. ``reports/kit_reference_typ.txt``.
 
+Receiver thresholds
+-------------------
+
+Building Vinl and Vinh and their bench showed two more cases, each with the run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 47
+     - The receiver's DC sweep ran after the transients in the session. There the sweep of sg13g2_IOPadInOut30mA with its driver off converged to a second solution, with 1.1 mA from iovdd into the pad and both unit-gain points 35 mV low (0.5490 V and 0.5576 V against 0.5846 V and 0.5931 V from a fresh operating point). The operating point alone at 0.57 V gave the first solution, so the sweep's start from the last transient state led it there.
+     - high
+     - Every DC and AC part of a session runs ahead of the transients (table set order iv, ccomp, thresholds, vt).
+     - ``tests/receiver.test``: vin-after-every-set. Row thresholds, whose bench runs each pad from a fresh operating point.
+   * - 48
+     - The threshold bench's slow ramp was to take about 10 us across 100 mV. At its peak gain the receiver has a pole near 0.9 MHz (about 180 ns), so on that ramp each p2c crossing lagged the DC switch point by about 1.1 mV, a fifth of the 5 mV bound.
+     - medium
+     - The ramp takes 1 ms across 100 mV (0.1 mV/us), which leaves about 0.02 mV.
+     - ``bench/thresholds.tcl``; row thresholds (IOPadIn: ramp crossings 0.58873 V up and 0.58869 V down).
+

@@ -278,6 +278,12 @@ proc thrupad::pad_session {kit cell corner tables} {
         lappend parts $lines
         set outputs [dict merge $outputs $files]
     }
+
+    # ngspice in batch mode fails on a deck without an analysis, which the
+    # sets asked for give when none applies to the cell
+    if {[string trim [join $parts ""]] eq ""} {
+        lappend parts op
+    }
     return [session $kit "$cell $corner [join $tables +]" pad [dict create \
         cell $cell \
         corner $corner \

@@ -160,7 +160,7 @@ test extract-no-cell {extract without -cell fails} -body {
 
 test extract-unknown-tables {an unknown table set fails} -body {
     thrupad::extract -cell sg13g2_IOPadOut16mA -tables waveforms
-} -returnCodes error -result {unknown table set 'waveforms': known sets are iv, ccomp, vt}
+} -returnCodes error -result {unknown table set 'waveforms': known sets are iv, ccomp, thresholds, vt}
 
 test extract-unknown-option {an unknown option fails with the known ones} -body {
     thrupad::extract -cell sg13g2_IOPadOut16mA -corners typ

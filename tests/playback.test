@@ -539,7 +539,7 @@ proc refusal_file {} {
     set input [dict create cell sg13g2_IOPadIn model_type Input \
         corners [dict create typ [dict create vio 3.3 temp 25]] c_comp {typ 1e-12} \
         gnd_clamp {typ {{-3.3 -0.3} {-0.5 0.0} {3.3 0.0}}} \
-        power_clamp {typ {{-3.3 0.3} {-0.5 0.0} {3.3 0.0}}}]
+        power_clamp {typ {{-3.3 0.3} {-0.5 0.0} {3.3 0.0}}} vinl {typ 0.58} vinh {typ 0.59}]
     set path [file join [scratch playback_refusals] refusals.ibs]
     thrupad::write_ibs_file [list [vt_model] $input] $path ihp-sg13g2
     return $path

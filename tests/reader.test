@@ -91,7 +91,7 @@ proc time_rows {count} {
 }
 
 proc model_keys {model} {
-    lmap key {pulldown pullup gnd_clamp power_clamp c_comp ramp rising falling} {
+    lmap key {pulldown pullup gnd_clamp power_clamp c_comp vinl vinh ramp rising falling} {
         expr {[dict exists $model $key typ] ? $key : [continue]}
     }
 }
@@ -178,9 +178,10 @@ test driver-no-pullup {an Output model without [Pullup] fails} -body {
 
 test driver-input-accepted {an Input model without driving and transient tables reads, since an input has no driver} -body {
     set path [edited input {\[(?:Pull(?:down|up)|Ramp|Rising Waveform|Falling Waveform)\]\n(?:[^\[][^\n]*\n)*} {}]
-    set text [string map {{Model_type      Output} {Model_type      Input}} [thrupad::read_file $path]]
+    set text [string map [list {Model_type      Output} "Model_type      Input\nVinl            = 0.58V\nVinh            = 0.59V"] \
+        [thrupad::read_file $path]]
     model_keys [dict get [thrupad::read_ibs [write_text $path $text]] models sg13g2_IOPadOut16mA]
-} -result c_comp
+} -result {c_comp vinl vinh}
 
 # pins and models
 
@@ -432,8 +433,8 @@ test ramp-missing {an Output model of a complete file without [Ramp] fails} -bod
 } -returnCodes error -match glob -result {*/no_ramp.ibs:29: \[Model\] sg13g2_IOPadOut16mA of Model_type Output has no \[Ramp\]}
 
 test ramp-input {an Input model with [Ramp] fails at the [Ramp] line} -body {
-    thrupad::read_ibs [garbled ramp_input {^Model_type(\s+)Output$} {Model_type\1Input}]
-} -returnCodes error -match glob -result {*/ramp_input.ibs:153: \[Ramp\] in \[Model\] sg13g2_IOPadOut16mA of Model_type Input, which has no driver}
+    thrupad::read_ibs [garbled ramp_input {^Model_type(\s+)Output$} "Model_type\\1Input\nVinl = 0.58V\nVinh = 0.59V"]
+} -returnCodes error -match glob -result {*/ramp_input.ibs:155: \[Ramp\] in \[Model\] sg13g2_IOPadOut16mA of Model_type Input, which has no driver}
 
 test vt-lacked {a model with waveforms in a file whose header says it lacks them fails} -body {
     thrupad::read_ibs [thrupad::write_ibs_file [list [vt_model]] [file join [scratch reader_vt_lacked] lacked.ibs] \
@@ -447,17 +448,17 @@ test subset-keys-cover-sets {every table set names the model keys that it writes
 } -result 1
 
 test subset-note {the header line names what a subset lacks, and all sets need none} -body {
-    list [thrupad::subset_note {iv ccomp vt}] [thrupad::subset_note {vt ccomp iv}] \
+    list [thrupad::subset_note {iv ccomp thresholds vt}] [thrupad::subset_note {vt thresholds ccomp iv}] \
         [thrupad::subset_note iv] [thrupad::subset_note ccomp]
-} -result {{} {} {not complete IBIS: written with -tables iv, without C_comp, [Ramp], [Rising Waveform], [Falling Waveform]} {not complete IBIS: written with -tables ccomp, without [Pulldown], [Pullup], [GND Clamp], [POWER Clamp], [Ramp], [Rising Waveform], [Falling Waveform]}}
+} -result {{} {} {not complete IBIS: written with -tables iv, without C_comp, Vinl, Vinh, [Ramp], [Rising Waveform], [Falling Waveform]} {not complete IBIS: written with -tables ccomp, without [Pulldown], [Pullup], [GND Clamp], [POWER Clamp], Vinl, Vinh, [Ramp], [Rising Waveform], [Falling Waveform]}}
 
 test subset-note-unknown {an unknown table set fails} -body {
     thrupad::subset_note {iv waveforms}
-} -returnCodes error -result {unknown table set 'waveforms': known sets are iv, ccomp, vt}
+} -returnCodes error -result {unknown table set 'waveforms': known sets are iv, ccomp, thresholds, vt}
 
 test subset-note-empty {no table set fails} -body {
     thrupad::subset_note {}
-} -returnCodes error -result {no table set named: known sets are iv, ccomp, vt}
+} -returnCodes error -result {no table set named: known sets are iv, ccomp, thresholds, vt}
 
 test subset-iv-accepted {a file written with -tables iv reads without C_comp and writes back the same text} -body {
     set path [subset_file iv iv c_comp]
@@ -486,13 +487,13 @@ test subset-line-garbled {a header line that does not fit its table sets fails} 
     set path [subset_file garbled_line iv c_comp]
     write_text $path [string map {{without C_comp} {without C_pkg}} [thrupad::read_file $path]]
     thrupad::read_ibs $path
-} -returnCodes error -match glob -result {*/garbled_line.ibs:7: header line does not fit the table sets it names, expected '| not complete IBIS: written with -tables iv, without C_comp, \[Ramp\], \[Rising Waveform\], \[Falling Waveform\]'}
+} -returnCodes error -match glob -result {*/garbled_line.ibs:7: header line does not fit the table sets it names, expected '| not complete IBIS: written with -tables iv, without C_comp, Vinl, Vinh, \[Ramp\], \[Rising Waveform\], \[Falling Waveform\]'}
 
 test subset-line-unknown-set {a header line that names an unknown table set fails} -body {
     set path [subset_file unknown_set iv c_comp]
-    write_text $path [string map {{-tables iv,} {-tables waveforms,}} [thrupad::read_file $path]]
+    write_text $path [string map {{-tables iv,} {-tables xy,}} [thrupad::read_file $path]]
     thrupad::read_ibs $path
-} -returnCodes error -match glob -result {*/unknown_set.ibs:7: unknown table set 'waveforms': known sets are iv, ccomp, vt}
+} -returnCodes error -match glob -result {*/unknown_set.ibs:7: unknown table set 'xy': known sets are iv, ccomp, thresholds, vt}
 
 # file rules: line length, characters, file name, required keywords
 
@@ -740,17 +741,17 @@ test report-prints {the report names a subset and each reversal} -body {
     dict unset model c_comp
     thrupad::report_ibs [thrupad::write_ibs_file [list $model] [file join [scratch reader_report] report.ibs] ihp-sg13g2 iv]
     return
-} -output "thrupad: report.ibs is not complete IBIS: written with -tables iv, without C_comp, \[Ramp\], \[Rising Waveform\], \[Falling Waveform\]\nthrupad: sg13g2_IOPadOut16mA \[Pulldown\] typ is not monotonic from -1 V to 0 V, reversal 10mA\n"
+} -output "thrupad: report.ibs is not complete IBIS: written with -tables iv, without C_comp, Vinl, Vinh, \[Ramp\], \[Rising Waveform\], \[Falling Waveform\]\nthrupad: sg13g2_IOPadOut16mA \[Pulldown\] typ is not monotonic from -1 V to 0 V, reversal 10mA\n"
 
 test subset-note-wrapped {a note longer than one line goes on after a comma and reads back} -body {
     set path [subset_file wrapped ccomp {pulldown pullup}]
     set lines [lrange [split [thrupad::read_file $path] \n] 6 7]
     list [lmap line $lines {string length $line}] [dict get [thrupad::read_ibs $path] file tables]
-} -result {{114 41} ccomp}
+} -result {{118 49} ccomp}
 
 test subset-note-cut {a wrapped note cut after its comma fails} -body {
     set path [subset_file cut ccomp {pulldown pullup}]
-    write_text $path [regsub -line {^\|   \[Rising Waveform\].*\n} [thrupad::read_file $path] {}]
+    write_text $path [regsub -line {^\|   \[Ramp\].*\n} [thrupad::read_file $path] {}]
     thrupad::read_ibs $path
 } -returnCodes error -match glob -result {*/cut.ibs:7: header line does not fit the table sets it names, expected *}
 
@@ -773,7 +774,7 @@ test write-read-hand-options {a hand-made model written under each -tables optio
             [expr {[thrupad::ibis_text $models [dict get $read file]] eq [thrupad::read_file $path]}]
     }
     set result
-} -result {iv {pulldown pullup} 1 ccomp c_comp 1 {iv ccomp} {pulldown pullup c_comp} 1 vt {ramp rising falling} 1 {iv vt} {pulldown pullup ramp rising falling} 1 {ccomp vt} {c_comp ramp rising falling} 1 {iv ccomp vt} {pulldown pullup c_comp ramp rising falling} 1}
+} -result {iv {pulldown pullup} 1 ccomp c_comp 1 {iv ccomp} {pulldown pullup c_comp} 1 thresholds {} 1 {iv thresholds} {pulldown pullup} 1 {ccomp thresholds} c_comp 1 {iv ccomp thresholds} {pulldown pullup c_comp} 1 vt {ramp rising falling} 1 {iv vt} {pulldown pullup ramp rising falling} 1 {ccomp vt} {c_comp ramp rising falling} 1 {iv ccomp vt} {pulldown pullup c_comp ramp rising falling} 1 {thresholds vt} {ramp rising falling} 1 {iv thresholds vt} {pulldown pullup ramp rising falling} 1 {ccomp thresholds vt} {c_comp ramp rising falling} 1 {iv ccomp thresholds vt} {pulldown pullup c_comp ramp rising falling} 1}
 
 # every table set option that the extraction builds, through ngspice and the cache
 test write-read-each-option {write_ibs writes a file that read_ibs reads under each -tables option} -body {
@@ -791,12 +792,19 @@ test write-read-each-option {write_ibs writes a file that read_ibs reads under e
     set result
 } -result [list \
     iv iv {pulldown pullup} {pulldown pullup gnd_clamp power_clamp} \
-    ccomp ccomp c_comp c_comp \
+    ccomp ccomp {c_comp} {c_comp} \
     {iv ccomp} {iv ccomp} {pulldown pullup c_comp} {pulldown pullup gnd_clamp power_clamp c_comp} \
+    thresholds thresholds {} {} \
+    {iv thresholds} {iv thresholds} {pulldown pullup} {pulldown pullup gnd_clamp power_clamp} \
+    {ccomp thresholds} {ccomp thresholds} {c_comp} {c_comp} \
+    {iv ccomp thresholds} {iv ccomp thresholds} {pulldown pullup c_comp} {pulldown pullup gnd_clamp power_clamp c_comp} \
     vt vt {ramp rising falling} {ramp rising falling} \
     {iv vt} {iv vt} {pulldown pullup ramp rising falling} {pulldown pullup gnd_clamp power_clamp ramp rising falling} \
     {ccomp vt} {ccomp vt} {c_comp ramp rising falling} {c_comp ramp rising falling} \
-    {iv ccomp vt} {iv ccomp vt} {pulldown pullup c_comp ramp rising falling} \
-    {pulldown pullup gnd_clamp power_clamp c_comp ramp rising falling}]
+    {iv ccomp vt} {iv ccomp vt} {pulldown pullup c_comp ramp rising falling} {pulldown pullup gnd_clamp power_clamp c_comp ramp rising falling} \
+    {thresholds vt} {thresholds vt} {ramp rising falling} {ramp rising falling} \
+    {iv thresholds vt} {iv thresholds vt} {pulldown pullup ramp rising falling} {pulldown pullup gnd_clamp power_clamp ramp rising falling} \
+    {ccomp thresholds vt} {ccomp thresholds vt} {c_comp ramp rising falling} {c_comp ramp rising falling} \
+    {iv ccomp thresholds vt} {iv ccomp thresholds vt} {pulldown pullup c_comp ramp rising falling} {pulldown pullup gnd_clamp power_clamp c_comp ramp rising falling}]
 
 cleanupTests

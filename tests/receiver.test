@@ -194,4 +194,17 @@ test hand-gnd-clamp {the written [GND Clamp] at -1.0 V against a hand operating 
     list [expr {$written < 0}] [expr {abs($written - $hand) < 0.1 * abs($hand)}]
 } -result {1 1}
 
+test io-keywords {the written InOut30mA model reads back with every keyword of an I/O model} -body {
+    test_kit
+    set path [thrupad::write_ibs -cells sg13g2_IOPadInOut30mA -out [file join [scratch receiver_io] io.ibs] -jobs 2]
+    set model [dict get [thrupad::read_ibs $path] models sg13g2_IOPadInOut30mA]
+    set found {}
+    foreach key {model_type enable pulldown pullup gnd_clamp power_clamp c_comp vinl vinh ramp rising falling} {
+        if {[dict exists $model $key]} {
+            lappend found $key
+        }
+    }
+    list [dict get $model model_type] [dict get $model enable] $found [llength [dict get $model rising typ]]
+} -result {I/O Active-High {model_type enable pulldown pullup gnd_clamp power_clamp c_comp vinl vinh ramp rising falling} 2}
+
 cleanupTests
