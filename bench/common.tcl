@@ -38,7 +38,7 @@ proc bench::ibis_file {} {
         return $::env(THRUPAD_IBIS)
     }
     set sample [expr {[llength $::argv] ? [lindex $::argv 0] : "ci"}]
-    source [file join $::bench_root scripts samples.tcl]
+    uplevel #0 [list source [file join $::bench_root scripts samples.tcl]]
     return [file join build ibis [dict get [sample_settings $sample] file]]
 }
 

@@ -199,4 +199,32 @@ test bench-substrate-input {the iv bench reads no current into IOPadIn at 0 V} -
     expr {abs([lindex $currents 0]) < 10e-9 && abs([lindex $currents 1]) < 10e-9}
 } -result 1
 
+# written file of a sample
+
+test ibis-file-samples {no argument names the ci file, full names the file of all ten pads} -setup {
+    set saved $::argv
+    array set environment [array get ::env THRUPAD_IBIS]
+    unset -nocomplain ::env(THRUPAD_IBIS)
+} -body {
+    set ::argv {}
+    set ci [bench::ibis_file]
+    set ::argv full
+    list $ci [bench::ibis_file]
+} -cleanup {
+    set ::argv $saved
+    array set ::env [array get environment]
+} -result {build/ibis/thrupad.ibs build/ibis/thrupad-full.ibs}
+
+test ibis-file-unknown {an unknown sample fails with the known ones} -setup {
+    set saved $::argv
+    array set environment [array get ::env THRUPAD_IBIS]
+    unset -nocomplain ::env(THRUPAD_IBIS)
+} -body {
+    set ::argv half
+    bench::ibis_file
+} -cleanup {
+    set ::argv $saved
+    array set ::env [array get environment]
+} -returnCodes error -result {unknown sample 'half' (known: ci, full)}
+
 cleanupTests
