@@ -458,8 +458,6 @@ proc transient::main {} {
     lassign [bench::setup] corner models
     set vt {}
     set ramp {}
-    set playback {}
-    set unseen {}
     dict for {cell model} $models {
         if {[dict get $model model_type] ni $driver_types} {
             puts "transient: $cell is [dict get $model model_type], no waveforms to judge"
@@ -474,26 +472,14 @@ proc transient::main {} {
         set figures [model_figures $model $corner $vcc $simulated]
         lappend vt [list [lindex [dict get $figures vt] 0] $cell]
         lappend ramp [list [lindex [dict get $figures ramp] 0] $cell]
-
-        set figures [playback_figures $model $corner $vcc $simulated $::env(SIGNOFF_DIR)]
-        lappend playback [list [lindex [dict get $figures fixtures] 0] $cell [lindex [dict get $figures fixtures] 1]]
-        lappend unseen [list [lindex [dict get $figures unseen] 0] $cell [lindex [dict get $figures unseen] 1]]
     }
-    foreach vt_result $vt ramp_result $ramp playback_result $playback unseen_result $unseen {
+    foreach vt_result $vt ramp_result $ramp {
         set name [string tolower [lindex $vt_result 1]]
         puts "vt_pct_$name = [format %.4f [lindex $vt_result 0]]"
         puts "ramp_pct_$name = [format %.4f [lindex $ramp_result 0]]"
-        puts "playback_pct_$name = [format %.4f [lindex $playback_result 0]]"
-        puts "playback_unseen_pct_$name = [format %.4f [lindex $unseen_result 0]]"
-    }
-    foreach {label results} [list playback $playback "unseen load" $unseen] {
-        lassign [bench::worst $results] pct cell term
-        puts "transient: worst $label: $cell [format %.3f $pct] % ($term)"
     }
     puts "vt_worst_pct = [format %.4f [lindex [bench::worst $vt] 0]]"
     puts "ramp_worst_pct = [format %.4f [lindex [bench::worst $ramp] 0]]"
-    puts "playback_worst_pct = [format %.4f [lindex [bench::worst $playback] 0]]"
-    puts "playback_unseen_worst_pct = [format %.4f [lindex [bench::worst $unseen] 0]]"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

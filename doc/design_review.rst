@@ -130,8 +130,8 @@ A later review read the changed sections of the architecture (surrogate frames, 
    * - 18
      - signoff names a figure by bench and name, so ``vt.*`` and ``playback.*`` figures printed by a bench named ``transient`` would match no row.
      - medium
-     - Rows use ``transient.vt_worst_pct``, ``transient.ramp_worst_pct`` and ``transient.playback_worst_pct``.
-     - Rows tables_vt, ramp, playback_timing and playback_unseen, whose figures the ``transient`` bench prints.
+     - Rows use ``transient.vt_worst_pct`` and ``transient.ramp_worst_pct``, and the playback rows the figures of a bench named ``playback`` (row 49).
+     - Rows tables_vt and ramp, whose figures the ``transient`` bench prints, and rows playback_timing and playback_unseen from the ``playback`` bench.
    * - 19
      - signoff's ``at`` runs every combination of its values, so six listed pairs would become 36 points against a budget of nine. The last interval was defined between the outermost training levels and the domain edge, which is empty because the corners are training points.
      - medium
@@ -361,4 +361,24 @@ Building Vinl and Vinh and their bench showed two more cases, each with the run 
      - medium
      - The ramp takes 1 ms across 100 mV (0.1 mV/us), which leaves about 0.02 mV.
      - ``bench/thresholds.tcl``; row thresholds (IOPadIn: ramp crossings 0.58873 V up and 0.58869 V down).
+
+Playback bench
+--------------
+
+The CI sample of four cells showed that the shared transient bench of the architecture couples its rows. The fix changes the architecture's bench layout, and the review of that change is recorded below it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 49
+     - The ``transient`` bench printed the waveform, [Ramp] and playback figures from shared transistor runs, as the architecture planned to save runs. A model whose switching coefficients cannot be solved stopped the whole bench, so the rows tables_vt and ramp got no figure either. The fault trimmed_delay, which must turn tables_vt from pass to fail, was counted as not caught once sg13g2_IOPadInOut30mA joined the CI sample: its trimmed falling tables solve to Ku = 1.202 at 170 ps, past the 1.2 limit, and the playback part raised that error.
+     - high
+     - Playback has its own bench (``bench/playback.tcl``), which runs the fixture transients again, so a model that cannot be played back stops rows playback_timing and playback_unseen alone. The rows read ``playback.playback_worst_pct`` and ``playback.playback_unseen_worst_pct``. The second set of fixture runs costs about 5 s per cell at typ.
+     - Fault trimmed_delay in the ``signoff run`` of ``.ci/run`` with the four-cell sample.
 

@@ -13,8 +13,8 @@ set columns {
     ccomp pct_ c_comp %
     transient vt_pct_ tables_vt %
     transient ramp_pct_ ramp %
-    transient playback_pct_ playback_timing %
-    transient playback_unseen_pct_ playback_unseen %
+    playback playback_pct_ playback_timing %
+    playback playback_unseen_pct_ playback_unseen %
     kitref median_pct_ kit_reference %
     thresholds worst_mv_ thresholds mV
 }

@@ -431,4 +431,24 @@ test load-deck-capacitor {the deck of 1 kohm with 10 pF holds the load and both 
     list [regexp -all -line {^(RLOAD|VLOAD|CLOAD) .*$} $text] [regexp -all -line {^tran 1e-12 (4e-9|6e-9) 0 5e-12$} $text] $files
 } -result {3 2 {rising rising.txt falling falling.txt}}
 
+# playback bench
+
+test playback-bench-no-driver {the playback bench fails on a file whose only model does not drive} -setup {
+    set saved [array get ::env]
+    set folder [scratch playback_bench_input]
+    array set ::env [list SIGNOFF_CORNER typ SIGNOFF_HEADER [typ_header $folder] \
+        SIGNOFF_NETLIST [dict get [test_kit] netlist] SIGNOFF_DIR $folder SIGNOFF_VDD 1.2 SIGNOFF_IOVDD 3.3]
+    set model [dict create cell sg13g2_IOPadIn model_type Input corners {typ {vio 3.3 temp 25}} \
+        c_comp {typ 1e-13} vinl {typ 0.58} vinh {typ 0.59} \
+        gnd_clamp {typ {{-3.3 -1e-3} {0 0} {3.3 0}}} power_clamp {typ {{-3.3 1e-3} {0 0}}}]
+    set ::env(THRUPAD_IBIS) [file join $folder input.ibs]
+    thrupad::write_ibs_file [list $model] $::env(THRUPAD_IBIS) ihp-sg13g2
+} -body {
+    list [catch {exec [info nameofexecutable] [file join $::test_root bench playback.tcl]} message] $message
+} -cleanup {
+    array unset ::env
+    array set ::env $saved
+} -result {1 {playback: sg13g2_IOPadIn is Input, which does not drive
+playback: the file holds no driving model to play back}}
+
 cleanupTests

@@ -102,7 +102,7 @@ The tests check every written file with two IBIS readers from PyPI besides the p
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the machine and not part of this repository. `signoff/thrupad.toml` configures it and includes `signoff/thrupad.limits.toml`, an unchanged copy of the locked limits. Five benches run under signoff, each on the written file of the sample that variable `sample` names (`ci`, `build/ibis/thrupad.ibs`, unless `make signoff-full` sets `full`, `build/ibis/thrupad-full.ibs`; `scripts/samples.tcl` lists the cells of each). The `iv` bench (`bench/iv.tcl`) reads the file, runs fresh DC sweeps of each pad from the netlist and corner header that signoff hands over, sums the tables as an IBIS simulator does in each state (each table holding its end values outside its range), and prints the worst error at the written points and the midpoints between them, as 100 |I_model - I_spice| / max(|I_spice|, 2 mA). The `ccomp` bench (`bench/ccomp.tcl`) measures C_comp a second way and prints its difference from the written value in percent: as the charge drawn by a slow ramp from 0 to Vcc over Vcc on an off pad, and from 50 mV steps at 11 biases in each held state of an Output pad, less the charge that the DC current carries.
+The project needs the `signoff` command, which is installed on the machine and not part of this repository. `signoff/thrupad.toml` configures it and includes `signoff/thrupad.limits.toml`, an unchanged copy of the locked limits. Six benches run under signoff, each on the written file of the sample that variable `sample` names (`ci`, `build/ibis/thrupad.ibs`, unless `make signoff-full` sets `full`, `build/ibis/thrupad-full.ibs`; `scripts/samples.tcl` lists the cells of each). The `iv` bench (`bench/iv.tcl`) reads the file, runs fresh DC sweeps of each pad from the netlist and corner header that signoff hands over, sums the tables as an IBIS simulator does in each state (each table holding its end values outside its range), and prints the worst error at the written points and the midpoints between them, as 100 |I_model - I_spice| / max(|I_spice|, 2 mA). The `ccomp` bench (`bench/ccomp.tcl`) measures C_comp a second way and prints its difference from the written value in percent: as the charge drawn by a slow ramp from 0 to Vcc over Vcc on an off pad, and from 50 mV steps at 11 biases in each held state of an Output pad, less the charge that the DC current carries.
 
 The `transient` bench (`bench/transient.tcl`) runs one deck per driving pad, with c2p driven by a 50 ps edge from t = 0 and c2p_en held at the core supply. Each fixture of a waveform table gets one transient, to 1.5 times the table's last time, with a 5 ps maximum step and a step limit. The [Ramp] fixtures (R_load to 0 V for the rising edge, R_load to Vcc for the falling edge) share the runs of the waveform tables with the same fixture. A run that ends short of its stop time fails as stuck, and so does a run whose c2p did not make its edge or whose fixture current does not match its fixture. Each figure is taken on the run's own swing, from its first to its last pad voltage (at least 1 mV), and is the greatest of its terms:
 
@@ -118,7 +118,9 @@ The `transient` bench (`bench/transient.tcl`) runs one deck per driving pad, wit
 
 A crossing is the first time at which the table or the run is at or past the level, by linear interpolation. A level that either never reaches fails with the cell, edge and fixture in the message. The edge time in the voltage term is the run's 10 % to 90 % time with the 40 ps floor, so that a timing error on the edge is judged by the crossing terms alone. A table that ends after 50 ns is refused before any run.
 
-The same bench plays every driving model back. The behavioural buffer from the package (`thrupad::buffer_subckt`) runs in each 50 ohm fixture of the waveform tables beside the transistor runs above, and in three unseen loads (33 ohm to 0 V, 5 pF to ground, 1 kohm to 0 V with 10 pF). In an unseen load the buffer runs first, in a 100 ns window, and the transistor pad then runs for 1.5 times the time that the buffer took to settle within 0.1 % of its swing. A transistor run that has not settled over the last sixth of its window runs again in twice the window, at most three times in all, so that a wrong model cannot cut the reference short. `playback_worst_pct` (row playback_timing, bound 10 %) is the worst error of delay and 20 % to 80 % time over both edges and both fixtures, and `playback_unseen_worst_pct` (row playback_unseen, bound 10 %) the same over the unseen loads. The bound on unseen loads is twice the 5 % of unseen points for the measured reason given under Limits above.
+The `playback` bench (`bench/playback.tcl`) plays every driving model back. It runs the transistor pad in each 50 ohm fixture of the waveform tables as the `transient` bench does, and the behavioural buffer from the package (`thrupad::buffer_subckt`) beside it, and both in three unseen loads (33 ohm to 0 V, 5 pF to ground, 1 kohm to 0 V with 10 pF). In an unseen load the buffer runs first, in a 100 ns window, and the transistor pad then runs for 1.5 times the time that the buffer took to settle within 0.1 % of its swing. A transistor run that has not settled over the last sixth of its window runs again in twice the window, at most three times in all, so that a wrong model cannot cut the reference short. `playback_worst_pct` (row playback_timing, bound 10 %) is the worst error of delay and 20 % to 80 % time over both edges and both fixtures, and `playback_unseen_worst_pct` (row playback_unseen, bound 10 %) the same over the unseen loads. The bound on unseen loads is twice the 5 % of unseen points for the measured reason given under Limits above.
+
+The `thresholds` bench (`bench/thresholds.tcl`) checks Vinl and Vinh of every Input and I/O model by a second method. It finds the switch from a 10 mV DC sweep of the pad, takes the gain from pad to p2c by an AC analysis at 1 kHz at pad biases 0.5 mV apart within 40 mV of the switch, and interpolates where the gain passes 1 on either side. It also ramps the pad across the switch, up and down, over 1 ms, and takes the pad voltage at which p2c crosses half the core supply. The ramp is that slow because at its peak gain the receiver has a pole near 0.9 MHz, and a 10 us ramp put each crossing 1.1 mV late. `worst_mv` (row thresholds, bound 5 mV) is the largest of the two differences between the written and the AC unit-gain points and the distance of either ramp crossing outside the written band.
 
 Seven planted faults are `[[fault]]` entries in `signoff/thrupad.toml`, each a patch in `tests/faults/` that signoff applies to a copy of the project. Four must turn row tables_iv from passing to failing: the writer exchanging [Pullup] and [Pulldown], the writer writing milliamperes under an ampere header, the extraction driving `c2p_en` inverted on the 3-state pad, and one finger of the 4 mA pad's NMOS clamp at twice its length in a netlist copy. With the first two, the waveform end points of a complete file no longer fit its I-V tables, so `write_ibs` refuses the file, and these two faults are built with `-tables iv` for the row (the enable fault too, because its transients would never switch). Two more entries plant the same two writer faults and expect `write_ibs` to refuse the complete file. The writer starting each waveform table where the pad starts to move, which drops the pad's delay and keeps the end voltages, must fail row tables_vt, and the writer exchanging dV/dt_r and dV/dt_f must fail row ramp. The writer putting each edge's waveform tables under the other edge's keyword starts every table at the wrong rail, so that fault is refused by `write_ibs` and is entered as such.
 
