@@ -19,4 +19,4 @@ ibis-full: setup
 	tclsh scripts/ibis.tcl -sample full
 
 signoff-full: ibis-full
-	signoff run signoff/thrupad.toml -D sample=full
+	signoff run signoff/thrupad.toml -D sample=full; status=$$?; tclsh scripts/signoff_report.tcl; exit $$status

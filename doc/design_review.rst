@@ -382,3 +382,40 @@ The CI sample of four cells showed that the shared transient bench of the archit
      - Playback has its own bench (``bench/playback.tcl``), which runs the fixture transients again, so a model that cannot be played back stops rows playback_timing and playback_unseen alone. The rows read ``playback.playback_worst_pct`` and ``playback.playback_unseen_worst_pct``. The second set of fixture runs costs about 5 s per cell at typ.
      - Fault trimmed_delay in the ``signoff run`` of ``.ci/run`` with the four-cell sample.
 
+One fresh reviewer then read the split and its neighbours, ran the transient and playback benches on the CI file and on copies with the fault patches applied, and showed five more cases. The two benches wrote identical fixture decks and byte-identical outputs, and the playback bench took 37.3 s against 7.2 s for the transient bench on the four-cell CI file.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 50
+     - On the trimmed_delay copy the playback bench measured Out16mA and TriOut4mA (delay errors of 49 % to 63 %) and then stopped at InOut30mA (Ku = 1.202), printing no figure. A fault aimed at the playback rows with such a model would count as no catch.
+     - medium
+     - None in the bench: a model whose coefficients cannot be solved gives no playback figure, and no figure is made up for it. The bench fails, which fails both playback rows. A fault for these rows must be one whose coefficients still solve (row 51).
+     - ``signoff/pending`` todo:fault:rows.
+   * - 51
+     - No planted fault exercises rows c_comp, playback_timing, playback_unseen, kit_reference or thresholds. Two candidates for the playback rows were tried: a C_comp term of the wrong sign in the solve moves playback_timing to 4.76 % only (the solver tests catch it), and the pullup read on the pad voltage stops the buffer from switching, a crash.
+     - medium
+     - Listed as not built, with the two figures.
+     - ``signoff/pending`` todo:fault:rows. ``tests/playback.test``: solve-hand-rising, solve-needs-c-comp.
+   * - 52
+     - The architecture still names ``transient.playback_worst_pct`` and ``transient.playback_unseen_worst_pct`` and a single transient bench, which the project cannot edit. Rows taken into the lock under those names would read figures that no bench prints.
+     - medium
+     - Listed, so that the lock takes the ``playback.*`` names.
+     - ``signoff/pending`` todo:architecture:playback_bench.
+   * - 53
+     - ``scripts/signoff_report.tcl`` wrote ``-``, which its header defines as a row that does not apply, for every cell of a bench that stopped, and ``make signoff-full`` did not call it.
+     - low
+     - A column whose bench printed no closing figure reads ``failed``, and ``make signoff-full`` writes the report after the run, whatever its verdict.
+     - ``reports/signoff_full_typ.txt``.
+   * - 54
+     - ``signoff/pending`` still said that ``make signoff-full`` was not written and that sg13g2_IOPadInOut30mA and sg13g2_IOPadIn were not in the written model.
+     - low
+     - The rows of the pads that pass the full run and the row of the full run are removed.
+     - ``signoff/pending``.
+
