@@ -2,7 +2,7 @@ I-V tables
 ==========
 
 Each I-V table is a difference of two DC sweeps of the whole pad, taken from
--Vcc to 2 Vcc in 10 mV steps. [Pulldown] is the current of the driving-low
+-4.2 V to 7.2 V in 10 mV steps at every corner. [Pulldown] is the current of the driving-low
 state less the current of the off state, and [Pullup] the same for the
 driving-high state. An IBIS simulator adds the clamp tables back, so the sum
 that it forms is the transistor pad's own current in each state. The ``iv``

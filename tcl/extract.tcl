@@ -1,8 +1,12 @@
 # IBIS table extraction
 
 namespace eval thrupad {
-    # dense sweep steps from -Vcc to 2 Vcc, before points are placed
-    variable iv_steps 990
+    # one dense sweep of the pad for every corner, and the axis of each table,
+    # wide enough for the highest corner's Vcc of 3.6 V
+    variable iv_low -4.2
+    variable iv_high 7.2
+    variable iv_step 0.01
+    variable iv_axes {pulldown {-3.6 7.2} pullup {-3.6 7.2} gnd_clamp {-3.6 3.6} power_clamp {-3.6 0}}
 
     # placement: worst chord error over max(|I|, floor)
     variable iv_tolerance 0.0025
@@ -80,19 +84,20 @@ proc thrupad::state_lines {pad state vcore} {
 # I-V part: one dc sweep and wrdata per driver state
 proc thrupad::iv_sweeps {pad vcore vio} {
     variable driver_states
-    variable iv_steps
-    set step [expr {3.0 * $vio / $iv_steps}]
-    set start [expr {-$vio}]
-    set stop [expr {2.0 * $vio + $step / 2.0}]
+    variable iv_low
+    variable iv_high
+    variable iv_step
+    set points [expr {int(round(($iv_high - $iv_low) / $iv_step)) + 1}]
+    set stop [expr {$iv_high + $iv_step / 2.0}]
 
     set lines {}
     set outputs {}
     foreach state [dict keys [dict get $driver_states [dict get $pad type]]] {
         lappend lines {*}[state_lines $pad $state $vcore] \
-            "dc VPAD [format %.12g $start] [format %.12g $stop] [format %.12g $step]" \
+            "dc VPAD [format %.12g $iv_low] [format %.12g $stop] [format %.12g $iv_step]" \
             "wrdata iv_$state.txt i(vpad)" \
             "destroy all"
-        dict set outputs iv_$state.txt [expr {$iv_steps + 1}]
+        dict set outputs iv_$state.txt $points
     }
     return [list [join $lines \n] $outputs]
 }
@@ -372,13 +377,11 @@ proc thrupad::vt_swing {path values} {
     return $swing
 }
 
-# Waveform table from one transient: cut once the pad has settled, with
-# points placed where the edge bends
-proc thrupad::place_waveform {path times values} {
+# End of the waveform table of one transient: 1.2 times the time after which
+# the pad stays within its settling band, which must lie inside the window
+proc thrupad::waveform_end {path times values} {
     variable vt_settle
     variable vt_margin
-    variable vt_tolerance
-    variable vt_rows
     set swing [vt_swing $path $values]
     set window [lindex $times end]
     set settled [settle_time $times $values [expr {$vt_settle * abs($swing)}]]
@@ -387,23 +390,64 @@ proc thrupad::place_waveform {path times values} {
         error "$path: the pad settles to [expr {100 * $vt_settle}] % of its swing only at\
             [format %.4g $settled] s, too late for a window of [format %.4g $window] s"
     }
+    return $end
+}
 
-    # keep the samples up to the first one at or past the end
-    set last 0
-    while {$last < [llength $times] - 1 && [lindex $times $last] < $end} {
+# Waveform tables of one fixture at several corners on one time axis: runs
+# maps each corner to {path times values}. The axis ends at the latest
+# corner's table end and is placed where any corner's edge bends, on each
+# corner's own swing; each column holds its own corner's transient.
+proc thrupad::place_waveforms {runs where} {
+    variable vt_tolerance
+    variable vt_rows
+    set end 0.0
+    dict for {corner run} $runs {
+        lassign $run path times values
+        set end [expr {max($end, [waveform_end $path $times $values])}]
+    }
+
+    # every corner's samples up to the first one at or past the end
+    set union {}
+    dict for {corner run} $runs {
+        lassign $run path times
+        foreach time $times {
+            lappend union $time
+            if {$time >= $end} {
+                break
+            }
+        }
+    }
+    set union [lsort -real -unique $union]
+    set last [lsearch -bisect -real $union $end]
+    if {[lindex $union $last] < $end && $last < [llength $union] - 1} {
         incr last
     }
-    set kept_times [lrange $times 0 $last]
-    set start [lindex $values 0]
-    set scaled [lmap value [lrange $values 0 $last] {expr {($value - $start) / $swing}}]
+    set union [lrange $union 0 $last]
 
-    # place on the swing's scale, then map back to volts
-    set points {}
-    foreach point [place_points $kept_times $scaled $vt_tolerance 1.0 $vt_rows] {
-        lassign $point time fraction
-        lappend points [list $time [expr {$start + $fraction * $swing}]]
+    # each corner on its own swing, held at its last value past its window
+    set curves {}
+    set tables {}
+    dict for {corner run} $runs {
+        lassign $run path times values
+        set start [lindex $values 0]
+        set swing [vt_swing $path $values]
+        set table [pairs $times $values]
+        set sampled [lmap time $union {interp $table $time}]
+        dict set tables $corner $sampled
+        lappend curves [lmap value $sampled {expr {($value - $start) / $swing}}]
     }
-    return $points
+    set indices [place_indices $union $curves $vt_tolerance 1.0 $vt_rows 1 $where]
+    set placed {}
+    dict for {corner sampled} $tables {
+        dict set placed $corner [lmap i $indices {list [lindex $union $i] [lindex $sampled $i]}]
+    }
+    return $placed
+}
+
+# Waveform table from one transient: cut once the pad has settled, with
+# points placed where the edge bends
+proc thrupad::place_waveform {path times values} {
+    dict get [place_waveforms [dict create one [list $path $times $values]] $path] one
 }
 
 # 20 % to 80 % voltage change and time of a transient, as {dv dt}
@@ -418,35 +462,84 @@ proc thrupad::ramp_of {path times values} {
     return [list [expr {0.6 * abs($swing)}] [expr {$late - $early}]]
 }
 
-# Waveform tables and ramp of a driving pad from its transients
-proc thrupad::vt_tables {folder vio} {
+# Transients of a driving pad, and its ramp: {runs ramp}, with runs a list
+# per edge of {r_fixture v_fixture path times values}
+proc thrupad::vt_runs {folder vio} {
     variable vt_fixture
-    set tables {}
     set runs {}
+    set by_name {}
     foreach direction {rising falling} {
         foreach {name voltage} [vt_fixtures $vio] {
             set path [file join $folder vt_${direction}_$name.txt]
             set data [read_wrdata $path]
             set times [lindex [dict get $data columns] 0]
             set values [vector $data v(pad)]
-            dict set runs $direction $name [list $path $times $values]
-            dict lappend tables $direction [dict create \
-                r_fixture $vt_fixture \
-                v_fixture [expr {double($voltage)}] \
-                points [place_waveform $path $times $values]]
+            waveform_end $path $times $values
+            dict set by_name $direction $name [list $path $times $values]
+            dict lappend runs $direction [list $vt_fixture [expr {double($voltage)}] $path $times $values]
         }
     }
 
     # ramp: rising into the load to ground, falling into the load to Vcc
-    dict set tables ramp [dict create \
-        rising [ramp_of {*}[dict get $runs rising 0]] \
-        falling [ramp_of {*}[dict get $runs falling vcc]]]
+    set ramp [dict create \
+        rising [ramp_of {*}[dict get $by_name rising 0]] \
+        falling [ramp_of {*}[dict get $by_name falling vcc]]]
+    return [list $runs $ramp]
+}
+
+# Waveform tables of every corner from their transients: runs maps each corner
+# to its vt_runs list; returns edge -> corner -> tables
+proc thrupad::vt_place {cell runs} {
+    set corners [dict keys $runs]
+    set first [lindex $corners 0]
+    set result {}
+    foreach edge {rising falling} {
+        set count [llength [dict get $runs $first $edge]]
+        for {set index 0} {$index < $count} {incr index} {
+            set fixture {}
+            set fixtures {}
+            foreach corner $corners {
+                if {[llength [dict get $runs $corner $edge]] != $count} {
+                    error "$cell $edge: [llength [dict get $runs $corner $edge]] transients at $corner against $count at $first"
+                }
+                lassign [lindex [dict get $runs $corner $edge] $index] r_fixture v_fixture path times values
+                dict set fixture $corner [list $path $times $values]
+                dict set fixtures $corner [list $r_fixture $v_fixture]
+            }
+            set where "$cell $edge waveform [expr {$index + 1}]"
+            dict for {corner points} [place_waveforms $fixture $where] {
+                lassign [dict get $fixtures $corner] r_fixture v_fixture
+                set held [expr {[dict exists $result $edge $corner] ? [dict get $result $edge $corner] : {}}]
+                lappend held [dict create r_fixture $r_fixture v_fixture $v_fixture points $points]
+                dict set result $edge $corner $held
+            }
+        }
+    }
+    set tables {}
+    foreach edge {rising falling} {
+        foreach corner $corners {
+            dict set tables $edge $corner [dict get $result $edge $corner]
+        }
+    }
+    return $tables
+}
+
+# Waveform tables and ramp of a driving pad at one corner from its transients
+proc thrupad::vt_tables {folder vio} {
+    lassign [vt_runs $folder $vio] runs ramp
+    set tables {}
+    dict for {edge corners} [vt_place pad [dict create one $runs]] {
+        dict set tables $edge [dict get $corners one]
+    }
+    dict set tables ramp $ramp
     return $tables
 }
 
 # Read one state's sweep as voltages and currents into the pad
 proc thrupad::iv_state {folder state vio} {
-    variable iv_steps
+    variable iv_low
+    variable iv_high
+    variable iv_step
     set path [file join $folder iv_$state.txt]
     set data [read_wrdata $path]
     set voltages [lindex [dict get $data columns] 0]
@@ -455,71 +548,137 @@ proc thrupad::iv_state {folder state vio} {
         lappend currents [expr {-$value}]
     }
 
-    # the sweep must span -Vcc to 2 Vcc
-    set step [expr {3.0 * $vio / $iv_steps}]
-    if {abs([lindex $voltages 0] + $vio) > 1e-3 * $step
-            || abs([lindex $voltages end] - 2.0 * $vio) > 1e-3 * $step} {
+    # the sweep must span the fixed range at every corner
+    if {abs([lindex $voltages 0] - $iv_low) > 1e-3 * $iv_step
+            || abs([lindex $voltages end] - $iv_high) > 1e-3 * $iv_step} {
         error "$path: sweep runs from [lindex $voltages 0] V to [lindex $voltages end] V,\
-            expected [expr {-$vio}] V to [expr {2.0 * $vio}] V"
+            expected $iv_low V to $iv_high V"
     }
     return [list $voltages $currents]
 }
 
-# Build the I-V tables of one pad from its dense state sweeps.
-# sweeps maps each state to {voltages currents} on one voltage grid.
-proc thrupad::iv_tables {model_type sweeps vio} {
-    variable iv_tolerance
-    variable iv_floor
-    variable iv_rows
+# Sample key of a voltage on the sweep's grid, in units of 0.1 mV
+proc thrupad::grid_key {voltage} {
+    expr {wide(round($voltage * 1e4))}
+}
 
+# Dense I-V tables of one pad at one corner, each on its own axis: table ->
+# {xs ys}. sweeps maps each state to {voltages currents} on one voltage grid,
+# and every point of each axis must be a swept voltage.
+proc thrupad::iv_dense {model_type sweeps vio {axes {}} {step {}}} {
+    variable iv_axes
+    variable iv_step
+    if {$axes eq ""} {
+        set axes $iv_axes
+    }
+    if {$step eq ""} {
+        set step $iv_step
+    }
     lassign [dict get $sweeps [lindex [dict keys $sweeps] 0]] voltages
     foreach state [dict keys $sweeps] {
         if {[lindex [dict get $sweeps $state] 0] ne $voltages} {
             error "iv_tables: state $state was swept on another voltage grid"
         }
     }
-    set tables {}
 
-    # clamps: off current, split at Vcc so that the simulator's sum is exact
-    if {[dict exists $sweeps off]} {
-        set off [lindex [dict get $sweeps off] 1]
-        set at_vcc [expr {[interp [pairs $voltages $off] $vio]}]
-        set ground_v {}
-        set ground_i {}
-        set power_v {}
-        set power_i {}
-        foreach v $voltages i $off {
-            if {$v <= $vio + 1e-9} {
-                lappend ground_v $v
-                lappend ground_i $i
-            }
-            if {$v >= $vio - 1e-9} {
-                set power_v [linsert $power_v 0 [expr {$vio - $v}]]
-                set power_i [linsert $power_i 0 [expr {$i - $at_vcc}]]
-            }
+    # each state's current by swept voltage
+    set currents {}
+    dict for {state sweep} $sweeps {
+        foreach voltage [lindex $sweep 0] current [lindex $sweep 1] {
+            dict set currents $state [grid_key $voltage] $current
         }
-        dict set tables gnd_clamp [place_points $ground_v $ground_i $iv_tolerance $iv_floor $iv_rows]
-        dict set tables power_clamp [place_points $power_v $power_i $iv_tolerance $iv_floor $iv_rows]
-    } else {
-        set off [lrepeat [llength $voltages] 0.0]
     }
-
-    # drivers: state current less the off current, pullup against Vcc - V
+    set tables {}
+    if {[dict exists $sweeps off]} {
+        lappend tables gnd_clamp power_clamp
+        set at_vcc [interp [pairs $voltages [lindex [dict get $sweeps off] 1]] $vio]
+    }
     if {[dict exists $sweeps low]} {
-        set pulldown {}
-        foreach i [lindex [dict get $sweeps low] 1] clamp $off {
-            lappend pulldown [expr {$i - $clamp}]
-        }
-        dict set tables pulldown [place_points $voltages $pulldown $iv_tolerance $iv_floor $iv_rows]
+        lappend tables pulldown
     }
     if {[dict exists $sweeps high]} {
-        set pullup_v {}
-        set pullup_i {}
-        foreach v $voltages i [lindex [dict get $sweeps high] 1] clamp $off {
-            set pullup_v [linsert $pullup_v 0 [expr {$vio - $v}]]
-            set pullup_i [linsert $pullup_i 0 [expr {$i - $clamp}]]
+        lappend tables pullup
+    }
+
+    set dense {}
+    foreach table $tables {
+        lassign [dict get $axes $table] low high
+        set count [expr {int(round(($high - $low) / $step))}]
+        set xs {}
+        set ys {}
+        for {set k 0} {$k <= $count} {incr k} {
+            set x [expr {round(($low + $k * $step) * 1e6) / 1e6}]
+            set voltage [table_axis $table $vio $x]
+            set key [grid_key $voltage]
+
+            # clamps split at Vcc: the ground clamp holds its Vcc value above it,
+            # and the power clamp carries the rest
+            switch -- $table {
+                gnd_clamp {
+                    set state off
+                    if {$voltage > $vio + 1e-9} {
+                        set key [grid_key $vio]
+                    }
+                }
+                power_clamp { set state off }
+                pulldown { set state low }
+                pullup { set state high }
+            }
+            if {![dict exists $currents $state $key]} {
+                error "iv_tables: the sweep does not reach [format %g $voltage] V, which \[[dict get {
+                    pulldown Pulldown pullup Pullup gnd_clamp {GND Clamp} power_clamp {POWER Clamp}} $table]\]\
+                    needs at [format %g $x] V on its axis"
+            }
+            set current [dict get $currents $state $key]
+            if {$table eq "power_clamp"} {
+                set current [expr {$current - $at_vcc}]
+            } elseif {$table in {pulldown pullup} && [dict exists $currents off]} {
+                set current [expr {$current - [dict get $currents off $key]}]
+            }
+            lappend xs $x
+            lappend ys $current
         }
-        dict set tables pullup [place_points $pullup_v $pullup_i $iv_tolerance $iv_floor $iv_rows]
+        dict set dense $table [list $xs $ys]
+    }
+    return $dense
+}
+
+# I-V tables of every corner on shared rows: dense maps each corner to its
+# iv_dense; returns table -> corner -> points
+proc thrupad::iv_place {cell dense} {
+    variable iv_tolerance
+    variable iv_floor
+    variable iv_rows
+    set corners [dict keys $dense]
+    set first [lindex $corners 0]
+    set placed {}
+    dict for {table samples} [dict get $dense $first] {
+        set xs [lindex $samples 0]
+        set curves {}
+        foreach corner $corners {
+            if {![dict exists $dense $corner $table]} {
+                error "$cell: \[$table\] at $first but not at $corner"
+            }
+            lassign [dict get $dense $corner $table] corner_xs corner_ys
+            if {$corner_xs ne $xs} {
+                error "$cell: \[$table\] at $corner lies on another axis than at $first"
+            }
+            lappend curves $corner_ys
+        }
+        set indices [place_indices $xs $curves $iv_tolerance $iv_floor $iv_rows 1 "$cell $table"]
+        foreach corner $corners curve $curves {
+            dict set placed $table $corner [lmap i $indices {list [lindex $xs $i] [lindex $curve $i]}]
+        }
+    }
+    return $placed
+}
+
+# Build the I-V tables of one pad at one corner from its dense state sweeps.
+# sweeps maps each state to {voltages currents} on one voltage grid.
+proc thrupad::iv_tables {model_type sweeps vio {axes {}} {step {}}} {
+    set tables {}
+    dict for {table corners} [iv_place pad [dict create one [iv_dense $model_type $sweeps $vio $axes $step]]] {
+        dict set tables $table [dict get $corners one]
     }
     return $tables
 }
@@ -559,7 +718,7 @@ proc thrupad::extract_models {kit cells corner tables jobs} {
     run_sessions $sessions $jobs [list thrupad::build_model $kit $cells $corner $tables]
     set models {}
     for {set index 0} {$index < [llength $cells]} {incr index} {
-        dict set models [lindex $cells $index] $built($index)
+        dict set models [lindex $cells $index] [place_model $built($index)]
     }
     array unset built
     return $models
@@ -583,9 +742,7 @@ proc thrupad::build_model {kit cells corner tables index folder} {
         foreach state [dict keys [dict get $driver_states [dict get $pad type]]] {
             dict set sweeps $state [iv_state $folder $state $vio]
         }
-        dict for {name points} [iv_tables [dict get $pad type] $sweeps $vio] {
-            dict set model $name $corner $points
-        }
+        dict set model dense $corner iv [iv_dense [dict get $pad type] $sweeps $vio]
     }
     if {"ccomp" in $tables} {
         dict set model c_comp $corner [ccomp_value $folder [ccomp_states $pad]]
@@ -597,12 +754,43 @@ proc thrupad::build_model {kit cells corner tables index folder} {
     }
     if {"vt" in $tables && [dict get $pad type] ne "Input"} {
         variable vt_fixture
-        dict for {name value} [vt_tables $folder $vio] {
-            dict set model $name $corner $value
-        }
+        lassign [vt_runs $folder $vio] runs ramp
+        dict set model dense $corner vt $runs
+        dict set model ramp $corner $ramp
         dict set model r_load $vt_fixture
     }
     set built($index) $model
+}
+
+# Place the tables of a model at every corner of its dense data on shared
+# rows, one set of rows per table for all corners
+proc thrupad::place_model {model} {
+    if {![dict exists $model dense]} {
+        return $model
+    }
+    set cell [dict get $model cell]
+    set dense [dict get $model dense]
+    foreach part {iv vt} {
+        set by_corner {}
+        dict for {corner data} $dense {
+            if {[dict exists $data $part]} {
+                dict set by_corner $corner [dict get $data $part]
+            }
+        }
+        if {![dict size $by_corner]} {
+            continue
+        }
+        if {[dict size $by_corner] != [dict size $dense]} {
+            error "$cell: the $part tables were extracted at [join [dict keys $by_corner] {, }] only"
+        }
+        set placed [expr {$part eq "iv" ? [iv_place $cell $by_corner] : [vt_place $cell $by_corner]}]
+        dict for {key corners} $placed {
+            dict for {corner value} $corners {
+                dict set model $key $corner $value
+            }
+        }
+    }
+    return $model
 }
 
 # One table file: the header lines, what the columns hold, and the rows

@@ -10,7 +10,7 @@ proc thrupad::read_ibs {path} {
     set reader [dict create path $path line 0 started 0 ended 0 section {} comment | \
         file [dict create tables $table_sets] note {} note_line 0 components {} component {} pins {} \
         pin_columns 3 models {} model_lines {} model {} seen {} table {} waveforms {} header_lines {} \
-        warnings {} end_points {} end_point_errors {}]
+        warnings {} end_points {} end_point_errors {} by_value {}]
 
     foreach line [split [read_file $path] \n] {
         dict incr reader line
@@ -37,10 +37,18 @@ proc thrupad::read_ibs {path} {
             read_comment_char reader [string trim $rest] $where
             continue
         }
-        set line [string trimright [lindex [split $line [dict get $reader comment]] 0]]
+        # the corners of a by-value row, on the comment line below it
+        set comment_char [dict get $reader comment]
+        if {[string index $line 0] eq $comment_char
+                && [regexp {^.\s*corners:\s*(.*)$} $line -> names]} {
+            read_corners reader $names $where
+            continue
+        }
+        set line [string trimright [lindex [split $line $comment_char] 0]]
         if {[string trim $line] eq ""} {
             continue
         }
+        dict set reader by_value {}
         if {[dict get $reader ended]} {
             error "$where: text after \[End\]"
         }
@@ -162,6 +170,12 @@ proc thrupad::read_keyword {reader_name keyword rest where} {
             }
             dict set reader ended 1
         }
+        {model spec} {
+            if {$rest ne ""} {
+                error "$where: unexpected text after \[Model Spec\]"
+            }
+            note_once reader {[Model Spec]} $where
+        }
         {temperature range} - {voltage range} {
             read_range reader $keyword $rest $where
         }
@@ -193,6 +207,10 @@ proc thrupad::read_row {reader_name fields where} {
     }
     if {[dict get $reader model] ne "" && $section eq "model"} {
         read_model_parameter reader $fields $where
+        return
+    }
+    if {[dict get $reader model] ne "" && $section eq "model spec"} {
+        read_model_spec_row reader $fields $where
         return
     }
     switch -- $section {
@@ -401,6 +419,8 @@ proc thrupad::read_model_parameter {reader_name fields where} {
             }
             dict set reader model c_comp $corner $value
         }
+        check_value_order [dict get $reader model c_comp] C_comp $where
+        dict set reader by_value [list c_comp [dict get $reader line]]
         return
     }
 
@@ -417,6 +437,91 @@ proc thrupad::read_model_parameter {reader_name fields where} {
     }
     set value [lindex $allowed $index]
     dict set reader model $name $value
+}
+
+# IBIS orders C_comp, Vinl and Vinh by value: min may not lie above max
+proc thrupad::check_value_order {columns name where} {
+    if {[dict exists $columns min] && [dict exists $columns max]
+            && [dict get $columns min] > [dict get $columns max]} {
+        error "$where: $name [format %.6g [dict get $columns min]] in column min lies above\
+            [format %.6g [dict get $columns max]] in column max"
+    }
+}
+
+# Vinl and Vinh of [Model Spec], typ, min and max by value
+proc thrupad::read_model_spec_row {reader_name fields where} {
+    upvar 1 $reader_name reader
+    variable ibis_columns
+    set name [lindex $fields 0]
+    set key [string tolower $name]
+    if {$key ni {vinl vinh}} {
+        error "$where: \[Model Spec\] subparameter $name is not one that this reader knows (Vinl, Vinh)"
+    }
+    if {[llength $fields] != 4} {
+        error "$where: $name has [expr {[llength $fields] - 1}] columns, expected 3"
+    }
+    note_once reader "\[Model Spec\] $name" $where
+    set columns {}
+    foreach corner $ibis_columns field [lrange $fields 1 end] {
+        set value [ibis_value $field V $where]
+        if {$value eq "NA"} {
+            if {$corner eq "typ"} {
+                error "$where: $name is NA in column typ"
+            }
+            continue
+        }
+        dict set columns $corner $value
+    }
+    check_value_order $columns $name $where
+    dict set reader model ${key}_spec $columns
+    dict set reader by_value [list ${key}_spec [dict get $reader line]]
+}
+
+# The corner of each column of the by-value row just above
+proc thrupad::read_corners {reader_name names where} {
+    upvar 1 $reader_name reader
+    lassign [dict get $reader by_value] key line
+    if {$key eq "" || $line != [dict get $reader line] - 1} {
+        error "$where: a corners line that follows no C_comp, Vinl or Vinh row"
+    }
+    set names [regexp -all -inline {\S+} $names]
+    if {[llength $names] != 3} {
+        error "$where: the corners line names [llength $names] corners, expected 3"
+    }
+    if {[lindex $names 0] ne "typ"} {
+        error "$where: the corners line puts [lindex $names 0] in column typ"
+    }
+    set seen {}
+    foreach name $names column {typ min max} {
+        if {$name ni {typ min max NA}} {
+            error "$where: '$name' in the corners line is not a corner"
+        }
+        if {$name ne "NA" && $name in $seen} {
+            error "$where: the corners line names $name twice"
+        }
+        lappend seen $name
+        if {($name eq "NA") != ![dict exists $reader model $key $column]} {
+            error "$where: the corners line puts $name in column $column, which holds\
+                [expr {[dict exists $reader model $key $column] ? [dict get $reader model $key $column] : {NA}}]"
+        }
+    }
+    dict set reader model ${key}_corners [list typ [lindex $names 0] min [lindex $names 1] max [lindex $names 2]]
+    dict set reader by_value {}
+}
+
+# A by-value parameter keyed by corner, through its corners line
+proc thrupad::by_corner {model key label} {
+    if {![dict exists $model ${key}_corners]} {
+        return $model
+    }
+    set values {}
+    dict for {column corner} [dict get $model ${key}_corners] {
+        if {$corner ne "NA"} {
+            dict set values $corner [dict get $model $key $column]
+        }
+    }
+    dict set model $key $values
+    return $model
 }
 
 # [Temperature Range] and [Voltage Range], typ, min and max on the keyword line
@@ -774,6 +879,28 @@ proc thrupad::finish_model {reader_name} {
     set model [dict get $reader model]
     set cell [dict get $model cell]
     set label "[dict get $reader path]:[dict get $reader model_lines $cell]: \[Model\] $cell"
+
+    # by-value parameters by corner, and the thresholds of [Model Spec] over those of [Model]
+    set model [by_corner $model c_comp $label]
+    foreach {key name} {vinl Vinl vinh Vinh} {
+        if {![dict exists $model ${key}_spec]} {
+            continue
+        }
+        set model [by_corner $model ${key}_spec $label]
+        if {![dict exists $model $key typ]} {
+            error "$label has $name in \[Model Spec\] but not under \[Model\]"
+        }
+        if {abs([dict get $model ${key}_spec typ] - [dict get $model $key typ]) > 1e-9} {
+            error "$label has $name [dict get $model $key typ] V under \[Model\] and\
+                [dict get $model ${key}_spec typ] V at typ in \[Model Spec\]"
+        }
+        dict set model $key [dict get $model ${key}_spec]
+        if {[dict exists $model ${key}_spec_corners]} {
+            dict set model ${key}_corners [dict get $model ${key}_spec_corners]
+        }
+        set model [dict remove $model ${key}_spec ${key}_spec_corners]
+    }
+    dict set reader model $model
 
     if {![dict exists $model model_type]} {
         error "$label has no Model_type"

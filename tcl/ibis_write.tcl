@@ -19,7 +19,7 @@ namespace eval thrupad {
         component manufacturer package pin model end
     }
     variable model_keywords {
-        {temperature range} {voltage range} pulldown pullup {gnd clamp} {power clamp}
+        {model spec} {temperature range} {voltage range} pulldown pullup {gnd clamp} {power clamp}
         ramp {rising waveform} {falling waveform}
     }
     variable model_parameters {model_type polarity enable}
@@ -146,6 +146,36 @@ proc thrupad::iv_rows {model key} {
         lappend rows $row
     }
     return $rows
+}
+
+# Columns of a value that IBIS orders by value, not by corner: typ's value
+# under typ, the smallest under min and the largest under max, with the
+# corner of each column. Typ alone leaves min and max NA.
+proc thrupad::by_value_columns {model key name} {
+    set values [dict get $model $key]
+    set cell [dict get $model cell]
+    if {![dict exists $values typ]} {
+        error "$cell: $name has no typ value"
+    }
+    set corners [lsort [dict keys $values]]
+    if {$corners eq "typ"} {
+        return [list [list [dict get $values typ] NA NA] {typ NA NA}]
+    }
+    if {$corners ne {max min typ}} {
+        error "$cell: $name is given at [join [dict keys $values] {, }]; it is written at typ alone or at all three corners"
+    }
+    set order [lsort -real -index 1 [list [list min [dict get $values min]] [list typ [dict get $values typ]] \
+        [list max [dict get $values max]]]]
+    set low [lindex $order 0 0]
+    set high [lindex $order end 0]
+    return [list [list [dict get $values typ] [dict get $values $low] [dict get $values $high]] [list typ $low $high]]
+}
+
+# Row of a by-value parameter and the comment line that names its columns' corners
+proc thrupad::by_value_lines {model key name} {
+    lassign [by_value_columns $model $key $name] row corners
+    set fields [lmap value $row {expr {$value eq "NA" ? "NA" : [ibis_number $value]}}]
+    return [list "[format %-16s $name][ibis_row $fields]" "| corners: [join $corners]"]
 }
 
 proc thrupad::ibis_row {fields} {
@@ -413,25 +443,24 @@ proc thrupad::ibis_text {models file} {
             lappend lines "Enable          Active-High"
         }
         foreach {key name} {vinl Vinl vinh Vinh} {
-            if {![dict exists $model $key]} {
-                continue
+            if {[dict exists $model $key]} {
+                by_value_columns $model $key $name
+                lappend lines "[format %-16s $name]= [ibis_number [dict get $model $key typ]]V"
             }
-            if {[dict keys [dict get $model $key]] ne "typ"} {
-                error "[dict get $model cell]: $name is given at [join [dict keys [dict get $model $key]] {, }];\
-                    the \[Model\] line holds typ alone, and other corners are not written yet"
-            }
-            lappend lines "[format %-16s $name]= [ibis_number [dict get $model $key typ]]V"
         }
         if {[dict exists $model c_comp]} {
-            set row {}
-            foreach corner $ibis_columns {
-                if {[dict exists $model c_comp $corner]} {
-                    lappend row [ibis_number [dict get $model c_comp $corner]]
-                } else {
-                    lappend row NA
-                }
+            lappend lines {*}[by_value_lines $model c_comp C_comp]
+        }
+
+        # thresholds of three corners, by value
+        set spec {}
+        foreach {key name} {vinl Vinl vinh Vinh} {
+            if {[dict exists $model $key] && [dict size [dict get $model $key]] > 1} {
+                lappend spec {*}[by_value_lines $model $key $name]
             }
-            lappend lines "[format %-16s C_comp][ibis_row $row]"
+        }
+        if {[llength $spec]} {
+            lappend lines {[Model Spec]} "[format %-16s {| Subparameter}][ibis_row {typ min max}]" {*}$spec
         }
         foreach {keyword key} {{Temperature Range} temp {Voltage Range} vio} {
             set row {}

@@ -36,31 +36,42 @@ proc thrupad::interp {points x} {
     return [expr {$ya + ($yb - $ya) * ($x - $xa) / ($xb - $xa)}]
 }
 
-# Worst normalised error of the chord from index a to b over the samples between
-proc thrupad::chord_error {xs ys a b floor} {
+# Worst normalised error of the chord from index a to b over the samples
+# between, the worst over every curve of ys_list (one curve per corner)
+proc thrupad::chord_error {xs ys_list a b floor} {
     set xa [lindex $xs $a]
-    set ya [lindex $ys $a]
-    set slope [expr {([lindex $ys $b] - $ya) / double([lindex $xs $b] - $xa)}]
+    set span [expr {double([lindex $xs $b] - $xa)}]
     set worst 0.0
     set where -1
-    for {set i [expr {$a + 1}]} {$i < $b} {incr i} {
-        set y [lindex $ys $i]
-        set scale [expr {max(abs($y), $floor)}]
-        set error [expr {abs($ya + $slope * ([lindex $xs $i] - $xa) - $y) / $scale}]
-        if {$error > $worst} {
-            set worst $error
-            set where $i
+    foreach ys $ys_list {
+        set ya [lindex $ys $a]
+        set slope [expr {([lindex $ys $b] - $ya) / $span}]
+        for {set i [expr {$a + 1}]} {$i < $b} {incr i} {
+            set y [lindex $ys $i]
+            set scale [expr {max(abs($y), $floor)}]
+            set error [expr {abs($ya + $slope * ([lindex $xs $i] - $xa) - $y) / $scale}]
+            if {$error > $worst} {
+                set worst $error
+                set where $i
+            }
         }
     }
     return [list $worst $where]
 }
 
-# Pick at most rows of the dense samples, adding each time the sample that
-# the chords miss most, so that points gather where the curve bends
-proc thrupad::place_points {xs ys tolerance floor rows} {
+# Indices of at most rows of the dense samples, chosen once for every curve
+# of ys_list: each split goes where the worst curve misses its chord most, so
+# points gather where any corner bends. A table that would need more rows
+# than its cap fails when strict is set.
+proc thrupad::place_indices {xs ys_list tolerance floor rows {strict 1} {where place_points}} {
     set count [llength $xs]
-    if {$count != [llength $ys]} {
-        error "place_points: [llength $xs] voltages against [llength $ys] currents"
+    if {![llength $ys_list]} {
+        error "$where: no curve to place points on"
+    }
+    foreach ys $ys_list {
+        if {$count != [llength $ys]} {
+            error "place_points: [llength $xs] voltages against [llength $ys] currents"
+        }
     }
     if {$count < 2} {
         error "place_points: at least two samples are needed, got $count"
@@ -74,9 +85,10 @@ proc thrupad::place_points {xs ys tolerance floor rows} {
         }
     }
 
-    set chosen [list 0 [expr {$count - 1}]]
-    set segments [list [list 0 [expr {$count - 1}] {*}[chord_error $xs $ys 0 [expr {$count - 1}] $floor]]]
-    while {[llength $chosen] < $rows} {
+    set last [expr {$count - 1}]
+    set chosen [list 0 $last]
+    set segments [list [list 0 $last {*}[chord_error $xs $ys_list 0 $last $floor]]]
+    while 1 {
         set worst 0.0
         set pick -1
         set index 0
@@ -90,15 +102,25 @@ proc thrupad::place_points {xs ys tolerance floor rows} {
         if {$pick < 0 || $worst <= $tolerance} {
             break
         }
+        if {[llength $chosen] >= $rows} {
+            if {$strict} {
+                error "$where: needs more than $rows rows to stay within [format %g [expr {100 * $tolerance}]] %                    (still [format %.3g [expr {100 * $worst}]] % off at $rows)"
+            }
+            break
+        }
         lassign [lindex $segments $pick] a b - middle
         set segments [lreplace $segments $pick $pick \
-            [list $a $middle {*}[chord_error $xs $ys $a $middle $floor]] \
-            [list $middle $b {*}[chord_error $xs $ys $middle $b $floor]]]
+            [list $a $middle {*}[chord_error $xs $ys_list $a $middle $floor]] \
+            [list $middle $b {*}[chord_error $xs $ys_list $middle $b $floor]]]
         lappend chosen $middle
     }
+    return [lsort -integer $chosen]
+}
 
+# Pick at most rows of the dense samples of one curve, stopping at the cap
+proc thrupad::place_points {xs ys tolerance floor rows} {
     set points {}
-    foreach i [lsort -integer $chosen] {
+    foreach i [place_indices $xs [list $ys] $tolerance $floor $rows 0] {
         lappend points [list [lindex $xs $i] [lindex $ys $i]]
     }
     return $points

@@ -37,7 +37,7 @@ proc thrupad::extract {args} {
     }
     set corner [dict get $settings corner]
     set models [extract_models [current] [list $cell] $corner [dict get $settings tables] [dict get $settings jobs]]
-    set model [dict get $models $cell]
+    set model [dict remove [dict get $models $cell] dense]
     if {[dict get $settings out] ne ""} {
         write_tables $model $corner [dict get $settings out]
     }
@@ -76,13 +76,18 @@ proc thrupad::write_ibs {args} {
                     dict set into $key $corner [dict get $model $key $corner]
                 }
             }
+            if {[dict exists $model dense $corner]} {
+                dict set into dense $corner [dict get $model dense $corner]
+            }
             if {[dict exists $model r_load]} {
                 dict set into r_load [dict get $model r_load]
             }
             dict set merged $cell $into
         }
     }
-    set ordered [lmap cell $cells {dict get $merged $cell}]
+
+    # one set of rows per table for all corners
+    set ordered [lmap cell $cells {dict remove [place_model [dict get $merged $cell]] dense}]
     write_ibs_checked $ordered $path [dict get $kit name] [dict get $settings tables]
     return $path
 }

@@ -213,6 +213,6 @@ test report-worst {write_ibs's report prints the worst end point of the model} -
     thrupad::write_ibs_file [list [hand_model [rising_moved 1.0] {3.3 3.0 1.3 1.15}]] $path ihp-sg13g2
     thrupad::report_ibs $path
     return
-} -output "thrupad: hand_pad waveform end points within 1.000 % of the swing of the I-V operating points (worst: rising start at line 56, column typ)\n"
+} -output "thrupad: hand_pad waveform end points within 1.000 % of the swing of the I-V operating points (worst: rising start at line 57, column typ)\n"
 
 cleanupTests

@@ -145,14 +145,23 @@ test substrate-tie-inout16 {InOut16mA off current stays under 1 uA from 0 V to V
         [expr {[llength [dict get $model pulldown typ]] < 100}]
 } -result {1 1 1}
 
-test write-three-corners {write_ibs writes the I-V tables of Out16mA at typ, min and max} -body {
-    # each corner places its own points on its own -Vcc to 2 Vcc, so their union passes 100 rows
+test write-three-corners {write_ibs writes the CI sample at typ, min and max, every table with all three columns} -body {
     test_kit
-    set path [thrupad::write_ibs -cells sg13g2_IOPadOut16mA -corners {typ min max} -tables iv \
-        -out [file join [scratch three_corners] out16.ibs]]
-    set model [dict get [thrupad::read_ibs $path] models sg13g2_IOPadOut16mA]
-    lmap corner {typ min max} {dict exists $model pulldown $corner}
-} -result {1 1 1}
+    set cells {sg13g2_IOPadOut16mA sg13g2_IOPadTriOut4mA sg13g2_IOPadInOut30mA sg13g2_IOPadIn}
+    set path [thrupad::write_ibs -cells $cells -corners {typ min max} -jobs 4 \
+        -out [file join [scratch three_corners] sample.ibs]]
+    set result {}
+    dict for {cell model} [dict get [thrupad::read_ibs $path] models] {
+        set keys {}
+        foreach key {pulldown pullup gnd_clamp power_clamp c_comp vinl vinh ramp rising falling} {
+            if {[dict exists $model $key]} {
+                lappend keys "$key [lsort [dict keys [dict get $model $key]]]"
+            }
+        }
+        lappend result $cell $keys
+    }
+    set result
+} -result {sg13g2_IOPadOut16mA {{pulldown max min typ} {pullup max min typ} {c_comp max min typ} {ramp max min typ} {rising max min typ} {falling max min typ}} sg13g2_IOPadTriOut4mA {{pulldown max min typ} {pullup max min typ} {gnd_clamp max min typ} {power_clamp max min typ} {c_comp max min typ} {ramp max min typ} {rising max min typ} {falling max min typ}} sg13g2_IOPadInOut30mA {{pulldown max min typ} {pullup max min typ} {gnd_clamp max min typ} {power_clamp max min typ} {c_comp max min typ} {vinl max min typ} {vinh max min typ} {ramp max min typ} {rising max min typ} {falling max min typ}} sg13g2_IOPadIn {{gnd_clamp max min typ} {power_clamp max min typ} {c_comp max min typ} {vinl max min typ} {vinh max min typ}}}
 
 test extract-no-cell {extract without -cell fails} -body {
     thrupad::extract -corner typ

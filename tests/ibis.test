@@ -197,24 +197,24 @@ test reader-unknown-parameter {an unknown parameter inside a model fails} -body 
 } -returnCodes error -match glob -result {*/parameter.ibs:31: parameter Slew_rate is not known inside a \[Model\]}
 
 test reader-column-count {a row with a missing column fails with its line} -body {
-    thrupad::read_ibs [garbled columns {^(-3.3\s+-52.5198m\s+NA)\s+NA$} {\1}]
-} -returnCodes error -match glob -result {*/columns.ibs:38: \[Pulldown\] row has 3 columns, expected 4}
+    thrupad::read_ibs [garbled columns {^(-3.6\s+-56.4591m\s+NA)\s+NA$} {\1}]
+} -returnCodes error -match glob -result {*/columns.ibs:39: \[Pulldown\] row has 3 columns, expected 4}
 
 test reader-bad-number {an unparsable number fails with its line} -body {
-    thrupad::read_ibs [garbled number {^-3.3(\s+)-52.5198m} {-3.3\1-52.51x98m}]
-} -returnCodes error -match glob -result {*/number.ibs:*: '-52.51x98m' is not a number}
+    thrupad::read_ibs [garbled number {^-3.6(\s+)-56.4591m} {-3.6\1-56.45x91m}]
+} -returnCodes error -match glob -result {*/number.ibs:*: '-56.45x91m' is not a number}
 
 test reader-bad-unit {a unit suffix that does not fit the column fails} -body {
-    thrupad::read_ibs [garbled unit {^-3.3(\s+)-52.5198m} {-3.3\1-52.5198mV}]
-} -returnCodes error -match glob -result {*/unit.ibs:*: unit 'V' of '-52.5198mV' does not belong in a column of A}
+    thrupad::read_ibs [garbled unit {^-3.6(\s+)-56.4591m} {-3.6\1-56.4591mV}]
+} -returnCodes error -match glob -result {*/unit.ibs:*: unit 'V' of '-56.4591mV' does not belong in a column of A}
 
 test reader-missing-end {a file without [End] fails} -body {
     thrupad::read_ibs [garbled end {^\[End\]$} {}]
 } -returnCodes error -match glob -result {*/end.ibs:*: the file has no \[End\]}
 
 test reader-partial-na {a column that is NA in only some rows fails} -body {
-    thrupad::read_ibs [garbled partial {^(-3.3\s+)-52.5198m} {\1NA}]
-} -returnCodes error -match glob -result {*/partial.ibs:35: \[Pulldown\] of sg13g2_IOPadOut16mA has NA in only some rows of column typ}
+    thrupad::read_ibs [garbled partial {^(-3.6\s+)-56.4591m} {\1NA}]
+} -returnCodes error -match glob -result {*/partial.ibs:36: \[Pulldown\] of sg13g2_IOPadOut16mA has NA in only some rows of column typ}
 
 test reader-missing-file {a missing file fails} -body {
     thrupad::read_ibs [file join [scratch ibis_none] none.ibs]

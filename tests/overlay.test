@@ -139,7 +139,7 @@ test overlay-dc-equal {the I-V tables of every pad type are equal with and witho
         variable thrupad::built
         thrupad::build_model $kit [list $cell] typ iv 0 \
             [thrupad::build_dir cache [dict get $session key]]
-        set without $thrupad::built(0)
+        set without [thrupad::place_model $thrupad::built(0)]
         set worst 0.0
         foreach a [iv_numbers $with] b [iv_numbers $without] {
             if {![string is double -strict $a]} {

@@ -34,7 +34,14 @@ proc tcl_lines {path peer} {
             lappend lines "range $label [join $row]"
         }
         if {[dict exists $model c_comp]} {
-            lappend lines "c_comp [join [lmap corner {typ min max} {
+
+            # columns hold values by value, so each names its corner
+            set columns {typ typ min min max max}
+            if {[dict exists $model c_comp_corners]} {
+                set columns [dict get $model c_comp_corners]
+            }
+            lappend lines "c_comp [join [lmap column {typ min max} {
+                set corner [dict get $columns $column]
                 expr {[dict exists $model c_comp $corner] ? [dict get $model c_comp $corner] : "NA"}
             }]]"
         }
@@ -202,6 +209,24 @@ test pyibis-ami-complete {pyibis-ami reads every complete written file with the 
     }
     list [lmap path $complete {file tail $path}] [peer_check pyibis-ami $complete]
 } -result {{full.ibs out16.ibs} {}}
+
+# The CI sample at typ, min and max, with C_comp by value and Vinl and Vinh in [Model Spec]
+proc three_corner_file {} {
+    if {![info exists ::three_corners]} {
+        test_kit
+        set ::three_corners [thrupad::write_ibs -cells $::cells -corners {typ min max} -jobs 4 \
+            -out [file join [scratch peers_three] three.ibs]]
+    }
+    return $::three_corners
+}
+
+test pyibis-ami-three-corners {pyibis-ami reads the CI sample at three corners with the Tcl reader's numbers} -body {
+    peer_check pyibis-ami [list [three_corner_file]]
+} -result {}
+
+test eda-ibis-parser-three-corners {eda-ibis-parser reads the CI sample at three corners with the Tcl reader's numbers} -body {
+    peer_check eda-ibis-parser [list [three_corner_file]]
+} -result {}
 
 test peer-garbled {a file without [End] fails in both peers} -body {
     set path [file join [scratch peers_garbled] garbled.ibs]

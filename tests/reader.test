@@ -108,8 +108,8 @@ test order-falling-accepted-ibis-sets-no-order {a table with falling voltages re
 } -result 1
 
 test order-mixed-rising {a rising table with one row out of order fails at that row} -body {
-    thrupad::read_ibs [garbled mixed_rising {^-2.18(\s)} {-3\1}]
-} -returnCodes error -match glob -result {*/mixed_rising.ibs:40: voltage -3 breaks the rising order of \[Pulldown\]}
+    thrupad::read_ibs [garbled mixed_rising {^-2.28(\s)} {-3\1}]
+} -returnCodes error -match glob -result {*/mixed_rising.ibs:41: voltage -3 breaks the rising order of \[Pulldown\]}
 
 test order-mixed-falling {a falling table that turns to rise fails at that row} -body {
     set path [written_file mixed_falling_source]
@@ -119,8 +119,8 @@ test order-mixed-falling {a falling table that turns to rise fails at that row} 
 } -returnCodes error -match glob -result {*/mixed_falling.ibs:*: voltage 7 breaks the falling order of \[Pulldown\]}
 
 test order-repeated-voltage {a voltage repeated with another current fails} -body {
-    thrupad::read_ibs [garbled repeated {^-2.66(\s)} {-3.3\1}]
-} -returnCodes error -match glob -result {*/repeated.ibs:39: \[Pulldown\] repeats the voltage -3.3 of the row above}
+    thrupad::read_ibs [garbled repeated {^-2.84(\s)} {-3.6\1}]
+} -returnCodes error -match glob -result {*/repeated.ibs:40: \[Pulldown\] repeats the voltage -3.6 of the row above}
 
 # row count
 
@@ -132,7 +132,7 @@ test rows-100-accepted {a table of 100 rows reads} -body {
 
 test rows-101 {a table of 101 rows fails at its 101st row} -body {
     thrupad::read_ibs [with_rows rows101 Pulldown [even_rows 101]]
-} -returnCodes error -match glob -result {*/rows101.ibs:138: \[Pulldown\] has more than the 100 rows that IBIS allows}
+} -returnCodes error -match glob -result {*/rows101.ibs:139: \[Pulldown\] has more than the 100 rows that IBIS allows}
 
 test rows-2-accepted {a table of 2 rows reads} -body {
     dict get [thrupad::read_ibs [with_rows rows2 Pulldown [even_rows 2] {iv ccomp}]] models sg13g2_IOPadOut16mA pulldown typ
@@ -140,19 +140,19 @@ test rows-2-accepted {a table of 2 rows reads} -body {
 
 test rows-1 {a table of one row fails with the line of its keyword} -body {
     thrupad::read_ibs [with_rows rows1 Pulldown [even_rows 1]]
-} -returnCodes error -match glob -result {*/rows1.ibs:35: \[Pulldown\] of sg13g2_IOPadOut16mA has fewer than the 2 rows that IBIS requires}
+} -returnCodes error -match glob -result {*/rows1.ibs:36: \[Pulldown\] of sg13g2_IOPadOut16mA has fewer than the 2 rows that IBIS requires}
 
 test rows-typ-na {a table whose typ column is NA in every row fails} -body {
     set path [written_file typ_na_source]
     lassign [table_rows $path Pullup] - - rows
     thrupad::read_ibs [with_rows typ_na Pullup [lmap row $rows {regsub {^(\S+\s+)\S+} $row {\1NA}}]]
-} -returnCodes error -match glob -result {*/typ_na.ibs:97: \[Pullup\] of sg13g2_IOPadOut16mA is NA in every row of column typ}
+} -returnCodes error -match glob -result {*/typ_na.ibs:99: \[Pullup\] of sg13g2_IOPadOut16mA is NA in every row of column typ}
 
 # keywords once per model
 
 test twice-table {the same table twice in a model fails} -body {
     thrupad::read_ibs [garbled table_twice {^\[Pullup\]$} {[Pulldown]}]
-} -returnCodes error -match glob -result {*/table_twice.ibs:97: \[Pulldown\] appears twice in \[Model\] sg13g2_IOPadOut16mA, first at line 35}
+} -returnCodes error -match glob -result {*/table_twice.ibs:99: \[Pulldown\] appears twice in \[Model\] sg13g2_IOPadOut16mA, first at line 36}
 
 test twice-parameter {a parameter twice in a model fails} -body {
     thrupad::read_ibs [garbled parameter_twice {^(Polarity .*)$} "\\1\n\\1"]
@@ -160,11 +160,11 @@ test twice-parameter {a parameter twice in a model fails} -body {
 
 test twice-range {a range keyword twice in a model fails} -body {
     thrupad::read_ibs [garbled range_twice {^(\[Voltage Range\] .*)$} "\\1\n\\1"]
-} -returnCodes error -match glob -result {*/range_twice.ibs:35: \[Voltage Range\] appears twice in \[Model\] sg13g2_IOPadOut16mA, first at line 34}
+} -returnCodes error -match glob -result {*/range_twice.ibs:36: \[Voltage Range\] appears twice in \[Model\] sg13g2_IOPadOut16mA, first at line 35}
 
 test twice-model {a model name used twice fails} -body {
     thrupad::read_ibs [edited model_twice {(\[Model\][^\n]*\n(?:[^\[]|\[[^EM])*)\[End\]} {\1\1[End]}]
-} -returnCodes error -match glob -result {*/model_twice.ibs:207: \[Model\] sg13g2_IOPadOut16mA is named twice, first at line 29}
+} -returnCodes error -match glob -result {*/model_twice.ibs:212: \[Model\] sg13g2_IOPadOut16mA is named twice, first at line 29}
 
 # driving tables
 
@@ -264,7 +264,7 @@ test header-twice {a header keyword given twice fails at the second} -body {
 
 test header-text-after-end {text on the [End] line fails} -body {
     thrupad::read_ibs [garbled end_text {^\[End\]$} {[End] of file}]
-} -returnCodes error -match glob -result {*/end_text.ibs:207: unexpected text after \[End\]}
+} -returnCodes error -match glob -result {*/end_text.ibs:212: unexpected text after \[End\]}
 
 test model-no-type {a model without Model_type fails} -body {
     thrupad::read_ibs [garbled no_type {^Model_type.*\n} {}]
@@ -288,8 +288,12 @@ test ccomp-small-accepted {a C_comp of 1 fF reads} -body {
     dict get [thrupad::read_ibs [garbled ccomp_small {^C_comp(\s+)\S+} {C_comp\11f}]] models sg13g2_IOPadOut16mA c_comp
 } -result {typ 1e-15}
 
-test ccomp-missing {a complete file without C_comp fails} -body {
-    thrupad::read_ibs [garbled ccomp_missing {^C_comp.*\n} {}]
+test ccomp-corners-alone {a complete file without C_comp, whose corners line stays, fails at that line} -body {
+    thrupad::read_ibs [garbled ccomp_alone {^C_comp.*\n} {}]
+} -returnCodes error -match glob -result {*/ccomp_alone.ibs:32: a corners line that follows no C_comp, Vinl or Vinh row}
+
+test ccomp-missing {a complete file without C_comp and its corners line fails} -body {
+    thrupad::read_ibs [garbled ccomp_missing {^C_comp.*\n\| corners:.*\n} {}]
 } -returnCodes error -match glob -result {*/ccomp_missing.ibs:29: \[Model\] sg13g2_IOPadOut16mA of Model_type Output has no C_comp}
 
 # voltage range
@@ -300,11 +304,11 @@ test vrange-missing {a model without [Voltage Range] fails} -body {
 
 test vrange-typ-na {a [Voltage Range] that is NA in typ fails} -body {
     thrupad::read_ibs [garbled vrange_na {^(\[Voltage Range\]\s+)3.3} {\1NA}]
-} -returnCodes error -match glob -result {*/vrange_na.ibs:34: \[Voltage Range\] is NA in column typ}
+} -returnCodes error -match glob -result {*/vrange_na.ibs:35: \[Voltage Range\] is NA in column typ}
 
 test vrange-zero {a [Voltage Range] of zero in typ fails} -body {
     thrupad::read_ibs [garbled vrange_zero {^(\[Voltage Range\]\s+)3.3} {\10}]
-} -returnCodes error -match glob -result {*/vrange_zero.ibs:34: \[Voltage Range\] 0 in column typ is not positive}
+} -returnCodes error -match glob -result {*/vrange_zero.ibs:35: \[Voltage Range\] 0 in column typ is not positive}
 
 test vrange-small-accepted {a [Voltage Range] of 1 mV reads} -body {
     dict get [thrupad::read_ibs [garbled vrange_small {^(\[Voltage Range\]\s+)3.3} {\11m} {iv ccomp}]] \
@@ -322,8 +326,8 @@ test number-not-finite {a number beyond the double range fails} -body {
 } -returnCodes error -result {here:3: '1e309' is not a finite number}
 
 test number-not-finite-file {a number beyond the double range in a table fails with its line} -body {
-    thrupad::read_ibs [garbled infinite {^-3.3(\s+)-52.5198m} {-3.3\11e400}]
-} -returnCodes error -match glob -result {*/infinite.ibs:38: '1e400' is not a finite number}
+    thrupad::read_ibs [garbled infinite {^-3.6(\s+)-56.4591m} {-3.6\11e400}]
+} -returnCodes error -match glob -result {*/infinite.ibs:39: '1e400' is not a finite number}
 
 test model-type-unknown {a Model_type that is no IBIS type fails} -body {
     thrupad::read_ibs [garbled type_unknown {^Model_type(\s+)Output$} {Model_type\1Driver}]
@@ -357,15 +361,15 @@ test vt-equals-spacing-accepted {subparameters read with or without spaces aroun
 
 test vt-row-columns {a waveform row with 3 columns fails with its line} -body {
     thrupad::read_ibs [garbled wave_columns {^200p(\s+1m\s+NA)\s+NA$} {200p\1}]
-} -returnCodes error -match glob -result {*/wave_columns.ibs:163: \[Rising Waveform\] row has 3 columns, expected 4}
+} -returnCodes error -match glob -result {*/wave_columns.ibs:168: \[Rising Waveform\] row has 3 columns, expected 4}
 
 test vt-time-not-rising {a time that does not rise fails with its line} -body {
     thrupad::read_ibs [garbled wave_order {^400p(\s+50m\s)} {200p\1}]
-} -returnCodes error -match glob -result {*/wave_order.ibs:164: time 200p of \[Rising Waveform\] is not later than the row above}
+} -returnCodes error -match glob -result {*/wave_order.ibs:169: time 200p of \[Rising Waveform\] is not later than the row above}
 
 test vt-first-time {a waveform that does not start at 0 fails at its first row} -body {
     thrupad::read_ibs [garbled wave_start {^0(\s+0\s+NA)} {10p\1}]
-} -returnCodes error -match glob -result {*/wave_start.ibs:162: \[Rising Waveform\] starts at time 10p, not at 0}
+} -returnCodes error -match glob -result {*/wave_start.ibs:167: \[Rising Waveform\] starts at time 10p, not at 0}
 
 test vt-rows-1000-accepted {a waveform table of 1000 rows reads} -body {
     llength [dict get [lindex [dict get [thrupad::read_ibs [with_waveform_rows wave1000 [time_rows 1000]]] \
@@ -374,55 +378,55 @@ test vt-rows-1000-accepted {a waveform table of 1000 rows reads} -body {
 
 test vt-rows-1001 {a waveform table of 1001 rows fails at its 1001st row} -body {
     thrupad::read_ibs [with_waveform_rows wave1001 [time_rows 1001]]
-} -returnCodes error -match glob -result {*/wave1001.ibs:1162: \[Rising Waveform\] has more than the 1000 rows that IBIS allows}
+} -returnCodes error -match glob -result {*/wave1001.ibs:1167: \[Rising Waveform\] has more than the 1000 rows that IBIS allows}
 
 test vt-rows-1 {a waveform table of one row fails with the line of its keyword} -body {
     thrupad::read_ibs [with_waveform_rows wave1 [time_rows 1]]
-} -returnCodes error -match glob -result {*/wave1.ibs:158: \[Rising Waveform\] of sg13g2_IOPadOut16mA has fewer than the 2 rows that IBIS requires}
+} -returnCodes error -match glob -result {*/wave1.ibs:163: \[Rising Waveform\] of sg13g2_IOPadOut16mA has fewer than the 2 rows that IBIS requires}
 
 test vt-partial-na {a waveform column that is NA in only some rows fails} -body {
     thrupad::read_ibs [garbled wave_na {^200p(\s+)1m} {200p\1NA}]
-} -returnCodes error -match glob -result {*/wave_na.ibs:158: \[Rising Waveform\] of sg13g2_IOPadOut16mA has NA in only some rows of column typ}
+} -returnCodes error -match glob -result {*/wave_na.ibs:163: \[Rising Waveform\] of sg13g2_IOPadOut16mA has NA in only some rows of column typ}
 
 test vt-unknown-subparameter {a fixture subparameter that the reader does not read fails} -body {
     thrupad::read_ibs [garbled c_fixture {^(V_fixture = 0\n)(\| time.*\n0 +0 )} "\\1C_fixture = 1p\n\\2"]
-} -returnCodes error -match glob -result {*/c_fixture.ibs:161: subparameter C_fixture of \[Rising Waveform\] is not read by this reader}
+} -returnCodes error -match glob -result {*/c_fixture.ibs:166: subparameter C_fixture of \[Rising Waveform\] is not read by this reader}
 
 test vt-missing-v-fixture {a waveform table without V_fixture fails with the line of its keyword} -body {
     thrupad::read_ibs [garbled no_v_fixture {^V_fixture = 3.3\n(\| time.*\n0 +2.52 )} {\1}]
-} -returnCodes error -match glob -result {*/no_v_fixture.ibs:170: \[Rising Waveform\] of sg13g2_IOPadOut16mA has no V_fixture}
+} -returnCodes error -match glob -result {*/no_v_fixture.ibs:175: \[Rising Waveform\] of sg13g2_IOPadOut16mA has no V_fixture}
 
 test vt-v-fixture-na-column {V_fixture_min over an NA column fails} -body {
     thrupad::read_ibs [garbled v_fixture_min {^(V_fixture = 3.3\n)(\| time.*\n0 +2.52 )} "\\1V_fixture_min = 3\n\\2"]
-} -returnCodes error -match glob -result {*/v_fixture_min.ibs:170: \[Rising Waveform\] of sg13g2_IOPadOut16mA gives V_fixture_min, but its column min is NA}
+} -returnCodes error -match glob -result {*/v_fixture_min.ibs:175: \[Rising Waveform\] of sg13g2_IOPadOut16mA gives V_fixture_min, but its column min is NA}
 
 test vt-subparameter-late {a subparameter after the rows fails} -body {
     thrupad::read_ibs [garbled late_fixture {^(200p\s+1m\s+NA\s+NA)$} "\\1\nR_fixture = 50"]
-} -returnCodes error -match glob -result {*/late_fixture.ibs:164: R_fixture comes after the rows of \[Rising Waveform\]}
+} -returnCodes error -match glob -result {*/late_fixture.ibs:169: R_fixture comes after the rows of \[Rising Waveform\]}
 
 test vt-missing-column {a waveform table without a column that [Voltage Range] gives fails} -body {
     thrupad::read_ibs [garbled vt_corner {^(\[Voltage Range\]\s+3.3\s+)NA} {\13}]
-} -returnCodes error -match glob -result {*/vt_corner.ibs:158: \[Rising Waveform\] of sg13g2_IOPadOut16mA has no column min, which \[Voltage Range\] gives}
+} -returnCodes error -match glob -result {*/vt_corner.ibs:163: \[Rising Waveform\] of sg13g2_IOPadOut16mA has no column min, which \[Voltage Range\] gives}
 
 test ramp-typ-na {a [Ramp] row that is NA in typ fails} -body {
     thrupad::read_ibs [garbled ramp_na {^(dV/dt_r\s+)\S+} {\1NA}]
-} -returnCodes error -match glob -result {*/ramp_na.ibs:155: dV/dt_r is NA in column typ}
+} -returnCodes error -match glob -result {*/ramp_na.ibs:160: dV/dt_r is NA in column typ}
 
 test ramp-no-slash {a dV/dt without '/' fails} -body {
     thrupad::read_ibs [garbled ramp_slash {^(dV/dt_r\s+)990m/360p} {\1990m}]
-} -returnCodes error -match glob -result {*/ramp_slash.ibs:155: dV/dt_r '990m' in column typ is not of the form DV/DT}
+} -returnCodes error -match glob -result {*/ramp_slash.ibs:160: dV/dt_r '990m' in column typ is not of the form DV/DT}
 
 test ramp-unit {a dV/dt in amperes fails} -body {
     thrupad::read_ibs [garbled ramp_unit {^(dV/dt_r\s+)990m/} {\1990mA/}]
-} -returnCodes error -match glob -result {*/ramp_unit.ibs:155: unit 'A' of '990mA' does not belong in a column of V}
+} -returnCodes error -match glob -result {*/ramp_unit.ibs:160: unit 'A' of '990mA' does not belong in a column of V}
 
 test ramp-zero-dt {a dV/dt over zero time fails} -body {
     thrupad::read_ibs [garbled ramp_dt {^(dV/dt_f\s+)978m/340p} {\1978m/0}]
-} -returnCodes error -match glob -result {*/ramp_dt.ibs:156: dV/dt_f '978m/0' in column typ is not a positive DV over a positive DT}
+} -returnCodes error -match glob -result {*/ramp_dt.ibs:161: dV/dt_f '978m/0' in column typ is not a positive DV over a positive DT}
 
 test ramp-twice {[Ramp] twice in a model fails} -body {
     thrupad::read_ibs [garbled ramp_twice {^(R_load = 50)$} "\\1\n\[Ramp\]"]
-} -returnCodes error -match glob -result {*/ramp_twice.ibs:158: \[Ramp\] appears twice in \[Model\] sg13g2_IOPadOut16mA, first at line 153}
+} -returnCodes error -match glob -result {*/ramp_twice.ibs:163: \[Ramp\] appears twice in \[Model\] sg13g2_IOPadOut16mA, first at line 158}
 
 test ramp-no-r-load-accepted {a [Ramp] without R_load reads with the 50 ohm that IBIS takes} -body {
     dict get [thrupad::read_ibs [garbled no_r_load {^R_load = 50\n} {}]] models sg13g2_IOPadOut16mA r_load
@@ -434,7 +438,7 @@ test ramp-missing {an Output model of a complete file without [Ramp] fails} -bod
 
 test ramp-input {an Input model with [Ramp] fails at the [Ramp] line} -body {
     thrupad::read_ibs [garbled ramp_input {^Model_type(\s+)Output$} "Model_type\\1Input\nVinl = 0.58V\nVinh = 0.59V"]
-} -returnCodes error -match glob -result {*/ramp_input.ibs:155: \[Ramp\] in \[Model\] sg13g2_IOPadOut16mA of Model_type Input, which has no driver}
+} -returnCodes error -match glob -result {*/ramp_input.ibs:160: \[Ramp\] in \[Model\] sg13g2_IOPadOut16mA of Model_type Input, which has no driver}
 
 test vt-lacked {a model with waveforms in a file whose header says it lacks them fails} -body {
     thrupad::read_ibs [thrupad::write_ibs_file [list [vt_model]] [file join [scratch reader_vt_lacked] lacked.ibs] \
@@ -501,11 +505,11 @@ test subset-line-unknown-set {a header line that names an unknown table set fail
 proc long_line {name kind length} {
     set path [written_file $name]
     set lines [split [thrupad::read_file $path] \n]
-    set index [lsearch -regexp $lines {^-3.3\s}]
+    set index [lsearch -regexp $lines {^-3.6\s}]
     if {$kind eq "row"} {
         set line [lindex $lines $index]
         set zeros [string repeat 0 [expr {$length - [string length $line]}]]
-        lset lines $index [regsub {^-3.3} $line "-3.3$zeros"]
+        lset lines $index [regsub {^-3.6} $line "-3.6$zeros"]
     } else {
         set lines [linsert $lines $index "| [string repeat x [expr {$length - 2}]]"]
     }
@@ -514,15 +518,15 @@ proc long_line {name kind length} {
 
 test line-row-120-accepted {a data row of 120 characters reads} -body {
     lindex [dict get [thrupad::read_ibs [long_line row120 row 120]] models sg13g2_IOPadOut16mA pulldown typ] 0
-} -result {-3.3 -0.0525198}
+} -result {-3.6 -0.0564591}
 
 test line-row-121 {a data row of 121 characters fails, since IBIS lines are at most 120 characters} -body {
     thrupad::read_ibs [long_line row121 row 121]
-} -returnCodes error -match glob -result {*/row121.ibs:38: line of 121 characters, IBIS allows at most 120}
+} -returnCodes error -match glob -result {*/row121.ibs:39: line of 121 characters, IBIS allows at most 120}
 
 test line-row-130 {a data row of 130 characters fails} -body {
     thrupad::read_ibs [long_line row130 row 130]
-} -returnCodes error -match glob -result {*/row130.ibs:38: line of 130 characters, IBIS allows at most 120}
+} -returnCodes error -match glob -result {*/row130.ibs:39: line of 130 characters, IBIS allows at most 120}
 
 test line-comment-120-accepted {a comment line of 120 characters reads} -body {
     dict size [dict get [thrupad::read_ibs [long_line comment120 comment 120]] models]
@@ -530,7 +534,7 @@ test line-comment-120-accepted {a comment line of 120 characters reads} -body {
 
 test line-comment-130 {a comment line of 130 characters fails, since the limit holds for comments too} -body {
     thrupad::read_ibs [long_line comment130 comment 130]
-} -returnCodes error -match glob -result {*/comment130.ibs:38: line of 130 characters, IBIS allows at most 120}
+} -returnCodes error -match glob -result {*/comment130.ibs:39: line of 130 characters, IBIS allows at most 120}
 
 test ascii-notes {a byte outside ASCII in [Notes] fails with its line} -body {
     thrupad::read_ibs [garbled notes_byte {^(\[Notes\].*)positive} "\\1positive \u00e9"]
@@ -541,8 +545,8 @@ test ascii-control {a control character other than tab fails} -body {
 } -returnCodes error -match glob -result {*/notes_control.ibs:13: byte 0x07 is not printable ASCII, which IBIS requires of every line}
 
 test ascii-tab-accepted {a tab between the columns of a row reads} -body {
-    lindex [dict get [thrupad::read_ibs [garbled tab_row {^-3.3\s+} "-3.3\t"]] models sg13g2_IOPadOut16mA pulldown typ] 0
-} -result {-3.3 -0.0525198}
+    lindex [dict get [thrupad::read_ibs [garbled tab_row {^-3.6\s+} "-3.6\t"]] models sg13g2_IOPadOut16mA pulldown typ] 0
+} -result {-3.6 -0.0564591}
 
 test file-name-differs {a [File Name] that is not the name of the file fails} -body {
     thrupad::read_ibs [garbled name_differs {^(\[File Name\]\s+)\S+$} {\1other.ibs}]
@@ -647,7 +651,7 @@ test comment-char-old {after [Comment Char] #_char a line that starts with | is 
     set path [hash_comments comment_old]
     write_text $path [regsub -line {^#(\s+voltage\s+I\(typ\))} [thrupad::read_file $path] {|\1}]
     thrupad::read_ibs $path
-} -returnCodes error -match glob -result {*/comment_old.ibs:37: \[Pulldown\] row has 5 columns, expected 4}
+} -returnCodes error -match glob -result {*/comment_old.ibs:38: \[Pulldown\] row has 5 columns, expected 4}
 
 test comment-char-not-allowed {a [Comment Char] that IBIS does not allow fails} -body {
     thrupad::read_ibs [garbled comment_letter {^(\[IBIS Ver\].*)$} "\\1\n\[Comment Char\] a_char"]

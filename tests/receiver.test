@@ -130,11 +130,11 @@ test vin-garbled {a Vinl that is no number fails at its line} -body {
     thrupad::read_ibs $path
 } -returnCodes error -match glob -result {*: 'low' is not a number}
 
-test vin-other-corner {the writer refuses a Vinl at min, which the [Model] line cannot hold} -body {
+test vin-other-corner {the writer refuses a Vinl at typ and min alone, since it is written by value} -body {
     set model [input_model 0.58 0.59]
     dict set model vinl min 0.57
     input_file corner $model
-} -returnCodes error -result {sg13g2_IOPadIn: Vinl is given at typ, min; the [Model] line holds typ alone, and other corners are not written yet}
+} -returnCodes error -result {sg13g2_IOPadIn: Vinl is given at typ, min; it is written at typ alone or at all three corners}
 
 # extraction of the Input pad and an I/O pad
 

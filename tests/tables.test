@@ -113,8 +113,11 @@ proc hand_sweeps {} {
     return [dict create off [list $voltages $off] low [list $voltages $low] high [list $voltages $high]]
 }
 
+# axes of the hand sweeps, -Vcc to 2 Vcc at Vcc = 1 V
+set hand_axes {pulldown {-1 2} pullup {-1 2} gnd_clamp {-1 1} power_clamp {-1 0}}
+
 test clamp-split {the clamps split at Vcc and the power clamp starts from zero} -body {
-    set tables [thrupad::iv_tables 3-state [hand_sweeps] 1.0]
+    set tables [thrupad::iv_tables 3-state [hand_sweeps] 1.0 $::hand_axes]
     set ground [dict get $tables gnd_clamp]
     set power [dict get $tables power_clamp]
     list [format %.3g [lindex $ground 0 0]] [format %.3g [lindex $ground end 0]] \
@@ -125,7 +128,7 @@ test clamp-split {the clamps split at Vcc and the power clamp starts from zero} 
 } -result {-1 1 1e-06 -1 0 0 0.002001}
 
 test clamp-subtracted {the driving tables hold the state current less the off current} -body {
-    set tables [thrupad::iv_tables 3-state [hand_sweeps] 1.0]
+    set tables [thrupad::iv_tables 3-state [hand_sweeps] 1.0 $::hand_axes]
     list [format %.4g [thrupad::interp [dict get $tables pulldown] 0.25]] \
         [format %.4g [thrupad::interp [dict get $tables pulldown] -0.8]] \
         [format %.4g [thrupad::interp [dict get $tables pullup] 0.3]] \
@@ -135,7 +138,7 @@ test clamp-subtracted {the driving tables hold the state current less the off cu
 test clamp-sum {the simulator's sum gives back every state's current} -body {
     set sweeps [hand_sweeps]
     set model [dict create cell hand model_type 3-state]
-    dict for {name points} [thrupad::iv_tables 3-state $sweeps 1.0] {
+    dict for {name points} [thrupad::iv_tables 3-state $sweeps 1.0 $::hand_axes] {
         dict set model $name typ $points
     }
     set worst 0.0
@@ -152,7 +155,7 @@ test clamp-sum {the simulator's sum gives back every state's current} -body {
 test clamp-output-type {an Output pad keeps its clamps in the driving tables} -body {
     set sweeps [hand_sweeps]
     dict unset sweeps off
-    set tables [thrupad::iv_tables Output $sweeps 1.0]
+    set tables [thrupad::iv_tables Output $sweeps 1.0 $::hand_axes]
     list [lsort [dict keys $tables]] \
         [format %.4g [thrupad::interp [dict get $tables pulldown] -0.8]]
 } -result {{pulldown pullup} -0.009501}
@@ -160,7 +163,7 @@ test clamp-output-type {an Output pad keeps its clamps in the driving tables} -b
 test clamp-grids {states swept on different grids fail} -body {
     set sweeps [hand_sweeps]
     dict set sweeps low [list {0 1} {0 0}]
-    thrupad::iv_tables 3-state $sweeps 1.0
+    thrupad::iv_tables 3-state $sweeps 1.0 $::hand_axes
 } -returnCodes error -result {iv_tables: state low was swept on another voltage grid}
 
 cleanupTests

@@ -46,14 +46,16 @@ The kit's `darea` diode model has a transit time of 0.7 us (`tt=7.009E-007`), wi
 
 ## Tables
 
-The pad is swept by a voltage source from -Vcc to 2 Vcc in 990 steps, in each driver state, and the points of each table are then placed where the current bends (at most 100 rows). Current into the pad is positive.
+The pad is swept by a voltage source from -4.2 V to 7.2 V in 10 mV steps at every corner, in each driver state, so that every table's axis, which is the same at every corner, is covered by swept points of each corner. The points of each table are then placed once for all the corners being written, splitting where the worst corner's current bends most (at most 100 rows; a table that needs more fails with the cell, table and count). Current into the pad is positive.
 
 | table | voltage axis | contents |
 |---|---|---|
-| [Pulldown] | pad voltage, -Vcc to 2 Vcc | driving low, less the off current |
-| [Pullup] | Vcc minus pad voltage, -Vcc to 2 Vcc | driving high, less the off current |
-| [GND Clamp] | pad voltage, -Vcc to Vcc | off current (c2p_en low) |
-| [POWER Clamp] | Vcc minus pad voltage, -Vcc to 0 | off current above Vcc, less its value at Vcc |
+| [Pulldown] | pad voltage, -3.6 V to 7.2 V | driving low, less the off current |
+| [Pullup] | Vcc minus pad voltage, -3.6 V to 7.2 V | driving high, less the off current |
+| [GND Clamp] | pad voltage, -3.6 V to 3.6 V | off current (c2p_en low), held at its value at Vcc above Vcc |
+| [POWER Clamp] | Vcc minus pad voltage, -3.6 V to 0 | off current above Vcc, less its value at Vcc |
+
+The axes reach the max corner's 3.6 V. A corner's tables are judged by the `iv` bench over that corner's own -Vcc to 2 Vcc, where every table of the sum lies inside its written range. `write_ibs -corners {typ min max}` writes all three columns on shared rows: the waveform tables of the three corners share one time axis that ends at the latest corner's table end, each column holding its own corner's transient. C_comp, Vinl and Vinh are written by value (smallest under min, largest under max), each followed by a comment line such as `| corners: typ max min` that names the corner of each column; `read_ibs` reads the values back by corner and refuses a min column above the max column. At three corners Vinl and Vinh stand in [Model Spec], which eda-ibis-parser does not read (a listed miss). On the CI sample at three corners the I-V tables need 9 to 81 rows and the waveform tables 135 to 235. Landed corners stay typ, so CI writes the typ column alone.
 
 An Output pad cannot be put in three-state, so its driving tables keep the clamp currents and it has no clamp tables. Columns are always typ, min, max, and a corner that was not extracted is written as NA. [Voltage Range] and [Temperature Range] carry the corner's pad supply and temperature.
 
