@@ -131,7 +131,7 @@ Results at typ
      - 8.97
      - 20.04
 
-The unseen loads are 33 ohm to 0 V, 5 pF to ground and 1 kohm to 0 V with 10 pF. Their worst case is sg13g2_IOPadTriOut30mA falling into 5 pF, whose 20 % to 80 % time is 9.02 % off. The mid-rail loads are 50 ohm and 100 ohm to Vcc/2. Row playback_timing holds the 50 ohm fixtures of the written file to 10 % and row playback_unseen holds the unseen loads to 10 %, twice the 5 % of unseen points, for the reason below. The ``playback`` bench under signoff runs the same buffer against its own transistor runs. Its figures for the CI sample agree with this table within 0.01 %.
+The unseen loads are 33 ohm to 0 V, 5 pF to ground and 1 kohm to 0 V with 10 pF. Their worst case is sg13g2_IOPadTriOut30mA falling into 5 pF, whose 20 % to 80 % time is 9.02 % off. The mid-rail loads are 50 ohm and 100 ohm to Vcc/2. Row playback_timing holds the 50 ohm fixtures of the written file to 10 % and row playback_unseen holds the unseen loads to 10 %, twice the 5 % of unseen points, for the reason below. The ``playback`` bench under signoff runs the same buffer against its own transistor runs. The table was made while the I-V tables still spanned -Vcc to 2 Vcc. With the axes of three corners (-3.6 V to 7.2 V), the ``.ci/run`` at the commit that moved them gave 0.0899 % in the fixtures (TriOut4mA falling into 50 ohm to 0 V, against 0.04 % here) and 8.97 % in the unseen loads (InOut30mA falling into 5 pF). The table was not made again.
 
 Limits
 ------
