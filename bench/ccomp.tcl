@@ -151,12 +151,9 @@ proc ccomp::measure {model vcc folder header netlist vdd} {
     return [expr {$sum / [dict size $by_state]}]
 }
 
-# Written C_comp of a model's column; a missing or NA value fails
+# Written C_comp of a model at a corner; a missing corners line, or a missing or NA value, fails
 proc ccomp::written {model corner} {
-    if {![dict exists $model c_comp $corner]} {
-        error "[dict get $model cell]: C_comp is missing or NA in column $corner"
-    }
-    return [dict get $model c_comp $corner]
+    bench::by_value $model c_comp C_comp $corner
 }
 
 proc ccomp::main {} {

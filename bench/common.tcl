@@ -62,6 +62,21 @@ proc bench::setup {} {
     return [list $corner $models]
 }
 
+# Value of a by-value parameter (C_comp, Vinl, Vinh) at a corner. IBIS puts
+# the smallest under min and the largest under max, so only the corners line
+# below it tells which corner stands in which column; a file without it is
+# refused, except for Vinl and Vinh at typ, which [Model] gives by themselves.
+proc bench::by_value {model key name corner} {
+    set cell [dict get $model cell]
+    if {![dict exists $model ${key}_corners] && !($corner eq "typ" && $key in {vinl vinh})} {
+        error "$cell: $name has no corners line, so its columns cannot be told apart"
+    }
+    if {![dict exists $model $key $corner]} {
+        error "$cell: $name is missing or NA at corner $corner"
+    }
+    return [dict get $model $key $corner]
+}
+
 # Pad supply of a model's column; NA is a missing model, not a pass
 proc bench::vcc {model corner} {
     if {![dict exists $model corners $corner vio]} {
@@ -228,7 +243,7 @@ proc bench::settled_runs {stops deck folder where} {
             if {$round >= $thrupad::playback_rounds} {
                 thrupad::playback_run $path "$where $key, transistor pad after $round windows"
             }
-            dict set again $key [format %.6g [expr {2.0 * $stop}]]
+            dict set again $key [format %.9g [expr {2.0 * $stop}]]
         }
         set stops $again
     }

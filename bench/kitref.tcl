@@ -148,6 +148,7 @@ proc kitref::deck {model ramps header netlist vdd vcc runs} {
 # {buffer {{pct where} ...} transistor {{pct where} ...}}
 proc kitref::cell_errors {model corner library folder} {
     variable tables
+    variable print_step
     set cell [dict get $model cell]
     set vdd $::env(SIGNOFF_VDD)
     set vcc [bench::vcc $model $corner]
@@ -166,7 +167,7 @@ proc kitref::cell_errors {model corner library folder} {
             set trace [bench::buffer_run $model $corner $edge $settings \
                 [file join $folder $cell buffer_[incr index]] $supplies $ports]
             dict set buffers [list $edge $load] $trace
-            dict set stops [list $edge $load] [format %.6g [expr {$thrupad::playback_stretch * [lindex $trace 3]}]]
+            dict set stops [list $edge $load] [thrupad::whole_steps [expr {$thrupad::playback_stretch * [lindex $trace 3]}] $print_step]
         }
     }
     set ramps [dict create rising [ramp_time $transition rising $thresholds] falling [ramp_time $transition falling $thresholds]]

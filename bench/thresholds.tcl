@@ -35,10 +35,7 @@ proc thresholds::written {model corner} {
     set cell [dict get $model cell]
     set values {}
     foreach key {vinl vinh} name {Vinl Vinh} {
-        if {![dict exists $model $key $corner]} {
-            error "$cell: $name is missing or NA in column $corner"
-        }
-        set value [dict get $model $key $corner]
+        set value [bench::by_value $model $key $name $corner]
         if {![string is double -strict $value]} {
             error "$cell: $name '$value' in column $corner is not a number"
         }

@@ -225,6 +225,7 @@ proc transient::ramp {model corner} {
 proc transient::runs {model corner vcc} {
     variable stretch
     variable longest_table
+    variable print_step
     set cell [dict get $model cell]
     set runs {}
     foreach edge {rising falling} {
@@ -236,7 +237,7 @@ proc transient::runs {model corner vcc} {
             if {$resistance <= 0} {
                 error "$where: R_fixture is not positive"
             }
-            set stop [format %.6g [expr {$stretch * [lindex $times end]}]]
+            set stop [thrupad::whole_steps [expr {$stretch * [lindex $times end]}] $print_step]
             if {$stop <= 0} {
                 error "$where: the table ends at [lindex $times end] s"
             }
@@ -411,6 +412,7 @@ proc transient::playback_figure {buffer transistor vdd where} {
 # for 1.5 times the time the buffer took to settle, and must settle in it too.
 proc transient::playback_figures {model corner vcc simulated folder} {
     variable unseen_loads
+    variable print_step
     set cell [dict get $model cell]
     set vdd $::env(SIGNOFF_VDD)
     set supplies [dict create temp [dict get $model corners $corner temp] vdd $vdd vio $vcc]
@@ -439,7 +441,7 @@ proc transient::playback_figures {model corner vcc simulated folder} {
             set run [bench::buffer_run $model $corner $edge $settings [file join $folder $cell buffer_[incr index]] \
                 $supplies $ports]
             dict set buffers $edge $run
-            dict set stops $edge [format %.6g [expr {$thrupad::playback_stretch * [lindex $run 3]}]]
+            dict set stops $edge [thrupad::whole_steps [expr {$thrupad::playback_stretch * [lindex $run 3]}] $print_step]
         }
         set transistors [bench::settled_runs $stops [list transient::load_deck $model $settings \
             $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $vdd $vcc] [file join $folder $cell load_[incr index]] \

@@ -37,6 +37,19 @@ if {$out eq ""} {
     set out [file join $root build ibis [dict get $settings file]]
 }
 
+# leave out every cell whose model misses a row at some corner
+if {[catch {thrupad::left_out_cells [file join $root signoff pending]} left]} {
+    puts stderr "ibis: $left"
+    exit 1
+}
+foreach pair $left {
+    lassign $pair cell key
+    if {$cell in $cells} {
+        puts "ibis: $cell is left out of the written file (signoff/pending $key)"
+        set cells [lsearch -all -inline -exact -not $cells $cell]
+    }
+}
+
 # extract the cells at every landed corner and write them
 set thrupad::build_root [file join $root build]
 if {[catch {

@@ -12,7 +12,7 @@ namespace eval thrupad {
     }
 
     # corners whose column has landed
-    variable landed_corners {typ}
+    variable landed_corners {typ min max}
 
     variable pad_table {
         sg13g2_IOPadOut4mA    {type Output  ports {vss vdd iovss iovdd c2p pad}}

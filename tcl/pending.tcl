@@ -78,3 +78,15 @@ proc thrupad::stale_fault_rows {pending configuration} {
     }
     return $found
 }
+
+# Cells that a model: row leaves out of the written file, as {cell key}
+proc thrupad::left_out_cells {path} {
+    set cells {}
+    foreach row [pending_rows $path] {
+        if {[regexp {^model:([^/]+)/\S+$} [lindex $row 0] -> cell]} {
+            lappend cells [list $cell [lindex $row 0]]
+        }
+    }
+    return $cells
+}
+

@@ -137,6 +137,11 @@ proc thrupad::switching {model corner edge} {
     }
     set vcc [pad_supply_strict $model $corner]
     set c_comp [model_column $model c_comp $corner]
+
+    # C_comp stands by value, so away from typ its corners line must say whose it is
+    if {$corner ne "typ" && ![dict exists $model c_comp_corners]} {
+        error "$cell: C_comp has no corners line, so its column $corner cannot be told apart"
+    }
     model_column $model pulldown $corner
     model_column $model pullup $corner
     set pair [edge_pair $model $corner $edge $vcc]
@@ -209,6 +214,12 @@ proc thrupad::switching {model corner edge} {
         }
     }
     return [list $grid $ku $kd $worst]
+}
+
+# A stop time rounded up to a whole print step: ngspice 45 stopped with
+# "Timestep too small" at the last point of a run that ended between steps
+proc thrupad::whole_steps {time step} {
+    format %.9g [expr {ceil($time / $step - 1e-6) * $step}]
 }
 
 # Pad supply of a corner's column; NA is a missing model
@@ -537,6 +548,7 @@ proc thrupad::playback {path args} {
     # behavioural buffer first, in a window long enough to settle
     variable buffer_window
     variable playback_stretch
+    variable playback_print
     set sessions {}
     foreach edge {rising falling} {
         set deck [playback_deck $model $corner $edge $load $buffer_window $ports $values]
@@ -552,7 +564,7 @@ proc thrupad::playback {path args} {
     # has not settled, so that a wrong model cannot cut the reference short
     set stops {}
     foreach edge {rising falling} {
-        dict set stops $edge [expr {$playback_stretch * [lindex [dict get $buffer $edge] 3]}]
+        dict set stops $edge [whole_steps [expr {$playback_stretch * [lindex [dict get $buffer $edge] 3]}] $playback_print]
     }
     set transistor [transistor_runs $kit $model $corner $load $ports $values $stops [dict get $settings jobs]]
     set result [dict create cell $cell corner $corner load $text]
@@ -582,6 +594,7 @@ proc thrupad::playback {path args} {
 # playback_rounds times in all.
 proc thrupad::transistor_runs {kit model corner load ports values stops jobs} {
     variable playback_rounds
+    variable playback_print
     set cell [dict get $model cell]
     set text [load_text $load]
     set traces {}
@@ -605,7 +618,7 @@ proc thrupad::transistor_runs {kit model corner load ports values stops jobs} {
             if {$round >= $playback_rounds} {
                 playback_run $path "$cell $edge into $text, transistor pad after $round windows"
             }
-            dict set again $edge [expr {2.0 * [dict get $stops $edge]}]
+            dict set again $edge [whole_steps [expr {2.0 * [dict get $stops $edge]}] $playback_print]
         }
         set stops $again
     }

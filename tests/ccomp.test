@@ -52,9 +52,17 @@ test worst-both-orders {the larger error is picked in either order} -body {
     list [bench::worst {{0.4 a} {2.5 b}}] [bench::worst {{2.5 b} {0.4 a}}]
 } -result {{2.5 b} {2.5 b}}
 
-test written-missing {a model without C_comp in the column fails} -body {
+test written-missing {a model whose C_comp has no corners line fails, since its columns cannot be told apart} -body {
     ccomp::written {cell hand c_comp {typ 1e-12}} min
-} -returnCodes error -result {hand: C_comp is missing or NA in column min}
+} -returnCodes error -result {hand: C_comp has no corners line, so its columns cannot be told apart}
+
+test written-na {a model whose corners line leaves its corner NA fails} -body {
+    ccomp::written {cell hand c_comp {typ 1e-12} c_comp_corners {typ typ min NA max NA}} min
+} -returnCodes error -result {hand: C_comp is missing or NA at corner min}
+
+test written-by-corner {the value of the corner is found through its corners line} -body {
+    ccomp::written {cell hand c_comp {typ 1e-12 min 3e-12 max 2e-12} c_comp_corners {typ typ min max max min}} min
+} -result 3e-12
 
 # hand-made step response: 50 mV step at 1 ns, 1 pF charged as a 0.1 ns
 # triangle pulse, and 10 mS of DC slope (0.5 mA more after the step)

@@ -644,18 +644,18 @@ proc pullup_load_line {points vcc resistance} {
 
 # The written Out16mA [Pullup] has no clamps beside it, since an Output pad's clamp
 # currents are in its driver tables. The 50 ohm line I = (3.3 - x) / 50 crosses it
-# between the rows x = 2.48 V, 15.4898 mA and x = 2.99 V, 15.8434 mA, of slope
-# 0.3536 mA / 0.51 V = 0.69333 mA/V:
-#   15.4898 mA + 0.69333 mA/V (x - 2.48 V) = (3.3 V - x) / 50 ohm
-#   x (20 + 0.69333) mA/V = 66 mA - 15.4898 mA + 1.71946 mA = 52.2297 mA
-#   x = 2.5240 V, so the pad settles at 3.3 - 2.5240 = 0.776 V.
+# between the rows x = 2.32 V, 15.3293 mA and x = 2.8 V, 15.7337 mA, of slope
+# 0.4044 mA / 0.48 V = 0.84250 mA/V (rows placed for typ, min and max together):
+#   15.3293 mA + 0.84250 mA/V (x - 2.32 V) = (3.3 V - x) / 50 ohm
+#   x (20 + 0.84250) mA/V = 66 mA - 15.3293 mA + 1.95460 mA = 52.6253 mA
+#   x = 2.5249 V, so the pad settles at 3.3 - 2.5249 = 0.775 V.
 test handcheck-out16-high {the buffer's settled high into 50 ohm to ground meets the load line of the written [Pullup] within 1 % of the swing} -body {
     set model [dict get [thrupad::read_ibs [shared_file]] models sg13g2_IOPadOut16mA]
     set crossing [pullup_load_line [dict get $model pullup typ] 3.3 50.0]
     set buffer [dict get [shared_playback sg13g2_IOPadOut16mA {Vf 0 Rf 50}] rising buffer]
     set swing [expr {[dict get $buffer end] - [dict get $buffer start]}]
     list [format %.3f $crossing] [expr {abs([dict get $buffer end] - $crossing) < 0.01 * $swing}]
-} -result {0.776 1}
+} -result {0.775 1}
 
 # mid-rail terminations, listed as misses
 

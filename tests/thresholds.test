@@ -117,11 +117,18 @@ test written-typ {Vinl and Vinh of the typ column} -body {
 
 test written-missing {a model without Vinl fails} -body {
     thresholds::written [dict remove [in_model] vinl] typ
-} -returnCodes error -result {sg13g2_IOPadIn: Vinl is missing or NA in column typ}
+} -returnCodes error -result {sg13g2_IOPadIn: Vinl is missing or NA at corner typ}
 
-test written-other-column {a model without Vinl and Vinh in the corner's column fails} -body {
+test written-other-column {a model whose Vinl has no corners line fails away from typ} -body {
     thresholds::written [in_model] min
-} -returnCodes error -result {sg13g2_IOPadIn: Vinl is missing or NA in column min}
+} -returnCodes error -result {sg13g2_IOPadIn: Vinl has no corners line, so its columns cannot be told apart}
+
+test written-na-corner {a model whose corners line leaves its corner NA fails} -body {
+    set model [in_model]
+    dict set model vinl_corners {typ typ min NA max NA}
+    dict set model vinh_corners {typ typ min NA max NA}
+    thresholds::written $model min
+} -returnCodes error -result {sg13g2_IOPadIn: Vinl is missing or NA at corner min}
 
 test written-garbled {a Vinh that is not a number fails} -body {
     thresholds::written [in_model vinh {typ 0.59x}] typ
