@@ -419,3 +419,28 @@ One fresh reviewer then read the split and its neighbours, ran the transient and
      - The rows of the pads that pass the full run and the row of the full run are removed.
      - ``signoff/pending``.
 
+Min and max under sign-off
+--------------------------
+
+Running every bench at the min and max corners showed two more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 55
+     - The kitref transistor run of Out16mA into 7 pF, falling, stopped with "Timestep too small" at its own stop time of 6.7875 ns, which fell between the 1 ps print steps. The stop times come from the buffer's settling time, so any change of the tables could move one onto such a point.
+     - medium
+     - Every stop time derived from a settling time is rounded up to a whole print step, in playback and in the transient, playback and kitref benches.
+     - The ``signoff run`` of ``.ci/run`` at three corners; ``thrupad::whole_steps``.
+   * - 56
+     - At min, sg13g2_IOPadInOut30mA plays back into 5 pF (falling) 10.40 % off in 20 % to 80 % time, over the 10 % of row playback_unseen (7.29 % at typ, 8.92 % at max). A column left NA at min would fail every bench at that corner.
+     - high
+     - The model is left out of the written file at every corner and stands in ``signoff/pending`` as ``model:sg13g2_IOPadInOut30mA/min`` with its figure; ``scripts/ibis.tcl`` leaves out each cell that such a row names. The CI file then holds no I/O model, which the row says.
+     - ``signoff/pending``; ``tests/pending.test``.
+

@@ -83,9 +83,14 @@ proc thrupad::stale_fault_rows {pending configuration} {
 proc thrupad::left_out_cells {path} {
     set cells {}
     foreach row [pending_rows $path] {
-        if {[regexp {^model:([^/]+)/\S+$} [lindex $row 0] -> cell]} {
-            lappend cells [list $cell [lindex $row 0]]
+        set key [lindex $row 0]
+        if {![string match model:* $key]} {
+            continue
         }
+        if {![regexp {^model:([^/]+)/(typ|min|max)$} $key -> cell]} {
+            error "$path:[lindex $row 2]: key '$key' is not model:CELL/CORNER with a corner of typ, min or max"
+        }
+        lappend cells [list $cell $key]
     }
     return $cells
 }

@@ -7,9 +7,9 @@ set kit_diodes [thrupad::read_file [file join [dict get $kit models] diodes.lib]
 
 # Session of a cell with the darea transit time of the overlay replaced, or
 # with the diode section left out so that the kit's own darea holds
-proc study_session {cell tables transit} {
+proc study_session {cell tables transit {corner typ}} {
     set kit [test_kit]
-    set session [thrupad::pad_session $kit $cell typ $tables]
+    set session [thrupad::pad_session $kit $cell $corner $tables]
     set deck [dict get $session deck]
     set overlay [dict get $session overlay]
     if {$transit eq "kit"} {
@@ -20,7 +20,7 @@ proc study_session {cell tables transit} {
             error "study_session: no darea line with tt=0 in the overlay"
         }
     }
-    dict set session label "$cell [join $tables +] darea tt $transit"
+    dict set session label "$cell $corner [join $tables +] darea tt $transit"
     dict set session deck $deck
     dict set session overlay $overlay
     dict set session key [thrupad::cache_key $kit $deck $overlay]
@@ -173,6 +173,62 @@ test overlay-ccomp-typ {at typ the overlay lowers C_comp by less than 0.5 %, the
     }
     set result
 } -result {sg13g2_IOPadOut16mA 1 sg13g2_IOPadTriOut4mA 1 sg13g2_IOPadIn 1}
+
+# the study at min and max
+
+# At 125 C the kit's darea with transit times of 1 ns and 10 ns stops the transients with
+# "Timestep too small", so the study takes transit times up to 0.3 ns there.
+set corner_transits {0 1e-12 3e-10}
+
+test overlay-study-corners {at min and max, transit times of 0, 1 ps and 0.3 ns give the same crossing times within 0.1 %} -body {
+    set sessions {}
+    foreach corner {min max} {
+        foreach cell $study_cells {
+            foreach transit $corner_transits {
+                lappend sessions [study_session $cell vt $transit $corner]
+            }
+        }
+    }
+    set folders [thrupad::run_sessions $sessions $study_jobs]
+    set result {}
+    set index 0
+    foreach corner {min max} {
+        foreach cell $study_cells {
+            set reference [crossing_times [lindex $folders $index]]
+            set worst 0.0
+            foreach transit [lrange $corner_transits 1 end] {
+                incr index
+                foreach a $reference b [crossing_times [lindex $folders $index]] {
+                    set worst [expr {max($worst, abs($b - $a) / $a)}]
+                }
+            }
+            incr index
+            puts "overlay study: $cell at $corner worst crossing-time change [format %.2e [expr {100 * $worst}]] %"
+            lappend result [expr {$worst <= 1e-3}]
+        }
+    }
+    set result
+} -result {1 1 1 1 1 1}
+
+test overlay-ccomp-min {at min the overlay lowers C_comp by less than 1.5 %, where 1.07 % was seen on IOPadIn} -body {
+    set cells {sg13g2_IOPadOut16mA sg13g2_IOPadTriOut4mA sg13g2_IOPadIn}
+    set sessions {}
+    foreach cell $cells {
+        lappend sessions [study_session $cell ccomp 0 min] [study_session $cell ccomp kit min]
+    }
+    set folders [thrupad::run_sessions $sessions $study_jobs]
+    set result {}
+    foreach cell $cells {with_folder without_folder} $folders {
+        set states [thrupad::ccomp_states [thrupad::pad $kit $cell]]
+        set with [thrupad::ccomp_value $with_folder $states]
+        set without [thrupad::ccomp_value $without_folder $states]
+        set change [expr {100.0 * ($without - $with) / $without}]
+        puts "overlay: $cell at min C_comp [format %.2f [expr {1e15 * $with}]] fF with the overlay,\
+            [format %.2f [expr {1e15 * $without}]] fF with the kit's darea, [format %.3f $change] % lower"
+        lappend result [expr {$change > 0 && $change < 1.5}]
+    }
+    set result
+} -result {1 1 1}
 
 test overlay-kit-darea-stuck {with the kit's own darea the 4 mA pad's transient ends as stuck by its step limit} -setup {
     set window $thrupad::vt_window

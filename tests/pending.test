@@ -63,4 +63,22 @@ test pending-fault-missing {a missing configuration fails} -body {
     thrupad::fault_names [file join [scratch config_none] thrupad.toml]
 } -returnCodes error -match glob -result {signoff configuration */thrupad.toml does not exist}
 
+# models left out of the written file
+
+test left-out-cells {each model: row leaves its cell out, and other keys leave none} -body {
+    thrupad::left_out_cells [pending_file left "model:cell_a/min  10.4 % at min\ntodo:x  not built\nmodel:cell_b/max  9 %\nthrupad:spec:y  z\n"]
+} -result {{cell_a model:cell_a/min} {cell_b model:cell_b/max}}
+
+test left-out-none {a list without model: rows leaves no cell out} -body {
+    thrupad::left_out_cells [pending_file none "todo:x  not built\n"]
+} -result {}
+
+test left-out-no-corner {a model: row without its corner fails with its line} -body {
+    thrupad::left_out_cells [pending_file nocorner "model:cell_a  reason\n"]
+} -returnCodes error -match glob -result {*/pending:1: key 'model:cell_a' is not model:CELL/CORNER with a corner of typ, min or max}
+
+test left-out-no-reason {a model: row without a reason fails} -body {
+    thrupad::left_out_cells [pending_file noreason "model:cell_a/min\n"]
+} -returnCodes error -match glob -result {*/pending:1: a row needs a key and a reason: model:cell_a/min}
+
 cleanupTests

@@ -2,7 +2,7 @@
 
 thru-pad is a Tcl 8.6 package that extracts IBIS buffer models from the transistor netlists of the IHP sg13g2_io pads with ngspice 45. It runs the IBIS cookbook DC sweeps, AC runs and transients on each pad at each corner, one ngspice session per cell and corner, turns them into [Pulldown], [Pullup], [GND Clamp], [POWER Clamp], C_comp, [Ramp] and waveform tables, and writes them as an IBIS 5.0 file that its own reader reads back. Every number in a written model comes from the project's own ngspice runs of the kit netlist. Results are cached under `build/cache/` by a hash of the deck, the netlist, the kit's model files and the ngspice version.
 
-All ten signal pads of sg13g2_io are extracted at the typ corner: the I-V tables, C_comp, [Ramp] and the [Rising Waveform] and [Falling Waveform] tables of the Output, 3-state and I/O pads, and Vinl and Vinh of the I/O and Input pads. CI writes and signs off a sample of four (sg13g2_IOPadOut16mA, Output; sg13g2_IOPadTriOut4mA, 3-state; sg13g2_IOPadInOut30mA, I/O; sg13g2_IOPadIn, Input), and `make signoff-full` runs the same sign-off on all ten. `thrupad::playback` turns a written model into an ngspice behavioural buffer and compares it with the transistor pad in the same load. The `kitref` bench compares both with the kit's own pad timing tables. The min and max corners and the surrogate (`thrupad::train`, `thrupad::predict`) are not built yet. `signoff/pending` lists each of them with its reason.
+All ten signal pads of sg13g2_io are extracted at the typ, min and max corners: the I-V tables, C_comp, [Ramp] and the [Rising Waveform] and [Falling Waveform] tables of the Output, 3-state and I/O pads, and Vinl and Vinh of the I/O and Input pads. CI writes and signs off, at all three corners, a sample of four (sg13g2_IOPadOut16mA, Output; sg13g2_IOPadTriOut4mA, 3-state; sg13g2_IOPadInOut30mA, I/O; sg13g2_IOPadIn, Input), and `make signoff-full` runs the same sign-off on all ten. `thrupad::playback` turns a written model into an ngspice behavioural buffer and compares it with the transistor pad in the same load. The `kitref` bench compares both with the kit's own pad timing tables. The min and max corners and the surrogate (`thrupad::train`, `thrupad::predict`) are not built yet. `signoff/pending` lists each of them with its reason.
 
 ## Quick start
 
@@ -55,7 +55,7 @@ The pad is swept by a voltage source from -4.2 V to 7.2 V in 10 mV steps at ever
 | [GND Clamp] | pad voltage, -3.6 V to 3.6 V | off current (c2p_en low), held at its value at Vcc above Vcc |
 | [POWER Clamp] | Vcc minus pad voltage, -3.6 V to 0 | off current above Vcc, less its value at Vcc |
 
-The axes reach the max corner's 3.6 V. A corner's tables are judged by the `iv` bench over that corner's own -Vcc to 2 Vcc, where every table of the sum lies inside its written range. `write_ibs -corners {typ min max}` writes all three columns on shared rows: the waveform tables of the three corners share one time axis that ends at the latest corner's table end, each column holding its own corner's transient. C_comp, Vinl and Vinh are written by value (smallest under min, largest under max), each followed by a comment line such as `| corners: typ max min` that names the corner of each column; `read_ibs` reads the values back by corner and refuses a min column above the max column. At three corners Vinl and Vinh stand in [Model Spec], which eda-ibis-parser does not read (a listed miss). On the CI sample at three corners the I-V tables need 9 to 81 rows and the waveform tables 135 to 235. Landed corners stay typ, so CI writes the typ column alone.
+The axes reach the max corner's 3.6 V. A corner's tables are judged by the `iv` bench over that corner's own -Vcc to 2 Vcc, where every table of the sum lies inside its written range. `write_ibs -corners {typ min max}` writes all three columns on shared rows: the waveform tables of the three corners share one time axis that ends at the latest corner's table end, each column holding its own corner's transient. C_comp, Vinl and Vinh are written by value (smallest under min, largest under max), each followed by a comment line such as `| corners: typ max min` that names the corner of each column; `read_ibs` reads the values back by corner and refuses a min column above the max column. At three corners Vinl and Vinh stand in [Model Spec], which eda-ibis-parser does not read (a listed miss). On the CI sample at three corners the I-V tables need 9 to 81 rows and the waveform tables 135 to 235. 
 
 An Output pad cannot be put in three-state, so its driving tables keep the clamp currents and it has no clamp tables. Columns are always typ, min, max, and a corner that was not extracted is written as NA. [Voltage Range] and [Temperature Range] carry the corner's pad supply and temperature.
 
@@ -65,7 +65,7 @@ An Output pad cannot be put in three-state, so its driving tables keep the clamp
 | min | mos_ss, dio_ss, res_wcs | 3.0 V | 1.08 V | 125 C |
 | max | mos_ff, dio_ff, res_bcs | 3.6 V | 1.32 V | -40 C |
 
-Only the typ column has landed.
+All three columns have landed: `write_ibs` and CI write typ, min and max, and signoff runs every bench at each corner (its `[[corner]]` entries for min and max stand in `signoff/thrupad.toml` until the lock takes them). Each bench reads the value of its own corner, and C_comp, Vinl and Vinh through their corners line; a file without that line is refused, except for Vinl and Vinh at typ, which [Model] gives alone. A model that misses a row at any corner is left out of the written file at every corner, since a bench fails on an NA column: `scripts/ibis.tcl` leaves out each cell that a `model:CELL/CORNER` row of `signoff/pending` names. sg13g2_IOPadInOut30mA stands there now, with playback_unseen at 10.40 % at min (falling into 5 pF), so the CI file holds three cells.
 
 Each driving pad is also run into a 50 ohm fixture to 0 V and to Vcc, with c2p switching at t = 0 with a 50 ps edge. The waveform tables start at that instant, so they hold the pad's delay, and end at 1.2 times the time after which the pad stays within 0.1 % of its final voltage. [Ramp] gives the 20 % to 80 % dV/dt of the rising edge into the load to ground and of the falling edge into the load to Vcc, with R_load = 50 ohm. `doc/waveforms.rst` describes the runs, the step limit that turns a crawling run into an error, and the measured figures.
 
