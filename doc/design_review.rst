@@ -412,7 +412,7 @@ One fresh reviewer then read the split and its neighbours, ran the transient and
      - ``scripts/signoff_report.tcl`` wrote ``-``, which its header defines as a row that does not apply, for every cell of a bench that stopped, and ``make signoff-full`` did not call it.
      - low
      - A column whose bench printed no closing figure reads ``failed``, and ``make signoff-full`` writes the report after the run, whatever its verdict.
-     - ``reports/signoff_full_typ.txt``.
+     - ``reports/signoff_full.txt``.
    * - 54
      - ``signoff/pending`` still said that ``make signoff-full`` was not written and that sg13g2_IOPadInOut30mA and sg13g2_IOPadIn were not in the written model.
      - low

@@ -403,23 +403,7 @@ proc thrupad::read_model_parameter {reader_name fields where} {
     note_once reader $given $where
 
     if {$name eq "c_comp"} {
-        if {[llength $fields] != 4} {
-            error "$where: C_comp has [expr {[llength $fields] - 1}] columns, expected 3"
-        }
-        foreach corner $ibis_columns field [lrange $fields 1 end] {
-            set value [ibis_value $field F $where]
-            if {$value eq "NA"} {
-                if {$corner eq "typ"} {
-                    error "$where: C_comp is NA in column typ"
-                }
-                continue
-            }
-            if {$value <= 0} {
-                error "$where: C_comp $field in column $corner is not positive"
-            }
-            dict set reader model c_comp $corner $value
-        }
-        check_value_order [dict get $reader model c_comp] C_comp $where
+        dict set reader model c_comp [by_value_row $fields C_comp F $where 1]
         dict set reader by_value [list c_comp [dict get $reader line]]
         return
     }
@@ -437,6 +421,30 @@ proc thrupad::read_model_parameter {reader_name fields where} {
     }
     set value [lindex $allowed $index]
     dict set reader model $name $value
+}
+
+# Columns of a by-value row (C_comp, Vinl, Vinh), typ required, min not above max
+proc thrupad::by_value_row {fields name unit where {positive 0}} {
+    variable ibis_columns
+    if {[llength $fields] != 4} {
+        error "$where: $name has [expr {[llength $fields] - 1}] columns, expected 3"
+    }
+    set columns {}
+    foreach corner $ibis_columns field [lrange $fields 1 end] {
+        set value [ibis_value $field $unit $where]
+        if {$value eq "NA"} {
+            if {$corner eq "typ"} {
+                error "$where: $name is NA in column typ"
+            }
+            continue
+        }
+        if {$positive && $value <= 0} {
+            error "$where: $name $field in column $corner is not positive"
+        }
+        dict set columns $corner $value
+    }
+    check_value_order $columns $name $where
+    return $columns
 }
 
 # IBIS orders C_comp, Vinl and Vinh by value: min may not lie above max
@@ -457,23 +465,8 @@ proc thrupad::read_model_spec_row {reader_name fields where} {
     if {$key ni {vinl vinh}} {
         error "$where: \[Model Spec\] subparameter $name is not one that this reader knows (Vinl, Vinh)"
     }
-    if {[llength $fields] != 4} {
-        error "$where: $name has [expr {[llength $fields] - 1}] columns, expected 3"
-    }
     note_once reader "\[Model Spec\] $name" $where
-    set columns {}
-    foreach corner $ibis_columns field [lrange $fields 1 end] {
-        set value [ibis_value $field V $where]
-        if {$value eq "NA"} {
-            if {$corner eq "typ"} {
-                error "$where: $name is NA in column typ"
-            }
-            continue
-        }
-        dict set columns $corner $value
-    }
-    check_value_order $columns $name $where
-    dict set reader model ${key}_spec $columns
+    dict set reader model ${key}_spec [by_value_row $fields $name V $where]
     dict set reader by_value [list ${key}_spec [dict get $reader line]]
 }
 

@@ -126,7 +126,7 @@ The `thresholds` bench (`bench/thresholds.tcl`) checks Vinl and Vinh of every In
 
 Seven planted faults are `[[fault]]` entries in `signoff/thrupad.toml`, each a patch in `tests/faults/` that signoff applies to a copy of the project. Four must turn row tables_iv from passing to failing: the writer exchanging [Pullup] and [Pulldown], the writer writing milliamperes under an ampere header, the extraction driving `c2p_en` inverted on the 3-state pad, and one finger of the 4 mA pad's NMOS clamp at twice its length in a netlist copy. With the first two, the waveform end points of a complete file no longer fit its I-V tables, so `write_ibs` refuses the file, and these two faults are built with `-tables iv` for the row (the enable fault too, because its transients would never switch). Two more entries plant the same two writer faults and expect `write_ibs` to refuse the complete file. The writer starting each waveform table where the pad starts to move, which drops the pad's delay and keeps the end voltages, must fail row tables_vt, and the writer exchanging dV/dt_r and dV/dt_f must fail row ramp. The writer putting each edge's waveform tables under the other edge's keyword starts every table at the wrong rail, so that fault is refused by `write_ibs` and is entered as such.
 
-`make signoff-full` writes all ten pads into `build/ibis/thrupad-full.ibs` and runs the same configuration with `-D sample=full`, the faults' builds included, then writes the figure of every row per cell into `reports/signoff_full_typ.txt`. Its last run gave SIGNOFF PASS on all ten pads, with every row and all nine faults, in 4 min 40 s on this 8-core machine, and it took the worst figures from sg13g2_IOPadTriOut30mA (playback_unseen 9.02 %) and sg13g2_IOPadTriOut16mA (kit_reference median 9.31 %).
+`make signoff-full` writes all ten pads into `build/ibis/thrupad-full.ibs` and runs the same configuration with `-D sample=full`, the faults' builds included, then writes the figure of every row per cell and corner into `reports/signoff_full.txt`. Its run at typ, min and max found sg13g2_IOPadTriOut30mA at 10.46 % in playback_unseen at min, so that pad, like sg13g2_IOPadInOut30mA, stands in `signoff/pending` and is left out of the written file; the report names the run that made it.
 
 The last line of a `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list.
 
