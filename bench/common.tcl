@@ -79,10 +79,7 @@ proc bench::by_value {model key name corner} {
 
 # Pad supply of a model's column; NA is a missing model, not a pass
 proc bench::vcc {model corner} {
-    if {![dict exists $model corners $corner vio]} {
-        error "[dict get $model cell]: \[Voltage Range\] is NA in column $corner"
-    }
-    return [dict get $model corners $corner vio]
+    thrupad::pad_supply_strict $model $corner
 }
 
 proc bench::subckt_ports {netlist cell} {
@@ -189,6 +186,25 @@ proc bench::run {folder name text} {
     if {$problem ne ""} {
         error "[file join $folder $name.sp]: $problem, log $log"
     }
+}
+
+# Control lines that open a transient deck, with c2p_en held on where the pad has it
+proc bench::transient_control {model vdd} {
+    set lines [list ".control" "set num_threads=1" "set norefvalue" "set wr_singlescale" "set wr_vecnames"]
+    if {[dict get $model model_type] ne "Output"} {
+        lappend lines {*}[state_lines {c2p_en 1} $vdd]
+    }
+    return $lines
+}
+
+# Lines of one transient: c2p from one edge's start level to its end level
+# over ramp seconds from t = 0, the run to stop, and its output file
+proc bench::edge_run {edge vdd ramp print maximum stop saves file} {
+    lassign [dict get {rising {0 1} falling {1 0}} $edge] from to
+    return [list \
+        "alter @VC2P\[pwl\] = \[ 0 [format %.6g [expr {$from * $vdd}]] [format %.6g $ramp]\
+            [format %.6g [expr {$to * $vdd}]] \]" \
+        {*}[tran_lines $print $stop $maximum $saves] "wrdata $file $saves" "destroy all"]
 }
 
 # Step limit of a transient: four times its stop time over its maximum step

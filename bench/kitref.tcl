@@ -121,23 +121,15 @@ proc kitref::deck {model ramps header netlist vdd vcc runs} {
     variable maximum_step
     set cell [dict get $model cell]
     lassign [bench::prologue "thru-pad kit reference bench: $cell" $cell $header $netlist $vdd $vcc] lines instance
-    lappend lines "CLOAD pad 0 1p" $instance ".control" "set num_threads=1" \
-        "set norefvalue" "set wr_singlescale" "set wr_vecnames"
-    if {[dict get $model model_type] ne "Output"} {
-        lappend lines {*}[bench::state_lines {c2p_en 1} $vdd]
-    }
+    lappend lines "CLOAD pad 0 1p" $instance {*}[bench::transient_control $model $vdd]
     set files {}
     set index 0
     dict for {point stop} $runs {
         lassign $point edge load
-        lassign [dict get {rising {0 1} falling {1 0}} $edge] from to
         set file [format %s_%d.txt $edge [incr index]]
         lappend lines "* $edge edge into [format %g [expr {1e12 * $load}]] pF" \
             "alter CLOAD = [format %.6g $load]" \
-            "alter @VC2P\[pwl\] = \[ 0 [format %.6g [expr {$from * $vdd}]]\
-                [format %.6g [dict get $ramps $edge]] [format %.6g [expr {$to * $vdd}]] \]" \
-            {*}[bench::tran_lines $print_step $stop $maximum_step "v(pad) v(c2p)"] \
-            "wrdata $file v(pad) v(c2p)" "destroy all"
+            {*}[bench::edge_run $edge $vdd [dict get $ramps $edge] $print_step $maximum_step $stop "v(pad) v(c2p)" $file]
         dict set files $point $file
     }
     lappend lines ".endc" ".end"

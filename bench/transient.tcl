@@ -266,27 +266,18 @@ proc transient::deck {model runs header netlist vdd vcc} {
     variable edge_time
     variable print_step
     variable maximum_step
-    variable edge_levels
     set cell [dict get $model cell]
     lassign [bench::prologue "thru-pad transient bench: $cell" $cell $header $netlist $vdd $vcc] lines instance
-    lappend lines "RFIX pad fix 50" "VFIX fix 0 0" $instance ".control" "set num_threads=1" \
-        "set norefvalue" "set wr_singlescale" "set wr_vecnames" "save v(pad) v(c2p) i(vfix)"
-    if {[dict get $model model_type] ne "Output"} {
-        lappend lines {*}[bench::state_lines {c2p_en 1} $vdd]
-    }
+    lappend lines "RFIX pad fix 50" "VFIX fix 0 0" $instance {*}[bench::transient_control $model $vdd]
 
     set files {}
     set index 0
     dict for {key stop} $runs {
         lassign $key edge resistance voltage
-        lassign [dict get $edge_levels $edge] from to
         set file [format %s_%d.txt $edge [incr index]]
         lappend lines "* $edge edge into [fixture_text $resistance $voltage]" \
             "alter RFIX = $resistance" "alter VFIX dc=$voltage" \
-            "alter @VC2P\[pwl\] = \[ 0 [format %.6g [expr {$from * $vdd}]] [format %.6g $edge_time]\
-                [format %.6g [expr {$to * $vdd}]] \]" \
-            {*}[bench::tran_lines $print_step $stop $maximum_step "v(pad) v(c2p) i(vfix)"] \
-            "wrdata $file v(pad) v(c2p) i(vfix)" "destroy all"
+            {*}[bench::edge_run $edge $vdd $edge_time $print_step $maximum_step $stop "v(pad) v(c2p) i(vfix)" $file]
         dict set files $key $file
     }
     lappend lines ".endc" ".end"
@@ -365,23 +356,14 @@ proc transient::load_deck {model settings header netlist vdd vcc stops} {
     variable edge_time
     variable print_step
     variable maximum_step
-    variable edge_levels
     set cell [dict get $model cell]
     set text [thrupad::load_text $settings]
     lassign [bench::prologue "thru-pad transient bench: $cell into $text" $cell $header $netlist $vdd $vcc] lines instance
-    lappend lines [thrupad::load_lines $settings] $instance ".control" "set num_threads=1" \
-        "set norefvalue" "set wr_singlescale" "set wr_vecnames"
-    if {[dict get $model model_type] ne "Output"} {
-        lappend lines {*}[bench::state_lines {c2p_en 1} $vdd]
-    }
+    lappend lines [thrupad::load_lines $settings] $instance {*}[bench::transient_control $model $vdd]
     set files {}
     dict for {edge stop} $stops {
-        lassign [dict get $edge_levels $edge] from to
         lappend lines "* $edge edge" \
-            "alter @VC2P\[pwl\] = \[ 0 [format %.6g [expr {$from * $vdd}]] [format %.6g $edge_time]\
-                [format %.6g [expr {$to * $vdd}]] \]" \
-            {*}[bench::tran_lines $print_step $stop $maximum_step "v(pad) v(c2p)"] \
-            "wrdata $edge.txt v(pad) v(c2p)" "destroy all"
+            {*}[bench::edge_run $edge $vdd $edge_time $print_step $maximum_step $stop "v(pad) v(c2p)" $edge.txt]
         dict set files $edge $edge.txt
     }
     lappend lines ".endc" ".end"

@@ -200,7 +200,7 @@ proc thrupad::thresholds_sweeps {pad vcore vio} {
     set step [format %.12g $vin_step]
     set stop [format %.12g $vio]
     set points [expr {int(round($vio / $vin_step)) + 1}]
-    set lines [lrange [state_lines $pad off $vcore] 0 end]
+    set lines [state_lines $pad off $vcore]
     lappend lines "delete all" "save v(p2c)" \
         "dc VPAD 0 $stop $step" "wrdata vin_up.txt v(p2c)" "destroy all" \
         "dc VPAD $stop 0 -$step" "wrdata vin_down.txt v(p2c)" "destroy all" \
