@@ -503,7 +503,7 @@ proc thrupad::read_corners {reader_name names where} {
 }
 
 # A by-value parameter keyed by corner, through its corners line
-proc thrupad::by_corner {model key label} {
+proc thrupad::by_corner {model key} {
     if {![dict exists $model ${key}_corners]} {
         return $model
     }
@@ -874,12 +874,12 @@ proc thrupad::finish_model {reader_name} {
     set label "[dict get $reader path]:[dict get $reader model_lines $cell]: \[Model\] $cell"
 
     # by-value parameters by corner, and the thresholds of [Model Spec] over those of [Model]
-    set model [by_corner $model c_comp $label]
+    set model [by_corner $model c_comp]
     foreach {key name} {vinl Vinl vinh Vinh} {
         if {![dict exists $model ${key}_spec]} {
             continue
         }
-        set model [by_corner $model ${key}_spec $label]
+        set model [by_corner $model ${key}_spec]
         if {![dict exists $model $key typ]} {
             error "$label has $name in \[Model Spec\] but not under \[Model\]"
         }
@@ -893,7 +893,6 @@ proc thrupad::finish_model {reader_name} {
         }
         set model [dict remove $model ${key}_spec ${key}_spec_corners]
     }
-    dict set reader model $model
 
     if {![dict exists $model model_type]} {
         error "$label has no Model_type"
