@@ -6,6 +6,11 @@ package require thrupad
 
 namespace eval bench {
     variable columns {typ min max}
+
+    # model keys that hold a column per corner
+    variable corner_keys {
+        corners pulldown pullup gnd_clamp power_clamp c_comp vinl vinh ramp rising falling
+    }
     variable nets {vss 0 iovss 0 vdd vdd iovdd iovdd c2p c2p c2p_en c2p_en p2c p2c pad pad}
 
     # The kit netlist leaves its substrate node sub! local to each subcircuit,
@@ -32,14 +37,40 @@ proc bench::worst {pairs} {
     return $best
 }
 
-# Written file of the sample named on the command line (ci if none), or THRUPAD_IBIS
+# Settings of the sample named on the command line (ci if none)
+proc bench::sample {} {
+    set sample [expr {[llength $::argv] ? [lindex $::argv 0] : "ci"}]
+    uplevel #0 [list source [file join $::bench_root scripts samples.tcl]]
+    return [sample_settings $sample]
+}
+
+# Written file of the sample, or THRUPAD_IBIS
 proc bench::ibis_file {} {
     if {[info exists ::env(THRUPAD_IBIS)]} {
         return $::env(THRUPAD_IBIS)
     }
-    set sample [expr {[llength $::argv] ? [lindex $::argv 0] : "ci"}]
-    uplevel #0 [list source [file join $::bench_root scripts samples.tcl]]
-    return [file join build ibis [dict get [sample_settings $sample] file]]
+    return [file join build ibis [dict get [sample] file]]
+}
+
+# Cells that the file must hold: the sample's, or none for a file given by THRUPAD_IBIS
+proc bench::expected_cells {} {
+    if {[info exists ::env(THRUPAD_IBIS)]} {
+        return {}
+    }
+    return [dict get [sample] cells]
+}
+
+# A cell of the sample that the file lacks must have a row in the pending list
+proc bench::check_sample {models expected pending} {
+    set listed {}
+    foreach entry [thrupad::left_out_models $pending] {
+        lappend listed [lindex $entry 0]
+    }
+    foreach cell $expected {
+        if {![dict exists $models $cell] && $cell ni $listed} {
+            error "$cell of the sample is not in the file, and signoff/pending leaves none of its columns out"
+        }
+    }
 }
 
 # Check signoff's variables and read the written models
@@ -59,16 +90,57 @@ proc bench::setup {} {
     if {![dict size $models]} {
         error "$path holds no model"
     }
+    set pending [file join $::bench_root signoff pending]
+    check_sample $models [expected_cells] $pending
+    set models [judged_models $models $corner $pending]
+    if {![dict size $models]} {
+        error "$path holds no model with a column $corner"
+    }
     return [list $corner $models]
+}
+
+# Models to judge at a corner. A column that the pending list leaves out of a
+# cell must be NA in that cell's every table, value and range, and is not
+# judged; a column that is NA without such a row fails, and so does a listed
+# column that holds data.
+proc bench::judged_models {models corner pending} {
+    variable corner_keys
+    set listed {}
+    foreach entry [thrupad::left_out_models $pending] {
+        if {[lindex $entry 1] eq $corner} {
+            lappend listed [lindex $entry 0]
+        }
+    }
+    set judged {}
+    dict for {cell model} $models {
+        set held {}
+        foreach key $corner_keys {
+            if {[dict exists $model $key $corner]} {
+                lappend held $key
+            }
+        }
+        if {$cell ni $listed} {
+            if {![dict exists $model corners $corner vio]} {
+                error "$cell: \[Voltage Range\] is NA in column $corner, which signoff/pending does not leave out"
+            }
+            dict set judged $cell $model
+            continue
+        }
+        if {[llength $held]} {
+            error "$cell: signoff/pending leaves out column $corner, but the file gives it in [join $held {, }]"
+        }
+        puts "$cell: column $corner is left out (signoff/pending model:$cell/$corner), not judged"
+    }
+    return $judged
 }
 
 # Value of a by-value parameter (C_comp, Vinl, Vinh) at a corner. IBIS puts
 # the smallest under min and the largest under max, so only the corners line
 # below it tells which corner stands in which column; a file without it is
-# refused, except for Vinl and Vinh at typ, which [Model] gives by themselves.
+# refused at every corner.
 proc bench::by_value {model key name corner} {
     set cell [dict get $model cell]
-    if {![dict exists $model ${key}_corners] && !($corner eq "typ" && $key in {vinl vinh})} {
+    if {![dict exists $model ${key}_corners]} {
         error "$cell: $name has no corners line, so its columns cannot be told apart"
     }
     if {![dict exists $model $key $corner]} {

@@ -59,7 +59,7 @@ proc iv::model_current {model corner state voltage vcc} {
     return $total
 }
 
-# Written pad voltages of every table in every state, with the midpoints
+# Written pad voltages of every state with the range ends, and the midpoints
 proc iv::test_points {model corner vcc} {
     variable state_tables
     variable model_states
@@ -74,6 +74,9 @@ proc iv::test_points {model corner vcc} {
                 error "[dict get $model cell]: \[$table\] has no $corner column (NA)"
             }
             foreach point [dict get $model $table $corner] {
+                if {![string is double -strict [lindex $point 0]]} {
+                    error "[dict get $model cell]: \[$table\] $corner has a row at '[lindex $point 0]', not a voltage"
+                }
                 set voltage [pad_voltage $table [lindex $point 0] $vcc]
                 if {$voltage >= -$vcc - 1e-9 && $voltage <= 2.0 * $vcc + 1e-9} {
                     lappend voltages $voltage
@@ -84,6 +87,11 @@ proc iv::test_points {model corner vcc} {
         if {[llength $voltages] < 2} {
             error "[dict get $model cell]: state $state has fewer than two written points"
         }
+
+        # Add the corner's own -Vcc and 2 Vcc after the count, so a state still needs two
+        # written rows, and the judged span reaches both ends where no row falls on them.
+        lappend voltages [expr {-$vcc}] [expr {2.0 * $vcc}]
+        set voltages [lsort -real -unique $voltages]
         lappend all {*}$voltages
         foreach a [lrange $voltages 0 end-1] b [lrange $voltages 1 end] {
             lappend all [expr {($a + $b) / 2.0}]

@@ -209,6 +209,7 @@ proc kitref::main {} {
             puts "kitref: $cell is [dict get $model model_type], no c2p to pad arc to judge"
             continue
         }
+        bench::by_value $model c_comp C_comp $corner
         if {$library eq ""} {
             set library [liberty $corner $::env(SIGNOFF_VDD) $::env(SIGNOFF_IOVDD) [dict get $model corners $corner temp]]
         }

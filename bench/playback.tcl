@@ -19,6 +19,9 @@ proc playback::main {} {
             continue
         }
         set vcc [bench::vcc $model $corner]
+
+        # the buffer's C_comp is the corner's by its corners line
+        bench::by_value $model c_comp C_comp $corner
         set runs [transient::runs $model $corner $vcc]
         puts "playback: $cell at $corner, [dict size $runs] fixture runs"
         flush stdout
@@ -29,7 +32,7 @@ proc playback::main {} {
         lappend unseen [list [lindex [dict get $figures unseen] 0] $cell [lindex [dict get $figures unseen] 1]]
     }
     if {![llength $fixtures]} {
-        error "the file holds no driving model to play back"
+        error "the file holds no driving model judged at this corner to play back"
     }
     foreach fixture $fixtures load $unseen {
         set name [string tolower [lindex $fixture 1]]

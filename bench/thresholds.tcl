@@ -62,7 +62,7 @@ proc thresholds::receivers {models} {
         dict set result $cell $model
     }
     if {![dict size $result]} {
-        error "the file holds no Input or I/O model, so no threshold can be judged"
+        error "the file holds no Input or I/O model judged at this corner, so no threshold can be judged"
     }
     return $result
 }

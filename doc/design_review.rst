@@ -205,18 +205,18 @@ One fresh reviewer read the landed transient part (waveform and [Ramp] extractio
    * - 27
      - ``write_ibs`` with typ, min and max fails on every driving pad, because each corner places its I-V points alone on its own -Vcc to 2 Vcc, so the union holds 168 rows in Out16mA's [Pulldown] against the 100 that IBIS allows.
      - medium
-     - Not fixed in this part. The min and max columns must share one set of points, which belongs to their landing.
-     - ``tests/extract.test``: write-three-corners, a listed miss. ``signoff/pending`` todo:corner:min.
+     - The min and max columns share one set of points, placed once for all corners (issue "Three corners on one axis").
+     - ``tests/extract.test``: write-three-corners, which passes since that issue.
    * - 28
      - At 125 C the overlay lowers C_comp by 1.07 % on IOPadIn (0.71 % on TriOut4mA), more than the figures measured at typ.
      - low
      - None. The quasi-static diffusion capacitance of the kit's 0.7 us transit time holds only far below the 1 MHz of the AC runs, and the ``ccomp`` bench's transient cannot run without the overlay. The effect is measured and bounded at typ, and the min figures are given in ``doc/waveforms.rst``.
-     - ``tests/overlay.test``: overlay-ccomp-typ (under 0.5 %, 0.242 % worst on IOPadIn).
+     - ``tests/overlay.test``: overlay-ccomp-typ (under 0.5 %, 0.242 % worst on IOPadIn) and overlay-ccomp-min (under 1.5 %, 1.062 % on IOPadIn in the clean-clone ``.ci/run`` at 33ddde5).
    * - 29
      - At 125 C darea transit times of 1 ns and 10 ns stop TriOut4mA with "Timestep too small", so the overlay study as written would fail at its 1 ns point once min lands. 1 ps to 0.3 ns give the crossings of 0 to five digits.
      - low
-     - The study takes transit times up to 0.3 ns at min when that column lands.
-     - ``signoff/pending`` todo:corner:min.
+     - The study takes transit times of 0, 1 ps and 0.3 ns at min and at max.
+     - ``tests/overlay.test``: overlay-study-corners.
    * - 30
      - ``delete all``, which clears the stop condition of the run before, also clears the ``save`` list, so each transient kept 194 vectors instead of 2.
      - low
@@ -262,13 +262,13 @@ A review of the landed tree fed 64 edited copies of a written file to ``read_ibs
    * - 35
      - The planned swap_min_max fault swaps the tables and [Ramp] so that the file still reads. With the read-back, a three-corner TriOut4mA with min and max swapped is refused at 47.69 % of the swing in column min, so the fault as planned would fail its build.
      - medium
-     - None in this part. The fault must be built like the two I-V writer faults when the min and max columns land.
-     - ``signoff/pending`` todo:fault:swap_min_max.
+     - The fault is built with ``-tables iv`` for row tables_iv, like the two I-V writer faults, and a second entry expects ``write_ibs`` to refuse the complete file. See also row 58.
+     - signoff faults swap_min_max and swap_min_max_complete.
    * - 36
      - One model that missed its end points removed the whole file, and only the first failing table was named.
      - medium
-     - Every failing table of every model is named in one error. Leaving one cell or corner out of a written file stays the project's step: such a cell is left out of ``-cells`` and listed in ``signoff/pending``. A corner cannot yet be left out for one cell alone, which belongs to the landing of min and max.
-     - ``tests/end_points.test``: several-models.
+     - Every failing table of every model is named in one error. Leaving one cell or corner out of a written file stays the project's step: a cell that misses at typ is left out of ``-cells``, and a column of one cell is left out by ``write_ibs -leave_out`` (row 57).
+     - ``tests/end_points.test``: several-models. ``tests/extract.test``: write-leave-out.
    * - 37
      - The fault swap_pullup_pulldown_complete expected the text of the three operating points, which only Out16mA gives. With TriOut4mA first in the file, the same fault fails at 201 % and would not have been counted.
      - low
@@ -439,8 +439,123 @@ Running every bench at the min and max corners showed two more cases.
      - Every stop time derived from a settling time is rounded up to a whole print step, in playback and in the transient, playback and kitref benches.
      - The ``signoff run`` of ``.ci/run`` at three corners; ``thrupad::whole_steps``.
    * - 56
-     - At min, sg13g2_IOPadInOut30mA plays back into 5 pF (falling) 10.40 % off in 20 % to 80 % time, over the 10 % of row playback_unseen (7.29 % at typ, 8.92 % at max). A column left NA at min would fail every bench at that corner.
+     - At min, sg13g2_IOPadInOut30mA plays back into 5 pF (falling) 10.40 % off in 20 % to 80 % time, over the 10 % of row playback_unseen (8.92 % at typ, 7.29 % at max; these two were first written the other way round). A column left NA at min would fail every bench at that corner.
      - high
-     - The model is left out of the written file at every corner and stands in ``signoff/pending`` as ``model:sg13g2_IOPadInOut30mA/min`` with its figure; ``scripts/ibis.tcl`` leaves out each cell that such a row names. The CI file then holds no I/O model, which the row says.
-     - ``signoff/pending``; ``tests/pending.test``.
+     - At first the model was left out of the written file at every corner, so the CI file held no I/O model. Row 57 replaced that with leaving out column min alone.
+     - ``signoff/pending`` model:sg13g2_IOPadInOut30mA/min; row 57.
 
+
+One column left out
+-------------------
+
+The review of the min and max landing found that a miss at one corner took the whole cell out of the file. Leaving out one column of one cell, and the work around it, showed these cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 57
+     - Row 56 left sg13g2_IOPadInOut30mA out of the written file at typ and max too, where it passes every row, so the CI file held no I/O model and no 30 mA driver. Row 36 had given the leaving out of one corner of one cell to the landing of min and max, and it was not built there.
+     - high
+     - ``write_ibs -leave_out`` drops every table, value and range of one corner from one cell before the rows are placed, so that column is NA, with a comment under [Model]. ``scripts/ibis.tcl`` passes it each ``model:CELL/CORNER`` row of ``signoff/pending`` away from typ. A by-value parameter with one corner beside typ puts it under min if it lies below typ's value and under max otherwise. The benches skip exactly the listed columns and print them, fail on an unlisted NA column, and fail on a listed column that holds data.
+     - ``tests/extract.test``: write-leave-out, write-leave-out-typ, write-leave-out-other-cell, write-leave-out-corner, write-leave-out-garbled. ``tests/bench.test``: left-out-skipped, left-out-other-corner, left-out-unlisted-na, left-out-listed-data, left-out-listed-value, left-out-garbled, left-out-missing. ``tests/corners.test``: by-value-two-below, by-value-two-above. A ``signoff run --only spec`` gave 8 of 8 rows with the I/O pad judged at typ and max.
+   * - 58
+     - The swap faults move the NA of a left-out column into the other column. The reader then refuses the complete file at "[Rising Waveform] of sg13g2_IOPadInOut30mA gives V_fixture_max, but its column max is NA", and the ``iv`` bench stops at min on "signoff/pending leaves out column min, but the file gives it", before any figure. Signoff counted swap_min_max as no catch and swap_min_max_complete as not printing its text.
+     - high
+     - The three swap builds run ``scripts/ibis.tcl -left_out cell``, which leaves such a cell out whole, so the faults act on the cells written at all three corners. ``swap_min_max_complete`` now expects ``column min:`` from the end-point check rather than the general ``(the file was removed)``.
+     - signoff faults: swap_min_max caught by tables_iv at 161.67 % at min (2 of 3 corners outside), swap_min_max_complete printed ``column min:``.
+   * - 59
+     - [Ramp] with its min and max columns exchanged was judged by no entry. swap_min_max is built with ``-tables iv``, which writes no [Ramp], and its complete file is refused for the waveform tables.
+     - medium
+     - Fault swap_min_max_ramp exchanges the columns of [Ramp] alone, which the read-back does not see, and must fail row ramp.
+     - signoff fault swap_min_max_ramp: caught by ramp at 464.44 % at min (2 of 3 corners outside).
+   * - 60
+     - The ``iv`` bench judged the written rows inside -Vcc to 2 Vcc and the midpoints between them, never the range ends, so IOPadIn at min was judged from -2.36 V to 4.72 V of -3 V to 6 V.
+     - medium
+     - Each state's points take the corner's own -Vcc and 2 Vcc before the midpoints are formed. IOPadIn's figure at typ rose from 0.1151 % to 0.2448 % (off at 5.81 V).
+     - ``tests/bench.test``: points-ends-3v0, points-ends-3v6, points-just-past-ends.
+   * - 61
+     - The ``thresholds`` and ``playback`` benches ran at typ on a file whose corners lines were deleted, because Vinl and Vinh were exempt at typ and ``thrupad::playback`` asks for C_comp's line only away from typ.
+     - medium
+     - ``bench::by_value`` refuses a missing corners line at every corner, and the ``playback`` and ``kitref`` benches look C_comp up through it before they run. The package command keeps reading foreign files at typ.
+     - ``tests/thresholds.test``: written-no-line-typ, written-no-line-min, real-bench-no-line. ``tests/ccomp.test``: written-missing-typ.
+   * - 62
+     - A row of a [Pulldown] or [GND Clamp] table that is no number was dropped by ``iv::test_points``, since Tcl compared it as a string.
+     - low
+     - Such a row fails with the cell, table and corner.
+     - ``tests/bench.test``: points-garbled-row.
+   * - 63
+     - The long_nmos patch no longer applied once ``scripts/ibis.tcl`` changed, which signoff reports as an error of that fault.
+     - low
+     - The patch was made again against the new script.
+     - signoff fault long_nmos: caught by tables_iv at 23.68 % at typ.
+
+Review of the column left out
+-----------------------------
+
+One fresh review of rows 57 to 63 ran the written CI file through pyibis-ami and read the change. Its cases, and what was done with each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 64
+     - pyibis-ami reads sg13g2_IOPadInOut30mA's column min as typ's values (voltage range 3.3 3.3 3.6, C_comp max equal to typ), as IBIS prescribes for NA. A simulator at min then runs this pad on typ data, while the other drivers' rising dV/dt at min is 0.41 (Out16mA) and 0.39 (TriOut4mA) of typ's. Only a comment line said so.
+     - high
+     - [Notes], which tools show, names each cell and column that is NA and says that a simulator uses its typ data there; the comment under [Model] says the same. The cell stays in the file for typ and max, where it passes every row.
+     - ``tests/extract.test``: write-leave-out.
+   * - 65
+     - The new peer test failed: pyibis-ami fills an NA column of a range or C_comp row from typ once min or max holds a value, so it gave three differences on the file with the left-out column.
+     - medium
+     - The test's own lines for pyibis-ami apply the same rule to those rows. The table rows are compared raw, as before.
+     - ``tests/peers.test``: pyibis-ami-left-out.
+   * - 66
+     - The comment ``| left out and written as NA: column min`` stood above ``C_comp 235.456f 225.658f NA``, whose column min holds data.
+     - medium
+     - The comment says that column min is NA in every table, [Ramp] and range, and that C_comp, Vinl and Vinh stand by value.
+     - ``tests/extract.test``: write-leave-out.
+   * - 67
+     - A cell with columns min and max left out got Vinl and Vinh under [Model] alone, with no corners line, so the ``thresholds`` bench would fail at typ, where the cell passes.
+     - medium
+     - A cell with a left-out column always gets [Model Spec] with the corners lines of Vinl and Vinh.
+     - ``tests/extract.test``: write-leave-out-both.
+   * - 68
+     - The reader read ``C_comp 110f 115f NA`` (min above typ), and a corners line that names column min where [Voltage Range] leaves it NA. Writing it out showed a third case: a C_comp of three corners with typ's value above both others was written as ``| corners: typ min typ``, which the reader refused.
+     - medium
+     - The reader refuses min above typ, typ above max and min above max, and a corners line that names a column which [Voltage Range] leaves NA. The writer fails when typ's value lies outside the other two, and otherwise puts the smaller of min and max under min. The reader still reads an NA I-V column where [Voltage Range] gives the corner, which is legal IBIS and has its own end-point tests.
+     - ``tests/corners.test``: order-min-above-typ, order-typ-above-max, order-typ-between, by-value-corners-line-range, by-value-typ-above, by-value-typ-below, by-value-two-equal, by-value-two-min-above.
+   * - 69
+     - With ``scripts/ibis.tcl -left_out cell`` and no pending row for a cell, signoff would pass on a file that lacks that cell of the sample, since the benches judge what the file holds.
+     - medium
+     - Each bench fails when a cell of the sample is missing from the file and the pending list has no row for it.
+     - ``tests/bench.test``: sample-cell-missing, sample-cell-listed, sample-none.
+   * - 70
+     - A left-out column is not simulated again, so its figure in the pending list is never refreshed, and a column that would now pass is not noticed. The one row also stands for the seven other rows of that column.
+     - medium
+     - Not fixed. The README says so. A fix would write a second file with every column for the benches alone and fail when a listed column passes every row.
+     - ``signoff/pending`` rows model:sg13g2_IOPadInOut30mA/min and model:sg13g2_IOPadTriOut30mA/min give the run that measured them.
+   * - 71
+     - The three swap faults use ``-left_out cell``, so none acts on the file as it is written, with its NA column.
+     - low
+     - Fault swap_min_max_left_out expects the read-back to refuse the swapped file with its NA column.
+     - signoff fault swap_min_max_left_out.
+   * - 72
+     - The mapping from pending rows to ``-leave_out`` pairs had no test. A row of a cell outside the sample was dropped without a word, a wildcard in the cell name was read as a name, and ``left_out_corners`` was not used.
+     - low
+     - ``thrupad::leave_out_plan`` holds the mapping and names each row that names no cell of the sample. A wildcard fails. ``left_out_corners`` is gone.
+     - ``tests/pending.test``: plan-column, plan-typ, plan-cell, plan-two-columns, plan-mode, left-out-wildcard.
+   * - 73
+     - The ``thresholds`` and ``playback`` benches said that the file held no receiver or driver when the pending list had left out every one at the corner, and the report marked ``left out`` in rows that do not apply to the cell.
+     - low
+     - The messages say "judged at this corner", and the report marks a row ``left out`` only where the cell has a figure at another corner.
+     - ``tests/thresholds.test``: receivers-none, file-no-receiver. ``tests/transient.test``: the playback bench message. ``reports/signoff_full.txt``.

@@ -147,4 +147,4 @@ The overlay is not free of effect on small-signal runs. The AC analysis includes
 
 The written C_comp is the one with the overlay, like every other table, for two reasons. The quasi-static diffusion capacitance of a 0.7 us transit time only holds well below 1/(2 pi tt), about 0.23 MHz, which is under the 1 MHz of the AC runs and far under the frequencies of a pad edge. The second method of the ``ccomp`` bench is a transient, which cannot run with the kit's darea, so both methods use the overlay.
 
-At 125 C the study's margin is smaller than at typ. The review found that transit times of 1 ns and 10 ns stop with "Timestep too small" on TriOut4mA at min, while 1 ps, 10 ps, 0.1 ns and 0.3 ns give the crossings of 0 to five digits, and that the clamp gate goes at most 11 mV below iovss during the edges. The study must therefore take transit times up to 0.3 ns once the min column lands (``signoff/pending`` todo:corner:min).
+At 125 C the study's margin is smaller than at typ. The review found that transit times of 1 ns and 10 ns stop with "Timestep too small" on TriOut4mA at min, while 1 ps, 10 ps, 0.1 ns and 0.3 ns give the crossings of 0 to five digits, and that the clamp gate goes at most 11 mV below iovss during the edges. The study at min and max (``tests/overlay.test`` overlay-study-corners) therefore takes transit times of 0, 1 ps and 0.3 ns, and the same three at max, where 1 ns was not run. In the clean-clone ``.ci/run`` at commit 33ddde5, no crossing time moved by more than 1.55e-4 % at min or 2.24e-6 % at max. The overlay's C_comp effect at min is held under 1.5 % by overlay-ccomp-min, and the same run measured 0.216 % on Out16mA, 0.708 % on TriOut4mA and 1.062 % on IOPadIn.

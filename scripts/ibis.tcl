@@ -11,6 +11,7 @@ set cells {}
 set out {}
 set jobs 0
 set tables {}
+set left_out column
 foreach {option value} $argv {
     switch -- $option {
         -sample { set sample $value }
@@ -18,8 +19,10 @@ foreach {option value} $argv {
         -out { set out $value }
         -jobs { set jobs $value }
         -tables { set tables $value }
+        -left_out { set left_out $value }
         default {
-            puts stderr "usage: ibis.tcl ?-sample ci|full? ?-cells LIST? ?-out FILE? ?-jobs N? ?-tables LIST?"
+            puts stderr "usage: ibis.tcl ?-sample ci|full? ?-cells LIST? ?-out FILE? ?-jobs N? ?-tables LIST?\
+                ?-left_out column|cell?"
             exit 2
         }
     }
@@ -37,24 +40,24 @@ if {$out eq ""} {
     set out [file join $root build ibis [dict get $settings file]]
 }
 
-# leave out every cell whose model misses a row at some corner
-if {[catch {thrupad::left_out_cells [file join $root signoff pending]} left]} {
-    puts stderr "ibis: $left"
+# leave out each cell column whose model misses a row, and a cell that misses at
+# typ; with -left_out cell, a cell that misses anywhere is left out whole
+if {[catch {
+    lassign [thrupad::leave_out_plan [thrupad::left_out_models [file join $root signoff pending]] \
+        $cells $left_out] cells leave_out lines
+} message]} {
+    puts stderr "ibis: $message"
     exit 1
 }
-foreach pair $left {
-    lassign $pair cell key
-    if {$cell in $cells} {
-        puts "ibis: $cell is left out of the written file (signoff/pending $key)"
-        set cells [lsearch -all -inline -exact -not $cells $cell]
-    }
+foreach line $lines {
+    puts "ibis: $line"
 }
 
 # extract the cells at every landed corner and write them
 set thrupad::build_root [file join $root build]
 if {[catch {
     thrupad::kit ihp-sg13g2
-    set options [list -cells $cells -out $out -jobs $jobs]
+    set options [list -cells $cells -out $out -jobs $jobs -leave_out $leave_out]
     if {[llength $tables]} {
         lappend options -tables $tables
     }

@@ -447,12 +447,15 @@ proc thrupad::by_value_row {fields name unit where {positive 0}} {
     return $columns
 }
 
-# IBIS orders C_comp, Vinl and Vinh by value: min may not lie above max
+# IBIS orders C_comp, Vinl and Vinh by value: min, typ and max rise in that
+# order where they are given
 proc thrupad::check_value_order {columns name where} {
-    if {[dict exists $columns min] && [dict exists $columns max]
-            && [dict get $columns min] > [dict get $columns max]} {
-        error "$where: $name [format %.6g [dict get $columns min]] in column min lies above\
-            [format %.6g [dict get $columns max]] in column max"
+    foreach {low high} {min max min typ typ max} {
+        if {[dict exists $columns $low] && [dict exists $columns $high]
+                && [dict get $columns $low] > [dict get $columns $high]} {
+            error "$where: $name [format %.6g [dict get $columns $low]] in column $low lies above\
+                [format %.6g [dict get $columns $high]] in column $high"
+        }
     }
 }
 
@@ -869,6 +872,7 @@ proc thrupad::finish_model {reader_name} {
     variable key_names
     variable driver_types
     variable waveform_keywords
+    variable ibis_columns
     set model [dict get $reader model]
     set cell [dict get $model cell]
     set label "[dict get $reader path]:[dict get $reader model_lines $cell]: \[Model\] $cell"
@@ -975,6 +979,15 @@ proc thrupad::finish_model {reader_name} {
     foreach corner $present {
         if {[dict exists $model ramp] && ![dict exists $model ramp $corner]} {
             error "$path:[dict get $first ramp]: \[Ramp\] of $cell has no column $corner, which \[Voltage Range\] gives"
+        }
+    }
+
+    # a corners line names no column that [Voltage Range] leaves NA
+    foreach corner $ibis_columns {
+        foreach {key name} {c_comp C_comp vinl Vinl vinh Vinh} {
+            if {[dict exists $model ${key}_corners] && [dict exists $model $key $corner] && $corner ni $present} {
+                error "$label: the corners line of $name names column $corner, which \[Voltage Range\] leaves NA"
+            }
         }
     }
 

@@ -149,26 +149,47 @@ proc thrupad::iv_rows {model key} {
 }
 
 # Columns of a value that IBIS orders by value, not by corner: typ's value
-# under typ, the smallest under min and the largest under max, with the
-# corner of each column. Typ alone leaves min and max NA.
+# under typ, the smaller of the other two under min and the larger under max,
+# with the corner of each column. Typ alone leaves min and max NA, and a typ
+# value outside the other two fails, since it would push one of them out. With one corner
+# beside typ, as where a cell's other corner is left out, that corner's value
+# goes under min if it lies below typ's and under max otherwise, and the other
+# column is NA.
 proc thrupad::by_value_columns {model key name} {
     set values [dict get $model $key]
     set cell [dict get $model cell]
     if {![dict exists $values typ]} {
         error "$cell: $name has no typ value"
     }
+    set typ [dict get $values typ]
     set corners [lsort [dict keys $values]]
     if {$corners eq "typ"} {
-        return [list [list [dict get $values typ] NA NA] {typ NA NA}]
+        return [list [list $typ NA NA] {typ NA NA}]
+    }
+    if {$corners in {{min typ} {max typ}}} {
+        set other [lindex [lsearch -all -inline -exact -not $corners typ] 0]
+        set value [dict get $values $other]
+        if {$value < $typ} {
+            return [list [list $typ $value NA] [list typ $other NA]]
+        }
+        return [list [list $typ NA $value] [list typ NA $other]]
     }
     if {$corners ne {max min typ}} {
-        error "$cell: $name is given at [join [dict keys $values] {, }]; it is written at typ alone or at all three corners"
+        error "$cell: $name is given at [join [dict keys $values] {, }]; it is written at typ alone,\
+            with one other corner or at all three corners"
     }
-    set order [lsort -real -index 1 [list [list min [dict get $values min]] [list typ [dict get $values typ]] \
-        [list max [dict get $values max]]]]
-    set low [lindex $order 0 0]
-    set high [lindex $order end 0]
-    return [list [list [dict get $values typ] [dict get $values $low] [dict get $values $high]] [list typ $low $high]]
+
+    # typ must lie between the other two, since only three values fit
+    if {[dict get $values min] <= [dict get $values max]} {
+        lassign {min max} low high
+    } else {
+        lassign {max min} low high
+    }
+    if {$typ < [dict get $values $low] || $typ > [dict get $values $high]} {
+        error "$cell: $name [format %.6g $typ] at typ lies outside [format %.6g [dict get $values $low]] at $low\
+            and [format %.6g [dict get $values $high]] at $high, so the columns by value cannot hold all three"
+    }
+    return [list [list $typ [dict get $values $low] [dict get $values $high]] [list typ $low $high]]
 }
 
 # Row of a by-value parameter and the comment line that names its columns' corners
@@ -415,7 +436,17 @@ proc thrupad::ibis_text {models file} {
     lappend lines \
         "\[Source\]        thru-pad [package present thrupad], ngspice simulation of the kit's transistor netlist" \
         "\[Notes\]         Current into the pad is positive. Pullup and POWER Clamp tables are" \
-        "                referenced to the pad supply (Vcc minus the pad voltage)." \
+        "                referenced to the pad supply (Vcc minus the pad voltage)."
+
+    # a simulator takes typ's data where a column is NA, which the user must be told
+    foreach model $models {
+        if {[dict exists $model left_out]} {
+            set columns [join [dict get $model left_out] " and "]
+            lappend lines "                [dict get $model cell] has no data in column $columns, where" \
+                "                its I-V and waveform tables, Ramp and ranges are NA, so a simulator uses its typ data."
+        }
+    }
+    lappend lines \
         "\[Disclaimer\]    These models come from simulation of a process kit netlist, not from" \
         "                silicon measurement." \
         "\[Component\]     sg13g2_io" \
@@ -437,6 +468,10 @@ proc thrupad::ibis_text {models file} {
 
     foreach model $models {
         lappend lines "|" "\[Model\]         [dict get $model cell]"
+        if {[dict exists $model left_out]} {
+            lappend lines "| column [join [dict get $model left_out] { and }] left out: NA in every table, \[Ramp\] and\
+                range; C_comp, Vinl and Vinh by value"
+        }
         lappend lines "Model_type      [dict get $model model_type]"
         lappend lines "Polarity        Non-Inverting"
         if {[dict get $model model_type] in {3-state I/O}} {
@@ -455,7 +490,7 @@ proc thrupad::ibis_text {models file} {
         # thresholds of three corners, by value
         set spec {}
         foreach {key name} {vinl Vinl vinh Vinh} {
-            if {[dict exists $model $key] && [dict size [dict get $model $key]] > 1} {
+            if {[dict exists $model $key] && ([dict size [dict get $model $key]] > 1 || [dict exists $model left_out])} {
                 lappend spec {*}[by_value_lines $model $key $name]
             }
         }

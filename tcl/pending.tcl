@@ -79,19 +79,48 @@ proc thrupad::stale_fault_rows {pending configuration} {
     return $found
 }
 
-# Cells that a model: row leaves out of the written file, as {cell key}
-proc thrupad::left_out_cells {path} {
-    set cells {}
+# Cell columns that model: rows leave out of the written file, as {cell corner key}
+proc thrupad::left_out_models {path} {
+    set found {}
     foreach row [pending_rows $path] {
         set key [lindex $row 0]
         if {![string match model:* $key]} {
             continue
         }
-        if {![regexp {^model:([^/]+)/(typ|min|max)$} $key -> cell]} {
-            error "$path:[lindex $row 2]: key '$key' is not model:CELL/CORNER with a corner of typ, min or max"
+        if {![regexp {^model:([A-Za-z0-9_]+)/(typ|min|max)$} $key -> cell corner]} {
+            error "$path:[lindex $row 2]: key '$key' is not model:CELL/CORNER with a cell name and a corner of typ, min or max"
         }
-        lappend cells [list $cell $key]
+        lappend found [list $cell $corner $key]
     }
-    return $cells
+    return $found
 }
 
+# What the model: rows do to a written sample: {cells leave_out lines}, with the
+# cells still written, the {cell corner} pairs written as NA and a line for each
+# row. A row that misses at typ leaves its cell out, since IBIS needs typ, and
+# so does every row in mode cell.
+proc thrupad::leave_out_plan {entries cells mode} {
+    if {$mode ni {column cell}} {
+        error "leave-out mode is column or cell, not '$mode'"
+    }
+    set sample $cells
+    set lines {}
+    foreach entry $entries {
+        lassign $entry cell corner key
+        if {$cell in $cells && ($corner eq "typ" || $mode eq "cell")} {
+            lappend lines "$cell is left out of the written file (signoff/pending $key)"
+            set cells [lsearch -all -inline -exact -not $cells $cell]
+        }
+    }
+    set leave_out {}
+    foreach entry $entries {
+        lassign $entry cell corner key
+        if {$cell ni $sample} {
+            lappend lines "signoff/pending $key names no cell of the sample"
+        } elseif {$cell in $cells} {
+            lappend lines "column $corner of $cell is left out and written as NA (signoff/pending $key)"
+            lappend leave_out [list $cell $corner]
+        }
+    }
+    return [list $cells $leave_out $lines]
+}

@@ -49,7 +49,7 @@ proc thrupad::write_ibs {args} {
     variable landed_corners
     variable set_keys
     variable table_sets
-    set settings [options thrupad::write_ibs [list cells {} out {} jobs 0 corners {} tables $table_sets] $args]
+    set settings [options thrupad::write_ibs [list cells {} out {} jobs 0 corners {} tables $table_sets leave_out {}] $args]
     set cells [dict get $settings cells]
     set path [dict get $settings out]
     if {![llength $cells] || $path eq ""} {
@@ -60,6 +60,7 @@ proc thrupad::write_ibs {args} {
         set corners $landed_corners
     }
     set kit [current]
+    set leave_out [check_leave_out [dict get $settings leave_out] $cells $corners]
 
     set merged [dict create]
     foreach corner $corners {
@@ -86,8 +87,53 @@ proc thrupad::write_ibs {args} {
         }
     }
 
+    # columns left out are written as NA, and the rows are placed without them
+    foreach pair $leave_out {
+        lassign $pair cell corner
+        dict set merged $cell [drop_corner [dict get $merged $cell] $corner]
+    }
+
     # one set of rows per table for all corners
     set ordered [lmap cell $cells {dict remove [place_model [dict get $merged $cell]] dense}]
     write_ibs_checked $ordered $path [dict get $kit name] [dict get $settings tables]
     return $path
+}
+
+# Check a -leave_out list of {cell corner} pairs against the cells and corners written
+proc thrupad::check_leave_out {pairs cells corners} {
+    set checked {}
+    foreach pair $pairs {
+        if {[llength $pair] != 2} {
+            error "thrupad::write_ibs: -leave_out entry '$pair' is not a cell and a corner"
+        }
+        lassign $pair cell corner
+        if {$cell ni $cells} {
+            error "thrupad::write_ibs: -leave_out names $cell, which is not among -cells"
+        }
+        if {$corner eq "typ"} {
+            error "thrupad::write_ibs: -leave_out cannot leave out typ of $cell, since IBIS needs typ;\
+                leave the cell out of -cells"
+        }
+        if {$corner ni $corners} {
+            error "thrupad::write_ibs: -leave_out names corner $corner of $cell, which is not written\
+                (corners: [join $corners {, }])"
+        }
+        if {$pair ni $checked} {
+            lappend checked $pair
+        }
+    }
+    return $checked
+}
+
+# A model without one corner's column: every table, value and range of that
+# corner is dropped, so that the writer puts NA there
+proc thrupad::drop_corner {model corner} {
+    variable set_keys
+    foreach key [list corners dense {*}[concat {*}[dict values $set_keys]]] {
+        if {[dict exists $model $key $corner]} {
+            dict unset model $key $corner
+        }
+    }
+    dict lappend model left_out $corner
+    return $model
 }

@@ -92,6 +92,55 @@ test points-na {test points of a missing column fail} -body {
     iv::test_points $model max 3.0
 } -returnCodes error -result {hand: [gnd_clamp] has no max column (NA)}
 
+# Output model whose rows stop short of both range ends in each state. The midpoints
+# of the end intervals differ between the states: low -2.5 and 5, high -2.25 and 5.5 at 3 V.
+set short_ends {
+    cell short model_type Output
+    pulldown {typ {{-2.0 -0.02} {0.0 0.0} {4.0 0.03} {7.5 0.04}}}
+    pullup {typ {{-2.0 0.01} {2.0 -0.01} {4.5 -0.02}}}
+}
+
+proc rounded_points {model vcc} {
+    lmap voltage [iv::test_points $model typ $vcc] {format %.6g $voltage}
+}
+
+test points-ends-3v0 {at Vcc 3 V each state is judged out to -3 V and 6 V, and the row at 7.5 V is dropped} -body {
+    rounded_points $short_ends 3.0
+} -result {-3 -2.5 -2.25 -2 -1.5 -1 -0.25 0 1 2 3 4 5 5.5 6}
+
+test points-ends-3v6 {at Vcc 3.6 V each state is judged out to -3.6 V and 7.2 V, and the row at 7.5 V is dropped} -body {
+    # low: -3.6 -2 0 4 7.2, high: -3.6 -0.9 1.6 5.6 7.2
+    rounded_points $short_ends 3.6
+} -result {-3.6 -2.8 -2.25 -2 -1 -0.9 0 0.35 1.6 2 3.6 4 5.6 6.4 7.2}
+
+test points-just-past-ends {rows 10 mV past each end are dropped, and two written rows are enough} -body {
+    # off state: gnd clamp rows at -3.01, 0 and 6.01 V, power clamp rows at 6.01 and 3 V
+    set clamps {
+        cell clamps model_type Input
+        gnd_clamp {typ {{-3.01 -0.1} {0.0 0.0} {6.01 0.0}}}
+        power_clamp {typ {{-3.01 0.1} {0.0 0.0}}}
+    }
+    rounded_points $clamps 3.0
+} -result {-3 -1.5 0 1.5 3 4.5 6}
+
+test points-one-written {a state with one written row in range fails, though the ends would give it two} -body {
+    set lone {
+        cell lone model_type Output
+        pulldown {typ {{-3.0 -0.02} {0.0 0.0} {6.0 0.03}}}
+        pullup {typ {{-3.5 0.01} {1.0 -0.01}}}
+    }
+    iv::test_points $lone typ 3.0
+} -returnCodes error -result {lone: state high has fewer than two written points}
+
+test points-garbled-row {a table row that is no voltage fails, where a string compare would have dropped it} -body {
+    iv::test_points {cell garbled model_type Output pulldown {typ {{-3.0 -0.02} {abc 0.0} {6.0 0.03}}}
+        pullup {typ {{-3.0 0.02} {6.0 -0.03}}}} typ 3.0
+} -returnCodes error -result {garbled: [pulldown] typ has a row at 'abc', not a voltage}
+
+test points-no-table {a state without any of its tables fails} -body {
+    iv::test_points {cell bare model_type Output pulldown {typ {{-3.0 -0.02} {6.0 0.03}}}} typ 3.0
+} -returnCodes error -result {bare: state high has fewer than two written points}
+
 # overlay of the bench decks: substrate tie and diode copy
 test bench-substrate-line {a bench deck reads the substrate and diode sections ahead of the header and the netlist} -body {
     set kit [test_kit]
@@ -226,5 +275,67 @@ test ibis-file-unknown {an unknown sample fails with the known ones} -setup {
     set ::argv $saved
     array set ::env [array get environment]
 } -returnCodes error -result {unknown sample 'half' (known: ci, full)}
+
+# columns left out by the pending list
+
+proc left_file {name text} {
+    write_text [file join [scratch bench_left_$name] pending] $text
+}
+
+proc left_models {} {
+    dict create \
+        cell_a {cell cell_a corners {typ {vio 3.3} max {vio 3.6}} pulldown {typ {} max {}} c_comp {typ 1 max 2}} \
+        cell_b {cell cell_b corners {typ {vio 3.3} min {vio 3.0} max {vio 3.6}} pulldown {typ {} min {} max {}}}
+}
+
+test left-out-skipped {a listed column that is NA in the cell is not judged, and the other cells are} -body {
+    set path [left_file skipped "model:cell_a/min  10.4 % at min\ntodo:x  not built\n"]
+    dict keys [bench::judged_models [left_models] min $path]
+} -result cell_b
+
+test left-out-other-corner {the same row leaves the cell judged at its other corners} -body {
+    set path [left_file other "model:cell_a/min  10.4 % at min\n"]
+    list [dict keys [bench::judged_models [left_models] max $path]] [dict keys [bench::judged_models [left_models] typ $path]]
+} -result {{cell_a cell_b} {cell_a cell_b}}
+
+test left-out-unlisted-na {a column that is NA without a row in the list fails} -body {
+    bench::judged_models [left_models] min [left_file unlisted "todo:x  not built\n"]
+} -returnCodes error -result {cell_a: [Voltage Range] is NA in column min, which signoff/pending does not leave out}
+
+test left-out-listed-data {a listed column that still holds data fails, naming what it holds} -body {
+    bench::judged_models [left_models] min [left_file data "model:cell_a/min  10.4 %\nmodel:cell_b/min  3 %\n"]
+} -returnCodes error -result {cell_b: signoff/pending leaves out column min, but the file gives it in corners, pulldown}
+
+test left-out-listed-value {a listed column whose C_comp alone is left fails} -body {
+    set models [left_models]
+    dict set models cell_a c_comp min 3
+    bench::judged_models $models min [left_file value "model:cell_a/min  10.4 %\n"]
+} -returnCodes error -result {cell_a: signoff/pending leaves out column min, but the file gives it in c_comp}
+
+test left-out-garbled {a garbled pending list fails} -body {
+    bench::judged_models [left_models] min [left_file garbled "model:cell_a  10.4 %\n"]
+} -returnCodes error -match glob -result {*/pending:1: key 'model:cell_a' is not model:CELL/CORNER with a cell name and a corner of typ, min or max}
+
+test left-out-missing {a missing pending list fails} -body {
+    bench::judged_models [left_models] min [file join [scratch bench_left_none] pending]
+} -returnCodes error -match glob -result {pending list */pending does not exist}
+
+test sample-cell-missing {a cell of the sample that the file lacks, with no row in the list, fails} -body {
+    bench::check_sample [left_models] {cell_a cell_b cell_c} [left_file sample_missing "model:cell_d/min  9 %\n"]
+} -returnCodes error -result {cell_c of the sample is not in the file, and signoff/pending leaves none of its columns out}
+
+test sample-cell-listed {a cell of the sample that the file lacks passes when the list names it} -body {
+    bench::check_sample [left_models] {cell_c cell_a} [left_file sample_listed "model:cell_c/min  10.4 %\n"]
+} -result {}
+
+test sample-none {a file given by THRUPAD_IBIS has no sample to hold} -setup {
+    set saved [array get ::env]
+    set ::env(THRUPAD_IBIS) [file join [scratch bench_sample_none] x.ibs]
+} -body {
+    bench::expected_cells
+} -cleanup {
+    array unset ::env
+    array set ::env $saved
+} -result {}
 
 cleanupTests

@@ -56,6 +56,10 @@ test written-missing {a model whose C_comp has no corners line fails, since its 
     ccomp::written {cell hand c_comp {typ 1e-12}} min
 } -returnCodes error -result {hand: C_comp has no corners line, so its columns cannot be told apart}
 
+test written-missing-typ {a model whose C_comp has no corners line fails at typ too} -body {
+    ccomp::written {cell hand c_comp {typ 1e-12}} typ
+} -returnCodes error -result {hand: C_comp has no corners line, so its columns cannot be told apart}
+
 test written-na {a model whose corners line leaves its corner NA fails} -body {
     ccomp::written {cell hand c_comp {typ 1e-12} c_comp_corners {typ typ min NA max NA}} min
 } -returnCodes error -result {hand: C_comp is missing or NA at corner min}

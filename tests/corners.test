@@ -127,6 +127,58 @@ test thresholds-by-value {Vinl and Vinh of three corners go into [Model Spec] an
         [lmap corner {typ min max} {format %.4f [dict get $model vinl $corner]}] [dict get $model vinh_corners]
 } -result {1 {0.5846 0.5567 0.6080} {typ typ min min max max}}
 
+# one corner left out
+
+# The corner model without one corner, as write_ibs -leave_out drops it
+proc two_corner_model {c_comp other} {
+    set model [corner_model $c_comp]
+    set gone [expr {$other eq "max" ? "min" : "max"}]
+    foreach key {corners gnd_clamp power_clamp vinl vinh} {
+        dict unset model $key $gone
+    }
+    return $model
+}
+
+test by-value-two-below {a value below typ's at the one other corner goes under min, and max is NA} -body {
+    set path [corner_file two_below [two_corner_model {typ 370e-15 max 360e-15} max]]
+    set read [dict get [thrupad::read_ibs $path] models sg13g2_IOPadIn]
+    list [regexp -inline -line {^C_comp .*$} [thrupad::read_file $path]] [dict get $read c_comp_corners] \
+        [lmap corner {typ max} {format %.0f [expr {1e15 * [dict get $read c_comp $corner]}]}] [dict exists $read c_comp min]
+} -result {{{C_comp          370f          360f          NA}} {typ typ min max max NA} {370 360} 0}
+
+test by-value-two-above {a value above typ's at the one other corner goes under max, and min is NA} -body {
+    set path [corner_file two_above [two_corner_model {typ 370e-15 max 380e-15} max]]
+    set read [dict get [thrupad::read_ibs $path] models sg13g2_IOPadIn]
+    list [regexp -inline -line {^C_comp .*$} [thrupad::read_file $path]] [dict get $read c_comp_corners] \
+        [dict get $read vinl_corners] [format %.4f [dict get $read vinl max]]
+} -result {{{C_comp          370f          NA            380f}} {typ typ min NA max max} {typ typ min NA max max} 0.6080}
+
+test by-value-two-equal {a value equal to typ's goes under max} -body {
+    set path [corner_file two_equal [two_corner_model {typ 370e-15 max 370e-15} max]]
+    dict get [thrupad::read_ibs $path] models sg13g2_IOPadIn c_comp_corners
+} -result {typ typ min NA max max}
+
+test by-value-two-min-above {the min corner's value above typ's goes under max, named min} -body {
+    set path [corner_file two_min_above [two_corner_model {typ 370e-15 min 380e-15} min]]
+    set read [dict get [thrupad::read_ibs $path] models sg13g2_IOPadIn]
+    list [dict get $read c_comp_corners] [format %.0f [expr {1e15 * [dict get $read c_comp min]}]]
+} -result {{typ typ min NA max min} 380}
+
+test by-value-corners-line-range {a corners line that names a column which [Voltage Range] leaves NA fails} -body {
+    set path [corner_file line_range [two_corner_model {typ 370e-15 max 380e-15} max]]
+    set text [regsub -line {^C_comp .*$} [thrupad::read_file $path] {C_comp          370f          360f          380f}]
+    write_text $path [regsub -line {^\| corners: typ NA max$} $text {| corners: typ min max}]
+    thrupad::read_ibs $path
+} -returnCodes error -match glob -result {*: the corners line of C_comp names column min, which \[Voltage Range\] leaves NA}
+
+test by-value-typ-above {a typ value above both other corners cannot be written by value} -body {
+    corner_file typ_above [corner_model {typ 370e-15 min 355e-15 max 360e-15}]
+} -returnCodes error -result {sg13g2_IOPadIn: C_comp 3.7e-13 at typ lies outside 3.55e-13 at min and 3.6e-13 at max, so the columns by value cannot hold all three}
+
+test by-value-typ-below {a typ value below both other corners cannot be written by value, with min and max in the other order} -body {
+    corner_file typ_below [corner_model {typ 350e-15 min 365e-15 max 360e-15}]
+} -returnCodes error -result {sg13g2_IOPadIn: C_comp 3.5e-13 at typ lies outside 3.6e-13 at max and 3.65e-13 at min, so the columns by value cannot hold all three}
+
 # the reader's order rule on C_comp, in both orders
 
 test order-min-above-max {a C_comp whose min column lies above its max column fails} -body {
@@ -139,6 +191,24 @@ test order-min-below-max {the same values in the other order read} -body {
     set path [corner_file below [corner_model {typ 370e-15 min 360e-15 max 380e-15}]]
     format %.0f [expr {1e15 * [dict get [thrupad::read_ibs $path] models sg13g2_IOPadIn c_comp min]}]
 } -result 360
+
+test order-min-above-typ {a C_comp whose min column lies above its typ column fails} -body {
+    set path [corner_file min_above_typ [corner_model {typ 370e-15 min 360e-15 max 380e-15}]]
+    write_text $path [regsub -line {^C_comp .*$} [thrupad::read_file $path] {C_comp          370f          375f          380f}]
+    thrupad::read_ibs $path
+} -returnCodes error -match glob -result {*: C_comp 3.75e-13 in column min lies above 3.7e-13 in column typ}
+
+test order-typ-above-max {a C_comp whose typ column lies above its max column fails} -body {
+    set path [corner_file typ_above_max [corner_model {typ 370e-15 min 360e-15 max 380e-15}]]
+    write_text $path [regsub -line {^C_comp .*$} [thrupad::read_file $path] {C_comp          370f          360f          365f}]
+    thrupad::read_ibs $path
+} -returnCodes error -match glob -result {*: C_comp 3.7e-13 in column typ lies above 3.65e-13 in column max}
+
+test order-typ-between {min below typ below max reads, in the order of the columns} -body {
+    set path [corner_file typ_between [corner_model {typ 370e-15 min 360e-15 max 380e-15}]]
+    write_text $path [regsub -line {^C_comp .*$} [thrupad::read_file $path] {C_comp          370f          369f          371f}]
+    format %.0f [expr {1e15 * [dict get [thrupad::read_ibs $path] models sg13g2_IOPadIn c_comp max]}]
+} -result 371
 
 test order-vinl-spec {a Vinl whose min column lies above its max column fails} -body {
     set path [corner_file vinl_above [corner_model {typ 370e-15 min 360e-15 max 380e-15}]]

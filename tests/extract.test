@@ -163,6 +163,62 @@ test write-three-corners {write_ibs writes the CI sample at typ, min and max, ev
     set result
 } -result {sg13g2_IOPadOut16mA {{pulldown max min typ} {pullup max min typ} {c_comp max min typ} {ramp max min typ} {rising max min typ} {falling max min typ}} sg13g2_IOPadTriOut4mA {{pulldown max min typ} {pullup max min typ} {gnd_clamp max min typ} {power_clamp max min typ} {c_comp max min typ} {ramp max min typ} {rising max min typ} {falling max min typ}} sg13g2_IOPadInOut30mA {{pulldown max min typ} {pullup max min typ} {gnd_clamp max min typ} {power_clamp max min typ} {c_comp max min typ} {vinl max min typ} {vinh max min typ} {ramp max min typ} {rising max min typ} {falling max min typ}} sg13g2_IOPadIn {{gnd_clamp max min typ} {power_clamp max min typ} {c_comp max min typ} {vinl max min typ} {vinh max min typ}}}
 
+test write-leave-out {a column left out of one cell is NA in every table, value and range of that cell alone} -body {
+    test_kit
+    set cells {sg13g2_IOPadOut16mA sg13g2_IOPadTriOut4mA sg13g2_IOPadInOut30mA sg13g2_IOPadIn}
+    set path [thrupad::write_ibs -cells $cells -corners {typ min max} -jobs 4 \
+        -leave_out {{sg13g2_IOPadInOut30mA min}} -out [file join [scratch leave_out] sample.ibs]]
+    set models [dict get [thrupad::read_ibs $path] models]
+    set result {}
+    foreach cell {sg13g2_IOPadInOut30mA sg13g2_IOPadTriOut4mA} {
+        set model [dict get $models $cell]
+        set keys {}
+        foreach key {pulldown pullup gnd_clamp power_clamp c_comp vinl vinh ramp rising falling corners} {
+            if {[dict exists $model $key]} {
+                lappend keys [lsort [dict keys [dict get $model $key]]]
+            }
+        }
+        lappend result [lsort -unique $keys]
+    }
+    set text [thrupad::read_file $path]
+    set start [string first {[Model]         sg13g2_IOPadInOut30mA} $text]
+    set section [string range $text $start [string first {[Model]} $text [expr {$start + 1}]]]
+    set notes [string range $text [string first {[Notes]} $text] [string first {[Disclaimer]} $text]]
+    lappend result [regexp -line {^\| column min left out: NA in every table} $section] \
+        [regexp {V_fixture_min} $section] [regexp -line {^\[Voltage Range\] +3.3 +NA +3.6$} $section] \
+        [regexp {sg13g2_IOPadInOut30mA has no data in column min, where\s+its I-V and waveform tables, Ramp and ranges are NA, so a simulator uses its typ data\.} $notes]
+} -result {{{max typ}} {{max min typ}} 1 0 1 1}
+
+test write-leave-out-both {a cell with columns min and max left out keeps Vinl and Vinh in [Model Spec] with a corners line} -body {
+    test_kit
+    set cells {sg13g2_IOPadOut16mA sg13g2_IOPadTriOut4mA sg13g2_IOPadInOut30mA sg13g2_IOPadIn}
+    set path [thrupad::write_ibs -cells $cells -corners {typ min max} -jobs 4 \
+        -leave_out {{sg13g2_IOPadInOut30mA min} {sg13g2_IOPadInOut30mA max}} -out [file join [scratch leave_out_both] sample.ibs]]
+    set model [dict get [thrupad::read_ibs $path] models sg13g2_IOPadInOut30mA]
+    list [dict get $model vinl_corners] [dict get $model c_comp_corners] [lsort [dict keys [dict get $model corners]]] \
+        [regexp {has no data in column min and max} [thrupad::read_file $path]]
+} -result {{typ typ min NA max NA} {typ typ min NA max NA} typ 1}
+
+test write-leave-out-typ {typ cannot be left out of a cell} -body {
+    thrupad::write_ibs -cells sg13g2_IOPadOut16mA -leave_out {{sg13g2_IOPadOut16mA typ}} \
+        -out [file join [scratch leave_out_typ] pads.ibs]
+} -returnCodes error -result {thrupad::write_ibs: -leave_out cannot leave out typ of sg13g2_IOPadOut16mA, since IBIS needs typ; leave the cell out of -cells}
+
+test write-leave-out-other-cell {a column of a cell that is not written fails} -body {
+    thrupad::write_ibs -cells sg13g2_IOPadOut16mA -leave_out {{sg13g2_IOPadOut4mA min}} \
+        -out [file join [scratch leave_out_cell] pads.ibs]
+} -returnCodes error -result {thrupad::write_ibs: -leave_out names sg13g2_IOPadOut4mA, which is not among -cells}
+
+test write-leave-out-corner {a corner that is not written fails} -body {
+    thrupad::write_ibs -cells sg13g2_IOPadOut16mA -corners typ -leave_out {{sg13g2_IOPadOut16mA max}} \
+        -out [file join [scratch leave_out_corner] pads.ibs]
+} -returnCodes error -result {thrupad::write_ibs: -leave_out names corner max of sg13g2_IOPadOut16mA, which is not written (corners: typ)}
+
+test write-leave-out-garbled {an entry that is not a cell and a corner fails} -body {
+    thrupad::write_ibs -cells sg13g2_IOPadOut16mA -leave_out {sg13g2_IOPadOut16mA} \
+        -out [file join [scratch leave_out_garbled] pads.ibs]
+} -returnCodes error -result {thrupad::write_ibs: -leave_out entry 'sg13g2_IOPadOut16mA' is not a cell and a corner}
+
 test extract-no-cell {extract without -cell fails} -body {
     thrupad::extract -corner typ
 } -returnCodes error -result {thrupad::extract: -cell is required}

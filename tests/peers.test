@@ -20,6 +20,16 @@ proc peer {script args} {
     return [split [string trim $output] \n]
 }
 
+# A range or C_comp row as pyibis-ami gives it: once min or max holds a value,
+# it fills an NA column from typ, as IBIS prescribes for a simulator
+proc peer_row {peer row} {
+    lassign $row typ low high
+    if {$peer ne "pyibis-ami" || ($low eq "NA" && $high eq "NA")} {
+        return $row
+    }
+    lmap value $row {expr {$value eq "NA" ? $typ : $value}}
+}
+
 # The same lines as peer_ibis.py prints for a peer, from the Tcl reader
 proc tcl_lines {path peer} {
     set lines {}
@@ -31,7 +41,7 @@ proc tcl_lines {path peer} {
                 lappend row [expr {[dict exists $model corners $corner $key]
                     ? [dict get $model corners $corner $key] : "NA"}]
             }
-            lappend lines "range $label [join $row]"
+            lappend lines "range $label [join [peer_row $peer $row]]"
         }
         if {[dict exists $model c_comp]} {
 
@@ -40,10 +50,10 @@ proc tcl_lines {path peer} {
             if {[dict exists $model c_comp_corners]} {
                 set columns [dict get $model c_comp_corners]
             }
-            lappend lines "c_comp [join [lmap column {typ min max} {
+            lappend lines "c_comp [join [peer_row $peer [lmap column {typ min max} {
                 set corner [dict get $columns $column]
                 expr {[dict exists $model c_comp $corner] ? [dict get $model c_comp $corner] : "NA"}
-            }]]"
+            }]]]"
         }
         foreach key {vinl vinh} {
             if {[dict exists $model $key typ]} {
@@ -226,6 +236,13 @@ test pyibis-ami-three-corners {pyibis-ami reads the CI sample at three corners w
 
 test eda-ibis-parser-three-corners {eda-ibis-parser reads the CI sample at three corners with the Tcl reader's numbers} -body {
     peer_check eda-ibis-parser [list [three_corner_file]]
+} -result {}
+
+test pyibis-ami-left-out {pyibis-ami reads the CI sample with column min of the I/O pad left out with the Tcl reader's numbers} -body {
+    test_kit
+    set path [thrupad::write_ibs -cells $::cells -corners {typ min max} -jobs 4 \
+        -leave_out {{sg13g2_IOPadInOut30mA min}} -out [file join [scratch peers_left_out] left.ibs]]
+    peer_check pyibis-ami [list $path]
 } -result {}
 
 test peer-garbled {a file without [End] fails in both peers} -body {

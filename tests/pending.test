@@ -65,20 +65,46 @@ test pending-fault-missing {a missing configuration fails} -body {
 
 # models left out of the written file
 
-test left-out-cells {each model: row leaves its cell out, and other keys leave none} -body {
-    thrupad::left_out_cells [pending_file left "model:cell_a/min  10.4 % at min\ntodo:x  not built\nmodel:cell_b/max  9 %\nthrupad:spec:y  z\n"]
-} -result {{cell_a model:cell_a/min} {cell_b model:cell_b/max}}
+test left-out-models {each model: row leaves its cell's column out, and other keys leave none} -body {
+    thrupad::left_out_models [pending_file left "model:cell_a/min  10.4 % at min\ntodo:x  not built\nmodel:cell_b/max  9 %\nthrupad:spec:y  z\n"]
+} -result {{cell_a min model:cell_a/min} {cell_b max model:cell_b/max}}
 
 test left-out-none {a list without model: rows leaves no cell out} -body {
-    thrupad::left_out_cells [pending_file none "todo:x  not built\n"]
+    thrupad::left_out_models [pending_file none "todo:x  not built\n"]
 } -result {}
 
 test left-out-no-corner {a model: row without its corner fails with its line} -body {
-    thrupad::left_out_cells [pending_file nocorner "model:cell_a  reason\n"]
-} -returnCodes error -match glob -result {*/pending:1: key 'model:cell_a' is not model:CELL/CORNER with a corner of typ, min or max}
+    thrupad::left_out_models [pending_file nocorner "model:cell_a  reason\n"]
+} -returnCodes error -match glob -result {*/pending:1: key 'model:cell_a' is not model:CELL/CORNER with a cell name and a corner of typ, min or max}
 
 test left-out-no-reason {a model: row without a reason fails} -body {
-    thrupad::left_out_cells [pending_file noreason "model:cell_a/min\n"]
+    thrupad::left_out_models [pending_file noreason "model:cell_a/min\n"]
 } -returnCodes error -match glob -result {*/pending:1: a row needs a key and a reason: model:cell_a/min}
+
+test left-out-wildcard {a model: row with a wildcard in its cell fails} -body {
+    thrupad::left_out_models [pending_file wildcard "model:sg13g2_IOPad*30mA/min  10 %\n"]
+} -returnCodes error -match glob -result {*/pending:1: key 'model:sg13g2_IOPad\*30mA/min' is not model:CELL/CORNER*}
+
+# what the rows do to a written sample
+
+test plan-column {a row away from typ leaves its column out, and a row of a cell outside the sample is named} -body {
+    thrupad::leave_out_plan {{cell_a min model:cell_a/min} {cell_z max model:cell_z/max}} {cell_a cell_b} column
+} -result {{cell_a cell_b} {{cell_a min}} {{column min of cell_a is left out and written as NA (signoff/pending model:cell_a/min)} {signoff/pending model:cell_z/max names no cell of the sample}}}
+
+test plan-typ {a row at typ leaves its cell out whole, with its other rows} -body {
+    thrupad::leave_out_plan {{cell_a min model:cell_a/min} {cell_a typ model:cell_a/typ}} {cell_a cell_b} column
+} -result {cell_b {} {{cell_a is left out of the written file (signoff/pending model:cell_a/typ)}}}
+
+test plan-cell {in mode cell every row leaves its cell out whole} -body {
+    thrupad::leave_out_plan {{cell_b max model:cell_b/max} {cell_a min model:cell_a/min}} {cell_a cell_b cell_c} cell
+} -result {cell_c {} {{cell_b is left out of the written file (signoff/pending model:cell_b/max)} {cell_a is left out of the written file (signoff/pending model:cell_a/min)}}}
+
+test plan-two-columns {two rows of one cell leave both columns out} -body {
+    lindex [thrupad::leave_out_plan {{cell_a max model:cell_a/max} {cell_a min model:cell_a/min}} cell_a column] 1
+} -result {{cell_a max} {cell_a min}}
+
+test plan-mode {an unknown mode fails} -body {
+    thrupad::leave_out_plan {} cell_a whole
+} -returnCodes error -result {leave-out mode is column or cell, not 'whole'}
 
 cleanupTests

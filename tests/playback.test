@@ -532,6 +532,28 @@ test load-garbled {loads without Rf and Cf, with an unknown key, a garbled value
     }
 } -result {{load 'Vf 1' has neither Rf nor Cf} {load 'Rf 50 Lf 1n': unknown key 'Lf' (known: Rf, Vf, Cf)} {load Rf: '50x' is not a number} {load 'Rf -50': Rf is not positive} {load 'Cf -5p': Cf is not positive} {load 'Cf 0': Cf is not positive} {load 'Vf 1 Cf 5p' has Vf without Rf} {load 'Rf 50 Vf' is not a dict of Rf, Vf and Cf} {load '' is not a dict of Rf, Vf and Cf}}
 
+# stop times on the print grid
+
+test whole-steps-on-step {a stop time on a print step stays} -body {
+    thrupad::whole_steps 6.787e-9 1e-12
+} -result 6.787e-09
+
+test whole-steps-between {stop times half a step above and 0.01 step below a print step go up to the next step} -body {
+    list [thrupad::whole_steps 6.7875e-9 1e-12] [thrupad::whole_steps 6.78699e-9 1e-12]
+} -result {6.788e-09 6.787e-09}
+
+# The proc takes 1e-6 of a step off before rounding up, so a time that much above a step
+# counts as on it. That is the limit, and 2e-6 of a step is past it.
+test whole-steps-tolerance {stop times 1e-6 of a step above a step stay, 2e-6 and 0.01 of a step above go up} -body {
+    lmap time {6.787000001e-9 6.787000002e-9 6.78701e-9} {thrupad::whole_steps $time 1e-12}
+} -result {6.787e-09 6.788e-09 6.788e-09}
+
+test whole-steps-garbled {a time or a step that is no plain number fails} -body {
+    lmap {time step} {abc 1e-12 6.787n 1e-12 6.787e-9 abc {} 1e-12} {
+        list [catch {thrupad::whole_steps $time $step} message] $message
+    }
+} -result {{1 {can't use non-numeric string as operand of "/"}} {1 {can't use non-numeric string as operand of "/"}} {1 {can't use non-numeric string as operand of "/"}} {1 {can't use empty string as operand of "/"}}}
+
 # playback refusals, before any run
 
 # IBIS file of the hand-made Out16mA model and an Input pad with clamps alone

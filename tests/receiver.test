@@ -130,11 +130,18 @@ test vin-garbled {a Vinl that is no number fails at its line} -body {
     thrupad::read_ibs $path
 } -returnCodes error -match glob -result {*: 'low' is not a number}
 
-test vin-other-corner {the writer refuses a Vinl at typ and min alone, since it is written by value} -body {
+test vin-other-corner {the writer refuses a Vinl at min and max without typ, since typ's value is the one [Model] gives} -body {
     set model [input_model 0.58 0.59]
-    dict set model vinl min 0.57
+    dict set model vinl {min 0.57 max 0.60}
     input_file corner $model
-} -returnCodes error -result {sg13g2_IOPadIn: Vinl is given at typ, min; it is written at typ alone or at all three corners}
+} -returnCodes error -result {sg13g2_IOPadIn: Vinl has no typ value}
+
+test vin-unknown-corner {the writer refuses a Vinl at a corner that is no IBIS column} -body {
+    set model [input_model 0.58 0.59]
+    dict set model vinl slow 0.57
+    input_file unknown $model
+} -returnCodes error -result {sg13g2_IOPadIn: Vinl is given at typ, slow; it is written at typ alone,\
+    with one other corner or at all three corners}
 
 # extraction of the Input pad and an I/O pad
 

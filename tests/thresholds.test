@@ -6,7 +6,8 @@ set written {0.5845 0.5935}
 
 proc in_model {args} {
     dict merge {cell sg13g2_IOPadIn model_type Input corners {typ {vio 3.3 temp 25}}
-        vinl {typ 0.5845} vinh {typ 0.5935}} $args
+        vinl {typ 0.5845} vinh {typ 0.5935}
+        vinl_corners {typ typ min NA max NA} vinh_corners {typ typ min NA max NA}} $args
 }
 
 # signoff's variables for a typ run in a scratch folder
@@ -119,9 +120,13 @@ test written-missing {a model without Vinl fails} -body {
     thresholds::written [dict remove [in_model] vinl] typ
 } -returnCodes error -result {sg13g2_IOPadIn: Vinl is missing or NA at corner typ}
 
-test written-other-column {a model whose Vinl has no corners line fails away from typ} -body {
-    thresholds::written [in_model] min
+test written-no-line-typ {a model whose Vinl has no corners line fails at typ} -body {
+    thresholds::written [dict remove [in_model] vinl_corners] typ
 } -returnCodes error -result {sg13g2_IOPadIn: Vinl has no corners line, so its columns cannot be told apart}
+
+test written-no-line-min {a model whose Vinh has no corners line fails at min} -body {
+    thresholds::written [dict remove [in_model vinl {typ 0.5845 min 0.55}] vinh_corners] min
+} -returnCodes error -result {sg13g2_IOPadIn: Vinh has no corners line, so its columns cannot be told apart}
 
 test written-na-corner {a model whose corners line leaves its corner NA fails} -body {
     set model [in_model]
@@ -154,7 +159,7 @@ thresholds: sg13g2_IOPadTriOut4mA is 3-state, no receiver to judge
 test receivers-none {models without an Input or I/O model fail} -body {
     thresholds::receivers {sg13g2_IOPadOut16mA {cell sg13g2_IOPadOut16mA model_type Output}}
 } -output "thresholds: sg13g2_IOPadOut16mA is Output, no receiver to judge\n" \
-    -returnCodes error -result {the file holds no Input or I/O model, so no threshold can be judged}
+    -returnCodes error -result {the file holds no Input or I/O model judged at this corner, so no threshold can be judged}
 
 test file-no-receiver {the bench fails on a written file that holds the 16 mA output pad alone} -setup {
     set saved [array get ::env]
@@ -165,7 +170,7 @@ test file-no-receiver {the bench fails on a written file that holds the 16 mA ou
 } -cleanup {
     restore_env $saved
 } -result {1 {thresholds: sg13g2_IOPadOut16mA is Output, no receiver to judge
-thresholds: the file holds no Input or I/O model, so no threshold can be judged}}
+thresholds: the file holds no Input or I/O model judged at this corner, so no threshold can be judged}}
 
 # crossings of p2c
 
@@ -235,7 +240,9 @@ test real-bench {the bench on a written file of IOPadIn prints its figures and p
     set saved [array get ::env]
     typ_env [scratch thresholds_bench]
     set path [file join [scratch thresholds_ibis] thresholds_in.ibs]
-    thrupad::write_ibs_file [list [in_model]] $path ihp-sg13g2 thresholds
+    thrupad::write_ibs_file [list [in_model vinl {typ 0.5845 min 0.5567 max 0.6080} \
+        vinh {typ 0.5935 min 0.5645 max 0.6194} \
+        corners {typ {vio 3.3 temp 25} min {vio 3.0 temp 125} max {vio 3.6 temp -40}}]] $path ihp-sg13g2 thresholds
     set ::env(THRUPAD_IBIS) $path
 } -body {
     set output [exec [info nameofexecutable] [file join $::test_root bench thresholds.tcl]]
@@ -247,6 +254,19 @@ test real-bench {the bench on a written file of IOPadIn prints its figures and p
         }
     }
     set figures
+} -cleanup {
+    restore_env $saved
+} -result {1 1}
+
+test real-bench-no-line {the bench on a file whose Vinl stands under [Model] alone, without a corners line, fails at typ} -setup {
+    set saved [array get ::env]
+    typ_env [scratch thresholds_bench_no_line]
+    set path [file join [scratch thresholds_ibis_no_line] thresholds_in.ibs]
+    thrupad::write_ibs_file [list [in_model]] $path ihp-sg13g2 thresholds
+    set ::env(THRUPAD_IBIS) $path
+} -body {
+    list [catch {exec [info nameofexecutable] [file join $::test_root bench thresholds.tcl]} output] \
+        [regexp {Vinl has no corners line} $output]
 } -cleanup {
     restore_env $saved
 } -result {1 1}

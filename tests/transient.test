@@ -449,6 +449,6 @@ test playback-bench-no-driver {the playback bench fails on a file whose only mod
     array unset ::env
     array set ::env $saved
 } -result {1 {playback: sg13g2_IOPadIn is Input, which does not drive
-playback: the file holds no driving model to play back}}
+playback: the file holds no driving model judged at this corner to play back}}
 
 cleanupTests

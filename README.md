@@ -2,13 +2,13 @@
 
 thru-pad is a Tcl 8.6 package that extracts IBIS buffer models from the transistor netlists of the IHP sg13g2_io pads with ngspice 45. It runs the IBIS cookbook DC sweeps, AC runs and transients on each pad at each corner, one ngspice session per cell and corner, turns them into [Pulldown], [Pullup], [GND Clamp], [POWER Clamp], C_comp, [Ramp] and waveform tables, and writes them as an IBIS 5.0 file that its own reader reads back. Every number in a written model comes from the project's own ngspice runs of the kit netlist. Results are cached under `build/cache/` by a hash of the deck, the netlist, the kit's model files and the ngspice version.
 
-All ten signal pads of sg13g2_io are extracted at the typ, min and max corners: the I-V tables, C_comp, [Ramp] and the [Rising Waveform] and [Falling Waveform] tables of the Output, 3-state and I/O pads, and Vinl and Vinh of the I/O and Input pads. CI writes and signs off, at all three corners, a sample of four (sg13g2_IOPadOut16mA, Output; sg13g2_IOPadTriOut4mA, 3-state; sg13g2_IOPadInOut30mA, I/O; sg13g2_IOPadIn, Input), and `make signoff-full` runs the same sign-off on all ten. `thrupad::playback` turns a written model into an ngspice behavioural buffer and compares it with the transistor pad in the same load. The `kitref` bench compares both with the kit's own pad timing tables. The min and max corners and the surrogate (`thrupad::train`, `thrupad::predict`) are not built yet. `signoff/pending` lists each of them with its reason.
+All ten signal pads of sg13g2_io are extracted at the typ, min and max corners: the I-V tables, C_comp, [Ramp] and the [Rising Waveform] and [Falling Waveform] tables of the Output, 3-state and I/O pads, and Vinl and Vinh of the I/O and Input pads. CI writes and signs off, at all three corners, a sample of four (sg13g2_IOPadOut16mA, Output; sg13g2_IOPadTriOut4mA, 3-state; sg13g2_IOPadInOut30mA, I/O; sg13g2_IOPadIn, Input), and `make signoff-full` runs the same sign-off on all ten. `thrupad::playback` turns a written model into an ngspice behavioural buffer and compares it with the transistor pad in the same load. The `kitref` bench compares both with the kit's own pad timing tables. The surrogate (`thrupad::train`, `thrupad::predict`) is not built yet, and `signoff/pending` lists it with every other part not built and every model column left out, each with its reason.
 
 ## Quick start
 
 You need Debian with ngspice-45 on PATH, the ihp-sg13g2 kit in `$PDK_ROOT/ihp-sg13g2`, Python 3 and the `signoff` command. Both commands below do all set-up first: they install `tcllib`, `tcllib-critcl`, `tcl-dev` and `python3-venv` with apt, check ngspice and the kit, and install the test peers from PyPI into `build/venv`.
 
-    make ibis    # extract the four pads of the CI sample at typ and write build/ibis/thrupad.ibs (about 25 s)
+    make ibis    # extract the four pads of the CI sample at typ, min and max and write build/ibis/thrupad.ibs
     make test    # run the tests; the last line is "N passed, N failed"
 
 `make signoff` writes the IBIS file and runs `signoff run signoff/thrupad.toml`. CI runs `.ci/run`, which does all three and prints the pending list.
@@ -32,7 +32,7 @@ These are the commands of the specification in their order, with one change: sg1
 |---|---|
 | `thrupad::kit ihp-sg13g2 ?-netlist FILE?` | loads the kit; `-netlist` names another pad netlist, such as a modified copy |
 | `thrupad::extract -cell C ?-corner typ? ?-out DIR? ?-jobs N? ?-tables LIST?` | a model dict; `-out` also writes each table as text into DIR |
-| `thrupad::write_ibs -cells LIST -out FILE ?-jobs N? ?-tables LIST?` | extracts every cell at every landed corner, writes one IBIS file and reads it back |
+| `thrupad::write_ibs -cells LIST -out FILE ?-corners LIST? ?-jobs N? ?-tables LIST? ?-leave_out PAIRS?` | extracts every cell at every landed corner (typ, min and max unless `-corners` names others), writes one IBIS file and reads it back; each `{cell corner}` pair of `-leave_out` is written as NA in that cell's column |
 | `thrupad::read_ibs FILE` | a dict of the file's header fields and its model dicts |
 | `thrupad::playback FILE -cell C -fixture LOAD ?-corner typ? ?-jobs N?` | plays the model of C back against the transistor pad in LOAD; a dict of delay and edge time per edge, with the error of each |
 
@@ -55,7 +55,7 @@ The pad is swept by a voltage source from -4.2 V to 7.2 V in 10 mV steps at ever
 | [GND Clamp] | pad voltage, -3.6 V to 3.6 V | off current (c2p_en low), held at its value at Vcc above Vcc |
 | [POWER Clamp] | Vcc minus pad voltage, -3.6 V to 0 | off current above Vcc, less its value at Vcc |
 
-The axes reach the max corner's 3.6 V. A corner's tables are judged by the `iv` bench over that corner's own -Vcc to 2 Vcc, where every table of the sum lies inside its written range. `write_ibs -corners {typ min max}` writes all three columns on shared rows: the waveform tables of the three corners share one time axis that ends at the latest corner's table end, each column holding its own corner's transient. C_comp, Vinl and Vinh are written by value (smallest under min, largest under max), each followed by a comment line such as `| corners: typ max min` that names the corner of each column; `read_ibs` reads the values back by corner and refuses a min column above the max column. At three corners Vinl and Vinh stand in [Model Spec], which eda-ibis-parser does not read (a listed miss). On the CI sample at three corners the I-V tables need 9 to 81 rows and the waveform tables 135 to 235. 
+The axes reach the max corner's 3.6 V. A corner's tables are judged by the `iv` bench over that corner's own -Vcc to 2 Vcc, ends included, where the driving tables lie inside their written range and the clamps hold their end values. `write_ibs -corners {typ min max}` writes all three columns on shared rows: the waveform tables of the three corners share one time axis that ends at the latest corner's table end, each column holding its own corner's transient. C_comp, Vinl and Vinh are written by value (smallest under min, largest under max), each followed by a comment line such as `| corners: typ max min` that names the corner of each column; `read_ibs` reads the values back by corner and refuses a min column above the typ or max column, or a typ column above max. At three corners Vinl and Vinh stand in [Model Spec], which eda-ibis-parser does not read (a listed miss). On the CI sample at three corners the I-V tables need 9 to 81 rows and the waveform tables 135 to 235. 
 
 An Output pad cannot be put in three-state, so its driving tables keep the clamp currents and it has no clamp tables. Columns are always typ, min, max, and a corner that was not extracted is written as NA. [Voltage Range] and [Temperature Range] carry the corner's pad supply and temperature.
 
@@ -65,7 +65,9 @@ An Output pad cannot be put in three-state, so its driving tables keep the clamp
 | min | mos_ss, dio_ss, res_wcs | 3.0 V | 1.08 V | 125 C |
 | max | mos_ff, dio_ff, res_bcs | 3.6 V | 1.32 V | -40 C |
 
-All three columns have landed: `write_ibs` and CI write typ, min and max, and signoff runs every bench at each corner (its `[[corner]]` entries for min and max stand in `signoff/thrupad.toml` until the lock takes them). Each bench reads the value of its own corner, and C_comp, Vinl and Vinh through their corners line; a file without that line is refused, except for Vinl and Vinh at typ, which [Model] gives alone. A model that misses a row at any corner is left out of the written file at every corner, since a bench fails on an NA column: `scripts/ibis.tcl` leaves out each cell that a `model:CELL/CORNER` row of `signoff/pending` names. sg13g2_IOPadInOut30mA stands there now, with playback_unseen at 10.40 % at min (falling into 5 pF), so the CI file holds three cells.
+All three columns have landed: `write_ibs` and CI write typ, min and max, and signoff runs every bench at each corner (its `[[corner]]` entries for min and max stand in `signoff/thrupad.toml` until the lock takes them). Each bench reads the value of its own corner, and C_comp, Vinl and Vinh through their corners line. A file without that line is refused at every corner, and so is an NA in the bench's column.
+
+A model that misses a row at one corner is left out at that corner alone. Its row in `signoff/pending` is `model:CELL/CORNER` with the measured figure, and `scripts/ibis.tcl` passes each such pair to `write_ibs -leave_out`, which drops every table, value and range of that corner from the cell before the rows are placed. The file then gives NA in that column of the cell, and a simulator takes the cell's typ data at that corner, as IBIS prescribes for NA. Typ data at the min corner is far from the truth (in the CI file the rising dV/dt of [Ramp] at min is 0.41 of typ's on Out16mA and 0.39 on TriOut4mA), so [Notes] names each such cell and column and says that a simulator uses its typ data there, and a comment under the cell's [Model] line says the same. A value written by value keeps typ's value under typ and puts the one other corner's value under min if it lies below typ's and under max otherwise; such a cell always has [Model Spec] with the corners lines of Vinl and Vinh. At three corners the writer fails when typ's value lies outside the other two, since the columns by value could not hold all three, and `read_ibs` refuses a min, typ and max that do not rise in that order and a corners line that names a column which [Voltage Range] leaves NA. The benches skip exactly the columns that the pending list leaves out and print each one; an NA column without such a row fails, and so does a listed column that still holds data, or a cell of the sample that is missing from the file without a row. A left-out column is not simulated again, so its figure in the pending list stays the one of the run that found it until the row is taken out and the column is judged again. A model that misses at typ is left out of the file, since IBIS needs typ. sg13g2_IOPadInOut30mA stands in the list at min (playback_unseen 10.40 % falling into 5 pF), so the CI file holds all four cells, that one with NA in column min.
 
 Each driving pad is also run into a 50 ohm fixture to 0 V and to Vcc, with c2p switching at t = 0 with a 50 ps edge. The waveform tables start at that instant, so they hold the pad's delay, and end at 1.2 times the time after which the pad stays within 0.1 % of its final voltage. [Ramp] gives the 20 % to 80 % dV/dt of the rising edge into the load to ground and of the falling edge into the load to Vcc, with R_load = 50 ohm. `doc/waveforms.rst` describes the runs, the step limit that turns a crawling run into an error, and the measured figures.
 
@@ -104,7 +106,7 @@ The tests check every written file with two IBIS readers from PyPI besides the p
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the machine and not part of this repository. `signoff/thrupad.toml` configures it and includes `signoff/thrupad.limits.toml`, an unchanged copy of the locked limits. Six benches run under signoff, each on the written file of the sample that variable `sample` names (`ci`, `build/ibis/thrupad.ibs`, unless `make signoff-full` sets `full`, `build/ibis/thrupad-full.ibs`; `scripts/samples.tcl` lists the cells of each). The `iv` bench (`bench/iv.tcl`) reads the file, runs fresh DC sweeps of each pad from the netlist and corner header that signoff hands over, sums the tables as an IBIS simulator does in each state (each table holding its end values outside its range), and prints the worst error at the written points and the midpoints between them, as 100 |I_model - I_spice| / max(|I_spice|, 2 mA). The `ccomp` bench (`bench/ccomp.tcl`) measures C_comp a second way and prints its difference from the written value in percent: as the charge drawn by a slow ramp from 0 to Vcc over Vcc on an off pad, and from 50 mV steps at 11 biases in each held state of an Output pad, less the charge that the DC current carries.
+The project needs the `signoff` command, which is installed on the machine and not part of this repository. `signoff/thrupad.toml` configures it and includes `signoff/thrupad.limits.toml`, an unchanged copy of the locked limits. Six benches run under signoff, each on the written file of the sample that variable `sample` names (`ci`, `build/ibis/thrupad.ibs`, unless `make signoff-full` sets `full`, `build/ibis/thrupad-full.ibs`; `scripts/samples.tcl` lists the cells of each). The `iv` bench (`bench/iv.tcl`) reads the file, runs fresh DC sweeps of each pad from the netlist and corner header that signoff hands over, sums the tables as an IBIS simulator does in each state (each table holding its end values outside its range), and prints the worst error at the written points inside the corner's own -Vcc to 2 Vcc, at both ends of that range and at the midpoints between them, as 100 |I_model - I_spice| / max(|I_spice|, 2 mA). The `ccomp` bench (`bench/ccomp.tcl`) measures C_comp a second way and prints its difference from the written value in percent: as the charge drawn by a slow ramp from 0 to Vcc over Vcc on an off pad, and from 50 mV steps at 11 biases in each held state of an Output pad, less the charge that the DC current carries.
 
 The `transient` bench (`bench/transient.tcl`) runs one deck per driving pad, with c2p driven by a 50 ps edge from t = 0 and c2p_en held at the core supply. Each fixture of a waveform table gets one transient, to 1.5 times the table's last time, with a 5 ps maximum step and a step limit. The [Ramp] fixtures (R_load to 0 V for the rising edge, R_load to Vcc for the falling edge) share the runs of the waveform tables with the same fixture. A run that ends short of its stop time fails as stuck, and so does a run whose c2p did not make its edge or whose fixture current does not match its fixture. Each figure is taken on the run's own swing, from its first to its last pad voltage (at least 1 mV), and is the greatest of its terms:
 
@@ -124,9 +126,11 @@ The `playback` bench (`bench/playback.tcl`) plays every driving model back. It r
 
 The `thresholds` bench (`bench/thresholds.tcl`) checks Vinl and Vinh of every Input and I/O model by a second method. It finds the switch from a 10 mV DC sweep of the pad, takes the gain from pad to p2c by an AC analysis at 1 kHz at pad biases 0.5 mV apart within 40 mV of the switch, and interpolates where the gain passes 1 on either side. It also ramps the pad across the switch, up and down, over 1 ms, and takes the pad voltage at which p2c crosses half the core supply. The ramp is that slow because at its peak gain the receiver has a pole near 0.9 MHz, and a 10 us ramp put each crossing 1.1 mV late. `worst_mv` (row thresholds, bound 5 mV) is the largest of the two differences between the written and the AC unit-gain points and the distance of either ramp crossing outside the written band.
 
-Seven planted faults are `[[fault]]` entries in `signoff/thrupad.toml`, each a patch in `tests/faults/` that signoff applies to a copy of the project. Four must turn row tables_iv from passing to failing: the writer exchanging [Pullup] and [Pulldown], the writer writing milliamperes under an ampere header, the extraction driving `c2p_en` inverted on the 3-state pad, and one finger of the 4 mA pad's NMOS clamp at twice its length in a netlist copy. With the first two, the waveform end points of a complete file no longer fit its I-V tables, so `write_ibs` refuses the file, and these two faults are built with `-tables iv` for the row (the enable fault too, because its transients would never switch). Two more entries plant the same two writer faults and expect `write_ibs` to refuse the complete file. The writer starting each waveform table where the pad starts to move, which drops the pad's delay and keeps the end voltages, must fail row tables_vt, and the writer exchanging dV/dt_r and dV/dt_f must fail row ramp. The writer putting each edge's waveform tables under the other edge's keyword starts every table at the wrong rail, so that fault is refused by `write_ibs` and is entered as such.
+Nine planted faults, in thirteen `[[fault]]` entries of `signoff/thrupad.toml`, are patches in `tests/faults/` that signoff applies to a copy of the project. Four must turn row tables_iv from passing to failing: the writer exchanging [Pullup] and [Pulldown], the writer writing milliamperes under an ampere header, the extraction driving `c2p_en` inverted on the 3-state pad, and one finger of the 4 mA pad's NMOS clamp at twice its length in a netlist copy. With the first two, the waveform end points of a complete file no longer fit its I-V tables, so `write_ibs` refuses the file, and these two faults are built with `-tables iv` for the row (the enable fault too, because its transients would never switch). Two more entries plant the same two writer faults and expect `write_ibs` to refuse the complete file. The writer starting each waveform table where the pad starts to move, which drops the pad's delay and keeps the end voltages, must fail row tables_vt, and the writer exchanging dV/dt_r and dV/dt_f must fail row ramp. The writer putting each edge's waveform tables under the other edge's keyword starts every table at the wrong rail, so that fault is refused by `write_ibs` and is entered as such.
 
-`make signoff-full` writes all ten pads into `build/ibis/thrupad-full.ibs` and runs the same configuration with `-D sample=full`, the faults' builds included, then writes the figure of every row per cell and corner into `reports/signoff_full.txt`. Its run at typ, min and max found sg13g2_IOPadTriOut30mA at 10.46 % in playback_unseen at min, so that pad, like sg13g2_IOPadInOut30mA, stands in `signoff/pending` and is left out of the written file; the report names the run that made it.
+The writer exchanging the min and max columns of every table and of [Ramp] (`swap_min_max`) must fail row tables_iv, built with `-tables iv`, and the complete file must be refused with a waveform column min that misses its I-V tables. [Ramp] alone with its columns exchanged (`swap_min_max_ramp`) still reads, and must fail row ramp. A swap moves the NA of a column that the pending list leaves out into the other column, which the reader and the benches refuse before any figure, so these three builds run `scripts/ibis.tcl -left_out cell`, which leaves such a cell out whole. One more entry expects the read-back to refuse the swapped file with its NA column (`swap_min_max_left_out`).
+
+`make signoff-full` writes all ten pads into `build/ibis/thrupad-full.ibs` and runs the same configuration with `-D sample=full`, the faults' builds included, then writes the figure of every row per cell and corner into `reports/signoff_full.txt`, with `left out` in each column that the pending list leaves out. Its run at typ, min and max found sg13g2_IOPadTriOut30mA at 10.46 % in playback_unseen at min, so that pad, like sg13g2_IOPadInOut30mA, stands in `signoff/pending` with its column min left out; the report names the run that made it.
 
 The last line of a `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list.
 
