@@ -60,10 +60,11 @@ proc bench::expected_cells {} {
     return [dict get [sample] cells]
 }
 
-# A cell of the sample that the file lacks must have a row in the pending list
-proc bench::check_sample {models expected pending} {
+# A cell of the sample that the file lacks must have a row in the pending list,
+# whose model: rows come as {cell corner key}
+proc bench::check_sample {models expected entries} {
     set listed {}
-    foreach entry [thrupad::left_out_models $pending] {
+    foreach entry $entries {
         lappend listed [lindex $entry 0]
     }
     foreach cell $expected {
@@ -90,9 +91,9 @@ proc bench::setup {} {
     if {![dict size $models]} {
         error "$path holds no model"
     }
-    set pending [file join $::bench_root signoff pending]
-    check_sample $models [expected_cells] $pending
-    set models [judged_models $models $corner $pending]
+    set entries [thrupad::left_out_models [file join $::bench_root signoff pending]]
+    check_sample $models [expected_cells] $entries
+    set models [judged_models $models $corner $entries]
     if {![dict size $models]} {
         error "$path holds no model with a column $corner"
     }
@@ -103,10 +104,10 @@ proc bench::setup {} {
 # cell must be NA in that cell's every table, value and range, and is not
 # judged; a column that is NA without such a row fails, and so does a listed
 # column that holds data.
-proc bench::judged_models {models corner pending} {
+proc bench::judged_models {models corner entries} {
     variable corner_keys
     set listed {}
-    foreach entry [thrupad::left_out_models $pending] {
+    foreach entry $entries {
         if {[lindex $entry 1] eq $corner} {
             lappend listed [lindex $entry 0]
         }

@@ -279,7 +279,7 @@ test ibis-file-unknown {an unknown sample fails with the known ones} -setup {
 # columns left out by the pending list
 
 proc left_file {name text} {
-    write_text [file join [scratch bench_left_$name] pending] $text
+    thrupad::left_out_models [write_text [file join [scratch bench_left_$name] pending] $text]
 }
 
 proc left_models {} {
@@ -312,12 +312,12 @@ test left-out-listed-value {a listed column whose C_comp alone is left fails} -b
     bench::judged_models $models min [left_file value "model:cell_a/min  10.4 %\n"]
 } -returnCodes error -result {cell_a: signoff/pending leaves out column min, but the file gives it in c_comp}
 
-test left-out-garbled {a garbled pending list fails} -body {
+test left-out-garbled {a garbled pending list fails before any model is judged} -body {
     bench::judged_models [left_models] min [left_file garbled "model:cell_a  10.4 %\n"]
 } -returnCodes error -match glob -result {*/pending:1: key 'model:cell_a' is not model:CELL/CORNER with a cell name and a corner of typ, min or max}
 
 test left-out-missing {a missing pending list fails} -body {
-    bench::judged_models [left_models] min [file join [scratch bench_left_none] pending]
+    bench::judged_models [left_models] min [thrupad::left_out_models [file join [scratch bench_left_none] pending]]
 } -returnCodes error -match glob -result {pending list */pending does not exist}
 
 test sample-cell-missing {a cell of the sample that the file lacks, with no row in the list, fails} -body {
