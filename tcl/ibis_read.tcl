@@ -423,7 +423,7 @@ proc thrupad::read_model_parameter {reader_name fields where} {
     dict set reader model $name $value
 }
 
-# Columns of a by-value row (C_comp, Vinl, Vinh), typ required, min not above max
+# Columns of a by-value row (C_comp, Vinl, Vinh), typ required, in rising order where given
 proc thrupad::by_value_row {fields name unit where {positive 0}} {
     variable ibis_columns
     if {[llength $fields] != 4} {

@@ -148,13 +148,13 @@ proc thrupad::iv_rows {model key} {
     return $rows
 }
 
-# Columns of a value that IBIS orders by value, not by corner: typ's value
-# under typ, the smaller of the other two under min and the larger under max,
-# with the corner of each column. Typ alone leaves min and max NA, and a typ
-# value outside the other two fails, since it would push one of them out. With one corner
-# beside typ, as where a cell's other corner is left out, that corner's value
-# goes under min if it lies below typ's and under max otherwise, and the other
-# column is NA.
+# Columns of a value that IBIS orders by value, not by corner, with the corner
+# of each column. Typ's value stands under typ. Typ alone leaves min and max NA.
+# One corner beside typ, as where a cell's other corner is left out, goes under
+# min if its value lies below typ's and under max otherwise, and the other
+# column is NA. Of three corners the smaller of min and max goes under min and
+# the larger under max, and a typ value outside them fails, because only three
+# values fit.
 proc thrupad::by_value_columns {model key name} {
     set values [dict get $model $key]
     set cell [dict get $model cell]
