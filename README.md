@@ -65,7 +65,7 @@ An Output pad cannot be put in three-state, so its driving tables keep the clamp
 | min | mos_ss, dio_ss, res_wcs | 3.0 V | 1.08 V | 125 C |
 | max | mos_ff, dio_ff, res_bcs | 3.6 V | 1.32 V | -40 C |
 
-All three columns have landed: `write_ibs` and CI write typ, min and max, and signoff runs every bench at each corner (its `[[corner]]` entries for min and max stand in `signoff/thrupad.toml` until the lock takes them). Each bench reads the value of its own corner, and C_comp, Vinl and Vinh through their corners line. A file without that line is refused at every corner, and so is an NA in the bench's column.
+All three columns have landed: `write_ibs` and CI write typ, min and max, and signoff runs every bench at each corner (the locked limits hold all three `[[corner]]` entries). Each bench reads the value of its own corner, and C_comp, Vinl and Vinh through their corners line. A file without that line is refused at every corner, and so is an NA in the bench's column.
 
 A model that misses a row at one corner is left out at that corner alone. Its row in `signoff/pending` is `model:CELL/CORNER` with the measured figure, and `scripts/ibis.tcl` passes each such pair to `write_ibs -leave_out`, which drops every table, value and range of that corner from the cell before the rows are placed. The file then gives NA in that column of the cell, and a simulator takes the cell's typ data at that corner, as IBIS prescribes for NA. Typ data at the min corner is far from the truth (in the CI file the rising dV/dt of [Ramp] at min is 0.41 of typ's on Out16mA and 0.39 on TriOut4mA), so [Notes] names each such cell and column and says that a simulator uses its typ data there, and a comment under the cell's [Model] line says the same. A value written by value keeps typ's value under typ and puts the one other corner's value under min if it lies below typ's and under max otherwise; such a cell always has [Model Spec] with the corners lines of Vinl and Vinh. At three corners the writer fails when typ's value lies outside the other two, since the columns by value could not hold all three, and `read_ibs` refuses a min, typ and max that do not rise in that order and a corners line that names a column which [Voltage Range] leaves NA. The benches skip exactly the columns that the pending list leaves out and print each one; an NA column without such a row fails, and so does a listed column that still holds data, or a cell of the sample that is missing from the file without a row. A left-out column is not simulated again, so its figure in the pending list stays the one of the run that found it until the row is taken out and the column is judged again. A model that misses at typ is left out of the file, since IBIS needs typ. sg13g2_IOPadInOut30mA stands in the list at min (playback_unseen 10.40 % falling into 5 pF), so the CI file holds all four cells, that one with NA in column min.
 
