@@ -406,7 +406,7 @@ One fresh reviewer then read the split and its neighbours, ran the transient and
    * - 52
      - The architecture still names ``transient.playback_worst_pct`` and ``transient.playback_unseen_worst_pct`` and a single transient bench, which the project cannot edit. Rows taken into the lock under those names would read figures that no bench prints.
      - medium
-     - Listed until the lock took the ``playback.*`` names, which its architecture's Sign-off section now gives.
+     - Listed until the lock took the ``playback.*`` names, which the architecture's Sign-off section now gives.
      - The locked limits hold rows playback_timing and playback_unseen with ``playback.playback_worst_pct`` and ``playback.playback_unseen_worst_pct``, judged by ``signoff run`` in CI.
    * - 53
      - ``scripts/signoff_report.tcl`` wrote ``-``, which its header defines as a row that does not apply, for every cell of a bench that stopped, and ``make signoff-full`` did not call it.
