@@ -156,10 +156,7 @@ proc bench::vcc {model corner} {
 }
 
 proc bench::subckt_ports {netlist cell} {
-    set channel [open $netlist r]
-    set text [read $channel]
-    close $channel
-    foreach line [split $text \n] {
+    foreach line [split [thrupad::read_file $netlist] \n] {
         if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s+(.*)$} $line -> name rest] && $name eq $cell} {
             return [regexp -all -inline {\S+} $rest]
         }
@@ -240,14 +237,8 @@ proc bench::overlay_library {{diodes ""}} {
 # Run a deck in its own folder beside the kit's .spiceinit, and fail on any error
 proc bench::run {folder name text} {
     file mkdir $folder
-    set overlay [overlay_library]
-    set channel [open [file join $folder overlay.lib] w]
-    fconfigure $channel -translation binary
-    puts -nonewline $channel $overlay
-    close $channel
-    set channel [open [file join $folder $name.sp] w]
-    puts -nonewline $channel $text
-    close $channel
+    thrupad::write_file [file join $folder overlay.lib] [overlay_library] binary
+    thrupad::write_file [file join $folder $name.sp] $text
     file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
 
     set ::env(PDK) ihp-sg13g2

@@ -95,11 +95,8 @@ proc bare_run {kit cells corner jobs scratch} {
         set session [thrupad::pad_session $kit $cell $corner {iv ccomp}]
         set folder [file join $scratch bare $cell]
         file mkdir $folder
-        foreach {name text} [list deck.sp [dict get $session deck] overlay.lib [dict get $session overlay]] {
-            set channel [open [file join $folder $name] w]
-            puts -nonewline $channel $text
-            close $channel
-        }
+        thrupad::write_file [file join $folder deck.sp] [dict get $session deck]
+        thrupad::write_file [file join $folder overlay.lib] [dict get $session overlay] binary
         file copy [dict get $kit spiceinit] $folder
         lappend folders $folder
         lappend sessions $session

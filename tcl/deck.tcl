@@ -12,6 +12,7 @@ proc thrupad::deck {template values} {
         error "deck template $path does not exist"
     }
     set channel [open $path r]
+    fconfigure $channel -encoding utf-8
     set text [read $channel]
     close $channel
 
@@ -99,6 +100,20 @@ proc thrupad::read_file {path} {
     set text [read $channel]
     close $channel
     return $text
+}
+
+# Write a file whatever the locale: text made here as UTF-8 with LF line ends,
+# or with encoding binary the bytes of a string that read_file returned
+proc thrupad::write_file {path text {encoding utf-8}} {
+    set channel [open $path w]
+    if {$encoding eq "binary"} {
+        fconfigure $channel -translation binary
+    } else {
+        fconfigure $channel -encoding $encoding -translation lf
+    }
+    puts -nonewline $channel $text
+    close $channel
+    return $path
 }
 
 # Key a session on everything that can change its result

@@ -795,12 +795,7 @@ proc thrupad::place_model {model} {
 
 # One table file: the header lines, what the columns hold, and the rows
 proc thrupad::write_table_file {path header columns rows} {
-    set channel [open $path w]
-    puts $channel [join $header \n]
-    puts $channel "# $columns"
-    puts $channel [join $rows \n]
-    close $channel
-    return $path
+    return [write_file $path "[join $header \n]\n# $columns\n[join $rows \n]\n"]
 }
 
 # Write the tables of one corner as plain text, one file per table

@@ -600,8 +600,5 @@ proc thrupad::write_ibs_file {models path kit {tables {}}} {
         tables $tables]
     set text [ibis_text $models $file]
     file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
+    return [write_file $path $text]
 }

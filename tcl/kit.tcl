@@ -118,9 +118,7 @@ proc thrupad::pad {kit cell} {
 
 # Read the port list of every subcircuit
 proc thrupad::subckt_ports {netlist} {
-    set channel [open $netlist r]
-    set text [read $channel]
-    close $channel
+    set text [read_file $netlist]
     set ports [dict create]
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s+(.*)$} $line -> name rest]} {

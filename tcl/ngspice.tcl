@@ -138,14 +138,12 @@ proc thrupad::start_session {index session} {
     set run [build_dir runs $name.[pid].$session_count]
     file delete -force $run
     file mkdir $run
-    set channel [open [file join $run deck.sp] w]
-    puts -nonewline $channel [dict get $session deck]
-    close $channel
+    write_file [file join $run deck.sp] [dict get $session deck]
     file copy [dict get $kit spiceinit] [file join $run .spiceinit]
+
+    # the overlay holds the bytes of the kit's diodes.lib as read_file gave them
     if {[dict get $session overlay] ne ""} {
-        set channel [open [file join $run overlay.lib] w]
-        puts -nonewline $channel [dict get $session overlay]
-        close $channel
+        write_file [file join $run overlay.lib] [dict get $session overlay] binary
     }
 
     # spawn ngspice in the run folder with the kit named in PDK
@@ -253,9 +251,7 @@ proc thrupad::finish_session {session run status} {
     }
 
     # enter the cache by rename so that a killed session never leaves an entry
-    set channel [open [file join $run complete] w]
-    puts $channel [dict get $session label]
-    close $channel
+    write_file [file join $run complete] "[dict get $session label]\n"
     set folder [build_dir cache [dict get $session key]]
     file mkdir [file dirname $folder]
     if {[file exists $folder]} {

@@ -8,6 +8,7 @@ set misses [dict create]
 set miss_file [file join $here misses]
 if {[file exists $miss_file]} {
     set channel [open $miss_file r]
+    fconfigure $channel -encoding utf-8
     foreach line [split [read $channel] \n] {
         if {[regexp {^\s*([^#\s]\S*)\s+(.+)$} $line -> name reason]} {
             dict set misses $name $reason

@@ -182,7 +182,7 @@ test bench-diode-copy {the diode section differs from the kit's diodes.lib in th
 proc garbled_diodes {name pattern replacement} {
     set text [thrupad::read_file [file join [dict get [test_kit] models] diodes.lib]]
     regsub -line $pattern $text $replacement text
-    return [write_text [file join [scratch diodes_$name] diodes.lib] $text]
+    return [write_text [file join [scratch diodes_$name] diodes.lib] $text binary]
 }
 
 test bench-diode-missing {a diodes.lib without the darea model fails} -body {

@@ -20,12 +20,21 @@ proc test_kit {} {
     return $::test_kit_dict
 }
 
-proc write_text {path text} {
+# Write a test file, as UTF-8 or with encoding binary as the bytes that read_file gave
+proc write_text {path text {encoding utf-8}} {
     file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
+    return [thrupad::write_file $path $text $encoding]
+}
+
+# Run a script under another system encoding
+proc with_system_encoding {name script} {
+    set saved [encoding system]
+    encoding system $name
+    try {
+        uplevel 1 $script
+    } finally {
+        encoding system $saved
+    }
 }
 
 proc scratch {name} {
@@ -51,13 +60,11 @@ proc out16_model {} {
     set folder [file join $::test_root tests cases out16]
     set model [dict create cell sg13g2_IOPadOut16mA model_type Output \
         corners [dict create typ [dict create vio 3.3 temp 25]]]
-    set channel [open [file join $folder typ.c_comp.txt] r]
-    foreach line [split [read $channel] \n] {
+    foreach line [split [thrupad::read_file [file join $folder typ.c_comp.txt]] \n] {
         if {[regexp {^\s*([-+0-9.eE]+)\s*$} $line -> value]} {
             dict set model c_comp typ $value
         }
     }
-    close $channel
     foreach name {pulldown pullup} {
         dict set model $name typ [case_pairs [file join $folder typ.$name.txt]]
     }

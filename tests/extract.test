@@ -21,7 +21,7 @@ proc operating_point {name cell ports levels pad_voltage} {
     lappend lines "xdut [lmap port $ports {dict get $nets $port}] $cell" \
         ".control" "op" "print -i(vpad)" ".endc" ".end"
     write_text [file join $folder op.sp] [join $lines \n]\n
-    write_text [file join $folder overlay.lib] [thrupad::overlay_library $kit]
+    write_text [file join $folder overlay.lib] [thrupad::overlay_library $kit] binary
     file copy [dict get $kit spiceinit] $folder
     set ::env(PDK) ihp-sg13g2
     set output [exec sh -c "cd '$folder' && ngspice -b op.sp 2>&1"]

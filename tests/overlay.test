@@ -74,20 +74,20 @@ test overlay-ahead-of-kit {the diode section is read after the substrate tie and
 
 test overlay-no-darea {a diode library without a darea model fails} -body {
     set folder [scratch nodarea]
-    write_text [file join $folder diodes.lib] [regsub -all -line {^\.MODEL darea .*$} $kit_diodes {* removed}]
+    write_text [file join $folder diodes.lib] [regsub -all -line {^\.MODEL darea .*$} $kit_diodes {* removed}] binary
     thrupad::diode_overlay [dict replace $kit models $folder]
 } -returnCodes error -match glob -result {*diodes.lib: 0 .MODEL darea lines, expected exactly one}
 
 test overlay-two-darea {a diode library with two darea models fails} -body {
     set folder [scratch twodarea]
     regexp -line {^\.MODEL darea .*$} $kit_diodes line
-    write_text [file join $folder diodes.lib] "$kit_diodes\n$line\n"
+    write_text [file join $folder diodes.lib] "$kit_diodes\n$line\n" binary
     thrupad::diode_overlay [dict replace $kit models $folder]
 } -returnCodes error -match glob -result {*diodes.lib: 2 .MODEL darea lines, expected exactly one}
 
 test overlay-no-transit-time {a darea model without tt fails} -body {
     set folder [scratch nott]
-    write_text [file join $folder diodes.lib] [regsub -line {(^\.MODEL darea .*) tt=[^ )]+} $kit_diodes {\1}]
+    write_text [file join $folder diodes.lib] [regsub -line {(^\.MODEL darea .*) tt=[^ )]+} $kit_diodes {\1}] binary
     thrupad::diode_overlay [dict replace $kit models $folder]
 } -returnCodes error -match glob -result {*the darea model line holds 0 transit times, expected exactly one}
 

@@ -20,7 +20,7 @@ def columns(values):
 def pyibis_ami(path):
     from pyibisami.ibis import parser
 
-    with open(path) as channel:
+    with open(path, encoding="ascii") as channel:
         contents = channel.read()
     status, result = parser.parse_ibis_file(contents)
     if status != "Success!":

@@ -540,6 +540,27 @@ test ascii-notes {a byte outside ASCII in [Notes] fails with its line} -body {
     thrupad::read_ibs [garbled notes_byte {^(\[Notes\].*)positive} "\\1positive \u00e9"]
 } -returnCodes error -match glob -result {*/notes_byte.ibs:13: byte 0xC3 is not printable ASCII, which IBIS requires of every line}
 
+test ascii-notes-latin1 {the byte outside ASCII is the same UTF-8 byte under a Latin-1 system encoding} -body {
+    with_system_encoding iso8859-1 {
+        thrupad::read_ibs [garbled notes_byte_latin1 {^(\[Notes\].*)positive} "\\1positive \u00e9"]
+    }
+} -returnCodes error -match glob -result {*/notes_byte_latin1.ibs:13: byte 0xC3 is not printable ASCII, which IBIS requires of every line}
+
+test locale-same-file {a file written and read under two system encodings gives the same bytes and the same models} -body {
+    set results {}
+    foreach name {utf-8 iso8859-1} {
+        with_system_encoding $name {
+            set path [written_file locale_[string map {- _} $name]]
+            lappend results [thrupad::read_file $path] [dict get [thrupad::read_ibs $path] models]
+        }
+    }
+    lassign $results utf_bytes utf_models latin_bytes latin_models
+
+    # the two files differ only in their [File Name] line
+    set latin_bytes [string map {locale_iso8859_1.ibs locale_utf_8.ibs} $latin_bytes]
+    list [expr {$utf_bytes eq $latin_bytes}] [expr {$utf_models eq $latin_models}] [dict size $utf_models]
+} -result {1 1 1}
+
 test ascii-control {a control character other than tab fails} -body {
     thrupad::read_ibs [garbled notes_control {^(\[Notes\].*)positive} "\\1positive\x07"]
 } -returnCodes error -match glob -result {*/notes_control.ibs:13: byte 0x07 is not printable ASCII, which IBIS requires of every line}

@@ -197,6 +197,28 @@ test session-no-ngspice {a session fails when ngspice is not on PATH} -body {
     }
 } -returnCodes error -match glob -result {session no ngspice failed: ngspice exited with status 127 *}
 
+test session-overlay-bytes {the overlay of a run folder holds the kit's own bytes under either system encoding} -body {
+    set kit [test_kit]
+    set kit_bytes [thrupad::read_file [file join [dict get $kit models] diodes.lib]]
+    set overlay [thrupad::overlay_library $kit]
+    set written {}
+    foreach name {utf-8 iso8859-1} {
+        set session [fake_session "overlay $name" 0]
+        dict set session overlay $overlay
+        with_system_encoding $name {
+            with_path [fake_ngspice] {
+                set folder [lindex [thrupad::run_sessions [list $session] 1] 0]
+            }
+        }
+        lappend written [thrupad::read_file [file join $folder overlay.lib]]
+    }
+
+    # the degree signs of the kit's comment lines stay two bytes, 0xC2 0xB0
+    set degree [string first "\xc2\xb0C" $kit_bytes]
+    list [expr {$degree > 0}] [expr {[lindex $written 0] eq [lindex $written 1]}] \
+        [expr {[lindex $written 0] eq $overlay}] [expr {[string first "\xc2\xb0C" [lindex $written 0]] > 0}]
+} -result {1 1 1 1}
+
 # Session check on given logs
 
 proc log_folder {text} {
