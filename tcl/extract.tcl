@@ -704,31 +704,77 @@ proc thrupad::check_table_sets {tables} {
     }
 }
 
-# Extract the models of several cells at one corner, sharing the session pool
-proc thrupad::extract_models {kit cells corner tables jobs} {
-    check_table_sets $tables
-    set sessions {}
-    foreach cell $cells {
-        lappend sessions [pad_session $kit $cell $corner $tables]
+# Expected cost of a session, for the order in which the pool starts them:
+# the pad's device count times the number of its transients plus one
+proc thrupad::session_weight {kit cell tables} {
+    set pad [pad $kit $cell]
+    set transients 0
+    if {"vt" in $tables && [dict get $pad type] ne "Input"} {
+        set transients [expr {2 * [dict size [vt_fixtures 0]]}]
     }
+    return [expr {[dict get $kit devices $cell] * ($transients + 1)}]
+}
+
+# Every cell at every corner as {cell corner}, the longest expected session
+# first, and in the order given where two weigh the same
+proc thrupad::session_order {kit cells corners tables} {
+    set weighed {}
+    foreach corner $corners {
+        corner $corner
+        foreach cell $cells {
+            lappend weighed [list [session_weight $kit $cell $tables] $cell $corner]
+        }
+    }
+    return [lmap entry [lsort -decreasing -integer -index 0 $weighed] {lrange $entry 1 2}]
+}
+
+# Extract the models of several cells at several corners in one session pool,
+# longest expected sessions first, and return each cell's model with the
+# dense data of every corner, for place_model
+proc thrupad::extract_models {kit cells corners tables jobs} {
+    check_table_sets $tables
+    set pairs [session_order $kit $cells $corners $tables]
+    set sessions [lmap pair $pairs {pad_session $kit {*}$pair $tables}]
 
     # build each model as its session ends, while the others run
     variable built
     array unset built
-    run_sessions $sessions $jobs [list thrupad::build_model $kit $cells $corner $tables]
-    set models {}
-    for {set index 0} {$index < [llength $cells]} {incr index} {
-        dict set models [lindex $cells $index] [place_model $built($index)]
+    run_sessions $sessions $jobs [list thrupad::build_model $kit $pairs $tables]
+
+    # merge the corners of each cell in the order asked for
+    set merged {}
+    foreach corner $corners {
+        foreach cell $cells {
+            set model $built([lsearch -exact $pairs [list $cell $corner]])
+            if {![dict exists $merged $cell]} {
+                dict set merged $cell $model
+                continue
+            }
+            dict set merged $cell [merge_corner [dict get $merged $cell] $model $corner]
+        }
     }
     array unset built
-    return $models
+    return $merged
 }
 
-# Model of one cell from its finished session
-proc thrupad::build_model {kit cells corner tables index folder} {
+# Add one corner's built model of a cell to the model of its other corners
+proc thrupad::merge_corner {into model corner} {
+    foreach key {corners dense c_comp vinl vinh ramp} {
+        if {[dict exists $model $key $corner]} {
+            dict set into $key $corner [dict get $model $key $corner]
+        }
+    }
+    if {[dict exists $model r_load]} {
+        dict set into r_load [dict get $model r_load]
+    }
+    return $into
+}
+
+# Model of one cell at one corner from its finished session
+proc thrupad::build_model {kit pairs tables index folder} {
     variable driver_states
     variable built
-    set cell [lindex $cells $index]
+    lassign [lindex $pairs $index] cell corner
     set values [corner $corner]
     set pad [pad $kit $cell]
     set vio [dict get $values vio]

@@ -75,6 +75,7 @@ proc thrupad::kit {name args} {
         spiceinit $spiceinit \
         netlist $netlist \
         subckts [subckt_ports $netlist] \
+        devices [subckt_devices $netlist] \
         ngspice_version [ngspice_version] \
         model_hash [model_hash [list $models $osdi]]]
     set current_kit $kit
@@ -126,6 +127,52 @@ proc thrupad::subckt_ports {netlist} {
         }
     }
     return $ports
+}
+
+# Count the devices of every subcircuit with its subcircuit calls expanded
+proc thrupad::subckt_devices {netlist} {
+    set bodies [dict create]
+    set name {}
+    foreach line [split [regsub -all {\n\+} [read_file $netlist] " "] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set name [lindex $words 1]
+            dict set bodies $name {}
+        } elseif {$first eq ".ends"} {
+            set name {}
+        } elseif {$name ne "" && [regexp {^[a-z]} $first]} {
+            dict lappend bodies $name $words
+        }
+    }
+    set counts [dict create]
+    foreach name [dict keys $bodies] {
+        device_count $bodies $name counts {}
+    }
+    return $counts
+}
+
+proc thrupad::device_count {bodies name counts_name path} {
+    upvar 1 $counts_name counts
+    if {[dict exists $counts $name]} {
+        return [dict get $counts $name]
+    }
+    if {$name in $path} {
+        error "subcircuit $name calls itself through [join $path { -> }]"
+    }
+    set count 0
+    foreach words [dict get $bodies $name] {
+        if {[string match -nocase x* [lindex $words 0]]} {
+            set called [lindex [lsearch -all -inline -not -glob [lrange $words 1 end] *=*] end]
+            if {[dict exists $bodies $called]} {
+                incr count [device_count $bodies $called counts [list {*}$path $name]]
+                continue
+            }
+        }
+        incr count
+    }
+    dict set counts $name $count
+    return $count
 }
 
 proc thrupad::ngspice_version {} {

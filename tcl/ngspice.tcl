@@ -5,6 +5,9 @@ namespace eval thrupad {
     variable session_count 0
     variable pool
 
+    # label and seconds of each session that the last pool ran
+    variable session_times {}
+
     # log lines that fail a session
     # After a singular matrix, failed stepping or a transient operating point
     # ngspice carries on and exits 0, but its bias point cannot be trusted.
@@ -56,6 +59,7 @@ proc thrupad::deck_session {kit label text outputs {overlay ""}} {
 # while the other sessions run on.
 proc thrupad::run_sessions {sessions {jobs 0} {done {}}} {
     variable pool
+    variable session_times
     if {$jobs <= 0} {
         set jobs [core_count]
     }
@@ -66,6 +70,7 @@ proc thrupad::run_sessions {sessions {jobs 0} {done {}}} {
     set pool(running) 0
     set pool(failures) {}
     set pool(finished) {}
+    set pool(times) {}
     set folders {}
 
     # take cache hits first
@@ -108,6 +113,7 @@ proc thrupad::run_sessions {sessions {jobs 0} {done {}}} {
         }
     }
 
+    set session_times $pool(times)
     if {[llength $pool(failures)]} {
         set message [lindex $pool(failures) 0]
         if {[llength $pool(failures)] > 1} {
@@ -183,6 +189,7 @@ proc thrupad::session_readable {channel index session run} {
     } else {
         set pool(result,$index) $result
         lappend pool(finished) $index
+        lappend pool(times) [list $label $seconds]
         incr pool(done)
         set memory [session_memory [file join $result ngspice.log]]
         progress "\[$pool(done)/$pool(total)\] $label: done in [format %.1f $seconds] s, $memory"

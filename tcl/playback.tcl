@@ -436,7 +436,8 @@ proc thrupad::finite_number {value} {
 }
 
 # Delay from the input's 50 % point to the pad's and the pad's 20 % to 80 %
-# time, each on the run's own swing from its first to its last pad voltage
+# time, each on the run's own swing from its first to its last pad voltage,
+# which must have the sense of the input's
 proc thrupad::edge_timing {times pads inputs vcore where} {
     if {[llength $times] < 2 || [llength $pads] != [llength $times] || [llength $inputs] != [llength $times]} {
         error "$where: [llength $times] times, [llength $pads] pad and [llength $inputs] input voltages"
@@ -455,6 +456,13 @@ proc thrupad::edge_timing {times pads inputs vcore where} {
     }
     if {abs(abs([lindex $inputs end] - [lindex $inputs 0]) - $vcore) > 1e-3} {
         error "$where: the input moves from [lindex $inputs 0] V to [lindex $inputs end] V, not by $vcore V"
+    }
+
+    # a non-inverting pad follows its input; timed on its own swing, a pad
+    # that moves the other way would still give a delay and an edge time
+    if {($swing > 0) != ([lindex $inputs end] > [lindex $inputs 0])} {
+        error "$where: the pad [expr {$swing > 0 ? "rises" : "falls"}] from [format %.4g $start] V to\
+            [format %.4g [lindex $pads end]] V while its input [expr {$swing > 0 ? "falls" : "rises"}]"
     }
     if {[catch {
         set input [first_crossing $times $inputs [expr {0.5 * $vcore}]]

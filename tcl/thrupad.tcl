@@ -36,8 +36,8 @@ proc thrupad::extract {args} {
         error "thrupad::extract: -cell is required"
     }
     set corner [dict get $settings corner]
-    set models [extract_models [current] [list $cell] $corner [dict get $settings tables] [dict get $settings jobs]]
-    set model [dict remove [dict get $models $cell] dense]
+    set models [extract_models [current] [list $cell] [list $corner] [dict get $settings tables] [dict get $settings jobs]]
+    set model [dict remove [place_model [dict get $models $cell]] dense]
     if {[dict get $settings out] ne ""} {
         write_tables $model $corner [dict get $settings out]
     }
@@ -47,7 +47,6 @@ proc thrupad::extract {args} {
 # Extract every cell at every landed corner and write one IBIS file
 proc thrupad::write_ibs {args} {
     variable landed_corners
-    variable set_keys
     variable table_sets
     set settings [options thrupad::write_ibs [list cells {} out {} jobs 0 corners {} tables $table_sets leave_out {}] $args]
     set cells [dict get $settings cells]
@@ -62,30 +61,7 @@ proc thrupad::write_ibs {args} {
     set kit [current]
     set leave_out [check_leave_out [dict get $settings leave_out] $cells $corners]
 
-    set merged [dict create]
-    foreach corner $corners {
-        set models [extract_models $kit $cells $corner [dict get $settings tables] [dict get $settings jobs]]
-        dict for {cell model} $models {
-            if {![dict exists $merged $cell]} {
-                dict set merged $cell $model
-                continue
-            }
-            set into [dict get $merged $cell]
-            dict set into corners $corner [dict get $model corners $corner]
-            foreach key [concat {*}[dict values $set_keys]] {
-                if {[dict exists $model $key $corner]} {
-                    dict set into $key $corner [dict get $model $key $corner]
-                }
-            }
-            if {[dict exists $model dense $corner]} {
-                dict set into dense $corner [dict get $model dense $corner]
-            }
-            if {[dict exists $model r_load]} {
-                dict set into r_load [dict get $model r_load]
-            }
-            dict set merged $cell $into
-        }
-    }
+    set merged [extract_models $kit $cells $corners [dict get $settings tables] [dict get $settings jobs]]
 
     # columns left out are written as NA, and the rows are placed without them
     foreach pair $leave_out {

@@ -219,6 +219,38 @@ test write-leave-out-garbled {an entry that is not a cell and a corner fails} -b
         -out [file join [scratch leave_out_garbled] pads.ibs]
 } -returnCodes error -result {thrupad::write_ibs: -leave_out entry 'sg13g2_IOPadOut16mA' is not a cell and a corner}
 
+test pool-order-longest {the pool starts the longest expected session first, whichever order the cells come in} -body {
+    set kit [thrupad::current]
+    set tables $thrupad::table_sets
+    list [thrupad::session_order $kit {sg13g2_IOPadIn sg13g2_IOPadInOut30mA} {typ min} $tables] \
+        [thrupad::session_order $kit {sg13g2_IOPadInOut30mA sg13g2_IOPadIn} {typ min} $tables]
+} -result {{{sg13g2_IOPadInOut30mA typ} {sg13g2_IOPadInOut30mA min} {sg13g2_IOPadIn typ} {sg13g2_IOPadIn min}} {{sg13g2_IOPadInOut30mA typ} {sg13g2_IOPadInOut30mA min} {sg13g2_IOPadIn typ} {sg13g2_IOPadIn min}}}
+
+test pool-order-weight {a driving pad weighs its devices times its four transients and one, without transients its devices alone, as the Input pad} -body {
+    set kit [thrupad::current]
+    list [thrupad::session_weight $kit sg13g2_IOPadOut16mA {iv ccomp thresholds vt}] \
+        [thrupad::session_weight $kit sg13g2_IOPadOut16mA {iv ccomp}] \
+        [thrupad::session_weight $kit sg13g2_IOPadIn {iv ccomp thresholds vt}]
+} -result {230 46 11}
+
+test pool-order-unknown-corner {an unknown corner fails before any session} -body {
+    thrupad::session_order [thrupad::current] {sg13g2_IOPadIn} {typ nocorner} iv
+} -returnCodes error -match glob -result {unknown corner 'nocorner'*}
+
+test pool-one-run {two corners in one pool give each corner the model that its own extraction gives} -body {
+    set kit [thrupad::current]
+    set both [thrupad::extract_models $kit {sg13g2_IOPadIn} {typ min} {iv ccomp} 2]
+    set times [llength $thrupad::session_times]
+    set typ [thrupad::extract -cell sg13g2_IOPadIn -corner typ -tables {iv ccomp}]
+    set min [thrupad::extract -cell sg13g2_IOPadIn -corner min -tables {iv ccomp}]
+    set placed [thrupad::place_model [dict get $both sg13g2_IOPadIn]]
+    list [dict keys [dict get $placed corners]] \
+        [expr {[dict get $placed c_comp typ] == [dict get $typ c_comp typ]}] \
+        [expr {[dict get $placed c_comp min] == [dict get $min c_comp min]}] \
+        [expr {[dict get $placed c_comp typ] != [dict get $placed c_comp min]}] \
+        [expr {$times <= 2}]
+} -result {{typ min} 1 1 1 1}
+
 test extract-no-cell {extract without -cell fails} -body {
     thrupad::extract -corner typ
 } -returnCodes error -result {thrupad::extract: -cell is required}

@@ -53,6 +53,44 @@ test kit-netlist-without-cell {a netlist without the pad fails} -body {
     thrupad::pad $kit sg13g2_IOPadOut16mA
 } -returnCodes error -match glob -result {netlist */pads.spi has no subcircuit sg13g2_IOPadOut16mA}
 
+# netlist of two levels with a device card split over a continuation line
+proc hand_netlist {name extra} {
+    write_text [file join [scratch devices_$name] pads.spi] [join [list \
+        "* hand netlist" \
+        ".subckt inner a b" \
+        "M1 a b 0 0 nmos w=1u" \
+        "+ l=1u" \
+        "R1 a b 1k" \
+        ".ends" \
+        ".subckt outer a b" \
+        "X1 a b inner" \
+        "X2 a b inner m=1" \
+        "C1 a 0 1f" \
+        {*}$extra \
+        ".ends"] \n]\n]
+}
+
+test kit-devices-hand {devices are counted through the subcircuit calls} -body {
+    set counts [thrupad::subckt_devices [hand_netlist two {}]]
+    list [dict get $counts inner] [dict get $counts outer]
+} -result {2 5}
+
+test kit-devices-leaf {a call of a subcircuit that the netlist lacks counts as one device} -body {
+    dict get [thrupad::subckt_devices [hand_netlist leaf {"X3 a b kit_cell"}]] outer
+} -result 6
+
+test kit-devices-loop {a subcircuit that calls itself fails} -body {
+    thrupad::subckt_devices [hand_netlist loop {"X3 a b outer"}]
+} -returnCodes error -result {subcircuit outer calls itself through outer}
+
+test kit-devices-pads {the kit's pads hold more devices as they grow, the Input pad the fewest} -body {
+    set counts [dict get [thrupad::kit ihp-sg13g2] devices]
+    list [expr {[dict get $counts sg13g2_IOPadOut4mA] < [dict get $counts sg13g2_IOPadOut16mA]}] \
+        [expr {[dict get $counts sg13g2_IOPadOut16mA] < [dict get $counts sg13g2_IOPadOut30mA]}] \
+        [expr {[dict get $counts sg13g2_IOPadOut30mA] < [dict get $counts sg13g2_IOPadInOut30mA]}] \
+        [dict get $counts sg13g2_IOPadIn]
+} -result {1 1 1 11}
+
 test kit-unknown-corner {an unknown corner fails with the known ones} -body {
     thrupad::corner slow
 } -returnCodes error -result {unknown corner 'slow': known corners are typ, min, max}

@@ -422,6 +422,14 @@ test edge-timing-falling {a falling pad 3.3 V to 1.3 V gives the same figures} -
     timing_ps [thrupad::edge_timing $timing_times {3.3 3.3 3.3 3.3 1.3 1.3} {1.2 0.6 0.0 0.0 0.0 0.0} 1.2 hand]
 } -result {175.000 120.000 3.3 1.3}
 
+test edge-timing-against-rising {a pad that falls while its input rises fails, although its own swing times as the falling case} -body {
+    thrupad::edge_timing $timing_times {3.3 3.3 3.3 3.3 1.3 1.3} {0.0 0.6 1.2 1.2 1.2 1.2} 1.2 hand
+} -returnCodes error -result {hand: the pad falls from 3.3 V to 1.3 V while its input rises}
+
+test edge-timing-against-falling {a pad that rises while its input falls fails} -body {
+    thrupad::edge_timing $timing_times {0.0 0.0 0.0 0.0 2.0 2.0} {1.2 0.6 0.0 0.0 0.0 0.0} 1.2 hand
+} -returnCodes error -result {hand: the pad rises from 0 V to 2 V while its input falls}
+
 test edge-timing-no-inputs {missing input voltages fail with the three lengths} -body {
     thrupad::edge_timing $timing_times {0.0 0.0 0.0 0.0 2.0 2.0} {} 1.2 hand
 } -returnCodes error -result {hand: 6 times, 6 pad and 0 input voltages}
