@@ -397,12 +397,12 @@ One fresh reviewer then read the split and its neighbours, ran the transient and
      - On the trimmed_delay copy the playback bench measured Out16mA and TriOut4mA (delay errors of 49 % to 63 %) and then stopped at InOut30mA (Ku = 1.202), printing no figure. A fault aimed at the playback rows with such a model would count as no catch.
      - medium
      - None in the bench: a model whose coefficients cannot be solved gives no playback figure, and no figure is made up for it. The bench fails, which fails both playback rows. A fault for these rows must be one whose coefficients still solve (row 51).
-     - ``signoff/pending`` todo:fault:rows.
+     - signoff fault switching_typ_column, whose coefficients solve at every corner.
    * - 51
      - No planted fault exercises rows c_comp, playback_timing, playback_unseen, kit_reference or thresholds. Two candidates for the playback rows were tried: a C_comp term of the wrong sign in the solve moves playback_timing to 4.76 % only (the solver tests catch it), and the pullup read on the pad voltage stops the buffer from switching, a crash.
      - medium
-     - Listed as not built, with the two figures.
-     - ``signoff/pending`` todo:fault:rows. ``tests/playback.test``: solve-hand-rising, solve-needs-c-comp.
+     - Faults ccomp_driver_on, by_value_typ_columns and switching_typ_column for rows c_comp, thresholds and playback_timing (row 77). Rows playback_unseen and kit_reference stay listed.
+     - signoff faults ccomp_driver_on, by_value_typ_columns, switching_typ_column. ``signoff/pending`` todo:fault:rows. ``tests/playback.test``: solve-hand-rising, solve-needs-c-comp.
    * - 52
      - The architecture still names ``transient.playback_worst_pct`` and ``transient.playback_unseen_worst_pct`` and a single transient bench, which the project cannot edit. Rows taken into the lock under those names would read figures that no bench prints.
      - medium
@@ -559,3 +559,38 @@ One fresh review of rows 57 to 63 ran the written CI file through pyibis-ami and
      - low
      - The messages say "judged at this corner", and the report marks a row ``left out`` only where the cell has a figure at another corner.
      - ``tests/thresholds.test``: receivers-none, file-no-receiver. ``tests/transient.test``: the playback bench message. ``reports/signoff_full.txt``.
+
+Review repairs
+--------------
+
+Running CI with no ``LANG``, timing the extraction pool at three corners and planting faults for the rows that had none showed four more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 74
+     - With no ``LANG`` the system encoding is Latin-1, and test ascii-notes wrote its é as the single byte 0xE9. Under a UTF-8 locale the run folder's ``overlay.lib`` held each degree sign of the kit's ``diodes.lib`` comments as four bytes, because the bytes that ``read_file`` returns were written as text.
+     - medium
+     - Text made by the project is written as UTF-8 with LF line ends, and the bytes of kit files are written as bytes, through ``thrupad::write_file``. Deck templates are read as UTF-8, netlists and IBIS files as bytes.
+     - ``tests/reader.test``: ascii-notes-latin1, locale-same-file. ``tests/session.test``: session-overlay-bytes. ``.ci/run`` with no ``LANG`` and an empty HOME.
+   * - 75
+     - ``write_ibs`` ran one pool per corner, so the cores waited at each corner's end for InOut30mA (about 16 s against 6 s for Out16mA). A cold extraction of ten pads at three corners took 46.0 s wall on 8 cores against 28.2 s of session time over the jobs.
+     - low
+     - One pool over every cell and corner, started in the order of the pad's device count times its transients plus one. The same run took 30.7 s against 29.1 s.
+     - ``reports/pool_full.txt``. ``tests/extract.test``: pool-order-longest, pool-order-weight, pool-one-run. ``tests/kit.test``: kit-devices-hand, kit-devices-leaf, kit-devices-loop.
+   * - 76
+     - With Ku and Kd exchanged the behavioural buffer falls on a rising edge and rises on a falling one. Playback measured it on its own swing and gave a delay and an edge time like any run (Out16mA and TriOut4mA in the 50 ohm fixtures at typ: errors of 2.4 % to 87 %), so a pad whose edges were alike would have passed.
+     - medium
+     - A run whose pad moves against its input fails with both directions in the message.
+     - ``tests/playback.test``: edge-timing-against-rising, edge-timing-against-falling.
+   * - 77
+     - Rows c_comp, thresholds and playback_timing had no planted fault. Ku and Kd exchanged would now stop the bench (row 76), which signoff counts as no catch.
+     - medium
+     - ``ccomp_driver_on`` takes C_comp of the 3-state and I/O pads in the held states (16 % to 19 % high on TriOut4mA, 281 % to 304 % on InOut30mA). ``by_value_typ_columns`` writes typ's value in all three by-value columns (Vinl and Vinh 23 mV to 28 mV off at min and max). ``switching_typ_column`` plays every corner back with typ's coefficients (51 % to 83 % off at min and max). The figures in brackets come from probes of the package on the CI sample, which are not committed.
+     - signoff faults ccomp_driver_on (302.87 %), by_value_typ_columns (28.72 mV), switching_typ_column (83.32 %), in one ``signoff run --only faults`` of the three entries.

@@ -80,6 +80,8 @@ Each run is measured on its own swing, from its first to its last pad voltage:
      - pad at 20 % of its swing
      - pad at 80 % of its swing
 
+A pad must move in the sense of its input, since the models are non-inverting. A run that falls on a rising input fails, because on its own swing it would still give a delay and an edge time, and a buffer with Ku and Kd exchanged would be timed as a healthy one.
+
 The error of each is the difference in percent of the transistor's value. Playback prints one line per edge and returns a dict with, per edge, both circuits' figures (``buffer`` and ``transistor``, each with ``delay``, ``edge_time``, ``start`` and ``end``), ``delay_pct`` and ``edge_time_pct``, and over both edges ``worst_pct`` with its edge and figure in ``worst``.
 
 Results at typ

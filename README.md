@@ -38,7 +38,7 @@ These are the commands of the specification in their order, with one change: sg1
 
 The table sets are `iv` (the I-V tables), `ccomp` (C_comp), `thresholds` (Vinl and Vinh) and `vt` ([Ramp] and the waveform tables). `-tables` defaults to all four in both commands. `-tables iv` gives a quick DC model: a session of Out16mA at typ took 1.0 s with `iv` alone and 6.6 s with all three sets on this machine.
 
-`thrupad::kit` fails on an unknown kit name with the list of known kits, and on an unset `PDK_ROOT`. Sessions run in `build/runs/` under the current folder, up to `-jobs N` at once (default: the number of cores), and print one line per finished session with its own time and ngspice's peak memory. A session that fails raises an error that names its run folder and log, and nothing of it is cached. A session fails on a non-zero exit, on an error line in its log, and also when ngspice reports a singular matrix, failed gmin or source stepping, or an operating point reached only by its transient fallback, because ngspice carries on after those and exits 0.
+`thrupad::kit` fails on an unknown kit name with the list of known kits, and on an unset `PDK_ROOT`. Sessions run in `build/runs/` under the current folder, up to `-jobs N` at once (default: the number of cores), and print one line per finished session with its own time and ngspice's peak memory. `write_ibs` runs every cell at every corner in one pool, started in the order of their expected cost (the pad's device count times its number of transients plus one), so that the longest sessions do not start last. A cold extraction of all ten pads at three corners on 8 cores took 30.7 s wall against 29.1 s of session time over the jobs, where one pool per corner took 46.0 s (`reports/pool_full.txt`, from `tclsh scripts/pool_ratio.tcl -full reports/pool_full.txt`). A session that fails raises an error that names its run folder and log, and nothing of it is cached. A session fails on a non-zero exit, on an error line in its log, and also when ngspice reports a singular matrix, failed gmin or source stepping, or an operating point reached only by its transient fallback, because ngspice carries on after those and exits 0.
 
 The kit's pad netlist names the substrate `sub!` inside its subcircuits without a `.global` line, so each instance would get a floating node of its own. Every deck that the package and the benches write therefore reads section `substrate` of an overlay library in its run folder (`overlay.lib`), which declares `.global sub!` and ties it to ground with a 0 V source. Without the tie, the four pads with a p2c port stop with a singular matrix.
 
@@ -83,7 +83,7 @@ Vinl and Vinh of the I/O and Input pads are the two pad voltages at which the DC
 
     I = Ku(t) Ipu(Vcc - V) + Kd(t) Ipd(V) + Igc(V) + Ipc(Vcc - V) + C_comp dV/dt
 
-Each I-V table is a B-source `pwl()` with a guard point 100 V past each end that repeats the end value, because ngspice continues the end segments of `pwl()` linearly and an IBIS simulator holds the end values. Ku(t) and Kd(t) are PWL sources that start with the input edge. For each edge they are solved from the two waveform tables (Vf = 0 and Vf = Vcc into 50 ohm), with the clamp and C_comp currents taken out of the fixture current, at every row time of both tables and every 5 ps between. The buffer and the transistor pad then run in the same load with the same 50 ps c2p edge, each edge in its own ngspice session, and playback prints for each edge the delay from the input's 50 % point to the pad's 50 % point and the pad's 20 % to 80 % time, each on the run's own swing, with the buffer's error in percent of the transistor's value.
+Each I-V table is a B-source `pwl()` with a guard point 100 V past each end that repeats the end value, because ngspice continues the end segments of `pwl()` linearly and an IBIS simulator holds the end values. Ku(t) and Kd(t) are PWL sources that start with the input edge. For each edge they are solved from the two waveform tables (Vf = 0 and Vf = Vcc into 50 ohm), with the clamp and C_comp currents taken out of the fixture current, at every row time of both tables and every 5 ps between. The buffer and the transistor pad then run in the same load with the same 50 ps c2p edge, each edge in its own ngspice session, and playback prints for each edge the delay from the input's 50 % point to the pad's 50 % point and the pad's 20 % to 80 % time, each on the run's own swing, with the buffer's error in percent of the transistor's value. A run whose pad moves against its input fails, because on its own swing it would still give a delay and an edge time.
 
 A load is a dict of `Rf` and `Vf` (a resistor to a voltage, Vf 0 V if left out) and `Cf` (a capacitor to ground), in ohm, V and F with SPICE suffixes: `{Vf 0 Rf 50}`, `{Cf 5p}` or `{Rf 1k Cf 10p}`. A load with neither Rf nor Cf, an unknown key or a value that is not a positive number fails. `doc/playback.rst` gives the solve, its limits and the measured figures.
 
@@ -126,9 +126,11 @@ The `playback` bench (`bench/playback.tcl`) plays every driving model back. It r
 
 The `thresholds` bench (`bench/thresholds.tcl`) checks Vinl and Vinh of every Input and I/O model by a second method. It finds the switch from a 10 mV DC sweep of the pad, takes the gain from pad to p2c by an AC analysis at 1 kHz at pad biases 0.5 mV apart within 40 mV of the switch, and interpolates where the gain passes 1 on either side. It also ramps the pad across the switch, up and down, over 1 ms, and takes the pad voltage at which p2c crosses half the core supply. The ramp is that slow because at its peak gain the receiver has a pole near 0.9 MHz, and a 10 us ramp put each crossing 1.1 mV late. `worst_mv` (row thresholds, bound 5 mV) is the largest of the two differences between the written and the AC unit-gain points and the distance of either ramp crossing outside the written band.
 
-Nine planted faults, in thirteen `[[fault]]` entries of `signoff/thrupad.toml`, are patches in `tests/faults/` that signoff applies to a copy of the project. Four must turn row tables_iv from passing to failing: the writer exchanging [Pullup] and [Pulldown], the writer writing milliamperes under an ampere header, the extraction driving `c2p_en` inverted on the 3-state pad, and one finger of the 4 mA pad's NMOS clamp at twice its length in a netlist copy. With the first two, the waveform end points of a complete file no longer fit its I-V tables, so `write_ibs` refuses the file, and these two faults are built with `-tables iv` for the row (the enable fault too, because its transients would never switch). Two more entries plant the same two writer faults and expect `write_ibs` to refuse the complete file. The writer starting each waveform table where the pad starts to move, which drops the pad's delay and keeps the end voltages, must fail row tables_vt, and the writer exchanging dV/dt_r and dV/dt_f must fail row ramp. The writer putting each edge's waveform tables under the other edge's keyword starts every table at the wrong rail, so that fault is refused by `write_ibs` and is entered as such.
+Twelve planted faults, in sixteen `[[fault]]` entries of `signoff/thrupad.toml`, are patches in `tests/faults/` that signoff applies to a copy of the project. Four must turn row tables_iv from passing to failing: the writer exchanging [Pullup] and [Pulldown], the writer writing milliamperes under an ampere header, the extraction driving `c2p_en` inverted on the 3-state pad, and one finger of the 4 mA pad's NMOS clamp at twice its length in a netlist copy. With the first two, the waveform end points of a complete file no longer fit its I-V tables, so `write_ibs` refuses the file, and these two faults are built with `-tables iv` for the row (the enable fault too, because its transients would never switch). Two more entries plant the same two writer faults and expect `write_ibs` to refuse the complete file. The writer starting each waveform table where the pad starts to move, which drops the pad's delay and keeps the end voltages, must fail row tables_vt, and the writer exchanging dV/dt_r and dV/dt_f must fail row ramp. The writer putting each edge's waveform tables under the other edge's keyword starts every table at the wrong rail, so that fault is refused by `write_ibs` and is entered as such.
 
 The writer exchanging the min and max columns of every table and of [Ramp] (`swap_min_max`) must fail row tables_iv, built with `-tables iv`, and the complete file must be refused with a waveform column min that misses its I-V tables. [Ramp] alone with its columns exchanged (`swap_min_max_ramp`) still reads, and must fail row ramp. A swap moves the NA of a column that the pending list leaves out into the other column, which the reader and the benches refuse before any figure, so these three builds run `scripts/ibis.tcl -left_out cell`, which leaves such a cell out whole. One more entry expects the read-back to refuse the swapped file with its NA column (`swap_min_max_left_out`).
+
+Three faults have a row each. The extraction taking C_comp of the 3-state and I/O pads with the driver holding low and high, as for an Output pad (`ccomp_driver_on`), must fail row c_comp: the driver-on value is 16 % to 19 % above the off value on TriOut4mA and 281 % to 304 % on InOut30mA at the three corners. The writer putting typ's value in all three columns of a value written by value (`by_value_typ_columns`) must fail row thresholds, since Vinl and Vinh lie 23 mV to 28 mV from typ's at min and max. The behavioural buffer taking its switching coefficients from the typ column at every corner (`switching_typ_column`) must fail row playback_timing at min and max. In a `signoff run --only faults` of these three entries alone they were caught at 302.87 % (c_comp, max), 28.72 mV (thresholds, min) and 83.32 % (playback_timing, max). Rows playback_unseen and kit_reference have no fault of their own, and `signoff/pending` says why.
 
 `make signoff-full` writes all ten pads into `build/ibis/thrupad-full.ibs` and runs the same configuration with `-D sample=full`, the faults' builds included, then writes the figure of every row per cell and corner into `reports/signoff_full.txt`, with `left out` in each column that the pending list leaves out. Its run at typ, min and max found sg13g2_IOPadTriOut30mA at 10.46 % in playback_unseen at min, so that pad, like sg13g2_IOPadInOut30mA, stands in `signoff/pending` with its column min left out; the report names the run that made it.
 
