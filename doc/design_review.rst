@@ -580,9 +580,9 @@ Running CI with no ``LANG``, timing the extraction pool at three corners and pla
      - Text made by the project is written as UTF-8 with LF line ends, and the bytes of kit files are written as bytes, through ``thrupad::write_file``. Deck templates are read as UTF-8, netlists and IBIS files as bytes.
      - ``tests/reader.test``: ascii-notes-latin1, locale-same-file. ``tests/session.test``: session-overlay-bytes. ``.ci/run`` with no ``LANG`` and an empty HOME.
    * - 75
-     - ``write_ibs`` ran one pool per corner, so the cores waited at each corner's end for InOut30mA (about 16 s against 6 s for Out16mA). A cold extraction of ten pads at three corners took 46.0 s wall on 8 cores against 28.2 s of session time over the jobs.
+     - ``write_ibs`` ran one pool per corner, so the cores waited at each corner's end for InOut30mA (about 16 s against 6 s for Out16mA). A cold extraction of ten pads at three corners took 46.9 s wall on 8 cores against 28.4 s of session time over the jobs.
      - low
-     - One pool over every cell and corner, started in the order of the pad's device count times its transients plus one. The same run took 30.7 s against 29.1 s.
+     - One pool over every cell and corner, started in the order of the pad's device count times its transients plus one. The same run took 30.3 s against 28.8 s.
      - ``reports/pool_full.txt``. ``tests/extract.test``: pool-order-longest, pool-order-weight, pool-one-run. ``tests/kit.test``: kit-devices-hand, kit-devices-leaf, kit-devices-loop.
    * - 76
      - With Ku and Kd exchanged the behavioural buffer falls on a rising edge and rises on a falling one. Playback measured it on its own swing and gave a delay and an edge time like any run (Out16mA and TriOut4mA in the 50 ohm fixtures at typ: errors of 2.4 % to 87 %), so a pad whose edges were alike would have passed.

@@ -38,7 +38,7 @@ These are the commands of the specification in their order, with one change: sg1
 
 The table sets are `iv` (the I-V tables), `ccomp` (C_comp), `thresholds` (Vinl and Vinh) and `vt` ([Ramp] and the waveform tables). `-tables` defaults to all four in both commands. `-tables iv` gives a quick DC model: a session of Out16mA at typ took 1.0 s with `iv` alone and 6.6 s with all three sets on this machine.
 
-`thrupad::kit` fails on an unknown kit name with the list of known kits, and on an unset `PDK_ROOT`. Sessions run in `build/runs/` under the current folder, up to `-jobs N` at once (default: the number of cores), and print one line per finished session with its own time and ngspice's peak memory. `write_ibs` runs every cell at every corner in one pool, started in the order of their expected cost (the pad's device count times its number of transients plus one), so that the longest sessions do not start last. A cold extraction of all ten pads at three corners on 8 cores took 30.7 s wall against 29.1 s of session time over the jobs, where one pool per corner took 46.0 s (`reports/pool_full.txt`, from `tclsh scripts/pool_ratio.tcl -full reports/pool_full.txt`). A session that fails raises an error that names its run folder and log, and nothing of it is cached. A session fails on a non-zero exit, on an error line in its log, and also when ngspice reports a singular matrix, failed gmin or source stepping, or an operating point reached only by its transient fallback, because ngspice carries on after those and exits 0.
+`thrupad::kit` fails on an unknown kit name with the list of known kits, and on an unset `PDK_ROOT`. Sessions run in `build/runs/` under the current folder, up to `-jobs N` at once (default: the number of cores), and print one line per finished session with its own time and ngspice's peak memory. `write_ibs` runs every cell at every corner in one pool, started in the order of their expected cost (the pad's device count times its number of transients plus one), so that the longest sessions do not start last. A cold extraction of all ten pads at three corners on 8 cores took 30.3 s wall against 28.8 s of session time over the jobs, where one pool per corner took 46.9 s (`reports/pool_full.txt`, from `tclsh scripts/pool_ratio.tcl -full reports/pool_full.txt`). A session that fails raises an error that names its run folder and log, and nothing of it is cached. A session fails on a non-zero exit, on an error line in its log, and also when ngspice reports a singular matrix, failed gmin or source stepping, or an operating point reached only by its transient fallback, because ngspice carries on after those and exits 0.
 
 The kit's pad netlist names the substrate `sub!` inside its subcircuits without a `.global` line, so each instance would get a floating node of its own. Every deck that the package and the benches write therefore reads section `substrate` of an overlay library in its run folder (`overlay.lib`), which declares `.global sub!` and ties it to ground with a 0 V source. Without the tie, the four pads with a p2c port stop with a singular matrix.
 
