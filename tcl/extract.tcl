@@ -759,13 +759,12 @@ proc thrupad::extract_models {kit cells corners tables jobs} {
 
 # Add one corner's built model of a cell to the model of its other corners
 proc thrupad::merge_corner {into model corner} {
-    foreach key {corners dense c_comp vinl vinh ramp} {
-        if {[dict exists $model $key $corner]} {
-            dict set into $key $corner [dict get $model $key $corner]
+    dict for {key value} $model {
+        switch -- $key {
+            cell - model_type - kit {}
+            r_load { dict set into r_load $value }
+            default { dict set into $key $corner [dict get $value $corner] }
         }
-    }
-    if {[dict exists $model r_load]} {
-        dict set into r_load [dict get $model r_load]
     }
     return $into
 }
