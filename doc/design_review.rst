@@ -593,4 +593,4 @@ Running CI with no ``LANG``, timing the extraction pool at three corners and pla
      - Rows c_comp, thresholds and playback_timing had no planted fault. Ku and Kd exchanged would now stop the bench (row 76), which signoff counts as no catch.
      - medium
      - ``ccomp_driver_on`` takes C_comp of the 3-state and I/O pads in the held states (16 % to 19 % high on TriOut4mA, 281 % to 304 % on InOut30mA). ``by_value_typ_columns`` writes typ's value in all three by-value columns (Vinl and Vinh 23 mV to 28 mV off at min and max). ``switching_typ_column`` plays every corner back with typ's coefficients (51 % to 83 % off at min and max). The figures in brackets come from probes of the package on the CI sample, which are not committed.
-     - signoff faults ccomp_driver_on (302.87 %), by_value_typ_columns (28.72 mV), switching_typ_column (83.32 %), in one ``signoff run --only faults`` of the three entries.
+     - signoff faults ccomp_driver_on (302.87 %), by_value_typ_columns (28.72 mV), switching_typ_column (83.32 %), in the ``signoff run`` of ``.ci/run``.

@@ -130,7 +130,7 @@ Twelve planted faults, in sixteen `[[fault]]` entries of `signoff/thrupad.toml`,
 
 The writer exchanging the min and max columns of every table and of [Ramp] (`swap_min_max`) must fail row tables_iv, built with `-tables iv`, and the complete file must be refused with a waveform column min that misses its I-V tables. [Ramp] alone with its columns exchanged (`swap_min_max_ramp`) still reads, and must fail row ramp. A swap moves the NA of a column that the pending list leaves out into the other column, which the reader and the benches refuse before any figure, so these three builds run `scripts/ibis.tcl -left_out cell`, which leaves such a cell out whole. One more entry expects the read-back to refuse the swapped file with its NA column (`swap_min_max_left_out`).
 
-Three faults have a row each. The extraction taking C_comp of the 3-state and I/O pads with the driver holding low and high, as for an Output pad (`ccomp_driver_on`), must fail row c_comp: the driver-on value is 16 % to 19 % above the off value on TriOut4mA and 281 % to 304 % on InOut30mA at the three corners. The writer putting typ's value in all three columns of a value written by value (`by_value_typ_columns`) must fail row thresholds, since Vinl and Vinh lie 23 mV to 28 mV from typ's at min and max. The behavioural buffer taking its switching coefficients from the typ column at every corner (`switching_typ_column`) must fail row playback_timing at min and max. In a `signoff run --only faults` of these three entries alone they were caught at 302.87 % (c_comp, max), 28.72 mV (thresholds, min) and 83.32 % (playback_timing, max). Rows playback_unseen and kit_reference have no fault of their own, and `signoff/pending` says why.
+Three faults have a row each. The extraction taking C_comp of the 3-state and I/O pads with the driver holding low and high, as for an Output pad (`ccomp_driver_on`), must fail row c_comp: the driver-on value is 16 % to 19 % above the off value on TriOut4mA and 281 % to 304 % on InOut30mA at the three corners. The writer putting typ's value in all three columns of a value written by value (`by_value_typ_columns`) must fail row thresholds, since Vinl and Vinh lie 23 mV to 28 mV from typ's at min and max. The behavioural buffer taking its switching coefficients from the typ column at every corner (`switching_typ_column`) must fail row playback_timing at min and max. In the `signoff run` of `.ci/run` they were caught at 302.87 % (c_comp, max), 28.72 mV (thresholds, min) and 83.32 % (playback_timing, max). Rows playback_unseen and kit_reference have no fault of their own, and `signoff/pending` says why.
 
 `make signoff-full` writes all ten pads into `build/ibis/thrupad-full.ibs` and runs the same configuration with `-D sample=full`, the faults' builds included, then writes the figure of every row per cell and corner into `reports/signoff_full.txt`, with `left out` in each column that the pending list leaves out. Its run at typ, min and max found sg13g2_IOPadTriOut30mA at 10.46 % in playback_unseen at min, so that pad, like sg13g2_IOPadInOut30mA, stands in `signoff/pending` with its column min left out; the report names the run that made it.
 
