@@ -29,6 +29,9 @@ namespace eval thrupad {
     # receiver thresholds: DC sweep step of the pad
     variable vin_step 1e-3
 
+    # temperatures over which the kit's device models are characterised
+    variable model_temps {-40 125}
+
     # Every DC and AC part runs ahead of the transients. After the transients the
     # DC sweep of an InOut pad with its driver off converged to a second solution,
     # with 1.1 mA from iovdd into the pad and both unit-gain points 35 mV low.
@@ -81,25 +84,54 @@ proc thrupad::state_lines {pad state vcore} {
     return $lines
 }
 
-# I-V part: one dc sweep and wrdata per driver state
-proc thrupad::iv_sweeps {pad vcore vio} {
+# I-V part: one dc sweep and wrdata per driver state, from low to high
+proc thrupad::iv_sweeps {pad vcore vio {range {}} {suffix ""}} {
     variable driver_states
-    variable iv_low
-    variable iv_high
     variable iv_step
-    set points [expr {int(round(($iv_high - $iv_low) / $iv_step)) + 1}]
-    set stop [expr {$iv_high + $iv_step / 2.0}]
+    lassign [expr {[llength $range] ? $range : [sweep_range $vio]}] low high
+    set points [expr {int(round(($high - $low) / $iv_step)) + 1}]
+    set stop [expr {$high + $iv_step / 2.0}]
 
     set lines {}
     set outputs {}
     foreach state [dict keys [dict get $driver_states [dict get $pad type]]] {
         lappend lines {*}[state_lines $pad $state $vcore] \
-            "dc VPAD [format %.12g $iv_low] [format %.12g $stop] [format %.12g $iv_step]" \
-            "wrdata iv_$state.txt i(vpad)" \
+            "dc VPAD [format %.12g $low] [format %.12g $stop] [format %.12g $iv_step]" \
+            "wrdata iv_$state$suffix.txt i(vpad)" \
             "destroy all"
-        dict set outputs iv_$state.txt $points
+        dict set outputs iv_$state$suffix.txt $points
     }
     return [list [join $lines \n] $outputs]
+}
+
+# Axes of the I-V tables at a pad supply: the shared axes from the corners'
+# span of 3.0 V to 3.6 V, and the point's own -Vcc to 2 Vcc outside it
+proc thrupad::point_axes {vio} {
+    variable iv_axes
+    if {$vio >= 3.0 - 1e-9 && $vio <= 3.6 + 1e-9} {
+        return $iv_axes
+    }
+    set low [expr {-$vio}]
+    return [dict create \
+        pulldown [list $low [expr {2.0 * $vio}]] \
+        pullup [list $low [expr {2.0 * $vio}]] \
+        gnd_clamp [list $low $vio] \
+        power_clamp [list $low 0.0]]
+}
+
+# DC sweep of a pad supply: -4.2 V or -Vcc, whichever is lower, to 7.2 V or
+# 2 Vcc, whichever is higher, which holds every point of its axes
+proc thrupad::sweep_range {vio} {
+    variable iv_low
+    variable iv_high
+    variable iv_step
+    set low [expr {min($iv_low, -$vio)}]
+    set high [expr {max($iv_high, 2.0 * $vio)}]
+
+    # on the sweep's 10 mV grid
+    set low [expr {$iv_step * floor($low / $iv_step + 1e-9)}]
+    set high [expr {$iv_step * ceil($high / $iv_step - 1e-9)}]
+    return [list [expr {round($low * 1e6) / 1e6}] [expr {round($high * 1e6) / 1e6}]]
 }
 
 # States in which C_comp is taken: the driver off, or both held states of an Output pad
@@ -112,13 +144,13 @@ proc thrupad::ccomp_states {pad} {
 
 # C_comp part: small-signal capacitance at each bias from 0 to Vcc, from an AC
 # run at 1 MHz, where the imaginary part of the pad admittance is capacitive
-proc thrupad::ccomp_sweeps {pad vcore vio} {
+proc thrupad::ccomp_sweeps {pad vcore vio {suffix ""}} {
     variable ccomp_biases
     variable ccomp_frequency
     set lines {}
     set outputs {}
     foreach state [ccomp_states $pad] {
-        set file ccomp_$state.txt
+        set file ccomp_$state$suffix.txt
         lappend lines {*}[state_lines $pad $state $vcore] "echo bias c > $file"
         for {set i 0} {$i < $ccomp_biases} {incr i} {
             set bias [format %.12g [expr {$vio * $i / ($ccomp_biases - 1.0)}]]
@@ -147,7 +179,7 @@ proc thrupad::vt_fixtures {vio} {
 # condition across analyses, so each transient deletes the one before, and
 # then saves its vector again, since delete all drops the save list too. A crawling run,
 # as the kit's own darea diode gives, thus fails instead of hanging.
-proc thrupad::vt_sweeps {pad vcore vio} {
+proc thrupad::vt_sweeps {pad vcore vio {suffix ""}} {
     variable vt_fixture
     variable vt_edge
     variable vt_window
@@ -164,7 +196,7 @@ proc thrupad::vt_sweeps {pad vcore vio} {
     foreach {direction state from to} [list rising low 0 $vcore falling high $vcore 0] {
         foreach {name voltage} [vt_fixtures $vio] {
             set voltage [format %.6g $voltage]
-            set file vt_${direction}_$name.txt
+            set file vt_${direction}_$name$suffix.txt
 
             # enable as in the state that the edge starts from
             lappend lines "* $direction edge into $vt_fixture ohm to $voltage V" \
@@ -192,7 +224,7 @@ proc thrupad::vt_sweeps {pad vcore vio} {
 
 # Receiver part: the pad swept up and then down across the pad supply with the
 # driver off, and p2c written at each point
-proc thrupad::thresholds_sweeps {pad vcore vio} {
+proc thrupad::thresholds_sweeps {pad vcore vio {suffix ""}} {
     variable vin_step
     if {[dict get $pad type] ni {Input I/O}} {
         return [list "" {}]
@@ -202,10 +234,10 @@ proc thrupad::thresholds_sweeps {pad vcore vio} {
     set points [expr {int(round($vio / $vin_step)) + 1}]
     set lines [state_lines $pad off $vcore]
     lappend lines "delete all" "save v(p2c)" \
-        "dc VPAD 0 $stop $step" "wrdata vin_up.txt v(p2c)" "destroy all" \
-        "dc VPAD $stop 0 -$step" "wrdata vin_down.txt v(p2c)" "destroy all" \
+        "dc VPAD 0 $stop $step" "wrdata vin_up$suffix.txt v(p2c)" "destroy all" \
+        "dc VPAD $stop 0 -$step" "wrdata vin_down$suffix.txt v(p2c)" "destroy all" \
         "alter VPAD dc=0"
-    return [list [join $lines \n] [dict create vin_up.txt $points vin_down.txt $points]]
+    return [list [join $lines \n] [dict create vin_up$suffix.txt $points vin_down$suffix.txt $points]]
 }
 
 # Pad voltages at which a transfer curve has unit gain, from the slope between
@@ -248,10 +280,10 @@ proc thrupad::unit_gain_points {inputs outputs where} {
 # threshold from the falling sweep and its upper one from the rising sweep. At
 # typ the two sweeps of IOPadIn and of the three InOut pads put their unit-gain
 # points within 0.02 mV of each other, so no hysteresis was seen.
-proc thrupad::receiver_thresholds {folder cell corner} {
+proc thrupad::receiver_thresholds {folder cell corner {suffix ""}} {
     set points {}
     foreach direction {up down} {
-        set path [file join $folder vin_$direction.txt]
+        set path [file join $folder vin_$direction$suffix.txt]
         set data [read_wrdata $path]
         set inputs [lindex [dict get $data columns] 0]
         set outputs [vector $data v(p2c)]
@@ -264,10 +296,31 @@ proc thrupad::receiver_thresholds {folder cell corner} {
     return [list [tcl::mathfunc::min {*}$points] [tcl::mathfunc::max {*}$points]]
 }
 
-# One session per cell and corner, holding every measurement asked for
-proc thrupad::pad_session {kit cell corner tables} {
-    set pad [pad $kit $cell]
+# Values of a corner, with the pad supply and temperature of an own point
+# ({vio V temp T}, or empty for the corner's own) in place of the corner's
+proc thrupad::corner_values {corner {point {}}} {
     set values [corner $corner]
+    dict for {key value} $point {
+        if {$key ni {vio temp}} {
+            error "an operating point sets vio and temp, not '$key'"
+        }
+        dict set values $key $value
+    }
+    return $values
+}
+
+# Label of a session's corner and point
+proc thrupad::point_label {corner point} {
+    if {![dict size $point]} {
+        return $corner
+    }
+    return "$corner at [format %g [dict get $point vio]] V [format %g [dict get $point temp]] C"
+}
+
+# One session per cell and corner, holding every measurement asked for
+proc thrupad::pad_session {kit cell corner tables {point {}}} {
+    set pad [pad $kit $cell]
+    set values [corner_values $corner $point]
     set vio [dict get $values vio]
     set vcore [dict get $values vdd]
     set parts {}
@@ -289,14 +342,14 @@ proc thrupad::pad_session {kit cell corner tables} {
     if {[string trim [join $parts ""]] eq ""} {
         lappend parts op
     }
-    return [session $kit "$cell $corner [join $tables +]" pad [dict create \
+    return [session $kit "$cell [point_label $corner $point] [join $tables +]" pad [dict create \
         cell $cell \
-        corner $corner \
+        corner [point_label $corner $point] \
         libraries [deck_libraries $kit $corner] \
         netlist [dict get $kit netlist] \
-        temp [dict get $values temp] \
+        temp [format %.6g [dict get $values temp]] \
         vdd $vcore \
-        vio $vio \
+        vio [format %.6g $vio] \
         drivers [driver_lines $pad $vcore] \
         instance [instance_line $pad $cell] \
         measurements [join $parts \n]] $outputs [overlay_library $kit]]
@@ -319,10 +372,10 @@ proc thrupad::swing_mean {biases values} {
 }
 
 # C_comp of a pad from its AC results: the swing mean, averaged over the states
-proc thrupad::ccomp_value {folder states} {
+proc thrupad::ccomp_value {folder states {suffix ""}} {
     set sum 0.0
     foreach state $states {
-        set path [file join $folder ccomp_$state.txt]
+        set path [file join $folder ccomp_$state$suffix.txt]
         set data [read_wrdata $path]
         set capacitance [vector $data c]
         foreach value $capacitance {
@@ -464,13 +517,13 @@ proc thrupad::ramp_of {path times values} {
 
 # Transients of a driving pad, and its ramp: {runs ramp}, with runs a list
 # per edge of {r_fixture v_fixture path times values}
-proc thrupad::vt_runs {folder vio} {
+proc thrupad::vt_runs {folder vio {suffix ""}} {
     variable vt_fixture
     set runs {}
     set by_name {}
     foreach direction {rising falling} {
         foreach {name voltage} [vt_fixtures $vio] {
-            set path [file join $folder vt_${direction}_$name.txt]
+            set path [file join $folder vt_${direction}_$name$suffix.txt]
             set data [read_wrdata $path]
             set times [lindex [dict get $data columns] 0]
             set values [vector $data v(pad)]
@@ -536,11 +589,10 @@ proc thrupad::vt_tables {folder vio} {
 }
 
 # Read one state's sweep as voltages and currents into the pad
-proc thrupad::iv_state {folder state vio} {
-    variable iv_low
-    variable iv_high
+proc thrupad::iv_state {folder state vio {range {}} {suffix ""}} {
     variable iv_step
-    set path [file join $folder iv_$state.txt]
+    lassign [expr {[llength $range] ? $range : [sweep_range $vio]}] low high
+    set path [file join $folder iv_$state$suffix.txt]
     set data [read_wrdata $path]
     set voltages [lindex [dict get $data columns] 0]
     set currents {}
@@ -548,11 +600,11 @@ proc thrupad::iv_state {folder state vio} {
         lappend currents [expr {-$value}]
     }
 
-    # the sweep must span the fixed range at every corner
-    if {abs([lindex $voltages 0] - $iv_low) > 1e-3 * $iv_step
-            || abs([lindex $voltages end] - $iv_high) > 1e-3 * $iv_step} {
+    # the sweep must span its range
+    if {abs([lindex $voltages 0] - $low) > 1e-3 * $iv_step
+            || abs([lindex $voltages end] - $high) > 1e-3 * $iv_step} {
         error "$path: sweep runs from [lindex $voltages 0] V to [lindex $voltages end] V,\
-            expected $iv_low V to $iv_high V"
+            expected $low V to $high V"
     }
     return [list $voltages $currents]
 }
@@ -730,16 +782,17 @@ proc thrupad::session_order {kit cells corners tables} {
 
 # Extract the models of several cells at several corners in one session pool,
 # longest expected sessions first, and return each cell's model with the
-# dense data of every corner, for place_model
-proc thrupad::extract_models {kit cells corners tables jobs} {
+# dense data of every corner, for place_model. An own point {vio V temp T}
+# replaces the pad supply and temperature of every corner.
+proc thrupad::extract_models {kit cells corners tables jobs {point {}}} {
     check_table_sets $tables
     set pairs [session_order $kit $cells $corners $tables]
-    set sessions [lmap pair $pairs {pad_session $kit {*}$pair $tables}]
+    set sessions [lmap pair $pairs {pad_session $kit {*}$pair $tables $point}]
 
     # build each model as its session ends, while the others run
     variable built
     array unset built
-    run_sessions $sessions $jobs [list thrupad::build_model $kit $pairs $tables]
+    run_sessions $sessions $jobs [list thrupad::build_model $kit $pairs $tables $point]
 
     # merge the corners of each cell in the order asked for
     set merged {}
@@ -761,7 +814,7 @@ proc thrupad::extract_models {kit cells corners tables jobs} {
 proc thrupad::merge_corner {into model corner} {
     dict for {key value} $model {
         switch -- $key {
-            cell - model_type - kit {}
+            cell - model_type - kit - flags {}
             r_load { dict set into r_load $value }
             default { dict set into $key $corner [dict get $value $corner] }
         }
@@ -770,11 +823,16 @@ proc thrupad::merge_corner {into model corner} {
 }
 
 # Model of one cell at one corner from its finished session
-proc thrupad::build_model {kit pairs tables index folder} {
-    variable driver_states
+proc thrupad::build_model {kit pairs tables point index folder} {
     variable built
     lassign [lindex $pairs $index] cell corner
-    set values [corner $corner]
+    set built($index) [session_model $kit $cell $corner $tables [corner_values $corner $point] $folder]
+}
+
+# Model of one cell at one corner and point from the outputs of a session,
+# whose file names end in suffix
+proc thrupad::session_model {kit cell corner tables values folder {range {}} {suffix ""}} {
+    variable driver_states
     set pad [pad $kit $cell]
     set vio [dict get $values vio]
     set model [dict create \
@@ -782,29 +840,45 @@ proc thrupad::build_model {kit pairs tables index folder} {
         model_type [dict get $pad type] \
         kit [dict get $kit name] \
         corners [dict create $corner $values]]
+    set flags [point_flags [dict get $values temp]]
+    if {[llength $flags]} {
+        dict set model flags $flags
+    }
     if {"iv" in $tables} {
         set sweeps {}
         foreach state [dict keys [dict get $driver_states [dict get $pad type]]] {
-            dict set sweeps $state [iv_state $folder $state $vio]
+            dict set sweeps $state [iv_state $folder $state $vio $range $suffix]
         }
-        dict set model dense $corner iv [iv_dense [dict get $pad type] $sweeps $vio]
+        dict set model dense $corner iv [iv_dense [dict get $pad type] $sweeps $vio [point_axes $vio]]
     }
     if {"ccomp" in $tables} {
-        dict set model c_comp $corner [ccomp_value $folder [ccomp_states $pad]]
+        dict set model c_comp $corner [ccomp_value $folder [ccomp_states $pad] $suffix]
     }
     if {"thresholds" in $tables && [dict get $pad type] in {Input I/O}} {
-        lassign [receiver_thresholds $folder $cell $corner] low high
+        lassign [receiver_thresholds $folder $cell $corner $suffix] low high
         dict set model vinl $corner $low
         dict set model vinh $corner $high
     }
     if {"vt" in $tables && [dict get $pad type] ne "Input"} {
         variable vt_fixture
-        lassign [vt_runs $folder $vio] runs ramp
+        lassign [vt_runs $folder $vio $suffix] runs ramp
         dict set model dense $corner vt $runs
         dict set model ramp $corner $ramp
         dict set model r_load $vt_fixture
     }
-    set built($index) $model
+    return $model
+}
+
+# Flags of an operating point's temperature: outside the kit's characterised
+# range of its models, the model is an extrapolation
+proc thrupad::point_flags {temp} {
+    variable model_temps
+    lassign $model_temps low high
+    if {$temp < $low || $temp > $high} {
+        return [list "model extrapolation: [format %g $temp] C lies outside the kit's\
+            characterised range of [format %g $low] C to [format %g $high] C"]
+    }
+    return {}
 }
 
 # Place the tables of a model at every corner of its dense data on shared
@@ -854,6 +928,11 @@ proc thrupad::write_tables {model corner folder} {
             pad supply [dict get $values vio] V, core supply [dict get $values vdd] V,\
             [dict get $values temp] C" \
         "# generated by thrupad::extract -cell $cell -corner $corner from ngspice runs of the kit netlist"]
+    if {[dict exists $model flags]} {
+        foreach flag [dict get $model flags] {
+            lappend header "# $flag"
+        }
+    }
     set written {}
     foreach {name axis} {
             pulldown "pad voltage"

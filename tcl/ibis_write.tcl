@@ -408,12 +408,26 @@ proc thrupad::ibis_text {models file} {
         from ngspice runs of the kit netlist"
     lappend lines "| kit [dict get $file kit]"
     foreach corner $ibis_columns {
-        set present [lmap model $models {expr {[dict exists $model corners $corner] ? 1 : 0}}]
-        if {1 in $present} {
+        set points {}
+        foreach model $models {
+            if {[dict exists $model corners $corner vio]} {
+                set held [dict get $model corners $corner]
+                lappend points [list [dict get $held vio] [dict get $held temp]]
+            }
+        }
+        set points [lsort -unique $points]
+        if {[llength $points]} {
             set values [corner $corner]
+
+            # a model extracted at an own point gives its supply and temperature
+            if {[llength $points] == 1} {
+                lassign [lindex $points 0] vio temp
+                set point "pad supply [format %g $vio] V, core supply [dict get $values vdd] V, [format %g $temp] C"
+            } else {
+                set point "core supply [dict get $values vdd] V, pad supply and temperature in each \[Voltage Range\] and \[Temperature Range\]"
+            }
             lappend lines "| $corner: sections [dict get $values mos] [dict get $values dio]\
-                [dict get $values res], pad supply [dict get $values vio] V,\
-                core supply [dict get $values vdd] V, [dict get $values temp] C"
+                [dict get $values res], $point"
         } else {
             lappend lines "| $corner: not extracted, written as NA"
         }
@@ -471,6 +485,11 @@ proc thrupad::ibis_text {models file} {
         if {[dict exists $model left_out]} {
             lappend lines "| column [join [dict get $model left_out] { and }] left out: NA in every table, \[Ramp\] and\
                 range; C_comp, Vinl and Vinh by value"
+        }
+        if {[dict exists $model flags]} {
+            foreach flag [dict get $model flags] {
+                lappend lines "| $flag"
+            }
         }
         lappend lines "Model_type      [dict get $model model_type]"
         lappend lines "Polarity        Non-Inverting"

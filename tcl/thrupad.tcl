@@ -8,7 +8,7 @@ namespace eval thrupad {
     variable here [file dirname [file normalize [info script]]]
 }
 
-foreach part {kit deck ngspice table extract ibis_write ibis_read playback liberty pending} {
+foreach part {kit deck ngspice table extract ibis_write ibis_read playback liberty pending surrogate} {
     source [file join $thrupad::here $part.tcl]
 }
 
@@ -30,18 +30,47 @@ proc thrupad::options {command defaults arguments} {
 
 proc thrupad::extract {args} {
     variable table_sets
-    set settings [options thrupad::extract [list cell {} corner typ out {} jobs 0 tables $table_sets] $args]
+    set settings [options thrupad::extract [list cell {} corner typ out {} jobs 0 tables $table_sets vdd {} temp {}] $args]
     set cell [dict get $settings cell]
     if {$cell eq ""} {
         error "thrupad::extract: -cell is required"
     }
     set corner [dict get $settings corner]
-    set models [extract_models [current] [list $cell] [list $corner] [dict get $settings tables] [dict get $settings jobs]]
+    set point [own_point thrupad::extract $corner [dict get $settings vdd] [dict get $settings temp]]
+    set models [extract_models [current] [list $cell] [list $corner] [dict get $settings tables] \
+        [dict get $settings jobs] $point]
     set model [dict remove [place_model [dict get $models $cell]] dense]
+    if {[dict exists $model flags]} {
+        foreach flag [dict get $model flags] {
+            progress "$cell [point_label $corner $point]: $flag"
+        }
+    }
     if {[dict get $settings out] ne ""} {
         write_tables $model $corner [dict get $settings out]
     }
     return $model
+}
+
+# Own operating point of -vdd and -temp: {vio V temp T}, empty when neither is
+# given; the one not given keeps the corner's value
+proc thrupad::own_point {command corner vdd temp} {
+    set values [corner $corner]
+    if {$vdd eq "" && $temp eq ""} {
+        return {}
+    }
+    if {$vdd eq ""} {
+        set vdd [dict get $values vio]
+    }
+    if {$temp eq ""} {
+        set temp [dict get $values temp]
+    }
+    if {![string is double -strict $vdd] || $vdd <= 0} {
+        error "$command: -vdd '$vdd' is not a positive pad supply in volts"
+    }
+    if {![string is double -strict $temp] || $temp < -273.15} {
+        error "$command: -temp '$temp' is not a temperature in degrees C"
+    }
+    return [dict create vio [expr {double($vdd)}] temp [expr {double($temp)}]]
 }
 
 # Extract every cell at every landed corner and write one IBIS file
@@ -111,5 +140,42 @@ proc thrupad::drop_corner {model corner} {
         }
     }
     dict lappend model left_out $corner
+    return $model
+}
+
+# Train the surrogate of one cell at one corner
+proc thrupad::train {args} {
+    set settings [options thrupad::train {cell {} samples 6 corner typ jobs 0} $args]
+    set cell [dict get $settings cell]
+    if {$cell eq ""} {
+        error "thrupad::train: -cell is required"
+    }
+    if {[catch {check_samples [dict get $settings samples]} message]} {
+        error "thrupad::train: $message"
+    }
+    set kit [current]
+    pad $kit $cell
+    set results [train_cells $kit [list $cell] [dict get $settings corner] [dict get $settings samples] \
+        [dict get $settings jobs]]
+    return [dict get $results $cell]
+}
+
+# Model of one cell at a pad supply and temperature from its surrogate fit
+proc thrupad::predict {args} {
+    set settings [options thrupad::predict {cell {} vdd {} temp {} corner typ} $args]
+    set cell [dict get $settings cell]
+    if {$cell eq "" || [dict get $settings vdd] eq "" || [dict get $settings temp] eq ""} {
+        error "thrupad::predict: -cell, -vdd and -temp are required"
+    }
+    set corner [dict get $settings corner]
+    set point [own_point thrupad::predict $corner [dict get $settings vdd] [dict get $settings temp]]
+    set kit [current]
+    pad $kit $cell
+    set model [predict_model $kit $cell $corner [dict get $point vio] [dict get $point temp]]
+    if {[dict exists $model flags]} {
+        foreach flag [dict get $model flags] {
+            progress "$cell predicted at [point_label $corner $point]: $flag"
+        }
+    }
     return $model
 }

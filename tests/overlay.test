@@ -137,7 +137,7 @@ test overlay-dc-equal {the I-V tables of every pad type are equal with and witho
     foreach cell $cells session $sessions {
         set with [thrupad::extract -cell $cell -corner typ -tables iv]
         variable thrupad::built
-        thrupad::build_model $kit [list [list $cell typ]] iv 0 \
+        thrupad::build_model $kit [list [list $cell typ]] iv {} 0 \
             [thrupad::build_dir cache [dict get $session key]]
         set without [thrupad::place_model $thrupad::built(0)]
         set worst 0.0

@@ -1,0 +1,96 @@
+# Surrogate design and fits
+
+source [file join [file dirname [info script]] common.tcl]
+
+test design-six-points {the six-point design is the box corners, then Halton indices 2 and 3} -body {
+    thrupad::design_points 6
+} -result {{3.0 -40} {3.6 -40} {3.0 125} {3.6 125} {3.15 70.0} {3.45 -21.6667}}
+
+test design-rounding-halves-up {Halton index 6 gives 3.225 V, which rounds up to 3.23 V, and index 7 3.53 V} -body {
+    lmap point [lrange [thrupad::design_points 10] 8 9] {lindex $point 0}
+} -result {3.23 3.53}
+
+test design-every-count {every accepted count has a full design and leave-one-out subsets with condition at most 1000} -body {
+    set result {}
+    for {set samples 6} {$samples <= 12} {incr samples} {
+        lassign [thrupad::check_design [thrupad::design_points $samples] [thrupad::design_terms $samples] test] full worst
+        lappend result [expr {$full <= 1000 && $worst <= 1000}]
+    }
+    list $result [format %.0f [lindex [thrupad::check_design [thrupad::design_points 6] [thrupad::design_terms 6] test] 1]]
+} -result {{1 1 1 1 1 1 1} 201}
+
+test design-count-outside {5 and 13 samples are refused} -body {
+    list [catch {thrupad::design_points 5} a] [catch {thrupad::design_points 13} b] $a
+} -result {1 1 {-samples '5' is not a count from 6 to 12}}
+
+test design-index-one-singular {from Halton index 1 the six-point design has a singular leave-one-out subset} -body {
+    set points {{3.0 -40} {3.6 -40} {3.0 125} {3.6 125} {3.3 15} {3.15 70}}
+    catch {thrupad::check_design $points [thrupad::design_terms 6] test} message
+    string match "*condition number*above 1000*" $message
+} -result 1
+
+test loo-second-calculation {leave-one-out predictions equal explicit refits without each point} -body {
+    set points [thrupad::design_points 7]
+    set terms [thrupad::design_terms 7]
+    set values [lmap point $points {lassign $point v t; expr {exp($v - 3.3) + 1e-4 * $t * $t + 0.01 * sin($t / 20.0)}}]
+    set solver [thrupad::fit_solver $points $terms]
+    set loo [thrupad::loo_values $solver $values [thrupad::fit_coefficients $solver $values]]
+    set worst 0.0
+    for {set i 0} {$i < 7} {incr i} {
+        set subset [thrupad::fit_solver [lreplace $points $i $i] $terms]
+        set coefficients [thrupad::fit_coefficients $subset [lreplace $values $i $i]]
+        set refit [thrupad::dot [thrupad::term_row $terms {*}[thrupad::scaled_point {*}[lindex $points $i]]] $coefficients]
+        set worst [expr {max($worst, abs($refit - [lindex $loo $i]))}]
+    }
+    expr {$worst < 1e-9}
+} -result 1
+
+test fit-in-span-off-grid {a function in the span of the terms with unequal corners is reproduced off the training grid, first and last interval} -body {
+    set points [thrupad::design_points 6]
+    set terms [thrupad::design_terms 6]
+    proc span_value {vio temp} {
+        lassign [thrupad::scaled_point $vio $temp] v t
+        expr {1.0 + 0.3 * $v - 0.2 * $t + 0.15 * $v * $t + 0.05 * $t * $t}
+    }
+    set solver [thrupad::fit_solver $points $terms]
+    set coefficients [thrupad::fit_coefficients $solver [lmap point $points {span_value {*}$point}]]
+    set worst 0.0
+    foreach vio {3.05 3.55} {
+        foreach temp {-30 118} {
+            set fitted [thrupad::dot [thrupad::term_row $terms {*}[thrupad::scaled_point $vio $temp]] $coefficients]
+            set worst [expr {max($worst, abs($fitted - [span_value $vio $temp]))}]
+        }
+    }
+    list [expr {$worst < 1e-12}] [llength [lsort -unique [lmap point [lrange $points 0 3] {span_value {*}$point}]]]
+} -result {1 4}
+
+test held-out-grid {no held-out point is a training point for any count, and the grid equals the configuration's at lists} -body {
+    set clashes 0
+    for {set samples 6} {$samples <= 12} {incr samples} {
+        foreach point [thrupad::design_points $samples] {
+            lassign $point vio temp
+            if {[format %.2f $vio] in [dict get $thrupad::held_out vio]
+                    && $temp in [dict get $thrupad::held_out temp]} {
+                incr clashes
+            }
+        }
+    }
+    set text [thrupad::read_file [file join $::test_root signoff thrupad.toml]]
+    set lists [regexp -all -inline {at = \{iovdd = \[([^]]*)\], temp = \[([^]]*)\]\}} $text]
+    set rows {}
+    foreach {- supplies temps} $lists {
+        lappend rows [list [string map {, ""} $supplies] [string map {, ""} $temps]]
+    }
+    set package [list [dict get $thrupad::held_out vio] [dict get $thrupad::held_out temp]]
+    list $clashes [llength $rows] [expr {[lsort -unique $rows] eq [list $package]}] $package
+} -result {0 3 1 {{3.05 3.15 3.55} {-30 85 118}}}
+
+test point-flags-edge {125 C is not flagged and 125.1 C is, -40 C is not and -40.1 C is} -body {
+    lmap temp {125 125.1 -40 -40.1} {llength [thrupad::point_flags $temp]}
+} -result {0 1 0 1}
+
+test sweep-range-wide {an own point above 3.6 V sweeps to 2 Vcc and one below 3.0 V keeps -4.2 V to 7.2 V} -body {
+    list [thrupad::sweep_range 4.0] [thrupad::sweep_range 3.3] [thrupad::sweep_range 2.5] [thrupad::sweep_range 5.0]
+} -result {{-4.2 8.0} {-4.2 7.2} {-4.2 7.2} {-5.0 10.0}}
+
+cleanupTests
