@@ -1,0 +1,38 @@
+Surrogate
+=========
+
+The surrogate predicts the tables of a pad at a pad supply and temperature that were never simulated. ``thrupad::train -cell C -samples N`` runs the pad at N points of a fixed design over the training box of 3.0 V to 3.6 V and -40 C to 125 C at one process corner (``-corner``, default typ), fits every table point as a smooth function of supply and temperature by least squares, and writes the fit to ``build/surrogate/CELL/CORNER.fit``. ``thrupad::predict -cell C -vdd V -temp T`` reads the fit and returns a model dict for the point. The core supply stays at the corner's value.
+
+Training
+--------
+
+You train one cell in one ngspice session. Its control script sets each point with ``alter VIOVDD`` and ``option temp`` and runs the DC sweeps of every driver state from -4.2 V to the point's supply plus 4.2 V, the C_comp analysis and the receiver sweeps at every point, and then the four transients of every point, to 15 ns each. The DC parts run ahead of the first transient, since after a transient the off sweep of an InOut pad can converge to a second solution. The session is cached like an extraction. With six points the session took 27.2 s for sg13g2_IOPadTriOut4mA, 32.9 s for sg13g2_IOPadOut16mA and 2.5 s for sg13g2_IOPadIn on one core each (8-core host, one pool of three).
+
+The design takes the four corners of the box, then points of the Halton sequence in bases 2 and 3 from index 2. Supplies are rounded to 10 mV in whole millivolts with halves up, so that every fit grid point is a swept point of every sample. Six points add 3.15 V, 70 C and 3.45 V, -21.6667 C. Supply and temperature are scaled to -1 and +1. The terms are 1, v, t, v·t and t², and v² from seven points. The full design and every leave-one-out subset must have a condition number of at most 1000, which is checked for every accepted N (6 to 12) in ``tests/surrogate.test`` and again at run time. The worst leave-one-out condition number is 201 at N = 6.
+
+Fits
+----
+
+======================  ==========================================================
+table                   fitted on
+======================  ==========================================================
+[Pulldown]              pad voltage; an Output pad's points above the supply as the
+                        pad voltage minus Vcc
+[Pullup]                Vcc minus the pad voltage; an Output pad's points below
+                        ground as the pad voltage
+[GND Clamp]             pad voltage, held at its Vcc value above Vcc
+[POWER Clamp]           Vcc minus the pad voltage
+C_comp, Vinl, Vinh      single values
+======================  ==========================================================
+
+Every grid is 10 mV. An Output pad's driving tables keep the clamp currents, whose knees sit at a fixed distance from their own rail, so the points beyond the far rail are fitted in that rail's frame. The predicted tables are built on the axes that an extraction at the same supply uses and placed as extracted tables are.
+
+Errors
+------
+
+``train`` returns the leave-one-out error of each table type with the sample where it is worst. At N = 6 a left-out box corner is an extrapolation with a leverage close to 1 (0.99995 for 3.6 V and 125 C), so these figures are large (sg13g2_IOPadTriOut4mA [Pulldown] 450 %, sg13g2_IOPadIn Vinh 32.9 mV). They are not the error of a prediction inside the box. The signoff rows surrogate_iv, surrogate_ccomp and surrogate_thresholds judge the predictions at nine held-out points against direct runs. In the run of ``build/probe_surrogate.toml`` at commit 73cebbe the worst figures were 1.63 % (I-V), 2.38 % (C_comp) and 0.34 mV (thresholds). With the fault surrogate_one_frame the I-V row gave 12.64 %, and with surrogate_axes_swapped 86.89 %.
+
+Flags
+-----
+
+A supply outside the box is refused with the box in the message. A temperature outside the box is accepted and flagged as surrogate extrapolation, and outside -40 C to 125 C also as model extrapolation, in the result's ``flags`` and the log. ``thrupad::extract -vdd V -temp T`` flags model extrapolation in the same way and writes it as a comment line in an IBIS file that holds the model.

@@ -2,7 +2,7 @@
 
 thru-pad is a Tcl 8.6 package that extracts IBIS buffer models from the transistor netlists of the IHP sg13g2_io pads with ngspice 45. It runs the IBIS cookbook DC sweeps, AC runs and transients on each pad at each corner, one ngspice session per cell and corner, turns them into [Pulldown], [Pullup], [GND Clamp], [POWER Clamp], C_comp, [Ramp] and waveform tables, and writes them as an IBIS 5.0 file that its own reader reads back. Every number in a written model comes from the project's own ngspice runs of the kit netlist. Results are cached under `build/cache/` by a hash of the deck, the netlist, the kit's model files and the ngspice version.
 
-All ten signal pads of sg13g2_io are extracted at the typ, min and max corners: the I-V tables, C_comp, [Ramp] and the [Rising Waveform] and [Falling Waveform] tables of the Output, 3-state and I/O pads, and Vinl and Vinh of the I/O and Input pads. CI writes and signs off, at all three corners, a sample of four (sg13g2_IOPadOut16mA, Output; sg13g2_IOPadTriOut4mA, 3-state; sg13g2_IOPadInOut30mA, I/O; sg13g2_IOPadIn, Input), and `make signoff-full` runs the same sign-off on all ten. `thrupad::playback` turns a written model into an ngspice behavioural buffer and compares it with the transistor pad in the same load. The `kitref` bench compares both with the kit's own pad timing tables. The surrogate (`thrupad::train`, `thrupad::predict`) is not built yet, and `signoff/pending` lists it with every other part not built and every model column left out, each with its reason.
+All ten signal pads of sg13g2_io are extracted at the typ, min and max corners: the I-V tables, C_comp, [Ramp] and the [Rising Waveform] and [Falling Waveform] tables of the Output, 3-state and I/O pads, and Vinl and Vinh of the I/O and Input pads. CI writes and signs off, at all three corners, a sample of four (sg13g2_IOPadOut16mA, Output; sg13g2_IOPadTriOut4mA, 3-state; sg13g2_IOPadInOut30mA, I/O; sg13g2_IOPadIn, Input), and `make signoff-full` runs the same sign-off on all ten. `thrupad::playback` turns a written model into an ngspice behavioural buffer and compares it with the transistor pad in the same load. The `kitref` bench compares both with the kit's own pad timing tables. The surrogate's first part is built at typ: `thrupad::train` fits the I-V tables, C_comp, Vinl and Vinh of a pad over pad supply and temperature from one training session, and `thrupad::predict` returns a model dict at your own point. Its waveform and [Ramp] fits, the predicted IBIS file and the scoring report are not built yet, and `signoff/pending` lists them with every other part not built and every model column left out, each with its reason.
 
 ## Quick start
 
@@ -26,13 +26,16 @@ The package is found through `auto_path`. Add the repository root to it, or set 
     thrupad::write_ibs -cells {sg13g2_IOPadOut4mA sg13g2_IOPadOut30mA sg13g2_IOPadInOut30mA sg13g2_IOPadIn sg13g2_IOPadOut16mA} -out pads.ibs
     thrupad::playback pads.ibs -cell sg13g2_IOPadOut16mA -fixture {Vf 0 Rf 50}
 
-These are the commands of the specification in their order, with one change: sg13g2_IOPadOut16mA is added to `write_ibs`, because the last line plays back that model and `playback` fails on a file that does not hold it (it names the models that the file holds). `thrupad::train` and `thrupad::predict` are not built yet, so their two lines fail with an unknown command. The `write_ibs` line writes all five pads. The test `walk-through-playback` in `tests/playback.test` runs the playback line on a file that holds sg13g2_IOPadOut16mA alone. `thrupad::read_ibs pads.ibs` returns the file's header fields and model dicts.
+These are the commands of the specification in their order, with one change: sg13g2_IOPadOut16mA is added to `write_ibs`, because the last line plays back that model and `playback` fails on a file that does not hold it (it names the models that the file holds). The `train` line runs one training session of six points (27 s on one core) and writes `build/surrogate/sg13g2_IOPadTriOut4mA/typ.fit`, and the `predict` line returns a model dict with the I-V tables, C_comp, Vinl and Vinh (where the pad has them) at 3.15 V and 85 C. Its waveform tables are part 2 and not built yet. The `write_ibs` line writes all five pads. The test `walk-through-playback` in `tests/playback.test` runs the playback line on a file that holds sg13g2_IOPadOut16mA alone. `thrupad::read_ibs pads.ibs` returns the file's header fields and model dicts.
 
 | command | result |
 |---|---|
 | `thrupad::kit ihp-sg13g2 ?-netlist FILE?` | loads the kit; `-netlist` names another pad netlist, such as a modified copy |
 | `thrupad::extract -cell C ?-corner typ? ?-out DIR? ?-jobs N? ?-tables LIST?` | a model dict; `-out` also writes each table as text into DIR |
 | `thrupad::write_ibs -cells LIST -out FILE ?-corners LIST? ?-jobs N? ?-tables LIST? ?-leave_out PAIRS?` | extracts every cell at every landed corner (typ, min and max unless `-corners` names others), writes one IBIS file and reads it back; each `{cell corner}` pair of `-leave_out` is written as NA in that cell's column |
+| `thrupad::extract ... -vdd V -temp T` | the same at your own pad supply and temperature with the corner's sections; a temperature outside -40 C to 125 C is flagged in `flags`, the log and the IBIS comment |
+| `thrupad::train -cell C ?-samples 6? ?-corner typ? ?-jobs N?` | trains the surrogate of C (6 to 12 samples) and returns the fit's path, the design points, the condition numbers and the leave-one-out error of each table type |
+| `thrupad::predict -cell C -vdd V -temp T ?-corner typ?` | a model dict at the point from the fit; a supply outside 3.0 V to 3.6 V is refused, a temperature outside -40 C to 125 C is flagged |
 | `thrupad::read_ibs FILE` | a dict of the file's header fields and its model dicts |
 | `thrupad::playback FILE -cell C -fixture LOAD ?-corner typ? ?-jobs N?` | plays the model of C back against the transistor pad in LOAD; a dict of delay and edge time per edge, with the error of each |
 
@@ -76,6 +79,10 @@ Each driving pad is also run into a 50 ohm fixture to 0 V and to Vcc, with c2p s
 C_comp is the mean over the swing of the small-signal pad capacitance, from an AC analysis at 1 MHz at 21 pad biases from 0 to Vcc. It is taken with the driver off on a 3-state, I/O or Input pad, and on an Output pad, which cannot be turned off, as the average of the driver holding low and holding high.
 
 Vinl and Vinh of the I/O and Input pads are the two pad voltages at which the DC transfer curve from the pad to p2c has unit gain. The pad is swept from 0 V to Vcc in 1 mV steps, up and then down, with the driver off and p2c loaded with 10 fF, and Vinl is the lowest and Vinh the highest unit-gain point of either sweep, so that a receiver with hysteresis would get its lower threshold from the falling sweep. A curve with no unit-gain point, one, or more than two fails with the cell and corner. At typ the receiver of all four pads is the same level shifter on the core supply: Vinl = 0.5846 V and Vinh = 0.5931 V, with a peak gain near 826, and the two sweeps agree within 0.02 mV, so no hysteresis is seen. The receiver's DC sweep runs ahead of the transients in the session, because after them the sweep of sg13g2_IOPadInOut30mA found a second solution, with 1.1 mA from iovdd through the off driver and both points 35 mV low. Vinl and Vinh are written as `Vinl = ` and `Vinh = ` lines under [Model], with typ's value, since [Model] holds a single value.
+
+## Surrogate
+
+`doc/surrogate.rst` describes the training design, the fits and their frames, the flags and the measured errors. `make surrogate` trains the CI cells (sg13g2_IOPadOut16mA, sg13g2_IOPadTriOut4mA and sg13g2_IOPadIn) with six samples, and the `surrogate` bench judges their predictions at the nine held-out points (3.05 V, 3.15 V and 3.55 V against -30 C, 85 C and 118 C) under rows surrogate_iv, surrogate_ccomp and surrogate_thresholds. In the signoff run of build/probe_surrogate.toml at commit 73cebbe the worst figures were 1.63 % (I-V, at 3.55 V and 85 C), 2.38 % (C_comp, at 3.05 V and 118 C) and 0.34 mV (thresholds, at 3.05 V and -30 C).
 
 ## Playback
 
