@@ -110,7 +110,7 @@ proc thrupad::design_matrix {points terms} {
 
 # Condition number of a matrix from its singular values; a rank-deficient one
 # gives Inf
-proc thrupad::condition_number {matrix} {
+proc thrupad::design_condition {matrix} {
     package require math::linearalgebra
     if {[llength $matrix] < [llength [lindex $matrix 0]]} {
         return Inf
@@ -129,14 +129,14 @@ proc thrupad::condition_number {matrix} {
 proc thrupad::check_design {points terms where} {
     variable condition_limit
     set matrix [design_matrix $points $terms]
-    set full [condition_number $matrix]
+    set full [design_condition $matrix]
     if {$full > $condition_limit} {
         error "$where: the design of [llength $points] points has condition number\
             [format %.4g $full] with terms [join $terms {, }], above $condition_limit"
     }
     set worst 0.0
     for {set index 0} {$index < [llength $points]} {incr index} {
-        set condition [condition_number [lreplace $matrix $index $index]]
+        set condition [design_condition [lreplace $matrix $index $index]]
         if {$condition > $condition_limit} {
             error "$where: without point [lindex $points $index] the design has condition number\
                 [format %.4g $condition], above $condition_limit"

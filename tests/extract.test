@@ -261,7 +261,7 @@ test extract-unknown-tables {an unknown table set fails} -body {
 
 test extract-unknown-option {an unknown option fails with the known ones} -body {
     thrupad::extract -cell sg13g2_IOPadOut16mA -corners typ
-} -returnCodes error -result {thrupad::extract: unknown option '-corners' (known: -cell, -corner, -out, -jobs, -tables)}
+} -returnCodes error -result {thrupad::extract: unknown option '-corners' (known: -cell, -corner, -out, -jobs, -tables, -vdd, -temp)}
 
 test write-ibs-never-extracted {write_ibs extracts a cell that was never extracted, in a new tclsh with an empty cache} -body {
     set folder [scratch walkthrough]
