@@ -6,7 +6,7 @@ namespace eval thrupad {
     variable sample_counts {6 12}
 
     # largest condition number of a design matrix in scaled variables
-    variable condition_limit 1000.0
+    variable design_condition_limit 1000.0
 
     # held-out points of the scoring, every supply at every temperature
     variable held_out {vio {3.05 3.15 3.55} temp {-30 85 118}}
@@ -127,19 +127,19 @@ proc thrupad::design_condition {matrix} {
 # Condition numbers of a design and of each of its leave-one-out subsets as
 # {full worst}; a rank-deficient or badly conditioned one is an error
 proc thrupad::check_design {points terms where} {
-    variable condition_limit
+    variable design_condition_limit
     set matrix [design_matrix $points $terms]
     set full [design_condition $matrix]
-    if {$full > $condition_limit} {
+    if {$full > $design_condition_limit} {
         error "$where: the design of [llength $points] points has condition number\
-            [format %.4g $full] with terms [join $terms {, }], above $condition_limit"
+            [format %.4g $full] with terms [join $terms {, }], above $design_condition_limit"
     }
     set worst 0.0
     for {set index 0} {$index < [llength $points]} {incr index} {
         set condition [design_condition [lreplace $matrix $index $index]]
-        if {$condition > $condition_limit} {
+        if {$condition > $design_condition_limit} {
             error "$where: without point [lindex $points $index] the design has condition number\
-                [format %.4g $condition], above $condition_limit"
+                [format %.4g $condition], above $design_condition_limit"
         }
         set worst [expr {max($worst, $condition)}]
     }
