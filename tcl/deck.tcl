@@ -119,9 +119,19 @@ proc thrupad::write_file {path text {encoding utf-8}} {
 # Key a session on everything that can change its result
 proc thrupad::cache_key {kit deck_text {overlay ""}} {
     package require sha256
+    return [sha2::sha256 -hex -- [key_data [list deck [encoding convertto utf-8 $deck_text]] $kit $overlay]]
+}
+
+# Key of a kit for its surrogate fits: every part of a session's key but the deck
+proc thrupad::kit_key {kit} {
+    package require sha256
+    return [sha2::sha256 -hex -- [key_data {} $kit [overlay_library $kit]]]
+}
+
+# Labelled parts of a key: the given ones, then the kit's files and versions
+proc thrupad::key_data {parts kit overlay} {
     set data ""
-    foreach {label part} [list \
-            deck [encoding convertto utf-8 $deck_text] \
+    foreach {label part} [list {*}$parts \
             netlist [read_file [dict get $kit netlist]] \
             overlay [encoding convertto utf-8 $overlay] \
             spiceinit [read_file [dict get $kit spiceinit]] \
@@ -129,5 +139,5 @@ proc thrupad::cache_key {kit deck_text {overlay ""}} {
             models [dict get $kit model_hash]] {
         append data "$label [string length $part]\n" $part \n
     }
-    return [sha2::sha256 -hex -- $data]
+    return $data
 }

@@ -342,17 +342,27 @@ proc thrupad::pad_session {kit cell corner tables {point {}}} {
     if {[string trim [join $parts ""]] eq ""} {
         lappend parts op
     }
-    return [session $kit "$cell [point_label $corner $point] [join $tables +]" pad [dict create \
+    return [session $kit "$cell [point_label $corner $point] [join $tables +]" pad \
+        [pad_values $kit $cell $corner [point_label $corner $point] $values $parts] \
+        $outputs [overlay_library $kit]]
+}
+
+# Fields of the pad template: the corner's sections, the supplies and
+# temperature of values, and the measurement parts
+proc thrupad::pad_values {kit cell corner title values parts} {
+    set pad [pad $kit $cell]
+    set vcore [dict get $values vdd]
+    return [dict create \
         cell $cell \
-        corner [point_label $corner $point] \
+        corner $title \
         libraries [deck_libraries $kit $corner] \
         netlist [dict get $kit netlist] \
         temp [format %.6g [dict get $values temp]] \
         vdd $vcore \
-        vio [format %.6g $vio] \
+        vio [format %.6g [dict get $values vio]] \
         drivers [driver_lines $pad $vcore] \
         instance [instance_line $pad $cell] \
-        measurements [join $parts \n]] $outputs [overlay_library $kit]]
+        measurements [join $parts \n]]
 }
 
 # Mean over the swing of C against bias, by the trapezoid rule

@@ -373,21 +373,6 @@ proc thrupad::iv_table_errors {dense reference vio} {
     return $errors
 }
 
-# Key of a kit for its fits: every part of the session cache key but the deck
-proc thrupad::kit_key {kit} {
-    package require sha256
-    set data ""
-    foreach {label part} [list \
-            netlist [read_file [dict get $kit netlist]] \
-            overlay [encoding convertto utf-8 [overlay_library $kit]] \
-            spiceinit [read_file [dict get $kit spiceinit]] \
-            ngspice [dict get $kit ngspice_version] \
-            models [dict get $kit model_hash]] {
-        append data "$label [string length $part]\n" $part \n
-    }
-    return [sha2::sha256 -hex -- $data]
-}
-
 # Sweep range of a training sample: -4.2 V to its supply plus 4.2 V
 proc thrupad::training_range {vio} {
     variable train_low
@@ -436,17 +421,10 @@ proc thrupad::training_session {kit cell corner points} {
         }
     }
     lassign [lindex $points 0] vio temp
-    return [session $kit "$cell $corner training [llength $points] points" pad [dict create \
-        cell $cell \
-        corner "$corner, training over [llength $points] points" \
-        libraries [deck_libraries $kit $corner] \
-        netlist [dict get $kit netlist] \
-        temp [format %.6g $temp] \
-        vdd $vcore \
-        vio [format %.6g $vio] \
-        drivers [driver_lines $pad $vcore] \
-        instance [instance_line $pad $cell] \
-        measurements [join $parts \n]] $outputs [overlay_library $kit]]
+    return [session $kit "$cell $corner training [llength $points] points" pad \
+        [pad_values $kit $cell $corner "$corner, training over [llength $points] points" \
+            [dict replace $values vio $vio temp $temp] $parts] \
+        $outputs [overlay_library $kit]]
 }
 
 # Measured samples of a finished training session: per point a dict of its

@@ -69,9 +69,12 @@ test held-out-grid {no held-out point is a training point for any count, and the
     for {set samples 6} {$samples <= 12} {incr samples} {
         foreach point [thrupad::design_points $samples] {
             lassign $point vio temp
-            if {[format %.2f $vio] in [dict get $thrupad::held_out vio]
-                    && $temp in [dict get $thrupad::held_out temp]} {
-                incr clashes
+            foreach held_vio [dict get $thrupad::held_out vio] {
+                foreach held_temp [dict get $thrupad::held_out temp] {
+                    if {abs($vio - $held_vio) < 1e-9 && abs($temp - $held_temp) < 1e-9} {
+                        incr clashes
+                    }
+                }
             }
         }
     }
