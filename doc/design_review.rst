@@ -21,7 +21,7 @@ The document *Design review of the thru-pad architecture* gives twelve faults th
      - ``train -samples 6`` with terms 1, v, t, v·t, t² on a Halton design from index 0 puts a point on a corner, and a leave-one-out subset has rank 4.
      - high
      - Halton from index 1, and each accepted sample count is checked for full rank and a condition number of at most 1000 in the full design and every leave-one-out subset. Row 15 moves the start to index 2.
-     - Not built. A test over every accepted count comes with the surrogate (``todo:surrogate``).
+     - ``tests/surrogate.test``: design-every-count, design-index-one-singular; ``check_design`` again at run time in ``train``.
    * - 3
      - The CI budget summed to about 103 CPU minutes with separate transistor runs per bench, fixed 40 ns windows and all ten pads at three corners.
      - high
@@ -31,7 +31,7 @@ The document *Design review of the thru-pad architecture* gives twelve faults th
      - The typ surrogate scored against ss and ff runs mixes process into the score (11.6% and 10.2% off at 3.15 V, 85 C).
      - high
      - Surrogate rows judge only the corner whose process section was trained.
-     - Not built. Comes with rows surrogate_iv and surrogate_vt (``todo:surrogate``).
+     - Rows surrogate_iv, surrogate_ccomp and surrogate_thresholds carry ``corners = ["typ"]`` with this reason, in the ``signoff run`` of ``.ci/run``. Row surrogate_vt comes with part 2 (``todo:surrogate``).
    * - 5
      - Crossing-time errors divided by the time from the input edge let a table of Out30mA stretched by 1.49 about its 50% point pass.
      - medium
@@ -91,7 +91,7 @@ A second reading of the architecture raised two more cases, each checked here wi
      - A per-point fit of the I-V tables in supply and temperature misses where a clamp knee moves. The temperature half does not hold on this kit: the TriOut4mA ground clamp carries 17.9 µA to 62.4 µA at -0.6 V from -40 C to 125 C, because a series resistance limits the knee, and a quadratic through -40 C, 25 C and 125 C gives 46.5 µA at 85 C against 44.6 µA. The supply half holds: the Out16mA low-state current at a pad voltage of 4.2 V is 25.2 mA, 19.3 mA and 18.9 mA at 3.0 V, 3.3 V and 3.6 V, and a term linear in supply is 2.8 mA (14%) off at 3.3 V.
      - high
      - Each table is fitted on its own IBIS axis, and an Output pad's points beyond the far rail in that rail's frame.
-     - Not built. ``scripts/study_clamp_knee.sh`` gives the figures (ngspice 45, tt, operating points). Row surrogate_iv comes with the surrogate (``todo:surrogate_frames``).
+     - Row surrogate_iv (1.6298 % worst over the nine held-out points in the ``.ci/run`` at b6d726e). Fault surrogate_one_frame, which puts Out16mA's points above the supply on the pad-voltage axis, was caught at 12.64 % in the same run's fault group. ``scripts/study_clamp_knee.sh`` gives the figures of the failing case (ngspice 45, tt, operating points).
    * - 14
      - The architecture did not say where ``write_ibs`` gets the models of cells that were never extracted, so the specification's script could write empty models.
      - medium
@@ -116,7 +116,7 @@ A later review read the changed sections of the architecture (surrogate frames, 
      - With Halton points from index 1, ``train -samples 6`` has a singular leave-one-out subset. Without the corner at 3.6 V and 125 C, the other five points satisfy 1 + 4v + 4t + 4vt + 3t² = 0 (condition number 1.4e17).
      - high
      - Halton from index 2, which gives a worst leave-one-out condition number of 201 at six samples and at most 17 for seven to twelve.
-     - Not built. The test over every accepted sample count comes with the surrogate (``todo:surrogate``).
+     - ``tests/surrogate.test``: design-six-points, design-every-count (worst leave-one-out condition number 201 at six samples), design-index-one-singular.
    * - 16
      - A reader that fails on a missing C_comp would crash the ``iv`` bench on the file that the enable_inverted fault builds with ``-tables iv``, and signoff counts a crash as no catch.
      - high
@@ -136,7 +136,7 @@ A later review read the changed sections of the architecture (surrogate frames, 
      - signoff's ``at`` runs every combination of its values, so six listed pairs would become 36 points against a budget of nine. The last interval was defined between the outermost training levels and the domain edge, which is empty because the corners are training points.
      - medium
      - The unseen points are the grid {3.05, 3.15, 3.55} V by {-30, 85, 118} C, and an interval lies between neighbouring training levels.
-     - Not built. Comes with rows surrogate_iv and surrogate_vt (``todo:surrogate``).
+     - Rows surrogate_iv, surrogate_ccomp and surrogate_thresholds with ``at = {iovdd = [3.05, 3.15, 3.55], temp = [-30, 85, 118]}``, judged at all nine points in the ``.ci/run`` at b6d726e. ``tests/surrogate.test``: held-out-grid. Row surrogate_vt comes with part 2 (``todo:surrogate``).
 
 Review of the landed tree
 -------------------------
@@ -594,3 +594,43 @@ Running CI with no ``LANG``, timing the extraction pool at three corners and pla
      - medium
      - ``ccomp_driver_on`` takes C_comp of the 3-state and I/O pads in the held states (16 % to 19 % high on TriOut4mA, 281 % to 304 % on InOut30mA). ``by_value_typ_columns`` writes typ's value in all three by-value columns (Vinl and Vinh 23 mV to 28 mV off at min and max). ``switching_typ_column`` plays every corner back with typ's coefficients (51 % to 83 % off at min and max). The figures in brackets come from probes of the package on the CI sample, which are not committed.
      - signoff faults ccomp_driver_on (302.87 %), by_value_typ_columns (28.72 mV), switching_typ_column (83.32 %), in the ``signoff run`` of ``.ci/run``.
+
+Surrogate at typ
+----------------
+
+The review of the surrogate sections in *Design review of the thru-pad architecture* gives seven findings, which its fixes placed in the architecture before the surrogate was built. Five of them concern the training, the I-V, C_comp and threshold fits and their rows, and the table gives the cover of each. The other two (the dip of a waveform and the part before it) concern the waveform fits, which are not built yet (``todo:surrogate``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 78
+     - CI was to train Out16mA and TriOut4mA only. Neither has Vinl or Vinh, so row surrogate_thresholds would have nothing to judge and fail.
+     - high
+     - CI also trains sg13g2_IOPadIn, whose six-point session takes about 3 s.
+     - Row surrogate_thresholds (0.3409 mV worst, at 3.05 V and -30 C) in the ``.ci/run`` at b6d726e. ``scripts/samples.tcl`` names the three trained cells of the CI sample.
+   * - 79
+     - Training sweeps that end at 7.2 V give a sample at supply Vs far-rail data only up to 7.2 V - Vs. At 4.2 V above the rail only the two 3.0 V samples would have data, fewer than the five terms.
+     - medium
+     - Each sample sweeps from -4.2 V to its supply plus 4.2 V. ``predict`` refuses a supply outside the box, and ``extract -vdd`` sweeps to 2 Vcc where that lies beyond 7.2 V.
+     - ``tests/surrogate.test``: sweep-range-wide. ``tests/predict.test``: predict-box-edge, predict-low-edge. Row surrogate_iv.
+   * - 80
+     - A fit file without a trace of the netlist lets ``predict`` return the kit netlist's model after ``thrupad::kit ihp-sg13g2 -netlist COPY``.
+     - medium
+     - The fit holds the kit key of its training session (netlist, overlay, .spiceinit, model files and ngspice version), built by the same ``key_data`` as the session cache key. ``predict`` fails with the ``train`` command when it differs.
+     - ``tests/predict.test``: predict-other-kit, predict-garbled-fit, predict-missing-fit.
+   * - 81
+     - Each surrogate fault runs the bench again at all nine points, which the budget did not count.
+     - low
+     - Counted in the CI wall time of each closing note.
+     - The ``.ci/run`` at b6d726e took 603 s on 8 cores. Its fault group ran 18 faults in 150 s, and a probe run of the two surrogate faults alone took 82 s.
+   * - 82
+     - With v² added at N = 7 the worst leave-one-out condition number is 30.6. Halton indices 6 and 7 give 3.225 V and 3.525 V, which a rounding of the floating-point value places differently in different languages.
+     - low
+     - Supplies are rounded in whole millivolts with halves up.
+     - ``tests/surrogate.test``: design-rounding-halves-up (3.23 V and 3.53 V), design-every-count.

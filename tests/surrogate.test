@@ -64,6 +64,34 @@ test fit-in-span-off-grid {a function in the span of the terms with unequal corn
     list [expr {$worst < 1e-12}] [llength [lsort -unique [lmap point [lrange $points 0 3] {span_value {*}$point}]]]
 } -result {1 4}
 
+# A current-like function with a mobility-like temperature factor lies
+# outside the span of the terms; its worst error at the nine held-out points
+# was 1.50 % at N = 6 and 2.45 % at N = 7 when this test was written.
+test fit-outside-span-bound {a smooth function outside the span is reproduced at the held-out points within 3 % for every count} -body {
+    proc smooth_value {vio temp} {
+        expr {12e-3 * pow(($vio - 0.7) / 2.6, 1.4) * pow(($temp + 273.15) / 298.15, -1.2)}
+    }
+    set result {}
+    set figures {}
+    for {set samples 6} {$samples <= 12} {incr samples} {
+        set points [thrupad::design_points $samples]
+        set terms [thrupad::design_terms $samples]
+        set solver [thrupad::fit_solver $points $terms]
+        set coefficients [thrupad::fit_coefficients $solver [lmap point $points {smooth_value {*}$point}]]
+        set worst 0.0
+        foreach vio [dict get $thrupad::held_out vio] {
+            foreach temp [dict get $thrupad::held_out temp] {
+                set fitted [thrupad::dot [thrupad::term_row $terms {*}[thrupad::scaled_point $vio $temp]] $coefficients]
+                set exact [smooth_value $vio $temp]
+                set worst [expr {max($worst, 100.0 * abs($fitted - $exact) / $exact)}]
+            }
+        }
+        lappend result [expr {$worst <= 3.0}]
+        lappend figures [format %.2f $worst]
+    }
+    list $result [lindex $figures 0] [lindex $figures 1]
+} -result {{1 1 1 1 1 1 1} 1.50 2.45}
+
 test held-out-grid {no held-out point is a training point for any count, and the grid equals the configuration's at lists} -body {
     set clashes 0
     for {set samples 6} {$samples <= 12} {incr samples} {
