@@ -30,9 +30,23 @@ Every grid is 10 mV. An Output pad's driving tables keep the clamp currents, who
 Errors
 ------
 
-``train`` returns the leave-one-out error of each table type with the sample where it is worst. At N = 6 a left-out box corner is an extrapolation with a leverage close to 1 (0.99995 for 3.6 V and 125 C), so these figures are large (sg13g2_IOPadTriOut4mA [Pulldown] 450 %, sg13g2_IOPadIn Vinh 32.9 mV). They are not the error of a prediction inside the box. The signoff rows surrogate_iv, surrogate_ccomp and surrogate_thresholds judge the predictions at nine held-out points against direct runs. In the run of ``build/probe_surrogate.toml`` at commit 73cebbe the worst figures were 1.63 % (I-V), 2.38 % (C_comp) and 0.34 mV (thresholds). With the fault surrogate_one_frame the I-V row gave 12.64 %, and with surrogate_axes_swapped 86.89 %.
+``train`` returns the leave-one-out error of each table type with the sample where it is worst. At N = 6 a left-out box corner is an extrapolation with a leverage close to 1 (0.99995 for 3.6 V and 125 C), so these figures are large (sg13g2_IOPadTriOut4mA [Pulldown] 450 %, sg13g2_IOPadIn Vinh 32.9 mV). They are not the error of a prediction inside the box. The signoff rows surrogate_iv, surrogate_ccomp and surrogate_thresholds judge the predictions at nine held-out points against direct runs. In the ``.ci/run`` at commit e1b851f (8 cores, no ``LANG``, empty HOME) the worst figures were:
+
+====================  ==========  ========================  ===============
+row                   worst       cell                      point
+====================  ==========  ========================  ===============
+surrogate_iv          1.6298 %    sg13g2_IOPadTriOut4mA     3.55 V, 85 C
+surrogate_ccomp       2.3843 %    sg13g2_IOPadIn            3.05 V, 118 C
+surrogate_thresholds  0.3409 mV   sg13g2_IOPadIn            3.05 V, -30 C
+====================  ==========  ========================  ===============
+
+In the same run the fault surrogate_one_frame raised row surrogate_iv to 12.64 %, and surrogate_axes_swapped to 86.89 %.
+
+A function outside the span of the terms is fitted with a bounded error. ``tests/surrogate.test`` (fit-outside-span-bound) fits 12 mA · ((v - 0.7)/2.6)^1.4 · (T/298.15 K)^-1.2, whose temperature factor is more curved than that of the pads' currents, and requires at most 3 % at the nine held-out points for every N. The measured worst is 1.50 % at N = 6 and 2.45 % at N = 7.
+
+The training loop gives the same numbers as a separate deck. In ``tests/predict.test`` (training-loop-against-deck), point 4 of the six-point session of sg13g2_IOPadIn (3.15 V, 70 C, after four other points) and a separate extraction at that point agree in all 1082 clamp currents, C_comp, Vinl and Vinh to the digits that ngspice writes.
 
 Flags
 -----
 
-A supply outside the box is refused with the box in the message. A temperature outside the box is accepted and flagged as surrogate extrapolation, and outside -40 C to 125 C also as model extrapolation, in the result's ``flags`` and the log. ``thrupad::extract -vdd V -temp T`` flags model extrapolation in the same way and writes it as a comment line in an IBIS file that holds the model.
+A supply outside the box is refused with the box in the message. A temperature outside the box is accepted and flagged as surrogate extrapolation, and outside -40 C to 125 C also as model extrapolation, in the result's ``flags`` and the log. ``thrupad::extract -vdd V -temp T`` flags model extrapolation in the same way and writes it as a comment line in the [Model] of an IBIS file that holds the model. The file's header then gives the point's supply and temperature, and [Temperature Range] holds it (``tests/predict.test``: extract-own-point-flag, at 130 C).

@@ -82,7 +82,7 @@ Vinl and Vinh of the I/O and Input pads are the two pad voltages at which the DC
 
 ## Surrogate
 
-`doc/surrogate.rst` describes the training design, the fits and their frames, the flags and the measured errors. `make surrogate` trains the CI cells (sg13g2_IOPadOut16mA, sg13g2_IOPadTriOut4mA and sg13g2_IOPadIn) with six samples, and the `surrogate` bench judges their predictions at the nine held-out points (3.05 V, 3.15 V and 3.55 V against -30 C, 85 C and 118 C) under rows surrogate_iv, surrogate_ccomp and surrogate_thresholds. In the signoff run of build/probe_surrogate.toml at commit 73cebbe the worst figures were 1.63 % (I-V, at 3.55 V and 85 C), 2.38 % (C_comp, at 3.05 V and 118 C) and 0.34 mV (thresholds, at 3.05 V and -30 C).
+`doc/surrogate.rst` describes the training design, the fits and their frames, the flags and the measured errors. `make surrogate` trains the CI cells (sg13g2_IOPadOut16mA, sg13g2_IOPadTriOut4mA and sg13g2_IOPadIn) with six samples, and the `surrogate` bench judges their predictions at the nine held-out points (3.05 V, 3.15 V and 3.55 V against -30 C, 85 C and 118 C) under rows surrogate_iv, surrogate_ccomp and surrogate_thresholds. In the `.ci/run` at commit e1b851f the worst figures were 1.63 % (I-V, sg13g2_IOPadTriOut4mA at 3.55 V and 85 C), 2.38 % (C_comp, sg13g2_IOPadIn at 3.05 V and 118 C) and 0.34 mV (thresholds, sg13g2_IOPadIn at 3.05 V and -30 C).
 
 ## Playback
 
