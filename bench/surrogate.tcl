@@ -2,12 +2,13 @@
 # Surrogate bench
 
 set bench_dir [file dirname [file normalize [info script]]]
-foreach part {common iv ccomp thresholds} {
+foreach part {common iv ccomp thresholds transient} {
     source [file join $bench_dir $part.tcl]
 }
 
 namespace eval surrogate {
     variable receiver_types {Input I/O}
+    variable driver_types {Output 3-state I/O}
 }
 
 # Check signoff's variables at a held-out point: {corner vio temp}
@@ -48,6 +49,123 @@ proc surrogate::thresholds_figure {model corner vio folder header netlist vdd} {
     return [lindex [thresholds::model_figure $cell $written $measured] 0]
 }
 
+# Local extremes of a run before its 10 % crossing, as sample indices
+proc surrogate::early_extremes {times voltages where} {
+    lassign [transient::run_swing $voltages $where] start swing sign
+    set t10 [transient::crossing $times $voltages [expr {$start + 0.1 * $swing}] $sign]
+    if {$t10 eq ""} {
+        error "$where: the run never reaches 10 % of its swing"
+    }
+    set extremes {}
+    for {set i 1} {$i < [llength $times] - 1 && [lindex $times $i] < $t10} {incr i} {
+        set before [expr {[lindex $voltages $i] - [lindex $voltages $i-1]}]
+        set after [expr {[lindex $voltages $i+1] - [lindex $voltages $i]}]
+        if {$before * $after < 0 || ($before != 0 && $after == 0)} {
+            lappend extremes $i
+        }
+    }
+    return [list $extremes $t10]
+}
+
+# Time of the main dip of a waveform: the last of its deepest samples
+# against the edge before the 10 % crossing, or its first sample if none
+proc surrogate::main_dip {times voltages where} {
+    lassign [transient::run_swing $voltages $where] start swing sign
+    set t10 [transient::crossing $times $voltages [expr {$start + 0.1 * $swing}] $sign]
+    if {$t10 eq ""} {
+        error "$where: the waveform never reaches 10 % of its swing"
+    }
+    set dip [lindex $times 0]
+    set deepest 0.0
+    foreach time $times voltage $voltages {
+        if {$time >= $t10} {
+            break
+        }
+        set against [expr {-$sign * ($voltage - $start)}]
+        if {$against >= $deepest} {
+            set deepest $against
+            set dip $time
+        }
+    }
+    return $dip
+}
+
+# Terms of row surrogate_vt beyond those of tables_vt: the table's voltage at
+# every local extreme of the run before its 10 % crossing, over the run's
+# swing, and the time of the run's main dip over max(t50, 40 ps): {pct term}
+proc surrogate::dip_figure {points times voltages where} {
+    lassign [transient::table_columns $points $where] table_times table_voltages
+    lassign [transient::run_swing $voltages $where] start swing sign
+    set table [thrupad::pairs $table_times $table_voltages]
+    set terms {}
+    lassign [early_extremes $times $voltages $where] extremes
+    foreach i $extremes {
+        set time [lindex $times $i]
+        set error [expr {100.0 * abs([thrupad::interp $table $time] - [lindex $voltages $i]) / abs($swing)}]
+        lappend terms [list $error "extreme at [format %.4g [expr {1e12 * $time}]] ps"]
+    }
+    set t50 [transient::crossing $times $voltages [expr {$start + 0.5 * $swing}] $sign]
+    set run_dip [main_dip $times $voltages "$where, run"]
+    set table_dip [main_dip $table_times $table_voltages "$where, table"]
+    lappend terms [list [expr {100.0 * abs($table_dip - $run_dip) / max($t50, $transient::time_floor)}] \
+        "main dip at [format %.4g [expr {1e12 * $table_dip}]] ps against [format %.4g [expr {1e12 * $run_dip}]] ps"]
+    return [bench::worst $terms]
+}
+
+# Figure of one predicted waveform table against its run with the terms of
+# row tables_vt. A table that misses a level of the run's swing has no
+# crossing there, and its start or end voltage then carries the error.
+proc surrogate::table_figure {points times voltages where} {
+    if {![catch {transient::vt_figure $points $times $voltages $where} result]} {
+        return $result
+    }
+    if {![string match "*the table never reaches*" $result]} {
+        error $result
+    }
+    lassign [transient::table_columns $points $where] table_times table_voltages
+    lassign [transient::run_swing $voltages $where] start swing sign
+    return [bench::worst [list \
+        [list [expr {100.0 * abs([lindex $table_voltages end] - [lindex $voltages end]) / abs($swing)}] "end ($result)"] \
+        [list [expr {100.0 * abs([lindex $table_voltages 0] - $start) / abs($swing)}] "start ($result)"]]]
+}
+
+# Waveform and [Ramp] figures of a predicted driving model against fresh
+# transients at the point: {vt pct ramp pct}
+proc surrogate::transient_figures {model corner vio folder header netlist vdd} {
+    set cell [dict get $model cell]
+    set runs [transient::runs $model $corner $vio]
+    set simulated [transient::simulate $model $runs $folder $header $netlist $vdd $vio]
+    set vt {}
+    foreach edge {rising falling} {
+        foreach table [transient::waveforms $model $corner $edge] {
+            set resistance [dict get $table r_fixture]
+            set voltage [dict get $table v_fixture]
+            set where "$cell $edge [transient::fixture_text $resistance $voltage]"
+            lassign [dict get $simulated [transient::run_key $edge $resistance $voltage]] times voltages
+            foreach {name figure} [list tables_vt [table_figure [dict get $table points] $times $voltages $where] \
+                    dip [dip_figure [dict get $table points] $times $voltages $where]] {
+                lassign $figure pct term
+                puts "surrogate: $where, $name terms: [format %.3f $pct] % ($term)"
+                lappend vt [list $pct "$where, $term"]
+            }
+        }
+    }
+    lassign [bench::worst $vt] pct term
+    puts "surrogate: $cell waveform worst [format %.3f $pct] % ($term)"
+
+    # [Ramp] against the runs into R_load
+    lassign [transient::ramp $model $corner] entries r_load
+    set ramp {}
+    foreach {edge voltage} [list rising 0.0 falling $vio] {
+        set where "$cell \[Ramp\] $edge [transient::fixture_text $r_load $voltage]"
+        lassign [dict get $simulated [transient::run_key $edge $r_load $voltage]] times voltages
+        set figure [transient::ramp_figure [dict get $entries $edge] $times $voltages $where]
+        puts "surrogate: $where: [format %.3f $figure] %"
+        lappend ramp [list $figure $edge]
+    }
+    return [list vt $pct ramp [lindex [bench::worst $ramp] 0]]
+}
+
 # Figure lines from {value cell} pairs under a name, then the worst; a name
 # with no pair gets no line, so that its row has nothing to judge and fails
 proc surrogate::figure_lines {name pairs} {
@@ -80,9 +198,12 @@ proc surrogate::main {} {
         dict set models $cell [thrupad::predict -cell $cell -vdd $vio -temp $temp -corner $corner]
     }
 
+    variable driver_types
     set iv {}
     set ccomp {}
     set thresholds {}
+    set vt {}
+    set ramp {}
     dict for {cell model} $models {
         puts "surrogate: $cell at $corner, [format %g $vio] V, [format %g $temp] C"
         flush stdout
@@ -98,8 +219,15 @@ proc surrogate::main {} {
             set mv [thresholds_figure $model $corner $vio [file join $folder thresholds] $header $netlist $vdd]
             lappend thresholds [list $mv $cell]
         }
+
+        if {[dict get $model model_type] in $driver_types} {
+            set figures [transient_figures $model $corner $vio [file join $folder transient] $header $netlist $vdd]
+            lappend vt [list [dict get $figures vt] $cell]
+            lappend ramp [list [dict get $figures ramp] $cell]
+        }
     }
-    foreach {name pairs} [list iv_worst_pct $iv ccomp_worst_pct $ccomp thresholds_worst_mv $thresholds] {
+    foreach {name pairs} [list iv_worst_pct $iv ccomp_worst_pct $ccomp thresholds_worst_mv $thresholds \
+            vt_worst_pct $vt ramp_worst_pct $ramp] {
         foreach line [figure_lines $name $pairs] {
             puts $line
         }

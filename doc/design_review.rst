@@ -598,7 +598,7 @@ Running CI with no ``LANG``, timing the extraction pool at three corners and pla
 Surrogate at typ
 ----------------
 
-The review of the surrogate sections in *Design review of the thru-pad architecture* gives seven findings, which its fixes placed in the architecture before the surrogate was built. Five of them concern the training, the I-V, C_comp and threshold fits and their rows, and the table gives the cover of each. The other two (the dip of a waveform and the part before it) concern the waveform fits, which are not built yet (``todo:surrogate``).
+The review of the surrogate sections in *Design review of the thru-pad architecture* gives seven findings, which its fixes placed in the architecture before the surrogate was built. The table gives the cover of each.
 
 .. list-table::
    :header-rows: 1
@@ -634,3 +634,13 @@ The review of the surrogate sections in *Design review of the thru-pad architect
      - low
      - Supplies are rounded in whole millivolts with halves up.
      - ``tests/surrogate.test``: design-rounding-halves-up (3.23 V and 3.53 V), design-every-count.
+   * - 83
+     - Row surrogate_vt was to judge the dip with the tables_vt formula, whose voltage term skips one edge time before the 10 % crossing, where the dip lies. On TriOut4mA a predicted table with its dip three times too deep is 9.56 % of the swing off, and that formula sees 2.46 %.
+     - high
+     - The row adds the table's voltage at every local extreme of the run before the 10 % crossing, and the time of the run's main dip over max(t50, 40 ps).
+     - Row surrogate_vt. Fault surrogate_dip_scaled, caught at 10.63 % (3.05 V, -30 C) in a signoff run of ``build/probe_surrogate.toml``, a configuration of the surrogate bench and rows alone. ``tests/surrogate_bench.test``: dip-figure-deep-hand, dip-figure-late-hand, early-extremes-count, main-dip-both-orders.
+   * - 84
+     - Before the dip the pad first moves with its edge, and a straight line from the dip's extreme to the 2 % crossing misses the recovery by up to 2.2 % of the swing. Cutting every waveform at every reversal fails in turn, because the number of reversals above 0.05 % of the swing changes across the box (TriOut4mA rising into 50 ohm to 0 V: three at typ and max, two at min).
+     - low
+     - Each waveform is split at its main dip only. The edge from the dip is fitted as crossing times of 0 % to 100 % of its own extent with a dense start, and the part before the dip as voltages at fixed shares of the dip's time.
+     - ``tests/wave_shape.test``: bump-dip-found, two-dips-deeper-first, two-dips-deeper-second, wiggle-count-values, train-wiggle-counts, reversal-over-limit, reversal-under-limit, sample-reversal-names-point. Row surrogate_vt (1.18 % worst, sg13g2_IOPadTriOut4mA at 3.55 V and 85 C, in the same probe run). Three tests of the rebuild from a shape on made waveforms are listed misses at 0.122 % to 0.123 % of the swing against their own bound of 0.1 % (``tests/misses``).

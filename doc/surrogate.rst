@@ -1,7 +1,7 @@
 Surrogate
 =========
 
-The surrogate predicts the tables of a pad at a pad supply and temperature that were never simulated. ``thrupad::train -cell C -samples N`` runs the pad at N points of a fixed design over the training box of 3.0 V to 3.6 V and -40 C to 125 C at one process corner (``-corner``, default typ), fits every table point as a smooth function of supply and temperature by least squares, and writes the fit to ``build/surrogate/CELL/CORNER.fit``. ``thrupad::predict -cell C -vdd V -temp T`` reads the fit and returns a model dict for the point. The core supply stays at the corner's value.
+The surrogate predicts the tables of a pad at a pad supply and temperature that were never simulated. ``thrupad::train -cell C -samples N`` runs the pad at N points of a fixed design over the training box of 3.0 V to 3.6 V and -40 C to 125 C at one process corner (``-corner``, default typ), fits every table point as a smooth function of supply and temperature by least squares, and writes the fit to ``build/surrogate/CELL/CORNER.fit``. ``thrupad::predict -cell C -vdd V -temp T`` reads the fit and returns a model dict for the point, with every table that an extraction gives, and ``-out FILE`` writes it as an IBIS file. The core supply stays at the corner's value. ``thrupad::score -cell C`` compares the predictions with direct extractions at held-out points.
 
 Training
 --------
@@ -20,12 +20,42 @@ table                   fitted on
                         pad voltage minus Vcc
 [Pullup]                Vcc minus the pad voltage; an Output pad's points below
                         ground as the pad voltage
-[GND Clamp]             pad voltage, held at its Vcc value above Vcc
-[POWER Clamp]           Vcc minus the pad voltage
+[GND Clamp]             pad voltage, held at its Vcc value above Vcc, as arsinh(I / 1 uA)
+[POWER Clamp]           Vcc minus the pad voltage, as arsinh(I / 1 uA)
 C_comp, Vinl, Vinh      single values
 ======================  ==========================================================
 
-Every grid is 10 mV. An Output pad's driving tables keep the clamp currents, whose knees sit at a fixed distance from their own rail, so the points beyond the far rail are fitted in that rail's frame. The predicted tables are built on the axes that an extraction at the same supply uses and placed as extracted tables are.
+Every I-V grid is 10 mV. The clamp currents are fitted as arsinh(I / 1 uA), which is linear below 1 uA and logarithmic above it, because a diode knee that moves with temperature changes its current at a fixed voltage by orders of magnitude, which a quadratic in temperature cannot follow while its logarithm is smooth. An Output pad's driving tables keep the clamp currents, whose knees sit at a fixed distance from their own rail, so the points beyond the far rail are fitted in that rail's frame. The predicted tables are built on the axes that an extraction at the same supply uses and placed as extracted tables are.
+
+Waveforms and [Ramp]
+--------------------
+
+Each of the four transients of a sample (rising and falling, into 50 ohm to 0 V and to Vcc) is reduced to a fixed set of 110 numbers, which are fitted one by one like the I-V points. The pad does not move monotonically: the output gates couple to the pad, so it first moves with its edge by up to about 1 % of the swing, then against it, and only then swings. The waveform is therefore split at its main dip, the deepest excursion against the edge before the 10 % crossing (the last of equally deep samples).
+
+=========================  ==================================================================
+part                       fitted as
+=========================  ==================================================================
+before the dip             the voltage, in shares of the swing, at 51 equal shares of the
+                           dip's time, plus that time and the dip's depth
+edge from the dip          the crossing times of 0 %, 0.5 %, 1 %, 2 %, 4 % ... 98 %, 99 %,
+                           99.5 %, 99.9 % and 100 % of its own extent (56 levels)
+end                        the extraction's table end, 1.2 times the time after which the
+                           pad stays within 0.1 % of its final value (the 100 % level)
+=========================  ==================================================================
+
+The small wiggles near the input edge come and go across the box, so a fit that cut the waveform at every reversal would change its structure from sample to sample. As voltages at fixed shares of the dip's time they stay smooth amplitudes, and samples with different numbers of wiggles train together (``tests/wave_shape.test``: train-wiggle-counts). The edge after the dip must be monotonic within 0.05 % of the swing, and ``train`` fails with the point of a sample whose edge turns back by more. The crossings are taken on the running maximum of the edge, so a smaller turn back does not move them.
+
+A predicted waveform is rebuilt from its shares between a start and an end voltage, which come from the operating points of the predicted I-V tables in its fixture, so that its end points agree with its own I-V tables. The rebuilt points are placed as extracted waveforms are. [Ramp] is computed from the rebuilt waveforms into 50 ohm to 0 V (rising) and to Vcc (falling), in the same way as extraction computes it.
+
+Predicted IBIS file
+-------------------
+
+``thrupad::predict ... -out FILE`` writes the predicted model with the project's writer and reads it back, as every written file is read back. The typ column holds the prediction, and min and max are NA. [Voltage Range] and [Temperature Range] hold the point. The header names the cell, the corner's sections, the number of training samples and the flags. ``thrupad::playback`` plays the file back against the transistor pad at the point of its typ column, so you can check a prediction in your own load::
+
+    thrupad::predict -cell sg13g2_IOPadTriOut4mA -vdd 3.15 -temp 85 -out tri.ibs
+    thrupad::playback tri.ibs -cell sg13g2_IOPadTriOut4mA -fixture {Vf 0 Rf 50}
+
+In ``tests/predict.test`` (predict-playback) this file played back within 0.167 % (falling 20 % to 80 % time) into 50 ohm to 0 V and within 0.201 % (rising 20 % to 80 % time) into 50 ohm to 3.15 V. ``tests/peers.test`` (peers-predicted) reads it with both peer readers.
 
 Errors
 ------
@@ -45,6 +75,28 @@ In the same run the fault surrogate_one_frame raised row surrogate_iv to 12.64 %
 A function outside the span of the terms is fitted with a bounded error. ``tests/surrogate.test`` (fit-outside-span-bound) fits 12 mA · ((v - 0.7)/2.6)^1.4 · (T/298.15 K)^-1.2, whose temperature factor is more curved than that of the pads' currents, and requires at most 3 % at the nine held-out points for every N. The measured worst is 1.50 % at N = 6 and 2.45 % at N = 7.
 
 The training loop gives the same numbers as a separate deck. In ``tests/predict.test`` (training-loop-against-deck), point 4 of the six-point session of sg13g2_IOPadIn (3.15 V, 70 C, after four other points) and a separate extraction at that point agree in all 1082 clamp currents, C_comp, Vinl and Vinh to the digits that ngspice writes.
+
+Scoring
+-------
+
+``thrupad::score -cell C`` extracts the cell directly at the nine held-out points (``-vdd`` and ``-temp``, cached like any session), predicts the same points, and prints for each table type a text histogram of the error over every compared point, with the worst error and its point. The error formulas are those of the signoff rows:
+
+==========================  ===============================================================
+table type                  error
+==========================  ===============================================================
+I-V tables                  difference over max(|I|, 2 mA) at every point of the direct
+                            table from -Vcc to 2 Vcc
+waveform crossing times     the 50 % delay over max(t50, 40 ps), the crossings of 10 % to
+                            90 % about the 50 % point over max(t90 - t10, 40 ps), and the
+                            main dip's time over max(t50, 40 ps)
+waveform voltage            over the swing: start, end, every run sample away from the
+                            edge, and every local extreme before the 10 % crossing
+[Ramp]                      dV/dt, DV and DT against the direct [Ramp]
+C_comp                      percent of the direct value
+Vinl, Vinh                  difference in mV
+==========================  ===============================================================
+
+``reports/surrogate_typ.txt`` holds the histograms of all ten pads, made by ``tclsh scripts/surrogate_report.tcl``, which trains and extracts in a build folder of its own with an empty session cache and names the commit. It also gives the time of ``predict`` beside the time of a direct extraction of 3.15 V and 85 C.
 
 Flags
 -----

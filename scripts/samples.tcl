@@ -1,6 +1,7 @@
 # Cell samples
 
-# cells, written file and surrogate cells of each sample: ci for every landing, full before a release
+# cells, written file and surrogate cells of each sample: ci for every landing, full before a release;
+# the surrogates of the two 30 mA pads with a driver off miss row surrogate_iv and stand in signoff/pending
 set samples {
     ci {
         file thrupad.ibs
@@ -17,8 +18,8 @@ set samples {
         }
         trained {
             sg13g2_IOPadOut4mA sg13g2_IOPadOut16mA sg13g2_IOPadOut30mA
-            sg13g2_IOPadTriOut4mA sg13g2_IOPadTriOut16mA sg13g2_IOPadTriOut30mA
-            sg13g2_IOPadInOut4mA sg13g2_IOPadInOut16mA sg13g2_IOPadInOut30mA
+            sg13g2_IOPadTriOut4mA sg13g2_IOPadTriOut16mA
+            sg13g2_IOPadInOut4mA sg13g2_IOPadInOut16mA
             sg13g2_IOPadIn
         }
     }

@@ -432,6 +432,18 @@ proc thrupad::ibis_text {models file} {
             lappend lines "| $corner: not extracted, written as NA"
         }
     }
+    foreach model $models {
+        if {[dict exists $model surrogate]} {
+            set fit [dict get $model surrogate]
+            lappend lines "| [dict get $model cell]: predicted by the thru-pad surrogate from\
+                [dict get $fit samples] training samples ([file tail [dict get $fit fit]])"
+            if {[dict exists $model flags]} {
+                foreach flag [dict get $model flags] {
+                    lappend lines "| [dict get $model cell]: $flag"
+                }
+            }
+        }
+    }
     if {[dict exists $file tables]} {
         set note [subset_note [dict get $file tables]]
         if {$note ne ""} {

@@ -533,7 +533,6 @@ proc thrupad::playback {path args} {
         error "thrupad::playback: -cell is required"
     }
     set load [load_settings [dict get $settings fixture]]
-    set values [corner $corner]
     set kit [current]
 
     # model of the cell, which must drive and be written for this corner's supply
@@ -545,11 +544,15 @@ proc thrupad::playback {path args} {
     if {[dict get $model model_type] ni {Output 3-state I/O}} {
         error "$cell is Model_type [dict get $model model_type], which does not drive"
     }
+
+    # the transistor pad runs at the column's own supply and temperature, as
+    # a model extracted or predicted at an own point gives them
     set vcc [pad_supply_strict $model $corner]
-    if {abs($vcc - [dict get $values vio]) > 1e-9} {
-        error "$cell: \[Voltage Range\] gives $vcc V in column $corner, the $corner corner runs at\
-            [dict get $values vio] V"
+    set point [dict create vio $vcc]
+    if {[dict exists $model corners $corner temp]} {
+        dict set point temp [dict get $model corners $corner temp]
     }
+    set values [corner_values $corner $point]
     set ports [dict get [pad $kit $cell] ports]
     set text [load_text $load]
 

@@ -18,8 +18,13 @@ namespace eval thrupad {
     variable train_low -4.2
     variable far_reach 4.2
 
+    # clamp currents are fitted as arsinh(I / clamp_scale), which is linear
+    # below the scale and logarithmic above it, so that a diode knee that
+    # moves with temperature stays a smooth function
+    variable clamp_scale 1e-6
+
     # version tag of the fit file
-    variable fit_format thrupad-fit-1
+    variable fit_format thrupad-fit-3
 }
 
 # Radical inverse of an index in a base, as {numerator denominator}
@@ -281,6 +286,11 @@ proc thrupad::series_values {series currents vio where} {
     foreach coordinate [series_grid $low $high] {
         set voltage [series_pad_voltage $table $frame $coordinate $vio]
         set key [grid_key $voltage]
+
+        # the ground clamp holds its Vcc value above Vcc, as extraction takes it
+        if {$table eq "gnd_clamp" && $voltage > $vio + 1e-9} {
+            set key [grid_key $vio]
+        }
         if {![dict exists $currents $state $key]} {
             error "$where: the sweep does not reach [format %g $voltage] V, which the $name fit needs"
         }
@@ -293,6 +303,31 @@ proc thrupad::series_values {series currents vio where} {
         lappend values $current
     }
     return $values
+}
+
+# Scale of a fit series' transform: the clamp scale for the clamp tables,
+# empty for a series fitted as it is
+proc thrupad::series_scale {table} {
+    variable clamp_scale
+    expr {$table in {gnd_clamp power_clamp} ? $clamp_scale : ""}
+}
+
+# Currents of a series into its fitted form, and back
+proc thrupad::series_forward {scale values} {
+    if {$scale eq ""} {
+        return $values
+    }
+    lmap value $values {
+        set x [expr {abs($value) / $scale}]
+        expr {($value < 0 ? -1.0 : 1.0) * log($x + sqrt($x * $x + 1.0))}
+    }
+}
+
+proc thrupad::series_back {scale values} {
+    if {$scale eq ""} {
+        return $values
+    }
+    lmap value $values {expr {$scale * sinh($value)}}
 }
 
 # Value of a fitted series at a coordinate, linear between grid points
@@ -457,6 +492,11 @@ proc thrupad::training_samples {kit cell corner points folder} {
             dict set sample vinl $vinl
             dict set sample vinh $vinh
         }
+        if {$type ne "Input"} {
+            lassign [sample_waves $folder $vio $suffix $where] waves ramp
+            dict set sample waves $waves
+            dict set sample ramp $ramp
+        }
         lappend samples $sample
         incr index
     }
@@ -476,8 +516,9 @@ proc thrupad::fit_samples {kit cell corner points samples} {
     set loo_series {}
     foreach series [fit_series $type] {
         lassign $series name table frame low high
-        set rows [lmap sample $samples {series_values $series [dict get $sample currents] \
-            [dict get $sample vio] [dict get $sample where]}]
+        set scale [series_scale $table]
+        set rows [lmap sample $samples {series_forward $scale [series_values $series [dict get $sample currents] \
+            [dict get $sample vio] [dict get $sample where]]}]
         set coefficients {}
         set loo [lrepeat [llength $samples] {}]
         for {set k 0} {$k < [llength [lindex $rows 0]]} {incr k} {
@@ -491,8 +532,8 @@ proc thrupad::fit_samples {kit cell corner points samples} {
             }
         }
         dict set series_fits $name [dict create table $table frame $frame low $low high $high \
-            coefficients $coefficients]
-        dict set loo_series $name $loo
+            scale $scale coefficients $coefficients]
+        dict set loo_series $name [lmap column $loo {series_back $scale $column}]
     }
 
     # single values
@@ -542,6 +583,13 @@ proc thrupad::fit_samples {kit cell corner points samples} {
         incr index
     }
 
+    # waveforms of a driving pad
+    set wave_fits {}
+    if {[dict exists [lindex $samples 0] waves]} {
+        lassign [fit_waves $solver $samples] wave_fits wave_loo
+        set loo [dict merge $loo $wave_loo]
+    }
+
     variable train_box
     variable fit_format
     set fit [dict create \
@@ -556,6 +604,7 @@ proc thrupad::fit_samples {kit cell corner points samples} {
         condition [list $condition_full $condition_loo] \
         series $series_fits \
         values $value_fits \
+        waves $wave_fits \
         loo $loo]
     return [list $fit $loo]
 }
@@ -624,7 +673,7 @@ proc thrupad::read_fit {kit cell corner} {
     if {[catch {dict size $body}] || ![dict exists $body format] || [dict get $body format] ne $fit_format} {
         error "surrogate fit $path does not parse as a $fit_format dict: run $command again"
     }
-    foreach key {cell corner model_type kit_key box points terms series values} {
+    foreach key {cell corner model_type kit_key box points terms series values waves} {
         if {![dict exists $body $key]} {
             error "surrogate fit $path does not parse: it has no $key"
         }
@@ -642,6 +691,10 @@ proc thrupad::read_fit {kit cell corner} {
             expected [join $expected {, }]"
     }
     dict for {name series} [dict get $body series] {
+        if {![dict exists $series scale] || ([dict get $series scale] ne ""
+                && (![string is double -strict [dict get $series scale]] || [dict get $series scale] <= 0))} {
+            error "surrogate fit $path does not parse: series $name has no scale of its currents"
+        }
         set grid [series_grid [dict get $series low] [dict get $series high]]
         set coefficients [dict get $series coefficients]
         if {[llength $coefficients] != [llength $grid]} {
@@ -663,6 +716,28 @@ proc thrupad::read_fit {kit cell corner} {
     dict for {key row} [dict get $body values] {
         if {[llength $row] != $count || [lsearch -not -regexp $row {^[-+0-9.eE]+$}] >= 0} {
             error "surrogate fit $path does not parse: the $key fit is not $count numbers"
+        }
+    }
+    set wave_count [wave_value_count]
+    set expected [expr {[dict get $body model_type] eq "Input" ? 0 : 2 * [dict size [vt_fixtures 0]]}]
+    if {[dict size [dict get $body waves]] != $expected} {
+        error "surrogate fit $path does not parse: [dict size [dict get $body waves]] waveform fits, expected $expected"
+    }
+    dict for {key wave} [dict get $body waves] {
+        foreach part {fixture r_fixture coefficients} {
+            if {![dict exists $wave $part]} {
+                error "surrogate fit $path does not parse: waveform $key has no $part"
+            }
+        }
+        set coefficients [dict get $wave coefficients]
+        if {[llength $coefficients] != $wave_count} {
+            error "surrogate fit $path does not parse: waveform $key has [llength $coefficients]\
+                values, expected $wave_count"
+        }
+        foreach row $coefficients {
+            if {[llength $row] != $count || [lsearch -not -regexp $row {^[-+0-9.eE]+$}] >= 0} {
+                error "surrogate fit $path does not parse: a value of waveform $key is not $count numbers"
+            }
         }
     }
     if {[dict get $body kit_key] ne [kit_key $kit]} {
@@ -695,7 +770,8 @@ proc thrupad::predict_model {kit cell corner vio temp} {
     set row [term_row [dict get $fit terms] {*}[scaled_point $vio $temp]]
     set values {}
     dict for {name series} [dict get $fit series] {
-        dict set values $name [lmap coefficients [dict get $series coefficients] {dot $coefficients $row}]
+        dict set values $name [series_back [dict get $series scale] \
+            [lmap coefficients [dict get $series coefficients] {dot $coefficients $row}]]
     }
     set type [dict get $fit model_type]
     set values_dict [corner_values $corner [dict create vio $vio temp $temp]]
@@ -713,5 +789,9 @@ proc thrupad::predict_model {kit cell corner vio temp} {
     dict for {key coefficients} [dict get $fit values] {
         dict set model $key $corner [dot $coefficients $row]
     }
-    return [dict remove [place_model $model] dense]
+    set model [dict remove [place_model $model] dense]
+    if {[dict size [dict get $fit waves]]} {
+        set model [predict_waves $model $corner [dict get $fit waves] $row $vio]
+    }
+    return $model
 }

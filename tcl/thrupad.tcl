@@ -8,7 +8,7 @@ namespace eval thrupad {
     variable here [file dirname [file normalize [info script]]]
 }
 
-foreach part {kit deck ngspice table extract ibis_write ibis_read playback liberty pending surrogate} {
+foreach part {kit deck ngspice table extract ibis_write ibis_read playback liberty pending surrogate wave_shape surrogate_wave score} {
     source [file join $thrupad::here $part.tcl]
 }
 
@@ -162,7 +162,7 @@ proc thrupad::train {args} {
 
 # Model of one cell at a pad supply and temperature from its surrogate fit
 proc thrupad::predict {args} {
-    set settings [options thrupad::predict {cell {} vdd {} temp {} corner typ} $args]
+    set settings [options thrupad::predict {cell {} vdd {} temp {} corner typ out {}} $args]
     set cell [dict get $settings cell]
     if {$cell eq "" || [dict get $settings vdd] eq "" || [dict get $settings temp] eq ""} {
         error "thrupad::predict: -cell, -vdd and -temp are required"
@@ -177,5 +177,38 @@ proc thrupad::predict {args} {
             progress "$cell predicted at [point_label $corner $point]: $flag"
         }
     }
+    if {[dict get $settings out] ne ""} {
+        write_ibs_checked [list $model] [dict get $settings out] [dict get $kit name]
+        progress "$cell predicted at [point_label $corner $point]: wrote [dict get $settings out]"
+    }
     return $model
+}
+
+# Score the surrogate of one cell against direct extractions at held-out points
+proc thrupad::score {args} {
+    variable held_out
+    set settings [options thrupad::score {cell {} corner typ jobs 0 points {}} $args]
+    set cell [dict get $settings cell]
+    if {$cell eq ""} {
+        error "thrupad::score: -cell is required"
+    }
+    set points [dict get $settings points]
+    if {![llength $points]} {
+        foreach vio [dict get $held_out vio] {
+            foreach temp [dict get $held_out temp] {
+                lappend points [list $vio $temp]
+            }
+        }
+    }
+    foreach point $points {
+        if {[llength $point] != 2 || ![string is double -strict [lindex $point 0]]
+                || ![string is double -strict [lindex $point 1]]} {
+            error "thrupad::score: point '$point' is not a supply and a temperature"
+        }
+    }
+    set kit [current]
+    pad $kit $cell
+    lassign [score_cell $kit $cell [dict get $settings corner] $points [dict get $settings jobs]] text timing
+    puts $text
+    return [dict create text $text timing $timing]
 }

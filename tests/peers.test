@@ -251,6 +251,14 @@ test peer-garbled {a file without [End] fails in both peers} -body {
     lmap peer {eda-ibis-parser pyibis-ami} {catch {peer peer_ibis.py $peer $path}}
 } -result {1 1}
 
+test peers-predicted {both peers read a predicted file with the Tcl reader's numbers} -body {
+    test_kit
+    thrupad::train -cell sg13g2_IOPadTriOut4mA -samples 6
+    set path [file join [scratch peers_predicted] tri.ibs]
+    thrupad::predict -cell sg13g2_IOPadTriOut4mA -vdd 3.15 -temp 85 -out $path
+    list [peer_check eda-ibis-parser [list $path]] [peer_check pyibis-ami [list $path]]
+} -result {{} {}}
+
 # Elements before .control as {name nodes value}, read from the deck text
 proc deck_elements {text} {
     set elements {}

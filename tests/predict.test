@@ -83,13 +83,13 @@ test predict-garbled-fit {a fit that is not a dict, and one with a coefficient t
     set folder [scratch predict_garbled]
     set path [file join $folder surrogate $cell typ.fit]
     with_build_root $folder {
-        write_text $path "# garbled\n\{format thrupad-fit-1 cell\n"
+        write_text $path "# garbled\n\{format $thrupad::fit_format cell\n"
         catch {thrupad::predict -cell $cell -vdd 3.3 -temp 25} first
         regsub {(coefficients \{\{)[-0-9.e]+} $text {\1x1.5} bad
         write_text $path $bad
         catch {thrupad::predict -cell $cell -vdd 3.3 -temp 25} second
     }
-    list [string match "surrogate fit $path does not parse as a thrupad-fit-1 dict: run thrupad::train*" $first] \
+    list [string match "surrogate fit $path does not parse as a $thrupad::fit_format dict: run thrupad::train*" $first] \
         [string match "surrogate fit $path does not parse: 'x1.5' in series * is not a number" $second] \
         [expr {$bad ne $text}]
 } -result {1 1 1}
@@ -151,5 +151,80 @@ test extract-own-point-flag {an extraction at 130 C carries the model flag in it
         [llength [regexp -all -inline -line "^\\| $flag\$" $text]] \
         [regexp -line {^\[Temperature Range\]\s+130} $text]
 } -result [list [list "model extrapolation: 130 C lies outside the kit's characterised range of -40 C to 125 C"] 1 1 1]
+
+# Train the 3-state pad once; its six-point session takes about 30 s
+proc trained_driver {} {
+    if {![info exists ::driver_fit]} {
+        puts "predict.test: training sg13g2_IOPadTriOut4mA on six points"
+        set ::driver_fit [dict get [thrupad::train -cell sg13g2_IOPadTriOut4mA -samples 6] path]
+    }
+    return $::driver_fit
+}
+
+test predict-out-file {predict -out writes a typ-only file at the point, which reads back with its tables} -body {
+    trained_driver
+    set path [file join [scratch predict_out] tri.ibs]
+    thrupad::predict -cell sg13g2_IOPadTriOut4mA -vdd 3.15 -temp 85 -out $path
+    set model [dict get [thrupad::read_ibs $path] models sg13g2_IOPadTriOut4mA]
+    set text [thrupad::read_file $path]
+    list [dict get $model corners typ vio] [dict get $model corners typ temp] [dict exists $model corners min] \
+        [llength [dict get $model rising typ]] [llength [dict get $model falling typ]] \
+        [dict exists $model ramp typ rising] [dict exists $model pulldown min] \
+        [regexp -line {^\| sg13g2_IOPadTriOut4mA: predicted by the thru-pad surrogate from 6 training samples} $text] \
+        [regexp -line {^\| typ: sections mos_tt dio_tt res_typ, pad supply 3.15 V, core supply 1.2 V, 85 C$} $text]
+} -result {3.15 85 0 2 2 1 0 1 1}
+
+# Pad voltage where a held state's summed tables meet a resistor to v_fixture,
+# by bisection on the table sum
+proc hand_operating_point {model state r_fixture v_fixture} {
+    set vcc [dict get $model corners typ vio]
+    set driver [dict get {low pulldown high pullup} $state]
+    set low -1.0
+    set high [expr {$vcc + 1.0}]
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {0.5 * ($low + $high)}]
+        set current [thrupad::interp [dict get $model $driver typ] \
+            [expr {$driver eq "pullup" ? $vcc - $middle : $middle}]]
+        set current [expr {$current + [thrupad::interp [dict get $model gnd_clamp typ] $middle]
+            + [thrupad::interp [dict get $model power_clamp typ] [expr {$vcc - $middle}]]}]
+        set balance [expr {$current + ($middle - $v_fixture) / $r_fixture}]
+        if {$balance > 0} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    return [expr {0.5 * ($low + $high)}]
+}
+
+test predict-end-points-hand {the predicted tables start and end at the load-line points of the predicted I-V tables} -body {
+    trained_driver
+    set model [thrupad::predict -cell sg13g2_IOPadTriOut4mA -vdd 3.15 -temp 85]
+    set worst 0.0
+    foreach edge {rising falling} {
+        lassign [dict get {rising {low high} falling {high low}} $edge] from to
+        foreach table [dict get $model $edge typ] {
+            set points [dict get $table points]
+            set r_fixture [dict get $table r_fixture]
+            set v_fixture [dict get $table v_fixture]
+            set start [hand_operating_point $model $from $r_fixture $v_fixture]
+            set end [hand_operating_point $model $to $r_fixture $v_fixture]
+            set worst [expr {max($worst, abs([lindex $points 0 1] - $start), abs([lindex $points end 1] - $end))}]
+        }
+    }
+    expr {$worst < 1e-6}
+} -result 1
+
+test predict-playback {a predicted file at 3.15 V and 85 C plays back against the transistor pad within 10 % in both fixtures} -body {
+    trained_driver
+    set path [file join [scratch predict_playback] tri.ibs]
+    thrupad::predict -cell sg13g2_IOPadTriOut4mA -vdd 3.15 -temp 85 -out $path
+    lmap fixture {{Rf 50 Vf 0} {Rf 50 Vf 3.15}} {
+        set result [thrupad::playback $path -cell sg13g2_IOPadTriOut4mA -fixture $fixture -jobs 2]
+        puts "predict.test: playback into $fixture: worst [format %.3f [dict get $result worst_pct]] %\
+            ([dict get $result worst])"
+        expr {[dict get $result worst_pct] < 10.0}
+    }
+} -result {1 1}
 
 cleanupTests

@@ -114,7 +114,7 @@ test held-out-grid {no held-out point is a training point for any count, and the
     }
     set package [list [dict get $thrupad::held_out vio] [dict get $thrupad::held_out temp]]
     list $clashes [llength $rows] [expr {[lsort -unique $rows] eq [list $package]}] $package
-} -result {0 3 1 {{3.05 3.15 3.55} {-30 85 118}}}
+} -result {0 5 1 {{3.05 3.15 3.55} {-30 85 118}}}
 
 test point-flags-edge {125 C is not flagged and 125.1 C is, -40 C is not and -40.1 C is} -body {
     lmap temp {125 125.1 -40 -40.1} {llength [thrupad::point_flags $temp]}
@@ -123,5 +123,26 @@ test point-flags-edge {125 C is not flagged and 125.1 C is, -40 C is not and -40
 test sweep-range-wide {an own point above 3.6 V sweeps to 2 Vcc and one below 3.0 V keeps -4.2 V to 7.2 V} -body {
     list [thrupad::sweep_range 4.0] [thrupad::sweep_range 3.3] [thrupad::sweep_range 2.5] [thrupad::sweep_range 5.0]
 } -result {{-4.2 8.0} {-4.2 7.2} {-4.2 7.2} {-5.0 10.0}}
+
+test series-transform-round-trip {clamp currents go through arsinh of I over 1 uA and back, other tables as they are} -body {
+    set currents {-0.05 -2e-6 0.0 3e-7 0.02}
+    set back [thrupad::series_back 1e-6 [thrupad::series_forward 1e-6 $currents]]
+    set worst 0.0
+    foreach value $currents other $back {
+        set worst [expr {max($worst, abs($value - $other) / max(abs($value), 1e-12))}]
+    }
+    list [expr {$worst < 1e-12}] [format %.4f [lindex [thrupad::series_forward 1e-6 {0.001}] 0]] \
+        [thrupad::series_scale gnd_clamp] [thrupad::series_scale pulldown] [thrupad::series_forward {} {0.5}]
+} -result {1 7.6009 1e-6 {} 0.5}
+
+test series-gnd-clamp-held {the ground clamp series holds the off current at Vcc above Vcc, as extraction does} -body {
+    set currents {}
+    foreach voltage [thrupad::series_grid -3.6 7.3] {
+        dict set currents off [thrupad::grid_key $voltage] [expr {$voltage > 3.0 ? 1e-3 * ($voltage - 3.0) : -1e-6}]
+    }
+    dict set currents off [thrupad::grid_key 3.0] 2e-9
+    set values [thrupad::series_values {gnd_clamp gnd_clamp own -3.6 3.6} $currents 3.0 made]
+    list [lindex $values 0] [lindex $values end] [llength $values]
+} -result {-1e-6 2e-9 721}
 
 cleanupTests

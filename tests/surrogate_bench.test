@@ -1,0 +1,82 @@
+# Surrogate bench: the dip terms of row surrogate_vt
+source [file join [file dirname [info script]] common.tcl]
+source [file join $test_root bench surrogate.tcl]
+
+# A made rising run at 1 ps from 0 to 2 ns: a smooth step from 300 ps to
+# 700 ps between 0 V and 3.3 V, plus Gaussian pulses of {centre sigma share}
+proc made_run {pulses} {
+    set times {}
+    set voltages {}
+    for {set i 0} {$i <= 2000} {incr i} {
+        set t [expr {$i * 1e-12}]
+        set x [expr {min(1.0, max(0.0, ($t - 300e-12) / 400e-12))}]
+        set share [expr {$x * $x * (3.0 - 2.0 * $x)}]
+        foreach pulse $pulses {
+            lassign $pulse centre sigma height
+            set share [expr {$share + $height * exp(-0.5 * (($t - $centre) / $sigma) ** 2)}]
+        }
+        lappend times $t
+        lappend voltages [expr {3.3 * $share}]
+    }
+    return [list $times $voltages]
+}
+
+# Table rows of a made run, every step-th sample and the last
+proc made_table {run {step 5}} {
+    lassign $run times voltages
+    set points {}
+    for {set i 0} {$i < [llength $times]} {incr i $step} {
+        lappend points [list [lindex $times $i] [lindex $voltages $i]]
+    }
+    if {[lindex $points end 0] != [lindex $times end]} {
+        lappend points [list [lindex $times end] [lindex $voltages end]]
+    }
+    return $points
+}
+
+test dip-figure-own {a table of the run's own samples has dip terms under 0.01 %} -body {
+    set run [made_run {{250e-12 20e-12 -0.02}}]
+    expr {[lindex [surrogate::dip_figure [made_table $run 1] {*}$run own] 0] < 0.01}
+} -result 1
+
+test dip-figure-deep-hand {a dip three times as deep is off by twice the run's 2 % depth at the extreme} -body {
+    set run [made_run {{250e-12 20e-12 -0.02}}]
+    set deep [made_run {{250e-12 20e-12 -0.06}}]
+    lassign [surrogate::dip_figure [made_table $deep 1] {*}$run deep] pct term
+    list [format %.2f $pct] [string match "extreme at 250 ps" $term]
+} -result {4.00 1}
+
+test dip-figure-late-hand {a dip 20 ps late gives 20 ps over the run's t50 of 500 ps} -body {
+    set run [made_run {{250e-12 20e-12 -0.001}}]
+    set late [made_run {{270e-12 20e-12 -0.001}}]
+    lassign [surrogate::dip_figure [made_table $late 1] {*}$run late] pct term
+    list [format %.2f $pct] [string match "main dip at 270 ps against 250 ps" $term]
+} -result {4.00 1}
+
+test main-dip-both-orders {the deeper of two unequal dips is the main dip, in either order} -body {
+    set first [made_run {{150e-12 15e-12 -0.03} {250e-12 15e-12 -0.01}}]
+    set second [made_run {{150e-12 15e-12 -0.01} {250e-12 15e-12 -0.03}}]
+    lmap run [list $first $second] {format %.0f [expr {1e12 * [surrogate::main_dip {*}$run made]}]}
+} -result {150 250}
+
+test early-extremes-count {a bump and a dip before the 10 % crossing are two extremes, the edge none} -body {
+    set run [made_run {{100e-12 15e-12 0.01} {250e-12 15e-12 -0.02}}]
+    lassign [surrogate::early_extremes {*}$run made] extremes t10
+    list [llength $extremes] [lmap i $extremes {format %.0f [expr {1e12 * [lindex $run 0 $i]}]}]
+} -result {2 {100 250}}
+
+test table-figure-missing-level {a table that ends at 80 % of the run's swing is off by its end voltage, 20 %} -body {
+    set run [made_run {}]
+    set short [lmap point [made_table $run] {list [lindex $point 0] [expr {0.8 * [lindex $point 1]}]}]
+    lassign [surrogate::table_figure $short {*}$run short] pct term
+    list [format %.2f $pct] [string match "end (*never reaches 90 %*)" $term]
+} -result {20.00 1}
+
+test dip-figure-garbled {a flat run and a one-row table fail} -body {
+    set run [made_run {}]
+    set flat [list {0 1e-9 2e-9} {1.0 1.0 1.0}]
+    list [catch {surrogate::dip_figure [made_table $run] {*}$flat flat}] \
+        [catch {surrogate::dip_figure {{0 0}} {*}$run one}]
+} -result {1 1}
+
+cleanupTests

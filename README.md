@@ -2,7 +2,7 @@
 
 thru-pad is a Tcl 8.6 package that extracts IBIS buffer models from the transistor netlists of the IHP sg13g2_io pads with ngspice 45. It runs the IBIS cookbook DC sweeps, AC runs and transients on each pad at each corner, one ngspice session per cell and corner, turns them into [Pulldown], [Pullup], [GND Clamp], [POWER Clamp], C_comp, [Ramp] and waveform tables, and writes them as an IBIS 5.0 file that its own reader reads back. Every number in a written model comes from the project's own ngspice runs of the kit netlist. Results are cached under `build/cache/` by a hash of the deck, the netlist, the kit's model files and the ngspice version.
 
-All ten signal pads of sg13g2_io are extracted at the typ, min and max corners: the I-V tables, C_comp, [Ramp] and the [Rising Waveform] and [Falling Waveform] tables of the Output, 3-state and I/O pads, and Vinl and Vinh of the I/O and Input pads. CI writes and signs off, at all three corners, a sample of four (sg13g2_IOPadOut16mA, Output; sg13g2_IOPadTriOut4mA, 3-state; sg13g2_IOPadInOut30mA, I/O; sg13g2_IOPadIn, Input), and `make signoff-full` runs the same sign-off on all ten. `thrupad::playback` turns a written model into an ngspice behavioural buffer and compares it with the transistor pad in the same load. The `kitref` bench compares both with the kit's own pad timing tables. The surrogate's first part is built at typ: `thrupad::train` fits the I-V tables, C_comp, Vinl and Vinh of a pad over pad supply and temperature from one training session, and `thrupad::predict` returns a model dict at your own point. Its waveform and [Ramp] fits, the predicted IBIS file and the scoring report are not built yet, and `signoff/pending` lists them with every other part not built and every model column left out, each with its reason.
+All ten signal pads of sg13g2_io are extracted at the typ, min and max corners: the I-V tables, C_comp, [Ramp] and the [Rising Waveform] and [Falling Waveform] tables of the Output, 3-state and I/O pads, and Vinl and Vinh of the I/O and Input pads. CI writes and signs off, at all three corners, a sample of four (sg13g2_IOPadOut16mA, Output; sg13g2_IOPadTriOut4mA, 3-state; sg13g2_IOPadInOut30mA, I/O; sg13g2_IOPadIn, Input), and `make signoff-full` runs the same sign-off on all ten. `thrupad::playback` turns a written model into an ngspice behavioural buffer and compares it with the transistor pad in the same load. The `kitref` bench compares both with the kit's own pad timing tables. The surrogate is built at typ: `thrupad::train` fits every table of a pad over pad supply and temperature from one training session, `thrupad::predict` returns the model at your own point and writes it as an IBIS file that plays back like an extracted one, and `thrupad::score` gives histograms of its error against direct extractions at held-out points. `signoff/pending` lists every part not built yet and every model column left out, each with its reason.
 
 ## Quick start
 
@@ -26,7 +26,7 @@ The package is found through `auto_path`. Add the repository root to it, or set 
     thrupad::write_ibs -cells {sg13g2_IOPadOut4mA sg13g2_IOPadOut30mA sg13g2_IOPadInOut30mA sg13g2_IOPadIn sg13g2_IOPadOut16mA} -out pads.ibs
     thrupad::playback pads.ibs -cell sg13g2_IOPadOut16mA -fixture {Vf 0 Rf 50}
 
-These are the commands of the specification in their order, with one change: sg13g2_IOPadOut16mA is added to `write_ibs`, because the last line plays back that model and `playback` fails on a file that does not hold it (it names the models that the file holds). The `train` line runs one training session of six points (27 s on one core) and writes `build/surrogate/sg13g2_IOPadTriOut4mA/typ.fit`, and the `predict` line returns a model dict with the I-V tables, C_comp, Vinl and Vinh (where the pad has them) at 3.15 V and 85 C. Its waveform tables are part 2 and not built yet. The `write_ibs` line writes all five pads. The test `walk-through-playback` in `tests/playback.test` runs the playback line on a file that holds sg13g2_IOPadOut16mA alone. `thrupad::read_ibs pads.ibs` returns the file's header fields and model dicts.
+These are the commands of the specification in their order, with one change: sg13g2_IOPadOut16mA is added to `write_ibs`, because the last line plays back that model and `playback` fails on a file that does not hold it (it names the models that the file holds). The `train` line runs one training session of six points (27 s on one core) and writes `build/surrogate/sg13g2_IOPadTriOut4mA/typ.fit`, and the `predict` line returns a model dict with every table of the pad at 3.15 V and 85 C (0.1 s). With `-out tri.ibs` it also writes the model as an IBIS file, which `thrupad::playback tri.ibs -cell sg13g2_IOPadTriOut4mA -fixture {Vf 0 Rf 50}` plays back against the transistor pad at 3.15 V and 85 C. The `write_ibs` line writes all five pads. The test `walk-through-playback` in `tests/playback.test` runs the playback line on a file that holds sg13g2_IOPadOut16mA alone. `thrupad::read_ibs pads.ibs` returns the file's header fields and model dicts.
 
 | command | result |
 |---|---|
@@ -35,9 +35,10 @@ These are the commands of the specification in their order, with one change: sg1
 | `thrupad::write_ibs -cells LIST -out FILE ?-corners LIST? ?-jobs N? ?-tables LIST? ?-leave_out PAIRS?` | extracts every cell at every landed corner (typ, min and max unless `-corners` names others), writes one IBIS file and reads it back; each `{cell corner}` pair of `-leave_out` is written as NA in that cell's column |
 | `thrupad::extract ... -vdd V -temp T` | the same at your own pad supply and temperature with the corner's sections; a temperature outside -40 C to 125 C is flagged in `flags`, the log and the IBIS comment |
 | `thrupad::train -cell C ?-samples 6? ?-corner typ? ?-jobs N?` | trains the surrogate of C (6 to 12 samples) and returns the fit's path, the design points, the condition numbers and the leave-one-out error of each table type |
-| `thrupad::predict -cell C -vdd V -temp T ?-corner typ?` | a model dict at the point from the fit; a supply outside 3.0 V to 3.6 V is refused, a temperature outside -40 C to 125 C is flagged |
+| `thrupad::predict -cell C -vdd V -temp T ?-corner typ? ?-out FILE?` | a model dict at the point from the fit; a supply outside 3.0 V to 3.6 V is refused, a temperature outside -40 C to 125 C is flagged; `-out` writes the model as an IBIS file with NA in min and max and reads it back |
+| `thrupad::score -cell C ?-corner typ? ?-jobs N? ?-points LIST?` | extracts C directly at the held-out points (or `{vdd temp}` pairs of `-points`) and prints a histogram of the prediction's error for each table type |
 | `thrupad::read_ibs FILE` | a dict of the file's header fields and its model dicts |
-| `thrupad::playback FILE -cell C -fixture LOAD ?-corner typ? ?-jobs N?` | plays the model of C back against the transistor pad in LOAD; a dict of delay and edge time per edge, with the error of each |
+| `thrupad::playback FILE -cell C -fixture LOAD ?-corner typ? ?-jobs N?` | plays the model of C back against the transistor pad in LOAD, at the column's own [Voltage Range] and [Temperature Range]; a dict of delay and edge time per edge, with the error of each |
 
 The table sets are `iv` (the I-V tables), `ccomp` (C_comp), `thresholds` (Vinl and Vinh) and `vt` ([Ramp] and the waveform tables). `-tables` defaults to all four in both commands. `-tables iv` gives a quick DC model: a session of Out16mA at typ took 1.0 s with `iv` alone and 6.6 s with all three sets on this machine.
 
@@ -82,7 +83,7 @@ Vinl and Vinh of the I/O and Input pads are the two pad voltages at which the DC
 
 ## Surrogate
 
-`doc/surrogate.rst` describes the training design, the fits and their frames, the flags and the measured errors. `make surrogate` trains the CI cells (sg13g2_IOPadOut16mA, sg13g2_IOPadTriOut4mA and sg13g2_IOPadIn) with six samples, and the `surrogate` bench judges their predictions at the nine held-out points (3.05 V, 3.15 V and 3.55 V against -30 C, 85 C and 118 C) under rows surrogate_iv, surrogate_ccomp and surrogate_thresholds. In the `.ci/run` at commit e1b851f the worst figures were 1.63 % (I-V, sg13g2_IOPadTriOut4mA at 3.55 V and 85 C), 2.38 % (C_comp, sg13g2_IOPadIn at 3.05 V and 118 C) and 0.34 mV (thresholds, sg13g2_IOPadIn at 3.05 V and -30 C).
+`doc/surrogate.rst` describes the training design, the fits and their frames, the waveform fits, the flags, the scoring and the measured errors. `make surrogate` trains the CI cells (sg13g2_IOPadOut16mA, sg13g2_IOPadTriOut4mA and sg13g2_IOPadIn) with six samples, and the `surrogate` bench judges their predictions at the nine held-out points (3.05 V, 3.15 V and 3.55 V against -30 C, 85 C and 118 C) under rows surrogate_iv, surrogate_ccomp, surrogate_thresholds, surrogate_vt and surrogate_ramp. `make signoff-full` trains all ten pads. `reports/surrogate_typ.txt` holds the histograms of `thrupad::score` for all ten pads, from `tclsh scripts/surrogate_report.tcl`, which names the commit that made it.
 
 ## Playback
 
