@@ -91,8 +91,9 @@ proc surrogate::main_dip {times voltages where} {
 }
 
 # Terms of row surrogate_vt beyond those of tables_vt: the table's voltage at
-# every local extreme of the run before its 10 % crossing, over the run's
-# swing, and the time of the run's main dip over max(t50, 40 ps): {pct term}
+# every local extreme of the run before its 10 % crossing and at every run
+# sample from the main dip to that crossing, over the run's swing, and the
+# time of the run's main dip over max(t50, 40 ps): {pct term}
 proc surrogate::dip_figure {points times voltages where} {
     lassign [transient::table_columns $points $where] table_times table_voltages
     lassign [transient::run_swing $voltages $where] start swing sign
@@ -106,6 +107,16 @@ proc surrogate::dip_figure {points times voltages where} {
     }
     set t50 [transient::crossing $times $voltages [expr {$start + 0.5 * $swing}] $sign]
     set run_dip [main_dip $times $voltages "$where, run"]
+
+    # the recovery from the dip to the 10 % crossing, which the tables_vt
+    # terms skip as part of the edge
+    lassign [early_extremes $times $voltages $where] - t10
+    foreach time $times voltage $voltages {
+        if {$time >= $run_dip && $time < $t10} {
+            set error [expr {100.0 * abs([thrupad::interp $table $time] - $voltage) / abs($swing)}]
+            lappend terms [list $error "recovery at [format %.4g [expr {1e12 * $time}]] ps"]
+        }
+    }
     set table_dip [main_dip $table_times $table_voltages "$where, table"]
     lappend terms [list [expr {100.0 * abs($table_dip - $run_dip) / max($t50, $transient::time_floor)}] \
         "main dip at [format %.4g [expr {1e12 * $table_dip}]] ps against [format %.4g [expr {1e12 * $run_dip}]] ps"]

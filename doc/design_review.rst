@@ -644,3 +644,44 @@ The review of the surrogate sections in *Design review of the thru-pad architect
      - low
      - Each waveform is split at its main dip only. The edge from the dip is fitted as crossing times of 0 % to 100 % of its own extent with a dense start, and the part before the dip as voltages at fixed shares of the dip's time.
      - ``tests/wave_shape.test``: bump-dip-found, two-dips-deeper-first, two-dips-deeper-second, wiggle-count-values, train-wiggle-counts, reversal-over-limit, reversal-under-limit, sample-reversal-names-point. Row surrogate_vt (1.18 % worst, sg13g2_IOPadTriOut4mA at 3.55 V and 85 C, in the same probe run). Three tests of the rebuild from a shape on made waveforms are listed misses at 0.122 % to 0.123 % of the swing against their own bound of 0.1 % (``tests/misses``).
+
+Review of the surrogate's second part
+-------------------------------------
+
+The second part changed the fits beyond the architecture (clamp currents in arsinh, the ground clamp held above Vcc, the two 30 mA pads with a driver off left out of the full sample) and playback (the transistor pad runs at the file's own point). One fresh reviewer read the change against the specification and the architecture, scored altered tables with the package's and the bench's own procedures on the cached direct runs at the held-out points, retrained from cached sessions with the dip fault applied, and ran four small ngspice sessions. It found five cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 85
+     - Row surrogate_vt and the score's waveform voltage compared nothing between the main dip and the 10 % crossing. A table that creeps 1 % of the swing from the dip and then jumps to the 10 % level was 7.9 % to 12.1 % off the direct runs of TriOut4mA and Out30mA at 3.15 V and 85 C, and the row's terms gave at most 1.05 %.
+     - high
+     - Both add a voltage term at every run sample from the main dip to the 10 % crossing.
+     - ``tests/surrogate_bench.test``: dip-figure-recovery. ``tests/wave_shape.test``: wave-errors-recovery. Row surrogate_vt.
+   * - 86
+     - Fault surrogate_dip_scaled tripled the dip share too, which moves every edge level, so the tables_vt terms alone reached 6.25 % and the fault was caught without the dip terms.
+     - medium
+     - The patch scales only the shares before the dip and keeps the dip share and the edge.
+     - Fault surrogate_dip_scaled against row surrogate_vt in the ``signoff run`` of ``.ci/run``.
+   * - 87
+     - A file whose [Temperature Range] is NA played back at the corner's temperature without a word: a prediction at 3.15 V and 85 C ran the transistor pad at 25 C and reported 19.36 % instead of 0.17 %.
+     - medium
+     - Playback fails on a column without a temperature, and its result gives the point it ran at.
+     - ``tests/predict.test``: playback-temperature-na, predict-playback.
+   * - 88
+     - With the clamps fitted in arsinh, a left-out box corner extrapolates exponentially, and ``train`` reports leave-one-out clamp errors such as 3.19e13 % (sg13g2_IOPadTriOut30mA [POWER Clamp]). Outside the training box the prediction is flagged but has no limit: that [POWER Clamp] was 20.5 % off at 150 C and 11.1 % at -60 C (3.3 V).
+     - low
+     - The figures are kept as measured, and ``doc/surrogate.rst`` says what they mean and gives the out-of-box errors.
+     - ``doc/surrogate.rst``, section Errors. The figures come from the review's probes, which are not committed.
+   * - 89
+     - The report said that its errors were those of the signoff rows, but it compares each table with the direct extraction's own table, while row surrogate_iv sums the tables of each state against fresh sweeps (sg13g2_IOPadTriOut30mA at 3.15 V and 85 C: 4.98 % in the score, 5.05 % in the row).
+     - low
+     - The report's header says that it uses the rows' formulas on the extraction's own tables, so its figures are close to the rows' but not the same.
+     - ``reports/surrogate_typ.txt`` and ``scripts/surrogate_report.tcl``.
+

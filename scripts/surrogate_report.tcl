@@ -74,12 +74,15 @@ set lines [list \
     "in the build folder [file tail $folder] with an empty session cache, [thrupad::core_count] cores." \
     "Each cell was trained on the six-point design and predicted at the nine held-out points" \
     "(3.05 V, 3.15 V and 3.55 V against -30 C, 85 C and 118 C), where a direct extraction" \
-    "with -vdd and -temp gives the reference. Errors are those of the signoff rows: I-V over" \
-    "max(|I|, 2 mA) at every point of the direct table within -Vcc to 2 Vcc; waveform crossing" \
-    "times of 10 % to 90 % about the 50 % point over max(t90 - t10, 40 ps), the delay and the" \
-    "main dip over max(t50, 40 ps); waveform voltage away from the edge and at each extreme" \
-    "before the 10 % crossing over the swing; \[Ramp\] dV/dt, DV and DT; C_comp in percent;" \
-    "Vinl and Vinh in mV. The direct waveforms are the extraction's own transients." \
+    "with -vdd and -temp gives the reference. The errors use the formulas of the signoff rows:" \
+    "I-V over max(|I|, 2 mA) at every point of the direct table within -Vcc to 2 Vcc; waveform" \
+    "crossing times of 10 % to 90 % about the 50 % point over max(t90 - t10, 40 ps), the delay" \
+    "and the main dip over max(t50, 40 ps); waveform voltage away from the edge, at each" \
+    "extreme before the 10 % crossing and from the main dip to that crossing, over the swing;" \
+    "\[Ramp\] dV/dt, DV and DT; C_comp in percent; Vinl and Vinh in mV. They compare each" \
+    "predicted table with the direct extraction's own table or transient, while row" \
+    "surrogate_iv sums the tables of each driver state and row surrogate_vt runs fresh" \
+    "transients, so the figures here are close to the rows' figures but not the same." \
     "" \
     "Worst error per cell and table type (% except Vinl and Vinh in mV)" \
     "" \

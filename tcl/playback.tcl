@@ -548,10 +548,10 @@ proc thrupad::playback {path args} {
     # the transistor pad runs at the column's own supply and temperature, as
     # a model extracted or predicted at an own point gives them
     set vcc [pad_supply_strict $model $corner]
-    set point [dict create vio $vcc]
-    if {[dict exists $model corners $corner temp]} {
-        dict set point temp [dict get $model corners $corner temp]
+    if {![dict exists $model corners $corner temp]} {
+        error "$cell: \[Temperature Range\] is NA in column $corner, so the transistor pad has no temperature to run at"
     }
+    set point [dict create vio $vcc temp [dict get $model corners $corner temp]]
     set values [corner_values $corner $point]
     set ports [dict get [pad $kit $cell] ports]
     set text [load_text $load]
@@ -578,7 +578,7 @@ proc thrupad::playback {path args} {
         dict set stops $edge [whole_steps [expr {$playback_stretch * [lindex [dict get $buffer $edge] 3]}] $playback_print]
     }
     set transistor [transistor_runs $kit $model $corner $load $ports $values $stops [dict get $settings jobs]]
-    set result [dict create cell $cell corner $corner load $text]
+    set result [dict create cell $cell corner $corner load $text point $point]
     foreach edge {rising falling} {
         set where "$cell $edge into $text"
         set figures {}

@@ -90,7 +90,8 @@ proc thrupad::wave_errors {points run_times run_values where} {
     set run_dip [main_dip_time $run_times $run_values]
     lappend time_terms [expr {100.0 * abs($table_dip - $run_dip) / max($middle_spice, $wave_time_floor)}]
 
-    # start, end, away from the edge, and every extreme before the 10 % crossing
+    # start, end, away from the edge, every extreme before the 10 % crossing,
+    # and the recovery from the dip to that crossing
     set table [pairs $times $voltages]
     set voltage_terms [list \
         [expr {100.0 * abs([lindex $voltages 0] - $start) / $magnitude}] \
@@ -101,7 +102,7 @@ proc thrupad::wave_errors {points run_times run_values where} {
     for {set i 0} {$i < $count} {incr i} {
         set time [lindex $run_times $i]
         set value [lindex $run_values $i]
-        set keep [expr {$time <= $early || $time >= $late}]
+        set keep [expr {$time <= $early || $time >= $late || ($time >= $run_dip && $time < [lindex $spice 0])}]
         if {!$keep && $time < [lindex $spice 0] && $i > 0 && $i < $count - 1} {
             set before [expr {$value - [lindex $run_values $i-1]}]
             set after [expr {[lindex $run_values $i+1] - $value}]

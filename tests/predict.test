@@ -221,10 +221,24 @@ test predict-playback {a predicted file at 3.15 V and 85 C plays back against th
     thrupad::predict -cell sg13g2_IOPadTriOut4mA -vdd 3.15 -temp 85 -out $path
     lmap fixture {{Rf 50 Vf 0} {Rf 50 Vf 3.15}} {
         set result [thrupad::playback $path -cell sg13g2_IOPadTriOut4mA -fixture $fixture -jobs 2]
+        if {[dict get $result point] ne {vio 3.15 temp 85}} {
+            error "played back at [dict get $result point]"
+        }
         puts "predict.test: playback into $fixture: worst [format %.3f [dict get $result worst_pct]] %\
             ([dict get $result worst])"
         expr {[dict get $result worst_pct] < 10.0}
     }
 } -result {1 1}
+
+test playback-temperature-na {a file with [Temperature Range] NA fails playback before any run} -body {
+    trained_driver
+    set folder [scratch playback_temperature_na]
+    set path [file join $folder tri.ibs]
+    thrupad::predict -cell sg13g2_IOPadTriOut4mA -vdd 3.15 -temp 85 -out $path
+    regsub -line {^\[Temperature Range\].*$} [thrupad::read_file $path] {[Temperature Range] NA            NA            NA} text
+    write_text $path $text
+    catch {thrupad::playback $path -cell sg13g2_IOPadTriOut4mA -fixture {Rf 50 Vf 0}} message
+    set message
+} -result {sg13g2_IOPadTriOut4mA: [Temperature Range] is NA in column typ, so the transistor pad has no temperature to run at}
 
 cleanupTests

@@ -79,4 +79,23 @@ test dip-figure-garbled {a flat run and a one-row table fail} -body {
         [catch {surrogate::dip_figure {{0 0}} {*}$run one}]
 } -result {1 1}
 
+test dip-figure-recovery {a table that creeps from the dip and jumps to the 10 % level at the crossing is far off} -body {
+    set run [made_run {{250e-12 20e-12 -0.02}}]
+    lassign $run times voltages
+    set t10 [transient::crossing $times $voltages 0.33 1]
+    set dip [surrogate::main_dip $times $voltages made]
+    set dip_voltage [thrupad::interp [thrupad::pairs $times $voltages] $dip]
+    set creep {}
+    foreach point [made_table $run 1] {
+        lassign $point time voltage
+        if {$time > $dip && $time < $t10} {
+            set voltage [expr {$dip_voltage + 0.01 * 3.3 * ($time - $dip) / ($t10 - $dip)}]
+        }
+        lappend creep [list $time $voltage]
+    }
+    lassign [surrogate::dip_figure $creep {*}$run creep] pct term
+    lassign [transient::vt_figure $creep {*}$run creep] vt_pct
+    list [expr {$pct > 5.0}] [string match "recovery at *" $term] [expr {$vt_pct < 5.0}]
+} -result {1 1 1}
+
 cleanupTests

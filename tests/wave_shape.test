@@ -349,4 +349,26 @@ test wave-errors-garbled {a one-row table and a flat run fail} -body {
         [catch {thrupad::wave_errors [sparse $clean] {*}$flat flat} second] $first
 } -result {1 1 {one: the table has 1 rows}}
 
+test wave-errors-recovery {a table that creeps from the dip and jumps to the 10 % level has a large voltage term} -body {
+    set run [made_wave 150e-12 400e-12 {{150e-12 20e-12 -0.02}}]
+    lassign $run times values
+    set t10 [thrupad::first_crossing $times $values 0.33]
+    set dip [thrupad::main_dip_time $times $values]
+    set dip_value [thrupad::interp [thrupad::pairs $times $values] $dip]
+    set creep {}
+    foreach point [sparse $run 1] {
+        lassign $point time value
+        if {$time > $dip && $time < $t10} {
+            set value [expr {$dip_value + 0.033 * ($time - $dip) / ($t10 - $dip)}]
+        }
+        lappend creep [list $time $value]
+        if {$time > 2e-9} {
+            break
+        }
+    }
+    lappend creep [list 15e-9 [lindex $values end]]
+    lassign [thrupad::wave_errors $creep {*}$run creep] times_terms voltages
+    expr {[thrupad::largest $voltages] > 5.0}
+} -result 1
+
 cleanupTests
