@@ -645,12 +645,12 @@ proc result_shape {result} {
 test playback-out16-50-ohm {Out16mA into 50 ohm to ground: both edges within 10 % in delay and 20-80 % time} -body {
     set result [shared_playback sg13g2_IOPadOut16mA {Vf 0 Rf 50}]
     list [errors_over $result 10.0] {*}[result_shape $result]
-} -result {{} {cell corner load rising falling worst_pct worst} {50 ohm to 0 V} {buffer transistor delay_pct edge_time_pct} {buffer transistor delay_pct edge_time_pct} 1}
+} -result {{} {cell corner load point rising falling worst_pct worst} {50 ohm to 0 V} {buffer transistor delay_pct edge_time_pct} {buffer transistor delay_pct edge_time_pct} 1}
 
 test playback-tri4-50-ohm {TriOut4mA into 50 ohm to ground: both edges within 10 % in delay and 20-80 % time} -body {
     set result [shared_playback sg13g2_IOPadTriOut4mA {Vf 0 Rf 50}]
     list [errors_over $result 10.0] {*}[result_shape $result]
-} -result {{} {cell corner load rising falling worst_pct worst} {50 ohm to 0 V} {buffer transistor delay_pct edge_time_pct} {buffer transistor delay_pct edge_time_pct} 1}
+} -result {{} {cell corner load point rising falling worst_pct worst} {50 ohm to 0 V} {buffer transistor delay_pct edge_time_pct} {buffer transistor delay_pct edge_time_pct} 1}
 
 test playback-unknown-cell-in-file {a cell missing from the written pads file fails and lists both models} -body {
     thrupad::playback [shared_file] -cell sg13g2_IOPadOut4mA -fixture {Rf 50}
