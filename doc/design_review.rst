@@ -638,12 +638,12 @@ The review of the surrogate sections in *Design review of the thru-pad architect
      - Row surrogate_vt was to judge the dip with the tables_vt formula, whose voltage term skips one edge time before the 10 % crossing, where the dip lies. On TriOut4mA a predicted table with its dip three times too deep is 9.56 % of the swing off, and that formula sees 2.46 %.
      - high
      - The row adds the table's voltage at every local extreme of the run before the 10 % crossing, and the time of the run's main dip over max(t50, 40 ps).
-     - Row surrogate_vt. Fault surrogate_dip_scaled, caught at 10.63 % (3.05 V, -30 C) in a signoff run of ``build/probe_surrogate.toml``, a configuration of the surrogate bench and rows alone. ``tests/surrogate_bench.test``: dip-figure-deep-hand, dip-figure-late-hand, early-extremes-count, main-dip-both-orders.
+     - Row surrogate_vt. Fault surrogate_dip_scaled, caught at 10.63 % (3.05 V, -30 C) in the ``.ci/run`` at 19c6af5, where the terms of tables_vt stayed at 3.24 % at most. ``tests/surrogate_bench.test``: dip-figure-deep-hand, dip-figure-late-hand, early-extremes-count, main-dip-both-orders.
    * - 84
      - Before the dip the pad first moves with its edge, and a straight line from the dip's extreme to the 2 % crossing misses the recovery by up to 2.2 % of the swing. Cutting every waveform at every reversal fails in turn, because the number of reversals above 0.05 % of the swing changes across the box (TriOut4mA rising into 50 ohm to 0 V: three at typ and max, two at min).
      - low
      - Each waveform is split at its main dip only. The edge from the dip is fitted as crossing times of 0 % to 100 % of its own extent with a dense start, and the part before the dip as voltages at fixed shares of the dip's time.
-     - ``tests/wave_shape.test``: bump-dip-found, two-dips-deeper-first, two-dips-deeper-second, wiggle-count-values, train-wiggle-counts, reversal-over-limit, reversal-under-limit, sample-reversal-names-point. Row surrogate_vt (1.18 % worst, sg13g2_IOPadTriOut4mA at 3.55 V and 85 C, in the same probe run). Three tests of the rebuild from a shape on made waveforms are listed misses at 0.122 % to 0.123 % of the swing against their own bound of 0.1 % (``tests/misses``).
+     - ``tests/wave_shape.test``: bump-dip-found, two-dips-deeper-first, two-dips-deeper-second, wiggle-count-values, train-wiggle-counts, reversal-over-limit, reversal-under-limit, sample-reversal-names-point. Row surrogate_vt (2.859 % worst, sg13g2_IOPadTriOut4mA at 3.55 V and 85 C, in the ``.ci/run`` at 19c6af5). Three tests of the rebuild from a shape on made waveforms are listed misses at 0.122 % to 0.123 % of the swing against their own bound of 0.1 % (``tests/misses``).
 
 Review of the surrogate's second part
 -------------------------------------
@@ -668,7 +668,7 @@ The second part changed the fits beyond the architecture (clamp currents in arsi
      - Fault surrogate_dip_scaled tripled the dip share too, which moves every edge level, so the tables_vt terms alone reached 6.25 % and the fault was caught without the dip terms.
      - medium
      - The patch scales only the shares before the dip and keeps the dip share and the edge.
-     - Fault surrogate_dip_scaled against row surrogate_vt in the ``signoff run`` of ``.ci/run``.
+     - Fault surrogate_dip_scaled, caught by row surrogate_vt at 10.63 % in the ``.ci/run`` at 19c6af5 with the terms of tables_vt at 3.24 % at most.
    * - 87
      - A file whose [Temperature Range] is NA played back at the corner's temperature without a word: a prediction at 3.15 V and 85 C ran the transistor pad at 25 C and reported 19.36 % instead of 0.17 %.
      - medium

@@ -60,17 +60,25 @@ In ``tests/predict.test`` (predict-playback) this file played back within 0.167 
 Errors
 ------
 
-``train`` returns the leave-one-out error of each table type with the sample where it is worst. At N = 6 a left-out box corner is an extrapolation with a leverage close to 1 (0.99995 for 3.6 V and 125 C), so these figures are large (sg13g2_IOPadTriOut4mA [Pulldown] 450 %, sg13g2_IOPadIn Vinh 32.9 mV). They are not the error of a prediction inside the box. The signoff rows surrogate_iv, surrogate_ccomp and surrogate_thresholds judge the predictions at nine held-out points against direct runs. In the ``.ci/run`` at commit e1b851f (8 cores, no ``LANG``, empty HOME) the worst figures were:
+``train`` returns the leave-one-out error of each table type with the sample where it is worst. At N = 6 a left-out box corner is an extrapolation with a leverage close to 1 (0.99995 for 3.6 V and 125 C), so these figures are large (sg13g2_IOPadTriOut4mA [Pulldown] 450 %, sg13g2_IOPadIn Vinh 32.9 mV). The clamp tables, fitted in arsinh, extrapolate exponentially there, and their leave-one-out figures reach 1e7 % to 1e13 % (sg13g2_IOPadTriOut30mA [POWER Clamp] 3.19e13 %). These figures say that a box corner cannot be predicted from the other five points. They are not the error of a prediction inside the box.
+
+The signoff rows judge the predictions at nine held-out points against direct runs of the transistor pad. In the ``.ci/run`` at commit 19c6af5 (8 cores, no ``LANG``, empty HOME), on the CI cells, the worst figures were:
 
 ====================  ==========  ========================  ===============
 row                   worst       cell                      point
 ====================  ==========  ========================  ===============
-surrogate_iv          1.6298 %    sg13g2_IOPadTriOut4mA     3.55 V, 85 C
+surrogate_iv          1.6429 %    sg13g2_IOPadTriOut4mA     3.55 V, 85 C
 surrogate_ccomp       2.3843 %    sg13g2_IOPadIn            3.05 V, 118 C
 surrogate_thresholds  0.3409 mV   sg13g2_IOPadIn            3.05 V, -30 C
+surrogate_vt          2.8590 %    sg13g2_IOPadTriOut4mA     3.55 V, 85 C
+surrogate_ramp        0.6132 %    sg13g2_IOPadTriOut4mA     3.15 V, 118 C
 ====================  ==========  ========================  ===============
 
-In the same run the fault surrogate_one_frame raised row surrogate_iv to 12.64 %, and surrogate_axes_swapped to 86.89 %.
+The worst surrogate_vt term lies in the recovery from the main dip to the 10 % crossing (rising into 50 ohm to 0 V, at 917.5 ps). In the same run the faults raised their rows as follows: surrogate_one_frame to 12.64 % and surrogate_axes_swapped to 86.89 % (surrogate_iv), surrogate_dip_scaled to 10.63 % and surrogate_axes_swapped_vt to 317.9 % (surrogate_vt). With surrogate_dip_scaled the terms of tables_vt stayed at 3.24 % at most, so the dip terms alone catch it.
+
+On all ten pads (a signoff run of ``build/probe_surrogate.toml``, the surrogate bench and rows alone, with ``-D sample=full``, at the tree of f6c78fa), row surrogate_iv misses on sg13g2_IOPadTriOut30mA and sg13g2_IOPadInOut30mA, with 5.94 % at 3.55 V and 85 C in the [POWER Clamp] knee about 0.7 V above Vcc. Both stand in ``signoff/pending`` and are left out of the full sample's trained cells. That run was made before the recovery terms were added to row surrogate_vt.
+
+Outside the training box the prediction is flagged and has no limit. A review probe of sg13g2_IOPadTriOut30mA at 3.3 V found its [POWER Clamp] 20.5 % off at 150 C and 11.1 % off at -60 C.
 
 A function outside the span of the terms is fitted with a bounded error. ``tests/surrogate.test`` (fit-outside-span-bound) fits 12 mA · ((v - 0.7)/2.6)^1.4 · (T/298.15 K)^-1.2, whose temperature factor is more curved than that of the pads' currents, and requires at most 3 % at the nine held-out points for every N. The measured worst is 1.50 % at N = 6 and 2.45 % at N = 7.
 

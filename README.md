@@ -83,7 +83,7 @@ Vinl and Vinh of the I/O and Input pads are the two pad voltages at which the DC
 
 ## Surrogate
 
-`doc/surrogate.rst` describes the training design, the fits and their frames, the waveform fits, the flags, the scoring and the measured errors. `make surrogate` trains the CI cells (sg13g2_IOPadOut16mA, sg13g2_IOPadTriOut4mA and sg13g2_IOPadIn) with six samples, and the `surrogate` bench judges their predictions at the nine held-out points (3.05 V, 3.15 V and 3.55 V against -30 C, 85 C and 118 C) under rows surrogate_iv, surrogate_ccomp, surrogate_thresholds, surrogate_vt and surrogate_ramp. `make signoff-full` trains the eight pads whose surrogate meets its rows. The surrogates of sg13g2_IOPadTriOut30mA and sg13g2_IOPadInOut30mA miss row surrogate_iv (5.94 % at 3.55 V and 85 C, in the [POWER Clamp] knee about 0.7 V above Vcc), so they stand in `signoff/pending` and the full sample leaves them out. `reports/surrogate_typ.txt` holds the histograms of `thrupad::score` for all ten pads, from `tclsh scripts/surrogate_report.tcl`, which names the commit that made it.
+`doc/surrogate.rst` describes the training design, the fits and their frames, the waveform fits, the flags, the scoring and the measured errors. `make surrogate` trains the CI cells (sg13g2_IOPadOut16mA, sg13g2_IOPadTriOut4mA and sg13g2_IOPadIn) with six samples, and the `surrogate` bench judges their predictions at the nine held-out points (3.05 V, 3.15 V and 3.55 V against -30 C, 85 C and 118 C) under rows surrogate_iv, surrogate_ccomp, surrogate_thresholds, surrogate_vt and surrogate_ramp. In the `.ci/run` at commit 19c6af5 the worst figures were 1.64 % (I-V), 2.38 % (C_comp), 0.34 mV (thresholds), 2.86 % (waveforms) and 0.61 % ([Ramp]). `doc/surrogate.rst` gives the cell and point of each. `make signoff-full` trains the eight pads whose surrogate meets its rows. The surrogates of sg13g2_IOPadTriOut30mA and sg13g2_IOPadInOut30mA miss row surrogate_iv (5.94 % at 3.55 V and 85 C, in the [POWER Clamp] knee about 0.7 V above Vcc), so they stand in `signoff/pending` and the full sample leaves them out. `reports/surrogate_typ.txt` holds the histograms of `thrupad::score` for all ten pads, from `tclsh scripts/surrogate_report.tcl`, which names the commit that made it.
 
 ## Playback
 
