@@ -31,7 +31,7 @@ The document *Design review of the thru-pad architecture* gives twelve faults th
      - The typ surrogate scored against ss and ff runs mixes process into the score (11.6% and 10.2% off at 3.15 V, 85 C).
      - high
      - Surrogate rows judge only the corner whose process section was trained.
-     - Rows surrogate_iv, surrogate_ccomp and surrogate_thresholds carry ``corners = ["typ"]`` with this reason, in the ``signoff run`` of ``.ci/run``. Row surrogate_vt comes with part 2 (``todo:surrogate``).
+     - Rows surrogate_iv, surrogate_ccomp and surrogate_thresholds carry ``corners = ["typ"]`` with this reason, in the ``signoff run`` of ``.ci/run``, and so do rows surrogate_vt and surrogate_ramp.
    * - 5
      - Crossing-time errors divided by the time from the input edge let a table of Out30mA stretched by 1.49 about its 50% point pass.
      - medium
@@ -136,7 +136,7 @@ A later review read the changed sections of the architecture (surrogate frames, 
      - signoff's ``at`` runs every combination of its values, so six listed pairs would become 36 points against a budget of nine. The last interval was defined between the outermost training levels and the domain edge, which is empty because the corners are training points.
      - medium
      - The unseen points are the grid {3.05, 3.15, 3.55} V by {-30, 85, 118} C, and an interval lies between neighbouring training levels.
-     - Rows surrogate_iv, surrogate_ccomp and surrogate_thresholds with ``at = {iovdd = [3.05, 3.15, 3.55], temp = [-30, 85, 118]}``, judged at all nine points in the ``.ci/run`` at b6d726e. ``tests/surrogate.test``: held-out-grid. Row surrogate_vt comes with part 2 (``todo:surrogate``).
+     - Rows surrogate_iv, surrogate_ccomp and surrogate_thresholds with ``at = {iovdd = [3.05, 3.15, 3.55], temp = [-30, 85, 118]}``, judged at all nine points in the ``.ci/run`` at b6d726e, and rows surrogate_vt and surrogate_ramp with the same lists at all nine points in the ``.ci/run`` at 19c6af5. ``tests/surrogate.test``: held-out-grid, which checks the lists of all five rows.
 
 Review of the landed tree
 -------------------------

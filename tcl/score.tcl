@@ -26,7 +26,6 @@ namespace eval thrupad {
 # list of errors, one per compared point. The I-V errors are over
 # max(|I|, 2 mA) at every point of the direct table within the IBIS range.
 proc thrupad::score_errors {predicted direct corner vio where} {
-    variable iv_floor
     set errors {}
 
     # I-V tables at every direct point in range
@@ -39,15 +38,8 @@ proc thrupad::score_errors {predicted direct corner vio where} {
         }
         set points [dict get $predicted $table $corner]
         lassign [dict get $direct dense $corner iv $table] xs ys
-        set high [expr {$table eq "power_clamp" ? 0.0 : ($table eq "gnd_clamp" ? $vio : 2.0 * $vio)}]
-        set list {}
-        foreach x $xs y $ys {
-            if {$x < -$vio - 1e-9 || $x > $high + 1e-9} {
-                continue
-            }
-            lappend list [expr {100.0 * abs([interp $points $x] - $y) / max(abs($y), $iv_floor)}]
-        }
-        dict set errors $table $list
+        set fitted [lmap x $xs {interp $points $x}]
+        dict set errors $table [lmap entry [iv_point_errors $table $xs $ys $fitted $vio] {lindex $entry 0}]
     }
 
     # waveforms against the direct transients, and [Ramp]
@@ -70,11 +62,7 @@ proc thrupad::score_errors {predicted direct corner vio where} {
         dict set errors wave_voltage $voltage_list
         set ramp {}
         foreach edge {rising falling} {
-            lassign [dict get $predicted ramp $corner $edge] dv dt
-            lassign [dict get $direct ramp $corner $edge] run_dv run_dt
-            lappend ramp [expr {100.0 * abs($dv / $dt - $run_dv / $run_dt) / ($run_dv / $run_dt)}] \
-                [expr {100.0 * abs($dv - $run_dv) / $run_dv}] \
-                [expr {100.0 * abs($dt - $run_dt) / $run_dt}]
+            lappend ramp {*}[ramp_errors [dict get $predicted ramp $corner $edge] [dict get $direct ramp $corner $edge]]
         }
         dict set errors ramp $ramp
     }
@@ -157,17 +145,10 @@ proc thrupad::score_cell {kit cell corner points jobs} {
         pad_session $kit $cell $corner $tables [dict create vio $vio temp $temp]
     }]
     set folders [run_sessions $sessions $jobs]
-    variable session_times
-    set direct_seconds {}
-    foreach session $sessions {
-        set seconds cached
-        foreach entry $session_times {
-            if {[lindex $entry 0] eq [dict get $session label]} {
-                set seconds [lindex $entry 1]
-            }
-        }
-        lappend direct_seconds $seconds
-    }
+    set direct_seconds [lmap session $sessions {
+        set seconds [session_seconds [dict get $session label]]
+        expr {$seconds eq "" ? "cached" : $seconds}
+    }]
 
     # errors of every point by table type
     set collected {}

@@ -207,6 +207,24 @@ proc thrupad::loo_values {solver values coefficients} {
     }
 }
 
+# Fit of every entry of the samples' rows, one entry at a time: {coefficients
+# loo}, with the coefficients per entry and the leave-one-out values per sample
+proc thrupad::fit_rows {solver rows} {
+    set coefficients {}
+    set loo [lrepeat [llength $rows] {}]
+    for {set k 0} {$k < [llength [lindex $rows 0]]} {incr k} {
+        set values [lmap row $rows {lindex $row $k}]
+        set entry [fit_coefficients $solver $values]
+        lappend coefficients $entry
+        set index 0
+        foreach value [loo_values $solver $values $entry] {
+            lset loo $index end+1 $value
+            incr index
+        }
+    }
+    return [list $coefficients $loo]
+}
+
 # Fit series of a model type as {name table frame low high}. Each I-V table
 # is fitted on its own axis. An Output pad's driving tables keep the clamp
 # currents, whose knees sit at a fixed distance from their own rail, so their
@@ -384,7 +402,6 @@ proc thrupad::assemble_iv {model_type series_values vio where} {
 # Worst error of dense I-V tables against reference ones in percent over
 # max(|I|, 2 mA), within the IBIS range of a supply: table -> {pct x}
 proc thrupad::iv_table_errors {dense reference vio} {
-    variable iv_floor
     set errors {}
     dict for {table pair} $reference {
         lassign $pair xs ys
@@ -392,18 +409,28 @@ proc thrupad::iv_table_errors {dense reference vio} {
         if {$fitted_xs ne $xs} {
             error "\[$table\] was predicted on another axis than its reference"
         }
-        set high [expr {$table eq "power_clamp" ? 0.0 : ($table eq "gnd_clamp" ? $vio : 2.0 * $vio)}]
         set worst {0.0 {}}
-        foreach x $xs y $ys fitted $fitted_ys {
-            if {$x < -$vio - 1e-9 || $x > $high + 1e-9} {
-                continue
-            }
-            set pct [expr {100.0 * abs($fitted - $y) / max(abs($y), $iv_floor)}]
-            if {$pct > [lindex $worst 0]} {
-                set worst [list $pct $x]
+        foreach entry [iv_point_errors $table $xs $ys $fitted_ys $vio] {
+            if {[lindex $entry 0] > [lindex $worst 0]} {
+                set worst $entry
             }
         }
         dict set errors $table $worst
+    }
+    return $errors
+}
+
+# Error of fitted currents against reference ones at every axis point within
+# the IBIS range of a supply, in percent over max(|I|, 2 mA): a list of {pct x}
+proc thrupad::iv_point_errors {table xs ys fitted_ys vio} {
+    variable iv_floor
+    set high [expr {$table eq "power_clamp" ? 0.0 : ($table eq "gnd_clamp" ? $vio : 2.0 * $vio)}]
+    set errors {}
+    foreach x $xs y $ys fitted $fitted_ys {
+        if {$x < -$vio - 1e-9 || $x > $high + 1e-9} {
+            continue
+        }
+        lappend errors [list [expr {100.0 * abs($fitted - $y) / max(abs($y), $iv_floor)}] $x]
     }
     return $errors
 }
@@ -519,18 +546,7 @@ proc thrupad::fit_samples {kit cell corner points samples} {
         set scale [series_scale $table]
         set rows [lmap sample $samples {series_forward $scale [series_values $series [dict get $sample currents] \
             [dict get $sample vio] [dict get $sample where]]}]
-        set coefficients {}
-        set loo [lrepeat [llength $samples] {}]
-        for {set k 0} {$k < [llength [lindex $rows 0]]} {incr k} {
-            set values [lmap row $rows {lindex $row $k}]
-            set point_coefficients [fit_coefficients $solver $values]
-            lappend coefficients $point_coefficients
-            set index 0
-            foreach value [loo_values $solver $values $point_coefficients] {
-                lset loo $index end+1 $value
-                incr index
-            }
-        }
+        lassign [fit_rows $solver $rows] coefficients loo
         dict set series_fits $name [dict create table $table frame $frame low $low high $high \
             scale $scale coefficients $coefficients]
         dict set loo_series $name [lmap column $loo {series_back $scale $column}]
@@ -614,6 +630,18 @@ proc thrupad::fit_path {cell corner} {
     build_dir surrogate $cell $corner.fit
 }
 
+# Own time of the session with a label in the last pool, empty for a cache hit
+proc thrupad::session_seconds {label} {
+    variable session_times
+    set seconds {}
+    foreach entry $session_times {
+        if {[lindex $entry 0] eq $label} {
+            set seconds [lindex $entry 1]
+        }
+    }
+    return $seconds
+}
+
 # Train cells at one corner in one session pool: cell -> train result
 proc thrupad::train_cells {kit cells corner samples jobs} {
     corner $corner
@@ -624,7 +652,6 @@ proc thrupad::train_cells {kit cells corner samples jobs} {
     set sessions [lmap cell $ordered {training_session $kit $cell $corner $points}]
     set folders [run_sessions $sessions $jobs]
 
-    variable session_times
     set results {}
     foreach cell $ordered folder $folders session $sessions {
         set measured [training_samples $kit $cell $corner $points $folder]
@@ -632,14 +659,8 @@ proc thrupad::train_cells {kit cells corner samples jobs} {
         set path [fit_path $cell $corner]
         file mkdir [file dirname $path]
         write_file $path "# thru-pad surrogate fit of $cell at $corner, written by thrupad::train\n$fit\n"
-        set seconds {}
-        foreach entry $session_times {
-            if {[lindex $entry 0] eq [dict get $session label]} {
-                set seconds [lindex $entry 1]
-            }
-        }
         dict set results $cell [dict create path $path points $points loo $loo \
-            condition [dict get $fit condition] session_seconds $seconds]
+            condition [dict get $fit condition] session_seconds [session_seconds [dict get $session label]]]
         progress "$cell $corner trained on $samples points: [loo_text $loo]"
     }
 

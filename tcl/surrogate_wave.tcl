@@ -136,6 +136,21 @@ proc thrupad::main_dip_time {times values} {
     return $dip
 }
 
+# Fixture of the [Ramp] of an edge: the load to ground rising, to the supply falling
+proc thrupad::ramp_fixture {edge} {
+    dict get {rising 0 falling vcc} $edge
+}
+
+# Errors of a [Ramp] entry {dv dt} against a reference one, in percent: the
+# slope, then DV and DT apart
+proc thrupad::ramp_errors {entry reference} {
+    lassign $entry dv dt
+    lassign $reference run_dv run_dt
+    list [expr {100.0 * abs($dv / $dt - $run_dv / $run_dt) / ($run_dv / $run_dt)}] \
+        [expr {100.0 * abs($dv - $run_dv) / $run_dv}] \
+        [expr {100.0 * abs($dt - $run_dt) / $run_dt}]
+}
+
 # Largest of a list of numbers
 proc thrupad::largest {values} {
     if {![llength $values]} {
@@ -160,18 +175,7 @@ proc thrupad::fit_waves {solver samples} {
     set predicted {}
     foreach key $keys {
         set rows [lmap sample $samples {wave_values [dict get $sample waves $key shape]}]
-        set coefficients {}
-        set columns [lrepeat [llength $samples] {}]
-        for {set k 0} {$k < [llength [lindex $rows 0]]} {incr k} {
-            set values [lmap row $rows {lindex $row $k}]
-            set entry [fit_coefficients $solver $values]
-            lappend coefficients $entry
-            set index 0
-            foreach value [loo_values $solver $values $entry] {
-                lset columns $index end+1 $value
-                incr index
-            }
-        }
+        lassign [fit_rows $solver $rows] coefficients columns
         set wave [dict get [lindex $samples 0] waves $key]
         dict set fits $key [dict create fixture [dict get $wave fixture] \
             r_fixture [dict get $wave r_fixture] coefficients $coefficients]
@@ -183,7 +187,6 @@ proc thrupad::fit_waves {solver samples} {
     set index 0
     foreach sample $samples {
         set where [dict get $sample where]
-        set ramp {}
         foreach key $keys {
             set wave [dict get $sample waves $key]
             set shape [wave_from_values [lindex [dict get $predicted $key] $index]]
@@ -197,16 +200,11 @@ proc thrupad::fit_waves {solver samples} {
                 }
             }
 
-            # [Ramp] into the load to ground rising, to the supply falling
             lassign $key edge
-            if {[dict get $wave fixture] eq [dict get {rising 0 falling vcc} $edge]} {
+            if {[dict get $wave fixture] eq [ramp_fixture $edge]} {
                 lassign [wave_columns $shape [dict get $wave first] [dict get $wave top]] times values
-                lassign [ramp_of "$where $key" $times $values] dv dt
-                lassign [dict get $sample ramp $edge] run_dv run_dt
-                set worst [largest [list \
-                    [expr {100.0 * abs($dv / $dt - $run_dv / $run_dt) / ($run_dv / $run_dt)}] \
-                    [expr {100.0 * abs($dv - $run_dv) / $run_dv}] \
-                    [expr {100.0 * abs($dt - $run_dt) / $run_dt}]]]
+                set worst [largest [ramp_errors [ramp_of "$where $key" $times $values] \
+                    [dict get $sample ramp $edge]]]
                 if {![dict exists $loo ramp] || $worst > [dict get $loo ramp value]} {
                     dict set loo ramp [dict create value $worst unit % vio [dict get $sample vio] \
                         temp [dict get $sample temp] at $edge]
@@ -237,7 +235,7 @@ proc thrupad::predict_waves {model corner fits row vio} {
         set where "$cell predicted $edge into [format %g $r_fixture] ohm to [format %g $v_fixture] V"
         dict lappend tables $edge [dict create r_fixture $r_fixture v_fixture $v_fixture \
             points [wave_table $shape $first $top $where]]
-        if {[dict get $fit fixture] eq [dict get {rising 0 falling vcc} $edge]} {
+        if {[dict get $fit fixture] eq [ramp_fixture $edge]} {
             lassign [wave_columns $shape $first $top] times values
             dict set ramp $edge [ramp_of $where $times $values]
         }

@@ -50,4 +50,8 @@ test score-bad-point {a point that is not a supply and a temperature fails} -bod
     set message
 } -result {thrupad::score: point '3.1' is not a supply and a temperature}
 
+test ramp-errors-hand {a [Ramp] with the reference's DV in half its DT is 100 % off in slope and 50 % in DT} -body {
+    lmap value [thrupad::ramp_errors {0.6 1e-10} {0.6 2e-10}] {format %.1f $value}
+} -result {100.0 0.0 50.0}
+
 cleanupTests
