@@ -8,7 +8,7 @@ setup:
 ibis: setup
 	tclsh scripts/ibis.tcl
 
-# surrogate fits of the sample's trained cells, six points each
+# surrogate fits of the sample's trained cells, at the sample's training count
 surrogate: setup
 	tclsh scripts/surrogate.tcl
 

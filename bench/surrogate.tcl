@@ -9,6 +9,9 @@ foreach part {common iv ccomp thresholds transient} {
 namespace eval surrogate {
     variable receiver_types {Input I/O}
     variable driver_types {Output 3-state I/O}
+
+    # bench name in progress lines
+    variable label surrogate
 }
 
 # Check signoff's variables at a held-out point: {corner vio temp}
@@ -33,7 +36,7 @@ proc surrogate::ccomp_figure {model corner vio folder header netlist vdd} {
     set predicted [dict get $model c_comp $corner]
     set measured [ccomp::measure $model $vio $folder $header $netlist $vdd]
     set pct [ccomp::error_pct $predicted $measured]
-    puts "surrogate: $cell C_comp predicted [thrupad::ibis_number $predicted]F,\
+    puts "$::surrogate::label: $cell C_comp predicted [thrupad::ibis_number $predicted]F,\
         measured [thrupad::ibis_number $measured]F, [format %.3f $pct] % apart"
     return $pct
 }
@@ -156,13 +159,13 @@ proc surrogate::transient_figures {model corner vio folder header netlist vdd} {
             foreach {name figure} [list tables_vt [table_figure [dict get $table points] $times $voltages $where] \
                     dip [dip_figure [dict get $table points] $times $voltages $where]] {
                 lassign $figure pct term
-                puts "surrogate: $where, $name terms: [format %.3f $pct] % ($term)"
+                puts "$::surrogate::label: $where, $name terms: [format %.3f $pct] % ($term)"
                 lappend vt [list $pct "$where, $term"]
             }
         }
     }
     lassign [bench::worst $vt] pct term
-    puts "surrogate: $cell waveform worst [format %.3f $pct] % ($term)"
+    puts "$::surrogate::label: $cell waveform worst [format %.3f $pct] % ($term)"
 
     # [Ramp] against the runs into R_load
     lassign [transient::ramp $model $corner] entries r_load
@@ -171,7 +174,7 @@ proc surrogate::transient_figures {model corner vio folder header netlist vdd} {
         set where "$cell \[Ramp\] $edge [transient::fixture_text $r_load $voltage]"
         lassign [dict get $simulated [transient::run_key $edge $r_load $voltage]] times voltages
         set figure [transient::ramp_figure [dict get $entries $edge] $times $voltages $where]
-        puts "surrogate: $where: [format %.3f $figure] %"
+        puts "$::surrogate::label: $where: [format %.3f $figure] %"
         lappend ramp [list $figure $edge]
     }
     return [list vt $pct ramp [lindex [bench::worst $ramp] 0]]
@@ -192,59 +195,61 @@ proc surrogate::figure_lines {name pairs} {
     return $lines
 }
 
-proc surrogate::main {} {
+# Figures of one part of the surrogate rows at signoff's point: dc (rows
+# surrogate_iv, surrogate_ccomp and surrogate_thresholds) or tr (rows
+# surrogate_vt and surrogate_ramp)
+proc surrogate::main {part} {
     variable receiver_types
+    variable driver_types
+    if {$part ni {dc tr}} {
+        error "surrogate bench part is dc or tr, not '$part'"
+    }
+    variable label surrogate_$part
     lassign [point] corner vio temp
     set header $::env(SIGNOFF_HEADER)
     set netlist $::env(SIGNOFF_NETLIST)
     set vdd $::env(SIGNOFF_VDD)
     set folder $::env(SIGNOFF_DIR)
-    set cells [dict get [bench::sample] trained]
-
-    # predict every trained cell before the first run
     set thrupad::build_root [file join $::bench_root build]
     set kit [thrupad::kit ihp-sg13g2]
+
+    # predict every trained cell before the first run; the transient part
+    # takes the driving cells alone
     set models {}
-    foreach cell $cells {
+    foreach cell [dict get [bench::sample] trained] {
+        if {$part eq "tr" && [dict get [thrupad::pad $kit $cell] type] ni $driver_types} {
+            continue
+        }
         dict set models $cell [thrupad::predict -cell $cell -vdd $vio -temp $temp -corner $corner]
     }
 
-    variable driver_types
-    set iv {}
-    set ccomp {}
-    set thresholds {}
-    set vt {}
-    set ramp {}
+    set figures {}
     dict for {cell model} $models {
-        puts "surrogate: $cell at $corner, [format %g $vio] V, [format %g $temp] C"
+        puts "surrogate_$part: $cell at $corner, [format %g $vio] V, [format %g $temp] C"
         flush stdout
-        set points [iv::test_points $model $corner $vio]
-        set simulated [iv::simulate $model $points [file join $folder iv] $header $netlist $vdd $vio]
-        lassign [iv::model_error $model $corner $vio $simulated] pct where
-        puts "surrogate: $cell I-V worst [format %.3f $pct] % ($where)"
-        lappend iv [list $pct $cell]
-
-        lappend ccomp [list [ccomp_figure $model $corner $vio [file join $folder ccomp] $header $netlist $vdd] $cell]
-
-        if {[dict get $model model_type] in $receiver_types} {
-            set mv [thresholds_figure $model $corner $vio [file join $folder thresholds] $header $netlist $vdd]
-            lappend thresholds [list $mv $cell]
-        }
-
-        if {[dict get $model model_type] in $driver_types} {
-            set figures [transient_figures $model $corner $vio [file join $folder transient] $header $netlist $vdd]
-            lappend vt [list [dict get $figures vt] $cell]
-            lappend ramp [list [dict get $figures ramp] $cell]
+        if {$part eq "dc"} {
+            set points [iv::test_points $model $corner $vio]
+            set simulated [iv::simulate $model $points [file join $folder iv] $header $netlist $vdd $vio]
+            lassign [iv::model_error $model $corner $vio $simulated] pct where
+            puts "surrogate_dc: $cell I-V worst [format %.3f $pct] % ($where)"
+            dict lappend figures iv_worst_pct [list $pct $cell]
+            dict lappend figures ccomp_worst_pct \
+                [list [ccomp_figure $model $corner $vio [file join $folder ccomp] $header $netlist $vdd] $cell]
+            if {[dict get $model model_type] in $receiver_types} {
+                set mv [thresholds_figure $model $corner $vio [file join $folder thresholds] $header $netlist $vdd]
+                dict lappend figures thresholds_worst_mv [list $mv $cell]
+            }
+        } else {
+            set result [transient_figures $model $corner $vio [file join $folder transient] $header $netlist $vdd]
+            dict lappend figures vt_worst_pct [list [dict get $result vt] $cell]
+            dict lappend figures ramp_worst_pct [list [dict get $result ramp] $cell]
         }
     }
-    foreach {name pairs} [list iv_worst_pct $iv ccomp_worst_pct $ccomp thresholds_worst_mv $thresholds \
-            vt_worst_pct $vt ramp_worst_pct $ramp] {
+    set names [expr {$part eq "dc" ? {iv_worst_pct ccomp_worst_pct thresholds_worst_mv} : {vt_worst_pct ramp_worst_pct}}]
+    foreach name $names {
+        set pairs [expr {[dict exists $figures $name] ? [dict get $figures $name] : {}}]
         foreach line [figure_lines $name $pairs] {
             puts $line
         }
     }
-}
-
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    bench::main surrogate surrogate::main
 }

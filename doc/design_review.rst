@@ -136,7 +136,7 @@ A later review read the changed sections of the architecture (surrogate frames, 
      - signoff's ``at`` runs every combination of its values, so six listed pairs would become 36 points against a budget of nine. The last interval was defined between the outermost training levels and the domain edge, which is empty because the corners are training points.
      - medium
      - The unseen points are the grid {3.05, 3.15, 3.55} V by {-30, 85, 118} C, and an interval lies between neighbouring training levels.
-     - Rows surrogate_iv, surrogate_ccomp and surrogate_thresholds with ``at = {iovdd = [3.05, 3.15, 3.55], temp = [-30, 85, 118]}``, judged at all nine points in the ``.ci/run`` at b6d726e, and rows surrogate_vt and surrogate_ramp with the same lists at all nine points in the ``.ci/run`` at 19c6af5. ``tests/surrogate.test``: held-out-grid, which checks the lists of all five rows.
+     - Rows surrogate_iv, surrogate_ccomp and surrogate_thresholds with ``at = {iovdd = [3.05, 3.15, 3.55], temp = [-30, 85, 118]}``, judged at all nine points in the ``.ci/run`` at b6d726e, and rows surrogate_vt and surrogate_ramp with the same lists at all nine points in the ``.ci/run`` at 19c6af5. ``tests/surrogate.test``: held-out-grid, which checks the lists of all five rows. Since row 91 the rows run on the two grids of section Surrogate over the box, and held-out-grid checks them.
 
 Review of the landed tree
 -------------------------
@@ -685,3 +685,70 @@ The second part changed the fits beyond the architecture (clamp currents in arsi
      - The report's header says that it uses the rows' formulas on the extraction's own tables, so its figures are close to the rows' but not the same.
      - ``reports/surrogate_typ.txt`` and ``scripts/surrogate_report.tcl``.
 
+
+Surrogate over the box
+----------------------
+
+The review of the surrogate over the box, the process corners and gate modulation in *Design review of the thru-pad architecture* gives two findings on the held-out grids and the budget, rows 36 and 37 there. Their state here:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 90
+     - Finding 36. ``score`` at six samples on the transient grid misses on sg13g2_IOPadTriOut4mA at typ at 3.6 V and 25 C (6.02 %, rising into 50 ohm to 0 V), and the rule that a pad that misses is left out of the trained cells would empty rows surrogate_vt and surrogate_ramp and leave the surrogate faults without a cell.
+     - high
+     - A surrogate step lands only when every CI-trained cell meets both grids at every corner it judges. The waveform times are fitted in the logarithm, and CI trains seven samples, the least count at which all three CI cells meet. Each surrogate fault names its target cell and model type in ``scripts/samples.tcl``, and a test fails when a target is not trained.
+     - Rows surrogate_vt and surrogate_ramp on the 12-point grid at typ in the ``.ci/run`` at __RUN__ (1.74 % and 0.51 %). ``tests/surrogate_bench.test``: fault-targets-trained, fault-targets-untrained, fault-targets-missing. At min and max the rows wait for the fits of the ss and ff sections (``signoff/pending``: todo:surrogate_corners).
+   * - 91
+     - Finding 37. The budget's fallback cut the transient grid to three supplies against -30 C and 118 C, which passes both CI cells that the full grid fails, and drops the nominal point.
+     - high
+     - No held-out point with a measured miss, no supply edge and not the nominal point is cut. Fault surrogate_axes_swapped_vt is dropped, since row surrogate_iv catches its patch.
+     - ``signoff/thrupad.toml`` holds both grids whole, and ``tests/surrogate.test`` (held-out-grid, held-out-grid-sizes) checks them against the package. CI wall time in the closing note of the change.
+
+A fresh review of this change (the grids, the fits in temperature alone, the logarithmic times and the sample counts) read the changed files, ran the tests of the surrogate, refitted the study's cached data at N = 6 to 12 and checked the supply independence of the clamps, the condition numbers and the fault patches. It found:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 92
+     - ``tests/misses`` still listed the eight review misses with the old fit's figures after the fit met them, so a later regression of those cases would count as a listed miss.
+     - medium
+     - The eight lines are gone, and ``tests/all.tcl`` names every listed miss whose test passed, so that its line is dropped.
+     - ``tests/surrogate_misses.test`` (eight review-point cases) passing in the ``.ci/run`` at __RUN__.
+   * - 93
+     - ``signoff/pending`` still held rows surrogate:sg13g2_IOPadTriOut30mA and surrogate:sg13g2_IOPadInOut30mA, measured on the six-sample fit.
+     - medium
+     - ``make signoff-full`` trains all ten pads with eight samples and judges them; the rows are dropped where that run meets.
+     - The full run named in ``reports/signoff_full.txt``.
+   * - 94
+     - ``reports/surrogate_typ.txt`` was still the report of the nine held-out points.
+     - low
+     - Made again on the 33 default points of ``score`` at eight samples.
+     - ``reports/surrogate_typ.txt``, which names its commit.
+   * - 95
+     - The rail terms' comment and ``doc/surrogate.rst`` said that every leave-one-out subset keeps one temperature more than the terms need; at 6, 7 and 8 samples a subset that drops an interior sample keeps exactly as many.
+     - low
+     - Both say what the designs hold.
+     - ``tests/surrogate.test``: rail-design-temperatures.
+   * - 96
+     - The architecture still gives the arsinh transform and the two-axis terms for every table, six CI samples in "Budgets" and a leave-one-out condition of at most 17 from N = 8, which the package no longer follows; the architecture is not this project's to edit.
+     - low
+     - ``doc/surrogate.rst`` (Departures from the architecture) lists each departure with its measurement.
+     - ``doc/surrogate.rst``.
+   * - 97
+     - ``train`` defaulted to six samples, at which the 16 mA and 30 mA pads with an off state miss [POWER Clamp] by up to 20.77 %, and ``read_fit``'s message told the user to train six.
+     - medium
+     - ``train`` defaults to eight, the least count at which all ten pads met, and the message names that count.
+     - ``tests/predict.test``: predict-missing-fit.

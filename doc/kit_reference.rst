@@ -22,7 +22,7 @@ The bench prints one line per load and edge with the kit's value and both circui
 Results at typ
 --------------
 
-The CI sample, from the ``kitref`` bench of the ``signoff run`` in ``.ci/run``:
+The CI sample, from the ``kitref`` bench of the ``signoff run`` in the ``.ci/run`` at commit __RUN__:
 
 .. list-table::
    :header-rows: 1
@@ -36,11 +36,15 @@ The CI sample, from the ``kitref`` bench of the ``signoff run`` in ``.ci/run``:
      - 6.10
      - falling into 1 pF, delay, 15.19 %
    * - sg13g2_IOPadTriOut4mA
-     - 4.86
+     - 4.71
      - 4.39
-     - falling into 1 pF, delay, 13.71 %
+     - falling into 1 pF, delay, 13.72 %
+   * - sg13g2_IOPadInOut30mA
+     - 8.19
+     - 6.97
+     - falling into 1 pF, transition, 29.86 %
 
-``median_pct`` over both cells is 5.41 % and ``transistor_median_pct`` 5.62 %.
+``median_pct`` over the three cells is 7.20 % and ``transistor_median_pct`` 6.13 %. At min they are 5.95 % and 5.49 %, and at max 6.72 % and 6.25 %.
 
 All nine driving pads, from ``bash scripts/kitref_study.sh``, which runs the same bench outside signoff on the file that ``tclsh scripts/playback_study.tcl`` writes (report ``reports/kit_reference_typ.txt``):
 

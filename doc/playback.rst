@@ -142,4 +142,6 @@ Switching coefficients from two fixtures do not follow these pads into a load te
 
 The same holds at the lightest capacitive loads of the 30 mA pads, which the loads of row playback_unseen do not include. Into 1 pF the 20 % to 80 % time of sg13g2_IOPadOut30mA rising is 25.1 % off (380.8 ps against 304.4 ps) and that of sg13g2_IOPadTriOut30mA falling 22.9 %, and into 2 pF 13.7 % and 16.6 %. sg13g2_IOPadOut16mA stays within 7.6 % there. The kit reference bench showed it first (``doc/kit_reference.rst``), and the test ``light-load-out30`` stands as a listed miss.
 
+A load of 50 ohm to 0 V with 5 pF to ground is a limit at max (ff, 3.6 V, -40 C). There the falling 20 % to 80 % time is 12.35 % off on sg13g2_IOPadOut30mA (425.9 ps against 379.1 ps) and 10.72 % on sg13g2_IOPadOut16mA (323.5 ps against 292.2 ps), while the rising edges and the delays stay within 2.9 %. At typ the same load gives 7.25 % on Out16mA falling. The tests ``mixed-load-out30-max`` and ``mixed-load-out16-max`` in ``tests/playback.test`` stand as listed misses against the 10 % bound, and ``mixed-load-out16-typ`` passes. The cause of these two misses was not studied.
+
 A third pair of waveform tables into 50 ohm to Vcc/2 was tried by an independent implementation of the same method, outside this project, and is no remedy (thru-pad architecture, section Playback). It was not tried here. The mid-rail cases are the tests ``mid-rail-50-ohm`` and ``mid-rail-100-ohm`` in ``tests/playback.test``, which play sg13g2_IOPadOut16mA back into 50 ohm and 100 ohm to 1.65 V against a 10 % bound and stand as listed misses in ``tests/misses`` (20.4 % and 14.3 % in edge time). Nothing in the method is tuned to them.

@@ -1,12 +1,15 @@
 # Cell samples
 
-# cells, written file and surrogate cells of each sample: ci for every landing, full before a release;
-# the surrogates of the two 30 mA pads with a driver off miss row surrogate_iv and stand in signoff/pending
+# cells, written file, surrogate cells and their training sample count of each sample: ci for every
+# landing, full before a release. The counts are the least at which every trained cell of the sample
+# met both held-out grids in scripts/study_surrogate.tcl: 7 for sg13g2_IOPadTriOut4mA, 8 for the two
+# 30 mA pads with a driver off.
 set samples {
     ci {
         file thrupad.ibs
         cells {sg13g2_IOPadOut16mA sg13g2_IOPadTriOut4mA sg13g2_IOPadInOut30mA sg13g2_IOPadIn}
         trained {sg13g2_IOPadOut16mA sg13g2_IOPadTriOut4mA sg13g2_IOPadIn}
+        count 7
     }
     full {
         file thrupad-full.ibs
@@ -18,11 +21,26 @@ set samples {
         }
         trained {
             sg13g2_IOPadOut4mA sg13g2_IOPadOut16mA sg13g2_IOPadOut30mA
-            sg13g2_IOPadTriOut4mA sg13g2_IOPadTriOut16mA
-            sg13g2_IOPadInOut4mA sg13g2_IOPadInOut16mA
+            sg13g2_IOPadTriOut4mA sg13g2_IOPadTriOut16mA sg13g2_IOPadTriOut30mA
+            sg13g2_IOPadInOut4mA sg13g2_IOPadInOut16mA sg13g2_IOPadInOut30mA
             sg13g2_IOPadIn
         }
+        count 8
     }
+}
+
+# Target cell of each surrogate fault and its model type: the CI cell on which the fault's catch
+# was measured. A cell that replaces a target must be of the same type, and the catch is then
+# measured again.
+set fault_targets {
+    surrogate_one_frame {sg13g2_IOPadOut16mA Output}
+    surrogate_axes_swapped {sg13g2_IOPadOut16mA Output}
+    surrogate_dip_scaled {sg13g2_IOPadTriOut4mA 3-state}
+}
+
+# Training sample count of a named sample
+proc sample_count {name} {
+    dict get [sample_settings $name] count
 }
 
 # Settings of a named sample

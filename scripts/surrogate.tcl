@@ -8,7 +8,7 @@ package require thrupad
 source [file join $root scripts samples.tcl]
 set sample ci
 set cells {}
-set count 6
+set count {}
 set corner typ
 set jobs 0
 foreach {option value} $argv {
@@ -30,6 +30,9 @@ if {[catch {sample_settings $sample} settings]} {
 }
 if {![llength $cells]} {
     set cells [dict get $settings trained]
+}
+if {$count eq ""} {
+    set count [dict get $settings count]
 }
 
 # train every cell in one session pool and write its fit

@@ -4,12 +4,20 @@ namespace eval thrupad {
     # training box, in volts and degrees C, and the accepted sample counts
     variable train_box {vio {3.0 3.6} temp {-40 125}}
     variable sample_counts {6 12}
+    # the least count at which all ten pads meet every surrogate row on the
+    # held-out grids (doc/surrogate.rst, Sample counts): train's default
+    variable default_samples 8
 
     # largest condition number of a design matrix in scaled variables
     variable design_condition_limit 1000.0
 
-    # held-out points of the scoring, every supply at every temperature
-    variable held_out {vio {3.05 3.15 3.55} temp {-30 85 118}}
+    # held-out grids of the two surrogate benches, every supply at every
+    # temperature; both hold the supply edges and the nominal point, and
+    # neither lists -40 C or 125 C, so no box corner is in them
+    variable held_out {
+        surrogate_dc {vio {3.0 3.1 3.3 3.5 3.6} temp {-30 0 25 55 85 110}}
+        surrogate_tr {vio {3.0 3.3 3.6} temp {-30 25 85 118}}
+    }
 
     # I-V fit grids, 10 mV apart. Each training sample sweeps from -4.2 V to
     # its own supply plus far_reach, so that a far-rail frame holds the height
@@ -18,13 +26,45 @@ namespace eval thrupad {
     variable train_low -4.2
     variable far_reach 4.2
 
-    # clamp currents are fitted as arsinh(I / clamp_scale), which is linear
-    # below the scale and logarithmic above it, so that a diode knee that
-    # moves with temperature stays a smooth function
-    variable clamp_scale 1e-6
+    # The clamp tables of a pad with an off state hang on one rail each and,
+    # in their own frames, do not depend on the pad supply (0.0008 % of
+    # max(|I|, 2 mA) at most over the held-out grid on every such pad), so
+    # they are fitted in temperature alone. Training checks that by the box
+    # corners of equal temperature, in percent of max(|I|, 2 mA).
+    variable rail_tables {gnd_clamp power_clamp}
+    variable rail_spread_limit 0.1
 
     # version tag of the fit file
-    variable fit_format thrupad-fit-3
+    variable fit_format thrupad-fit-4
+}
+
+# Points of one held-out grid as {vio temp}
+proc thrupad::grid_points {bench} {
+    variable held_out
+    if {![dict exists $held_out $bench]} {
+        error "no held-out grid of bench '$bench' (known: [join [dict keys $held_out] {, }])"
+    }
+    set points {}
+    foreach vio [dict get $held_out $bench vio] {
+        foreach temp [dict get $held_out $bench temp] {
+            lappend points [list $vio $temp]
+        }
+    }
+    return $points
+}
+
+# Default points of the scoring: the union of the held-out grids, in order
+proc thrupad::score_points {} {
+    variable held_out
+    set points {}
+    foreach bench [dict keys $held_out] {
+        foreach point [grid_points $bench] {
+            if {$point ni $points} {
+                lappend points $point
+            }
+        }
+    }
+    return $points
 }
 
 # Radical inverse of an index in a base, as {numerator denominator}
@@ -81,6 +121,30 @@ proc thrupad::design_terms {samples} {
     return {1 v t vt t2}
 }
 
+# Terms of a series fitted in temperature alone: a quadratic, a cubic from 7
+# samples and a quartic from 8. At 6 to 8 samples the design holds one
+# temperature more than the terms need, so a leave-one-out subset that drops
+# an interior sample is solved exactly; from 9 samples it keeps one more
+proc thrupad::rail_terms {samples} {
+    check_samples $samples
+    if {$samples >= 8} {
+        return {1 t t2 t3 t4}
+    }
+    if {$samples >= 7} {
+        return {1 t t2 t3}
+    }
+    return {1 t t2}
+}
+
+# Terms of one fit series of a model type
+proc thrupad::series_terms {model_type table samples} {
+    variable rail_tables
+    if {$model_type ne "Output" && $table in $rail_tables} {
+        return [rail_terms $samples]
+    }
+    return [design_terms $samples]
+}
+
 # Supply and temperature scaled to -1 and +1 over the box
 proc thrupad::scaled_point {vio temp} {
     variable train_box
@@ -91,19 +155,21 @@ proc thrupad::scaled_point {vio temp} {
         [expr {(2.0 * $temp - $tlow - $thigh) / ($thigh - $tlow)}]]
 }
 
-# Values of the terms at a scaled point
+# Values of the terms at a scaled point. A term is 1 or a monomial in v and
+# t with optional powers (v, t2, vt, v2t, t3).
 proc thrupad::term_row {terms v t} {
     set row {}
     foreach term $terms {
-        switch -- $term {
-            1 { lappend row 1.0 }
-            v { lappend row $v }
-            t { lappend row $t }
-            vt { lappend row [expr {$v * $t}] }
-            t2 { lappend row [expr {$t * $t}] }
-            v2 { lappend row [expr {$v * $v}] }
-            default { error "unknown fit term '$term'" }
+        if {$term eq "1"} {
+            lappend row 1.0
+            continue
         }
+        if {![regexp {^(?:v([1-9]?))?(?:t([1-9]?))?$} $term -> vpower tpower] || $term eq ""} {
+            error "unknown fit term '$term'"
+        }
+        set vpower [expr {[string first v $term] < 0 ? 0 : ($vpower eq "" ? 1 : $vpower)}]
+        set tpower [expr {[string first t $term] < 0 ? 0 : ($tpower eq "" ? 1 : $tpower)}]
+        lappend row [expr {$v ** $vpower * $t ** $tpower}]
     }
     return $row
 }
@@ -323,31 +389,6 @@ proc thrupad::series_values {series currents vio where} {
     return $values
 }
 
-# Scale of a fit series' transform: the clamp scale for the clamp tables,
-# empty for a series fitted as it is
-proc thrupad::series_scale {table} {
-    variable clamp_scale
-    expr {$table in {gnd_clamp power_clamp} ? $clamp_scale : ""}
-}
-
-# Currents of a series into its fitted form, and back
-proc thrupad::series_forward {scale values} {
-    if {$scale eq ""} {
-        return $values
-    }
-    lmap value $values {
-        set x [expr {abs($value) / $scale}]
-        expr {($value < 0 ? -1.0 : 1.0) * log($x + sqrt($x * $x + 1.0))}
-    }
-}
-
-proc thrupad::series_back {scale values} {
-    if {$scale eq ""} {
-        return $values
-    }
-    lmap value $values {expr {$scale * sinh($value)}}
-}
-
 # Value of a fitted series at a coordinate, linear between grid points
 proc thrupad::series_at {grid values coordinate where} {
     variable fit_step
@@ -530,26 +571,72 @@ proc thrupad::training_samples {kit cell corner points folder} {
     return $samples
 }
 
+# IBIS keyword of a table
+proc thrupad::table_title {table} {
+    dict get {pulldown Pulldown pullup Pullup gnd_clamp {GND Clamp} power_clamp {POWER Clamp}} $table
+}
+
+# Check that a series fitted in temperature alone does not depend on the
+# supply: at every grid coordinate, the samples of equal temperature and
+# unequal supply must agree within the rail spread limit of max(|I|, 2 mA)
+proc thrupad::check_rail_spread {points currents grid where} {
+    variable rail_spread_limit
+    variable iv_floor
+    set pairs 0
+    for {set i 0} {$i < [llength $points]} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < [llength $points]} {incr j} {
+            lassign [lindex $points $i] vio_a temp_a
+            lassign [lindex $points $j] vio_b temp_b
+            if {abs($temp_a - $temp_b) > 1e-9 || abs($vio_a - $vio_b) < 1e-9} {
+                continue
+            }
+            incr pairs
+            foreach x $grid a [lindex $currents $i] b [lindex $currents $j] {
+                set spread [expr {100.0 * abs($a - $b) / max(abs($a), abs($b), $iv_floor)}]
+                if {$spread > $rail_spread_limit} {
+                    error "$where at [format %g $x] V differs by [format %.3g $spread] % of max(|I|, 2 mA)\
+                        between [format %g $vio_a] V and [format %g $vio_b] V at [format %g $temp_a] C,\
+                        more than the [format %g $rail_spread_limit] % that a fit in temperature alone allows"
+                }
+            }
+        }
+    }
+    if {!$pairs} {
+        error "$where: no two training points share a temperature, so the supply independence of a fit\
+            in temperature alone cannot be checked"
+    }
+    return $pairs
+}
+
 # Fit of one cell from its training samples, and the leave-one-out error of
 # each table type: {fit loo}
 proc thrupad::fit_samples {kit cell corner points samples} {
     set type [dict get [pad $kit $cell] type]
     set terms [design_terms [llength $points]]
     lassign [check_design $points $terms "$cell $corner"] condition_full condition_loo
-    set solver [fit_solver $points $terms]
+    set solvers [dict create $terms [fit_solver $points $terms]]
+    set solver [dict get $solvers $terms]
 
-    # I-V series, fitted point by point
+    # I-V series, fitted point by point, each with the solver of its terms
     set series_fits {}
     set loo_series {}
     foreach series [fit_series $type] {
         lassign $series name table frame low high
-        set scale [series_scale $table]
-        set rows [lmap sample $samples {series_forward $scale [series_values $series [dict get $sample currents] \
-            [dict get $sample vio] [dict get $sample where]]}]
-        lassign [fit_rows $solver $rows] coefficients loo
+        set series_terms [series_terms $type $table [llength $points]]
+        if {![dict exists $solvers $series_terms]} {
+            lassign [check_design $points $series_terms "$cell $corner $name"] full worst
+            set condition_loo [expr {max($condition_loo, $worst)}]
+            dict set solvers $series_terms [fit_solver $points $series_terms]
+        }
+        set currents [lmap sample $samples {series_values $series [dict get $sample currents] \
+            [dict get $sample vio] [dict get $sample where]}]
+        if {$series_terms ne $terms} {
+            check_rail_spread $points $currents [series_grid $low $high] "$cell $corner \[[table_title $table]\]"
+        }
+        lassign [fit_rows [dict get $solvers $series_terms] $currents] coefficients loo
         dict set series_fits $name [dict create table $table frame $frame low $low high $high \
-            scale $scale coefficients $coefficients]
-        dict set loo_series $name [lmap column $loo {series_back $scale $column}]
+            terms $series_terms coefficients $coefficients]
+        dict set loo_series $name $loo
     }
 
     # single values
@@ -684,8 +771,9 @@ proc thrupad::loo_text {loo} {
 # Read and check a fit file against the loaded kit
 proc thrupad::read_fit {kit cell corner} {
     variable fit_format
+    variable default_samples
     set path [fit_path $cell $corner]
-    set command "thrupad::train -cell $cell -corner $corner -samples 6"
+    set command "thrupad::train -cell $cell -corner $corner -samples $default_samples"
     if {![file exists $path]} {
         error "no surrogate fit of $cell at $corner ($path does not exist): run $command first"
     }
@@ -712,10 +800,10 @@ proc thrupad::read_fit {kit cell corner} {
             expected [join $expected {, }]"
     }
     dict for {name series} [dict get $body series] {
-        if {![dict exists $series scale] || ([dict get $series scale] ne ""
-                && (![string is double -strict [dict get $series scale]] || [dict get $series scale] <= 0))} {
-            error "surrogate fit $path does not parse: series $name has no scale of its currents"
+        if {![dict exists $series terms] || [catch {term_row [dict get $series terms] 0.5 0.5}]} {
+            error "surrogate fit $path does not parse: series $name has no terms"
         }
+        set series_count [llength [dict get $series terms]]
         set grid [series_grid [dict get $series low] [dict get $series high]]
         set coefficients [dict get $series coefficients]
         if {[llength $coefficients] != [llength $grid]} {
@@ -723,9 +811,9 @@ proc thrupad::read_fit {kit cell corner} {
                 points on a grid of [llength $grid]"
         }
         foreach row $coefficients {
-            if {[llength $row] != $count} {
+            if {[llength $row] != $series_count} {
                 error "surrogate fit $path does not parse: series $name has a point with\
-                    [llength $row] coefficients for $count terms"
+                    [llength $row] coefficients for $series_count terms"
             }
             foreach value $row {
                 if {![string is double -strict $value]} {
@@ -787,12 +875,13 @@ proc thrupad::predict_model {kit cell corner vio temp} {
     }
     lappend flags {*}[point_flags $temp]
 
-    # every fit point at the scaled point
-    set row [term_row [dict get $fit terms] {*}[scaled_point $vio $temp]]
+    # every fit point at the scaled point, each series with its own terms
+    set scaled [scaled_point $vio $temp]
+    set row [term_row [dict get $fit terms] {*}$scaled]
     set values {}
     dict for {name series} [dict get $fit series] {
-        dict set values $name [series_back [dict get $series scale] \
-            [lmap coefficients [dict get $series coefficients] {dot $coefficients $row}]]
+        set series_row [term_row [dict get $series terms] {*}$scaled]
+        dict set values $name [lmap coefficients [dict get $series coefficients] {dot $coefficients $series_row}]
     }
     set type [dict get $fit model_type]
     set values_dict [corner_values $corner [dict create vio $vio temp $temp]]

@@ -8,6 +8,37 @@ namespace eval thrupad {
     variable wave_error_levels {0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9}
 }
 
+# Indices of the times among the values of a shape
+proc thrupad::wave_time_indices {} {
+    variable wave_levels
+    variable wave_pre_steps
+    set indices {0 2}
+    set first [expr {4 + $wave_pre_steps}]
+    for {set k 0} {$k < [llength $wave_levels]} {incr k} {
+        lappend indices [expr {$first + $k}]
+    }
+    return $indices
+}
+
+# Values of a shape into their fitted form, and back. Times are fitted as
+# log(t + 50 ps), the c2p edge, because supply and temperature scale a delay
+# by factors; the offset keeps a dip at t = 0 finite.
+proc thrupad::wave_forward {values} {
+    variable vt_edge
+    foreach i [wave_time_indices] {
+        lset values $i [expr {log([lindex $values $i] + $vt_edge)}]
+    }
+    return $values
+}
+
+proc thrupad::wave_back {values} {
+    variable vt_edge
+    foreach i [wave_time_indices] {
+        lset values $i [expr {exp([lindex $values $i]) - $vt_edge}]
+    }
+    return $values
+}
+
 # Waveforms of one driving sample in its training session: "edge index" ->
 # dict of fixture, r_fixture, v_fixture, shape, first, top, times and values,
 # and the sample's [Ramp]
@@ -174,7 +205,7 @@ proc thrupad::fit_waves {solver samples} {
     set fits {}
     set predicted {}
     foreach key $keys {
-        set rows [lmap sample $samples {wave_values [dict get $sample waves $key shape]}]
+        set rows [lmap sample $samples {wave_forward [wave_values [dict get $sample waves $key shape]]}]
         lassign [fit_rows $solver $rows] coefficients columns
         set wave [dict get [lindex $samples 0] waves $key]
         dict set fits $key [dict create fixture [dict get $wave fixture] \
@@ -189,7 +220,7 @@ proc thrupad::fit_waves {solver samples} {
         set where [dict get $sample where]
         foreach key $keys {
             set wave [dict get $sample waves $key]
-            set shape [wave_from_values [lindex [dict get $predicted $key] $index]]
+            set shape [wave_from_values [wave_back [lindex [dict get $predicted $key] $index]]]
             set table [wave_table $shape [dict get $wave first] [dict get $wave top] "$where $key"]
             lassign [wave_errors $table [dict get $wave times] [dict get $wave values] "$where $key"] time_terms voltage_terms
             foreach {name terms} [list wave_time $time_terms wave_voltage $voltage_terms] {
@@ -228,7 +259,7 @@ proc thrupad::predict_waves {model corner fits row vio} {
         lassign $key edge
         set r_fixture [dict get $fit r_fixture]
         set v_fixture [fixture_voltage [dict get $fit fixture] $vio]
-        set shape [wave_from_values [lmap coefficients [dict get $fit coefficients] {dot $coefficients $row}]]
+        set shape [wave_from_values [wave_back [lmap coefficients [dict get $fit coefficients] {dot $coefficients $row}]]]
         lassign [dict get $ends $edge] from to
         set first [operating_point $model $corner $from $r_fixture $v_fixture]
         set top [operating_point $model $corner $to $r_fixture $v_fixture]

@@ -145,7 +145,8 @@ proc thrupad::drop_corner {model corner} {
 
 # Train the surrogate of one cell at one corner
 proc thrupad::train {args} {
-    set settings [options thrupad::train {cell {} samples 6 corner typ jobs 0} $args]
+    variable default_samples
+    set settings [options thrupad::train [list cell {} samples $default_samples corner typ jobs 0] $args]
     set cell [dict get $settings cell]
     if {$cell eq ""} {
         error "thrupad::train: -cell is required"
@@ -186,7 +187,6 @@ proc thrupad::predict {args} {
 
 # Score the surrogate of one cell against direct extractions at held-out points
 proc thrupad::score {args} {
-    variable held_out
     set settings [options thrupad::score {cell {} corner typ jobs 0 points {}} $args]
     set cell [dict get $settings cell]
     if {$cell eq ""} {
@@ -194,11 +194,7 @@ proc thrupad::score {args} {
     }
     set points [dict get $settings points]
     if {![llength $points]} {
-        foreach vio [dict get $held_out vio] {
-            foreach temp [dict get $held_out temp] {
-                lappend points [list $vio $temp]
-            }
-        }
+        set points [score_points]
     }
     foreach point $points {
         if {[llength $point] != 2 || ![string is double -strict [lindex $point 0]]

@@ -21,6 +21,7 @@ set passed 0
 set failed 0
 set missed 0
 set broken {}
+set passed_misses {}
 set pattern [expr {[llength $argv] ? [lindex $argv 0] : "*.test"}]
 
 foreach file [lsort [glob -directory $here $pattern]] {
@@ -37,16 +38,27 @@ foreach file [lsort [glob -directory $here $pattern]] {
         continue
     }
     incr passed $pass
+    set failed_here {}
     foreach name [regexp -all -inline -line {^==== (\S+) FAILED} $output] {
         if {[string match "==== *" $name]} {
             continue
         }
+        lappend failed_here $name
         if {[dict exists $misses $name]} {
             incr missed
             puts "== $name: listed miss ([dict get $misses $name])"
         } else {
             incr failed
             lappend broken $name
+        }
+    }
+    # a listed miss defined in this file that did not fail is named, so that
+    # its line in tests/misses is dropped
+    set source [read [set channel [open $file r]]]
+    close $channel
+    foreach name [dict keys $misses] {
+        if {[string first "\ntest $name " "\n$source"] >= 0 && $name ni $failed_here} {
+            lappend passed_misses $name
         }
     }
     if {$skip > 0} {
@@ -59,6 +71,9 @@ foreach file [lsort [glob -directory $here $pattern]] {
 puts "$passed passed, $failed failed"
 if {$missed} {
     puts "$missed listed misses (tests/misses)"
+}
+if {[llength $passed_misses]} {
+    puts "listed misses that passed (drop their lines from tests/misses): [join $passed_misses {, }]"
 }
 if {$failed} {
     puts "failed: [join $broken {, }]"

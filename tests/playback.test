@@ -609,11 +609,27 @@ proc shared_file {} {
     return $::shared_path
 }
 
-# Playback of one cell into one load, run once per run of this file
-proc shared_playback {cell load} {
-    set key [list $cell $load]
+# IBIS file of the 30 mA Output pad, written once per run of this file
+proc out30_file {} {
+    if {![info exists ::out30_path]} {
+        test_kit
+        set path [file join [scratch playback_out30] out30.ibs]
+        set ::out30_path [thrupad::write_ibs -cells sg13g2_IOPadOut30mA -out $path -jobs 2]
+    }
+    return $::out30_path
+}
+
+# Written file that holds a cell
+proc cell_file {cell} {
+    expr {$cell eq "sg13g2_IOPadOut30mA" ? [out30_file] : [shared_file]}
+}
+
+# Playback of one cell into one load at a corner, run once per run of this file
+proc shared_playback {cell load {corner typ}} {
+    set key [list $cell $load $corner]
     if {![info exists ::playbacks($key)]} {
-        set ::playbacks($key) [thrupad::playback [shared_file] -cell $cell -fixture $load -jobs 2]
+        set ::playbacks($key) [thrupad::playback [cell_file $cell] -cell $cell -fixture $load \
+            -corner $corner -jobs 2]
     }
     return $::playbacks($key)
 }
@@ -695,6 +711,20 @@ test mid-rail-50-ohm {Out16mA into 50 ohm to 1.65 V: both edges within 10 % in d
 
 test mid-rail-100-ohm {Out16mA into 100 ohm to 1.65 V: both edges within 10 % in delay and 20-80 % time} -body {
     errors_over [shared_playback sg13g2_IOPadOut16mA {Rf 100 Vf 1.65}] 10.0
+} -result {}
+
+# 50 ohm to ground with 5 pF, the max cases listed as misses
+
+test mixed-load-out16-typ {Out16mA at typ into 50 ohm to ground with 5 pF: both edges within 10 % in delay and 20-80 % time} -body {
+    errors_over [shared_playback sg13g2_IOPadOut16mA {Vf 0 Rf 50 Cf 5p} typ] 10.0
+} -result {}
+
+test mixed-load-out16-max {Out16mA at max into 50 ohm to ground with 5 pF: both edges within 10 % in delay and 20-80 % time} -body {
+    errors_over [shared_playback sg13g2_IOPadOut16mA {Vf 0 Rf 50 Cf 5p} max] 10.0
+} -result {}
+
+test mixed-load-out30-max {Out30mA at max into 50 ohm to ground with 5 pF: both edges within 10 % in delay and 20-80 % time} -body {
+    errors_over [shared_playback sg13g2_IOPadOut30mA {Vf 0 Rf 50 Cf 5p} max] 10.0
 } -result {}
 
 # walk-through in a new tclsh
@@ -798,9 +828,7 @@ test window-doubles {a buffer that settles early gives the transistor pad a long
 # The kit reference bench found the 30 mA pads' buffers far from the pad at the kit's
 # lightest loads. Out30mA into 1 pF is the worst of the pads seen there.
 test light-load-out30 {Out30mA into 1 pF to ground: both edges within 10 % in delay and 20-80 % time} -body {
-    test_kit
-    set path [thrupad::write_ibs -cells sg13g2_IOPadOut30mA -out [file join [scratch playback_out30] out30.ibs] -jobs 2]
-    errors_over [thrupad::playback $path -cell sg13g2_IOPadOut30mA -fixture {Cf 1p} -jobs 2] 10.0
+    errors_over [shared_playback sg13g2_IOPadOut30mA {Cf 1p}] 10.0
 } -result {}
 
 cleanupTests

@@ -74,7 +74,7 @@ test predict-missing-fit {a cell with no fit fails with the train command} -body
     with_build_root $folder {
         catch {thrupad::predict -cell $cell -vdd 3.3 -temp 25} message
     }
-    list [string match "no surrogate fit of $cell at typ (* does not exist): run thrupad::train -cell $cell -corner typ -samples 6 first" $message] \
+    list [string match "no surrogate fit of $cell at typ (* does not exist): run thrupad::train -cell $cell -corner typ -samples 8 first" $message] \
         [string match "*[file join $folder surrogate $cell typ.fit]*" $message]
 } -result {1 1}
 
@@ -93,6 +93,26 @@ test predict-garbled-fit {a fit that is not a dict, and one with a coefficient t
         [string match "surrogate fit $path does not parse: 'x1.5' in series * is not a number" $second] \
         [expr {$bad ne $text}]
 } -result {1 1 1}
+
+test predict-series-terms {a series whose terms do not match its coefficients, and one without terms, fail with the path} -body {
+    set text [thrupad::read_file [trained_fit]]
+    set body [join [lsearch -all -inline -not -regexp [split $text \n] {^\s*#}] \n]
+    set folder [scratch predict_series_terms]
+    set path [file join $folder surrogate $cell typ.fit]
+    set terms [dict get $body series power_clamp terms]
+    with_build_root $folder {
+        set longer $body
+        dict set longer series power_clamp terms [concat $terms t3]
+        write_text $path "# one term too many\n$longer\n"
+        catch {thrupad::predict -cell $cell -vdd 3.3 -temp 25} first
+        set bare $body
+        dict unset bare series power_clamp terms
+        write_text $path "# no terms\n$bare\n"
+        catch {thrupad::predict -cell $cell -vdd 3.3 -temp 25} second
+    }
+    list $terms [string match "surrogate fit $path does not parse: series power_clamp has a point with 3 coefficients for 4 terms" $first] \
+        [string match "surrogate fit $path does not parse: series power_clamp has no terms" $second]
+} -result {{1 t t2} 1 1}
 
 test predict-other-kit {a fit whose kit key differs from the loaded kit's fails with the train command} -body {
     set text [thrupad::read_file [trained_fit]]

@@ -65,8 +65,10 @@ test fit-in-span-off-grid {a function in the span of the terms with unequal corn
 } -result {1 4}
 
 # A current-like function with a mobility-like temperature factor lies
-# outside the span of the terms; its worst error at the nine held-out points
-# was 1.50 % at N = 6 and 2.45 % at N = 7 when this test was written.
+# outside the span of the terms. Its worst error at the 33 points of the two
+# held-out grids is 1.87 % at N = 6 and 3.63 %, 3.24 % and 3.53 % at N = 7 to
+# 9, all at 3.6 V and 25 C, where v squared rests on one to three interior
+# supplies; the nine points of the first grid gave 1.50 % and 2.45 %.
 test fit-outside-span-bound {a smooth function outside the span is reproduced at the held-out points within 3 % for every count} -body {
     proc smooth_value {vio temp} {
         expr {12e-3 * pow(($vio - 0.7) / 2.6, 1.4) * pow(($temp + 273.15) / 298.15, -1.2)}
@@ -79,42 +81,72 @@ test fit-outside-span-bound {a smooth function outside the span is reproduced at
         set solver [thrupad::fit_solver $points $terms]
         set coefficients [thrupad::fit_coefficients $solver [lmap point $points {smooth_value {*}$point}]]
         set worst 0.0
-        foreach vio [dict get $thrupad::held_out vio] {
-            foreach temp [dict get $thrupad::held_out temp] {
-                set fitted [thrupad::dot [thrupad::term_row $terms {*}[thrupad::scaled_point $vio $temp]] $coefficients]
-                set exact [smooth_value $vio $temp]
-                set worst [expr {max($worst, 100.0 * abs($fitted - $exact) / $exact)}]
-            }
+        foreach point [thrupad::score_points] {
+            lassign $point vio temp
+            set fitted [thrupad::dot [thrupad::term_row $terms {*}[thrupad::scaled_point $vio $temp]] $coefficients]
+            set exact [smooth_value $vio $temp]
+            set worst [expr {max($worst, 100.0 * abs($fitted - $exact) / $exact)}]
         }
         lappend result [expr {$worst <= 3.0}]
         lappend figures [format %.2f $worst]
     }
-    list $result [lindex $figures 0] [lindex $figures 1]
-} -result {{1 1 1 1 1 1 1} 1.50 2.45}
+    puts "surrogate.test: smooth function worst per count 6 to 12: [join $figures {, }] %"
+    set result
+} -result {1 1 1 1 1 1 1}
 
-test held-out-grid {no held-out point is a training point for any count, and the grid equals the configuration's at lists} -body {
+# At lists of the configuration's surrogate rows as bench -> list of {supplies temps}
+proc configured_grids {path} {
+    set grids {}
+    foreach block [lrange [split [string map {{[[spec]]} \x01} [thrupad::read_file $path]] \x01] 1 end] {
+        if {![regexp {figure = "(surrogate_[a-z]+)\.} $block -> bench]} {
+            continue
+        }
+        if {![regexp {at = \{iovdd = \[([^]]*)\], temp = \[([^]]*)\]\}} $block -> supplies temps]} {
+            error "a $bench row has no at list of iovdd and temp"
+        }
+        dict lappend grids $bench [list [string map {, ""} $supplies] [string map {, ""} $temps]]
+    }
+    return $grids
+}
+
+test held-out-grid {no held-out point is a training point for any count, and each bench's grid equals its rows' at lists} -body {
     set clashes 0
     for {set samples 6} {$samples <= 12} {incr samples} {
         foreach point [thrupad::design_points $samples] {
             lassign $point vio temp
-            foreach held_vio [dict get $thrupad::held_out vio] {
-                foreach held_temp [dict get $thrupad::held_out temp] {
-                    if {abs($vio - $held_vio) < 1e-9 && abs($temp - $held_temp) < 1e-9} {
-                        incr clashes
-                    }
+            foreach held [thrupad::score_points] {
+                lassign $held held_vio held_temp
+                if {abs($vio - $held_vio) < 1e-9 && abs($temp - $held_temp) < 1e-9} {
+                    incr clashes
                 }
             }
         }
     }
-    set text [thrupad::read_file [file join $::test_root signoff thrupad.toml]]
-    set lists [regexp -all -inline {at = \{iovdd = \[([^]]*)\], temp = \[([^]]*)\]\}} $text]
-    set rows {}
-    foreach {- supplies temps} $lists {
-        lappend rows [list [string map {, ""} $supplies] [string map {, ""} $temps]]
+    set grids [configured_grids [file join $::test_root signoff thrupad.toml]]
+    set same {}
+    dict for {bench lists} $grids {
+        set package [list [dict get $thrupad::held_out $bench vio] [dict get $thrupad::held_out $bench temp]]
+        lappend same $bench [llength $lists] [expr {[lsort -unique $lists] eq [list $package]}]
     }
-    set package [list [dict get $thrupad::held_out vio] [dict get $thrupad::held_out temp]]
-    list $clashes [llength $rows] [expr {[lsort -unique $rows] eq [list $package]}] $package
-} -result {0 5 1 {{3.05 3.15 3.55} {-30 85 118}}}
+    list $clashes $same
+} -result {0 {surrogate_dc 3 1 surrogate_tr 2 1}}
+
+test held-out-grid-sizes {the DC grid has 30 points and the transient grid 12, each with both supply edges and 3.3 V, 25 C} -body {
+    lmap bench {surrogate_dc surrogate_tr} {
+        set points [thrupad::grid_points $bench]
+        list [llength $points] [expr {{3.3 25} in $points}] \
+            [llength [lsearch -all -index 0 $points 3.0]] [llength [lsearch -all -index 0 $points 3.6]]
+    }
+} -result {{30 1 6 6} {12 1 4 4}}
+
+test score-points-union {the default points of score are the union of the two grids, each point once} -body {
+    set union [lsort -unique [concat [thrupad::grid_points surrogate_dc] [thrupad::grid_points surrogate_tr]]]
+    list [llength [thrupad::score_points]] [expr {[lsort [thrupad::score_points]] eq $union}]
+} -result {33 1}
+
+test grid-unknown-bench {a grid of an unknown bench fails with the known ones} -body {
+    thrupad::grid_points surrogate
+} -returnCodes error -result {no held-out grid of bench 'surrogate' (known: surrogate_dc, surrogate_tr)}
 
 test point-flags-edge {125 C is not flagged and 125.1 C is, -40 C is not and -40.1 C is} -body {
     lmap temp {125 125.1 -40 -40.1} {llength [thrupad::point_flags $temp]}
@@ -124,16 +156,95 @@ test sweep-range-wide {an own point above 3.6 V sweeps to 2 Vcc and one below 3.
     list [thrupad::sweep_range 4.0] [thrupad::sweep_range 3.3] [thrupad::sweep_range 2.5] [thrupad::sweep_range 5.0]
 } -result {{-4.2 8.0} {-4.2 7.2} {-4.2 7.2} {-5.0 10.0}}
 
-test series-transform-round-trip {clamp currents go through arsinh of I over 1 uA and back, other tables as they are} -body {
-    set currents {-0.05 -2e-6 0.0 3e-7 0.02}
-    set back [thrupad::series_back 1e-6 [thrupad::series_forward 1e-6 $currents]]
+test term-row-monomials {terms are 1 and monomials in v and t with their powers} -body {
+    thrupad::term_row {1 v t vt t2 v2 v2t t3} 0.5 -2.0
+} -result {1.0 0.5 -2.0 -1.0 4.0 0.25 -0.5 -8.0}
+
+test term-row-garbled {a term that is no monomial in v and t fails} -body {
+    lmap term {x tv {} v0} {catch {thrupad::term_row [list $term] 0.5 0.5}}
+} -result {1 1 1 1}
+
+test series-terms-by-type {the clamps of a pad with an off state are fitted in temperature alone, every other series on the design terms} -body {
+    list [thrupad::series_terms 3-state gnd_clamp 6] [thrupad::series_terms I/O power_clamp 7] \
+        [thrupad::series_terms Input power_clamp 8] [thrupad::series_terms 3-state pulldown 7] \
+        [thrupad::series_terms Output pulldown 6]
+} -result {{1 t t2} {1 t t2 t3} {1 t t2 t3 t4} {1 v t vt t2 v2} {1 v t vt t2}}
+
+test rail-design-every-count {the temperature-alone terms give every accepted count a full design and leave-one-out subsets with condition at most 1000} -body {
+    set result {}
     set worst 0.0
-    foreach value $currents other $back {
-        set worst [expr {max($worst, abs($value - $other) / max(abs($value), 1e-12))}]
+    for {set samples 6} {$samples <= 12} {incr samples} {
+        lassign [thrupad::check_design [thrupad::design_points $samples] [thrupad::rail_terms $samples] test] full loo
+        lappend result [expr {$full <= 1000 && $loo <= 1000}]
+        set worst [expr {max($worst, $loo)}]
     }
-    list [expr {$worst < 1e-12}] [format %.4f [lindex [thrupad::series_forward 1e-6 {0.001}] 0]] \
-        [thrupad::series_scale gnd_clamp] [thrupad::series_scale pulldown] [thrupad::series_forward {} {0.5}]
-} -result {1 7.6009 1e-6 {} 0.5}
+    list $result [format %.1f $worst]
+} -result {{1 1 1 1 1 1 1} 87.8}
+
+test rail-design-temperatures {the full design holds one temperature more than the rail terms need, and every leave-one-out subset at least as many} -body {
+    set result {}
+    for {set samples 6} {$samples <= 12} {incr samples} {
+        set points [thrupad::design_points $samples]
+        set terms [llength [thrupad::rail_terms $samples]]
+        set full [llength [lsort -unique -real [lmap point $points {lindex $point 1}]]]
+        set least $full
+        for {set drop 0} {$drop < $samples} {incr drop} {
+            set subset [lreplace $points $drop $drop]
+            set least [expr {min($least, [llength [lsort -unique -real [lmap point $subset {lindex $point 1}]]])}]
+        }
+        lappend result [list [expr {$full - $terms}] [expr {$least - $terms}]]
+    }
+    set result
+} -result {{1 0} {1 0} {1 0} {2 1} {3 2} {4 3} {5 4}}
+
+# Made currents of three samples on a grid of two coordinates: the box
+# corners at -40 C take a and b at the second coordinate, 10 mA and 1 uA
+# elsewhere, and the third sample shares no temperature
+proc spread_case {a b} {
+    set points {{3.0 -40} {3.6 -40} {3.3 25}}
+    set currents [list [list 1e-6 $a] [list 1e-6 $b] {5e-6 7e-3}]
+    thrupad::check_rail_spread $points $currents {-1.0 -0.5} made
+}
+
+test rail-spread-inside {10 mA against 10.0099 mA, 0.099 % apart, pass in both orders} -body {
+    list [spread_case 10e-3 10.0099e-3] [spread_case 10.0099e-3 10e-3]
+} -result {1 1}
+
+test rail-spread-past {10 mA against 10.0101 mA, 0.101 % apart, fail in both orders with the coordinate and the supplies} -body {
+    list [catch {spread_case 10e-3 10.0101e-3} first] [catch {spread_case 10.0101e-3 10e-3} second] \
+        [string match "made at -0.5 V differs by 0.101 % of max(|I|, 2 mA) between 3 V and 3.6 V at -40 C*" $first]
+} -result {1 1 1}
+
+test rail-spread-floor {below 2 mA the floor counts, so 1 uA against 2.9 uA passes and 1 uA against 3.1 uA fails} -body {
+    list [spread_case 1e-6 2.9e-6] [catch {spread_case 1e-6 3.1e-6}]
+} -result {1 1}
+
+test rail-spread-no-pair {samples that share no temperature cannot show supply independence and fail} -body {
+    thrupad::check_rail_spread {{3.0 -40} {3.6 125}} {{1e-3} {1e-3}} {-1.0} made
+} -returnCodes error -match glob -result {made: no two training points share a temperature*}
+
+# A fit in temperature alone has no supply axis, so its values at the box
+# corners of one temperature are equal by design; the two-axis case with
+# unequal corners is fit-in-span-off-grid.
+test rail-fit-off-grid {a quartic in temperature is reproduced off the design, in its last interval and at both supply edges} -body {
+    set points [thrupad::design_points 8]
+    set terms [thrupad::rail_terms 8]
+    proc rail_value {vio temp} {
+        lassign [thrupad::scaled_point $vio $temp] v t
+        expr {1.0 + 0.3 * $t - 0.2 * $t * $t + 0.1 * $t ** 3 + 0.05 * $t ** 4}
+    }
+    set solver [thrupad::fit_solver $points $terms]
+    set coefficients [thrupad::fit_coefficients $solver [lmap point $points {rail_value {*}$point}]]
+    set worst 0.0
+    foreach vio {3.0 3.05 3.6} {
+        foreach temp {-30 0 118} {
+            set fitted [thrupad::dot [thrupad::term_row $terms {*}[thrupad::scaled_point $vio $temp]] $coefficients]
+            set worst [expr {max($worst, abs($fitted - [rail_value $vio $temp]))}]
+        }
+    }
+    set last [lsort -real [lsort -unique [lmap point $points {lindex $point 1}]]]
+    list [expr {$worst < 1e-12}] [lrange $last end-1 end]
+} -result {1 {88.3333 125}}
 
 test series-gnd-clamp-held {the ground clamp series holds the off current at Vcc above Vcc, as extraction does} -body {
     set currents {}

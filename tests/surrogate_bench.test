@@ -98,4 +98,46 @@ test dip-figure-recovery {a table that creeps from the dip and jumps to the 10 %
     list [expr {$pct > 5.0}] [string match "recovery at *" $term] [expr {$vt_pct < 5.0}]
 } -result {1 1 1}
 
+# fault targets
+
+# Problems of surrogate fault targets against the trained cells: a surrogate
+# fault without a target, a target that is not trained, a target of another
+# model type than recorded
+proc target_problems {faults targets trained} {
+    set problems {}
+    foreach fault $faults {
+        if {![string match surrogate_* $fault]} {
+            continue
+        }
+        if {![dict exists $targets $fault]} {
+            lappend problems "$fault has no target"
+            continue
+        }
+        lassign [dict get $targets $fault] cell type
+        if {$cell ni $trained} {
+            lappend problems "$fault targets $cell, which is not trained"
+        } elseif {[dict get [thrupad::pad [test_kit] $cell] type] ne $type} {
+            lappend problems "$fault targets $cell, which is not of type $type"
+        }
+    }
+    return $problems
+}
+
+test fault-targets-trained {every surrogate fault of the configuration targets a cell that CI trains, of its recorded type} -body {
+    source [file join $::test_root scripts samples.tcl]
+    set faults [thrupad::fault_names [file join $::test_root signoff thrupad.toml]]
+    list [llength [lsearch -all $faults surrogate_*]] \
+        [target_problems $faults $::fault_targets [dict get [sample_settings ci] trained]]
+} -result {3 {}}
+
+test fault-targets-untrained {a target left out of the trained cells fails} -body {
+    target_problems {surrogate_dip_scaled} {surrogate_dip_scaled {sg13g2_IOPadTriOut4mA 3-state}} \
+        {sg13g2_IOPadOut16mA sg13g2_IOPadIn}
+} -result {{surrogate_dip_scaled targets sg13g2_IOPadTriOut4mA, which is not trained}}
+
+test fault-targets-missing {a surrogate fault without a target and a target of another type fail} -body {
+    target_problems {surrogate_new surrogate_one_frame swap_min_max} {surrogate_one_frame {sg13g2_IOPadTriOut4mA Output}} \
+        {sg13g2_IOPadTriOut4mA}
+} -result {{surrogate_new has no target} {surrogate_one_frame targets sg13g2_IOPadTriOut4mA, which is not of type Output}}
+
 cleanupTests

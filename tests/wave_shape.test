@@ -200,6 +200,28 @@ test values-round-trip {values of a shape give the same shape back} -body {
     list [llength $values] [expr {[thrupad::wave_from_values $values] eq $shape}]
 } -result {110 1}
 
+# The dip at 150 ps is fitted as log(150 ps + 50 ps) = log(200e-12) = -22.3327;
+# the dip share and the shares before the dip are fitted as they are.
+test fitted-form-hand {the times of a shape are fitted as log(t + 50 ps) and the shares as they are} -body {
+    set shape [thrupad::wave_shape {*}$bump_dip bump_dip]
+    set values [thrupad::wave_values $shape]
+    lset values 0 150e-12
+    set forward [thrupad::wave_forward $values]
+    set back [thrupad::wave_back $forward]
+    set worst 0.0
+    foreach value $values other $back {
+        set worst [expr {max($worst, abs($value - $other) / max(abs($value), 1e-15))}]
+    }
+    set times [thrupad::wave_time_indices]
+    list [format %.4f [lindex $forward 0]] [expr {[lindex $forward 1] == [lindex $values 1]}] \
+        [expr {[lindex $forward 3] == [lindex $values 3]}] [expr {$worst < 1e-9}] \
+        [llength $times] [lindex $times 2] [lindex $times end]
+} -result {-22.3327 1 1 1 58 54 109}
+
+test fitted-form-dip-at-start {a dip at t = 0 stays finite in the fitted form} -body {
+    format %.4f [lindex [thrupad::wave_forward [lrepeat 110 0.0]] 0]
+} -result -23.7190
+
 test points-rising-times {a fitted time that falls back is dropped and the next point keeps its own share} -body {
     set shape [thrupad::wave_shape {*}$bump_dip bump_dip]
     set edge [dict get $shape edge]

@@ -26,7 +26,7 @@ The package is found through `auto_path`. Add the repository root to it, or set 
     thrupad::write_ibs -cells {sg13g2_IOPadOut4mA sg13g2_IOPadOut30mA sg13g2_IOPadInOut30mA sg13g2_IOPadIn sg13g2_IOPadOut16mA} -out pads.ibs
     thrupad::playback pads.ibs -cell sg13g2_IOPadOut16mA -fixture {Vf 0 Rf 50}
 
-These are the commands of the specification in their order, with one change: sg13g2_IOPadOut16mA is added to `write_ibs`, because the last line plays back that model and `playback` fails on a file that does not hold it (it names the models that the file holds). The `train` line runs one training session of six points (27 s on one core) and writes `build/surrogate/sg13g2_IOPadTriOut4mA/typ.fit`, and the `predict` line returns a model dict with every table of the pad at 3.15 V and 85 C (0.1 s). With `-out tri.ibs` it also writes the model as an IBIS file, which `thrupad::playback tri.ibs -cell sg13g2_IOPadTriOut4mA -fixture {Vf 0 Rf 50}` plays back against the transistor pad at 3.15 V and 85 C. The `write_ibs` line writes all five pads. The test `walk-through-playback` in `tests/playback.test` runs the playback line on a file that holds sg13g2_IOPadOut16mA alone. `thrupad::read_ibs pads.ibs` returns the file's header fields and model dicts.
+These are the commands of the specification in their order, with one change: sg13g2_IOPadOut16mA is added to `write_ibs`, because the last line plays back that model and `playback` fails on a file that does not hold it (it names the models that the file holds). The `train` line runs one training session of six points (27 s on one core) and writes `build/surrogate/sg13g2_IOPadTriOut4mA/typ.fit`, and the `predict` line returns a model dict with every table of the pad at 3.15 V and 85 C (0.1 s). With `-out tri.ibs` it also writes the model as an IBIS file, which `thrupad::playback tri.ibs -cell sg13g2_IOPadTriOut4mA -fixture {Vf 0 Rf 50}` plays back against the transistor pad at 3.15 V and 85 C. Six samples are the specification's count, but that pad's fit misses row surrogate_vt at 3.6 V (section Surrogate), so `-samples 7` gives the fit that CI signs off; without `-samples`, `train` runs eight, the least count at which all ten pads met every row. The `write_ibs` line writes all five pads. The test `walk-through-playback` in `tests/playback.test` runs the playback line on a file that holds sg13g2_IOPadOut16mA alone. `thrupad::read_ibs pads.ibs` returns the file's header fields and model dicts.
 
 | command | result |
 |---|---|
@@ -34,7 +34,7 @@ These are the commands of the specification in their order, with one change: sg1
 | `thrupad::extract -cell C ?-corner typ? ?-out DIR? ?-jobs N? ?-tables LIST?` | a model dict; `-out` also writes each table as text into DIR |
 | `thrupad::write_ibs -cells LIST -out FILE ?-corners LIST? ?-jobs N? ?-tables LIST? ?-leave_out PAIRS?` | extracts every cell at every landed corner (typ, min and max unless `-corners` names others), writes one IBIS file and reads it back; each `{cell corner}` pair of `-leave_out` is written as NA in that cell's column |
 | `thrupad::extract ... -vdd V -temp T` | the same at your own pad supply and temperature with the corner's sections; a temperature outside -40 C to 125 C is flagged in `flags`, the log and the IBIS comment |
-| `thrupad::train -cell C ?-samples 6? ?-corner typ? ?-jobs N?` | trains the surrogate of C (6 to 12 samples) and returns the fit's path, the design points, the condition numbers and the leave-one-out error of each table type |
+| `thrupad::train -cell C ?-samples 8? ?-corner typ? ?-jobs N?` | trains the surrogate of C (6 to 12 samples) and returns the fit's path, the design points, the condition numbers and the leave-one-out error of each table type |
 | `thrupad::predict -cell C -vdd V -temp T ?-corner typ? ?-out FILE?` | a model dict at the point from the fit; a supply outside 3.0 V to 3.6 V is refused, a temperature outside -40 C to 125 C is flagged; `-out` writes the model as an IBIS file with NA in min and max and reads it back |
 | `thrupad::score -cell C ?-corner typ? ?-jobs N? ?-points LIST?` | extracts C directly at the held-out points (or `{vdd temp}` pairs of `-points`) and prints a histogram of the prediction's error for each table type |
 | `thrupad::read_ibs FILE` | a dict of the file's header fields and its model dicts |
@@ -83,7 +83,35 @@ Vinl and Vinh of the I/O and Input pads are the two pad voltages at which the DC
 
 ## Surrogate
 
-`doc/surrogate.rst` describes the training design, the fits and their frames, the waveform fits, the flags, the scoring and the measured errors. `make surrogate` trains the CI cells (sg13g2_IOPadOut16mA, sg13g2_IOPadTriOut4mA and sg13g2_IOPadIn) with six samples, and the `surrogate` bench judges their predictions at the nine held-out points (3.05 V, 3.15 V and 3.55 V against -30 C, 85 C and 118 C) under rows surrogate_iv, surrogate_ccomp, surrogate_thresholds, surrogate_vt and surrogate_ramp. In the `.ci/run` at commit 19c6af5 the worst figures were 1.64 % (I-V), 2.38 % (C_comp), 0.34 mV (thresholds), 2.86 % (waveforms) and 0.61 % ([Ramp]). `doc/surrogate.rst` gives the cell and point of each. `make signoff-full` trains the eight pads whose surrogate meets its rows. The surrogates of sg13g2_IOPadTriOut30mA and sg13g2_IOPadInOut30mA miss row surrogate_iv (5.94 % at 3.55 V and 85 C, in the [POWER Clamp] knee about 0.7 V above Vcc), so they stand in `signoff/pending` and the full sample leaves them out. `reports/surrogate_typ.txt` holds the histograms of `thrupad::score` for all ten pads, from `tclsh scripts/surrogate_report.tcl`, which names the commit that made it.
+`doc/surrogate.rst` describes the training design, the fits and their frames, the waveform fits, the flags, the scoring and the measured errors. `make surrogate` trains the CI cells (sg13g2_IOPadOut16mA, sg13g2_IOPadTriOut4mA and sg13g2_IOPadIn) with seven samples. Two benches judge their predictions against fresh runs of the transistor pad:
+
+| bench | rows | held-out grid |
+|---|---|---|
+| `surrogate_dc` | surrogate_iv, surrogate_ccomp, surrogate_thresholds | 3.0 V, 3.1 V, 3.3 V, 3.5 V and 3.6 V against -30 C, 0 C, 25 C, 55 C, 85 C and 110 C (30 points) |
+| `surrogate_tr` | surrogate_vt, surrogate_ramp | 3.0 V, 3.3 V and 3.6 V against -30 C, 25 C, 85 C and 118 C (12 points) |
+
+The signed-off figures hold for fits of seven samples in CI and of eight in `make signoff-full`, which trains all ten pads. A fit with fewer samples is not signed off. In the `.ci/run` at commit __RUN__ the worst figures were:
+
+| row | worst | cell | point |
+|---|---|---|---|
+| surrogate_iv | 3.0916 % | sg13g2_IOPadOut16mA | 3.6 V, 25 C |
+| surrogate_ccomp | 2.4353 % | sg13g2_IOPadIn | 3.6 V, 55 C |
+| surrogate_thresholds | 0.4195 mV | sg13g2_IOPadIn | 3.3 V, 85 C |
+| surrogate_vt | 1.7432 % | sg13g2_IOPadTriOut4mA | 3.6 V, 85 C |
+| surrogate_ramp | 0.5134 % | sg13g2_IOPadTriOut4mA | 3.6 V, 25 C |
+
+Three planted faults judge these rows, each against the CI cell on which its catch was measured (`scripts/samples.tcl`, and a test fails when such a cell is not trained): the fit putting an Output pad's [Pulldown] beyond the supply on the pad-voltage axis (`surrogate_one_frame`) and `predict` exchanging the scaled supply and temperature (`surrogate_axes_swapped`) must fail row surrogate_iv, and the waveform fit tripling the part before the dip (`surrogate_dip_scaled`) must fail row surrogate_vt. In the same run they were caught at 11.13 %, 93.10 % and 10.54 %.
+
+The least sample count at which each pad met every row's bound at the 33 default points of `thrupad::score` and at five more points of a review (`scripts/study_surrogate.tcl`, with the score's formulas on direct extractions) is:
+
+| pad | least count | at six samples |
+|---|---|---|
+| sg13g2_IOPadOut4mA, Out16mA, Out30mA, sg13g2_IOPadIn | 6 | meets |
+| sg13g2_IOPadTriOut4mA, sg13g2_IOPadInOut4mA | 7 | waveform voltage 5.16 % and 5.07 % at 3.6 V and 25 C, rising into 50 ohm to 0 V |
+| sg13g2_IOPadTriOut16mA, sg13g2_IOPadInOut16mA | 7 | [POWER Clamp] 11.05 % and 11.04 % at 0 C |
+| sg13g2_IOPadTriOut30mA, sg13g2_IOPadInOut30mA | 8 | [POWER Clamp] 20.77 % at 0 C; at seven samples 5.22 % at 110 C |
+
+Every pad met at every count from 8 to 12. The specification's example, `thrupad::train -cell sg13g2_IOPadTriOut4mA -samples 6`, therefore trains a fit that misses at 3.6 V, and you should train that pad with `-samples 7` or more; `train` without `-samples` runs eight. `reports/surrogate_typ.txt` holds the histograms of `thrupad::score` for all ten pads at eight samples, from `tclsh scripts/surrogate_report.tcl`, which names the commit that made it.
 
 ## Playback
 
@@ -99,11 +127,11 @@ On all nine driving pads at typ (`reports/playback_typ.txt`), the buffer matches
 
 ### Limits
 
-A model with switching coefficients from two fixtures does not follow these pads into a load terminated at mid-rail. Into 50 ohm and 100 ohm to Vcc/2 the edge time is off by up to 23.3 % (sg13g2_IOPadOut30mA rising into 100 ohm to 1.65 V) and the delay by up to 6.5 %, while the start and end voltages agree. The output devices' gates couple to the pad, so the pre-driver switches earlier or later as the load changes: on Out30mA the pull-up gate's 50 % crossing moved by 158 ps on the rising edge and by 452 ps on the falling edge between six loads (`scripts/study_gate_coupling.sh`). The mid-rail cases are tests that stand as listed misses in `tests/misses`. The 30 mA pads miss in the same way at the lightest capacitive loads, which row playback_unseen does not include: into 1 pF the 20 % to 80 % time is 25.1 % off on sg13g2_IOPadOut30mA rising and 22.9 % on sg13g2_IOPadTriOut30mA falling (test `light-load-out30`, a listed miss). Nothing in the method is tuned to these cases.
+A model with switching coefficients from two fixtures does not follow these pads into a load terminated at mid-rail. Into 50 ohm and 100 ohm to Vcc/2 the edge time is off by up to 23.3 % (sg13g2_IOPadOut30mA rising into 100 ohm to 1.65 V) and the delay by up to 6.5 %, while the start and end voltages agree. The output devices' gates couple to the pad, so the pre-driver switches earlier or later as the load changes: on Out30mA the pull-up gate's 50 % crossing moved by 158 ps on the rising edge and by 452 ps on the falling edge between six loads (`scripts/study_gate_coupling.sh`). The mid-rail cases are tests that stand as listed misses in `tests/misses`. The 30 mA pads miss in the same way at the lightest capacitive loads, which row playback_unseen does not include: into 1 pF the 20 % to 80 % time is 25.1 % off on sg13g2_IOPadOut30mA rising and 22.9 % on sg13g2_IOPadTriOut30mA falling (test `light-load-out30`, a listed miss). A load of 50 ohm to 0 V with 5 pF is a limit at max (ff, 3.6 V, -40 C), where the falling 20 % to 80 % time is 12.35 % off on sg13g2_IOPadOut30mA and 10.72 % on sg13g2_IOPadOut16mA (tests `mixed-load-out30-max` and `mixed-load-out16-max`, listed misses). At typ the same load gives 7.25 % on Out16mA falling and passes (`mixed-load-out16-typ`). Nothing in the method is tuned to these cases.
 
 ## Kit reference
 
-The kit's own timing Liberty files of the pads are the independent reference. `thrupad::read_liberty` reads them (units, thresholds, nominal conditions and the combinational arcs' delay and transition tables), and fails with the file and line on anything it cannot parse. The `kitref` bench (`bench/kitref.tcl`) runs every driving model of the written file into every load of its c2p to pad tables (capacitors of 1 pF to 15 pF on Out16mA, 2 pF to 30 pF on Out30mA, 1 pF to 10 pF on the others) at the smallest input transition, 0.02 ns, with the behavioural buffer and with the transistor pad, and measures delay and transition with the file's own thresholds. It fails when the file's nominal supplies or temperature differ from the run's. `median_pct` (row kit_reference, bound 25 %, since the netlists carry no extracted parasitics) is the median error of the buffer's delays and transitions against the kit's values, and the bench prints the transistor pad's median beside it. At typ the CI sample gives 5.41 % for the buffer and 5.62 % for the transistor pad, and all nine driving pads 7.34 % and 6.10 % (`reports/kit_reference_typ.txt`). Nothing of the kit's Liberty files enters a written model. `doc/kit_reference.rst` gives the method and the figures per cell.
+The kit's own timing Liberty files of the pads are the independent reference. `thrupad::read_liberty` reads them (units, thresholds, nominal conditions and the combinational arcs' delay and transition tables), and fails with the file and line on anything it cannot parse. The `kitref` bench (`bench/kitref.tcl`) runs every driving model of the written file into every load of its c2p to pad tables (capacitors of 1 pF to 15 pF on Out16mA, 2 pF to 30 pF on Out30mA, 1 pF to 10 pF on the others) at the smallest input transition, 0.02 ns, with the behavioural buffer and with the transistor pad, and measures delay and transition with the file's own thresholds. It fails when the file's nominal supplies or temperature differ from the run's. `median_pct` (row kit_reference, bound 25 %, since the netlists carry no extracted parasitics) is the median error of the buffer's delays and transitions against the kit's values, and the bench prints the transistor pad's median beside it. In the `.ci/run` at commit __RUN__ the CI sample gave 7.20 % for the buffer and 6.13 % for the transistor pad at typ (5.95 % and 5.49 % at min, 6.72 % and 6.25 % at max), and all nine driving pads give 7.34 % and 6.10 % at typ (`reports/kit_reference_typ.txt`). Nothing of the kit's Liberty files enters a written model. `doc/kit_reference.rst` gives the method and the figures per cell.
 
 
 ## Peer readers
