@@ -731,12 +731,12 @@ A fresh review of this change (the grids, the fits in temperature alone, the log
      - ``signoff/pending`` still held rows surrogate:sg13g2_IOPadTriOut30mA and surrogate:sg13g2_IOPadInOut30mA, measured on the six-sample fit.
      - medium
      - ``make signoff-full`` trains all ten pads with eight samples and judges them; the rows are dropped where that run meets.
-     - The full run named in ``reports/signoff_full.txt``.
+     - The full run, the steps of ``make signoff-full`` on the code of commit db1b626: SIGNOFF PASS with both pads at eight samples, worst surrogate_iv 2.1394 % (sg13g2_IOPadInOut30mA at 3.1 V, 110 C) and 2.1411 % (sg13g2_IOPadTriOut30mA at 3.3 V, 110 C), ``reports/signoff_full.txt``.
    * - 94
      - ``reports/surrogate_typ.txt`` was still the report of the nine held-out points.
      - low
      - Made again on the 33 default points of ``score`` at eight samples.
-     - ``reports/surrogate_typ.txt``, which names its commit.
+     - ``reports/surrogate_typ.txt``, made at commit db1b626.
    * - 95
      - The rail terms' comment and ``doc/surrogate.rst`` said that every leave-one-out subset keeps one temperature more than the terms need; at 6, 7 and 8 samples a subset that drops an interior sample keeps exactly as many.
      - low

@@ -102,6 +102,8 @@ The signed-off figures hold for fits of seven samples in CI and of eight in `mak
 
 Three planted faults judge these rows, each against the CI cell on which its catch was measured (`scripts/samples.tcl`, and a test fails when such a cell is not trained): the fit putting an Output pad's [Pulldown] beyond the supply on the pad-voltage axis (`surrogate_one_frame`) and `predict` exchanging the scaled supply and temperature (`surrogate_axes_swapped`) must fail row surrogate_iv, and the waveform fit tripling the part before the dip (`surrogate_dip_scaled`) must fail row surrogate_vt. In the same run they were caught at 11.13 %, 93.10 % and 10.54 %.
 
+In the full run, the steps of `make signoff-full` on the code of commit db1b626 (8 cores, SIGNOFF PASS, the rows in 510 s and the 19 faults in 2293 s), all ten pads with eight samples met every surrogate row. The worst figures were 2.6505 % (surrogate_iv, sg13g2_IOPadOut30mA at 3.6 V, 25 C), 2.4310 % (surrogate_ccomp, sg13g2_IOPadIn at 3.6 V, 55 C), 0.4165 mV (surrogate_thresholds, the four receiving pads at 3.3 V, -30 C), 1.8413 % (surrogate_vt, sg13g2_IOPadTriOut4mA at 3.6 V, 25 C) and 0.4794 % (surrogate_ramp, the same cell and point), and the faults were caught at 10.92 %, 215.84 % and 10.57 %. `reports/signoff_full.txt` gives each cell's worst figure of each row with its point.
+
 The least sample count at which each pad met every row's bound at the 33 default points of `thrupad::score` and at five more points of a review (`scripts/study_surrogate.tcl`, with the score's formulas on direct extractions) is:
 
 | pad | least count | at six samples |
