@@ -704,12 +704,12 @@ The review of the surrogate over the box, the process corners and gate modulatio
      - Finding 36. ``score`` at six samples on the transient grid misses on sg13g2_IOPadTriOut4mA at typ at 3.6 V and 25 C (6.02 %, rising into 50 ohm to 0 V), and the rule that a pad that misses is left out of the trained cells would empty rows surrogate_vt and surrogate_ramp and leave the surrogate faults without a cell.
      - high
      - A surrogate step lands only when every CI-trained cell meets both grids at every corner it judges. The waveform times are fitted in the logarithm, and CI trains seven samples, the least count at which all three CI cells meet. Each surrogate fault names its target cell and model type in ``scripts/samples.tcl``, and a test fails when a target is not trained.
-     - Rows surrogate_vt and surrogate_ramp on the 12-point grid at typ in the ``.ci/run`` at __RUN__ (1.74 % and 0.51 %). ``tests/surrogate_bench.test``: fault-targets-trained, fault-targets-untrained, fault-targets-missing. At min and max the rows wait for the fits of the ss and ff sections (``signoff/pending``: todo:surrogate_corners).
+     - Rows surrogate_vt and surrogate_ramp on the 12-point grid at typ in the ``.ci/run`` at d7fa33c (1.74 % and 0.51 %). ``tests/surrogate_bench.test``: fault-targets-trained, fault-targets-untrained, fault-targets-missing. At min and max the rows wait for the fits of the ss and ff sections (``signoff/pending``: todo:surrogate_corners).
    * - 91
      - Finding 37. The budget's fallback cut the transient grid to three supplies against -30 C and 118 C, which passes both CI cells that the full grid fails, and drops the nominal point.
      - high
      - No held-out point with a measured miss, no supply edge and not the nominal point is cut. Fault surrogate_axes_swapped_vt is dropped, since row surrogate_iv catches its patch.
-     - ``signoff/thrupad.toml`` holds both grids whole, and ``tests/surrogate.test`` (held-out-grid, held-out-grid-sizes) checks them against the package. CI wall time in the closing note of the change.
+     - ``signoff/thrupad.toml`` holds both grids whole, and ``tests/surrogate.test`` (held-out-grid, held-out-grid-sizes) checks them against the package. The ``.ci/run`` at d7fa33c took 1251 s wall on 8 cores (signoff rows 106 s, the 19 faults 477 s).
 
 A fresh review of this change (the grids, the fits in temperature alone, the logarithmic times and the sample counts) read the changed files, ran the tests of the surrogate, refitted the study's cached data at N = 6 to 12 and checked the supply independence of the clamps, the condition numbers and the fault patches. It found:
 
@@ -726,7 +726,7 @@ A fresh review of this change (the grids, the fits in temperature alone, the log
      - ``tests/misses`` still listed the eight review misses with the old fit's figures after the fit met them, so a later regression of those cases would count as a listed miss.
      - medium
      - The eight lines are gone, and ``tests/all.tcl`` names every listed miss whose test passed, so that its line is dropped.
-     - ``tests/surrogate_misses.test`` (eight review-point cases) passing in the ``.ci/run`` at __RUN__.
+     - ``tests/surrogate_misses.test`` (eight review-point cases) passing in the ``.ci/run`` at d7fa33c.
    * - 93
      - ``signoff/pending`` still held rows surrogate:sg13g2_IOPadTriOut30mA and surrogate:sg13g2_IOPadInOut30mA, measured on the six-sample fit.
      - medium

@@ -22,7 +22,7 @@ The bench prints one line per load and edge with the kit's value and both circui
 Results at typ
 --------------
 
-The CI sample, from the ``kitref`` bench of the ``signoff run`` in the ``.ci/run`` at commit __RUN__:
+The CI sample, from the ``kitref`` bench of the ``signoff run`` in the ``.ci/run`` at commit d7fa33c:
 
 .. list-table::
    :header-rows: 1

@@ -86,7 +86,7 @@ Predicted IBIS file
     thrupad::predict -cell sg13g2_IOPadTriOut4mA -vdd 3.15 -temp 85 -out tri.ibs
     thrupad::playback tri.ibs -cell sg13g2_IOPadTriOut4mA -fixture {Vf 0 Rf 50}
 
-In ``tests/predict.test`` (predict-playback, on a fit of six samples) this file played back within 0.051 % (falling 20 % to 80 % time) into 50 ohm to 0 V and within 0.103 % (falling 20 % to 80 % time) into 50 ohm to 3.15 V, in the test run of the tree that became commit __RUN__. ``tests/peers.test`` (peers-predicted) reads it with both peer readers.
+In ``tests/predict.test`` (predict-playback, on a fit of six samples) this file played back within 0.051 % (falling 20 % to 80 % time) into 50 ohm to 0 V and within 0.103 % (falling 20 % to 80 % time) into 50 ohm to 3.15 V, in the tests of the ``.ci/run`` at commit d7fa33c. ``tests/peers.test`` (peers-predicted) reads it with both peer readers.
 
 Errors
 ------
@@ -104,7 +104,7 @@ surrogate_tr    surrogate_vt, surrogate_ramp                          3.0 V, 3.3
                                                                       and 118 C (12 points)
 ==============  ====================================================  ===================================================
 
-Both grids hold the supply edges and the nominal point 3.3 V, 25 C, and neither lists -40 C or 125 C, so no training point of any accepted N lies on them (``tests/surrogate.test``: held-out-grid, held-out-grid-sizes, score-points-union). The grids and the fits were chosen together: the study below scored every fit on the points of both grids, so the rows' figures are not those of points that the choice of fit never saw. In the ``.ci/run`` at commit __RUN__ (8 cores, seven samples, ``env -i`` with PATH and PDK_ROOT alone), the worst figures were:
+Both grids hold the supply edges and the nominal point 3.3 V, 25 C, and neither lists -40 C or 125 C, so no training point of any accepted N lies on them (``tests/surrogate.test``: held-out-grid, held-out-grid-sizes, score-points-union). The grids and the fits were chosen together: the study below scored every fit on the points of both grids, so the rows' figures are not those of points that the choice of fit never saw. In the ``.ci/run`` at commit d7fa33c (8 cores, seven samples, ``env -i`` with PATH and PDK_ROOT alone), the worst figures were:
 
 ====================  ==========  ========================  ===============
 row                   worst       cell                      point
@@ -136,7 +136,7 @@ sg13g2_IOPadTriOut30mA, sg13g2_IOPadInOut30mA   8      [POWER Clamp] at six, 20.
                                                        3.0 V and 100 C (5.22 % at 110 C on the grid)
 ==============================================  =====  ==============================================================
 
-Every pad met at every count from 8 to 12. At eight samples the worst figures over the ten pads were 3.20 % (I-V, [Pulldown] of the 3-state and I/O pads at 3.3 V and 125 C), 2.72 % (C_comp, sg13g2_IOPadIn at 3.0 V and 85 C), 2.33 % (waveform voltage, sg13g2_IOPadTriOut4mA at 3.6 V and 55 C), 1.15 % (crossing times, sg13g2_IOPadOut4mA), 0.50 % ([Ramp], sg13g2_IOPadInOut4mA) and 0.21 mV (Vinl). CI therefore trains seven samples, and ``make signoff-full`` trains all ten pads with eight. In the full run, the steps of ``make signoff-full`` on the code of commit db1b626 (SIGNOFF PASS), the rows met on every pad: the worst figures were 2.6505 % (surrogate_iv, sg13g2_IOPadOut30mA at 3.6 V, 25 C), 2.4310 % (surrogate_ccomp, sg13g2_IOPadIn at 3.6 V, 55 C), 0.4165 mV (surrogate_thresholds at 3.3 V, -30 C), 1.8413 % (surrogate_vt, sg13g2_IOPadTriOut4mA at 3.6 V, 25 C) and 0.4794 % (surrogate_ramp, the same cell and point), with each cell's worst figure and point in ``reports/signoff_full.txt``; the faults surrogate_one_frame, surrogate_axes_swapped and surrogate_dip_scaled were caught at 10.92 %, 215.84 % and 10.57 %. The score compares each predicted table with the direct extraction's own table, while the rows sum the tables of each state against fresh sweeps, so the rows' figures are close to these but not the same.
+Every pad met at every count from 8 to 12. At eight samples the worst figures over the ten pads were 3.20 % (I-V, [Pulldown] of the 3-state and I/O pads at 3.3 V and 125 C), 2.72 % (C_comp, sg13g2_IOPadIn at 3.0 V and 85 C), 2.33 % (waveform voltage, sg13g2_IOPadTriOut4mA at 3.6 V and 55 C), 1.15 % (crossing times, sg13g2_IOPadOut4mA), 0.50 % ([Ramp], sg13g2_IOPadInOut4mA) and 0.21 mV (Vinl). The review of the earlier fit measured misses at eight points of its own; ``tests/surrogate_misses.test`` scores the package's fits at those points against direct extractions, and in the ``.ci/run`` at commit d7fa33c they were 1.84 %, 0.32 %, 2.02 % and 1.69 % ([POWER Clamp] of sg13g2_IOPadTriOut30mA at 3.3 V and 0 C, 3.6 V and 40 C, 3.0 V and 100 C, 3.3 V and 25 C, eight samples), 1.11 % and 0.24 % ([POWER Clamp] of sg13g2_IOPadInOut16mA at 3.3 V and 0 C and 3.6 V and 40 C, eight samples), and 1.99 % and 1.55 % (waveform voltage of sg13g2_IOPadTriOut4mA at 3.6 V and 40 C and at 3.6 V and 25 C, seven samples). CI therefore trains seven samples, and ``make signoff-full`` trains all ten pads with eight. In the full run, the steps of ``make signoff-full`` on the code of commit db1b626 (SIGNOFF PASS), the rows met on every pad: the worst figures were 2.6505 % (surrogate_iv, sg13g2_IOPadOut30mA at 3.6 V, 25 C), 2.4310 % (surrogate_ccomp, sg13g2_IOPadIn at 3.6 V, 55 C), 0.4165 mV (surrogate_thresholds at 3.3 V, -30 C), 1.8413 % (surrogate_vt, sg13g2_IOPadTriOut4mA at 3.6 V, 25 C) and 0.4794 % (surrogate_ramp, the same cell and point), with each cell's worst figure and point in ``reports/signoff_full.txt``; the faults surrogate_one_frame, surrogate_axes_swapped and surrogate_dip_scaled were caught at 10.92 %, 215.84 % and 10.57 %. The score compares each predicted table with the direct extraction's own table, while the rows sum the tables of each state against fresh sweeps, so the rows' figures are close to these but not the same.
 
 Outside the training box the prediction is flagged and has no limit. A review probe of the earlier fit of sg13g2_IOPadTriOut30mA at 3.3 V found its [POWER Clamp] 20.5 % off at 150 C and 11.1 % off at -60 C. The package's fit of eight samples, scored the same way against two direct extractions by a probe that is not committed, is 11.62 % off in [POWER Clamp], 7.42 % in [GND Clamp] and 7.24 % in [Pulldown] at 150 C, and 9.29 %, 3.29 % and 5.17 % at -60 C, because a quartic in temperature runs away beyond its samples as fast as the logarithm did.
 

@@ -9,9 +9,9 @@ All ten signal pads of sg13g2_io are extracted at the typ, min and max corners: 
 You need Debian with ngspice-45 on PATH, the ihp-sg13g2 kit in `$PDK_ROOT/ihp-sg13g2`, Python 3 and the `signoff` command. Both commands below do all set-up first: they install `tcllib`, `tcllib-critcl`, `tcl-dev` and `python3-venv` with apt, check ngspice and the kit, and install the test peers from PyPI into `build/venv`.
 
     make ibis    # extract the four pads of the CI sample at typ, min and max and write build/ibis/thrupad.ibs
-    make test    # run the tests; the last line is "N passed, N failed"
+    make test    # run the tests; they end with "N passed, N failed" and the listed misses
 
-`make signoff` writes the IBIS file and runs `signoff run signoff/thrupad.toml`. CI runs `.ci/run`, which does all three and prints the pending list.
+`make signoff` writes the IBIS file and runs `signoff run signoff/thrupad.toml`. CI runs `.ci/run`, which does all three and prints the pending list; at commit d7fa33c it took 1251 s on 8 cores in a clean clone with an empty HOME.
 
 ## Using the package
 
@@ -90,7 +90,7 @@ Vinl and Vinh of the I/O and Input pads are the two pad voltages at which the DC
 | `surrogate_dc` | surrogate_iv, surrogate_ccomp, surrogate_thresholds | 3.0 V, 3.1 V, 3.3 V, 3.5 V and 3.6 V against -30 C, 0 C, 25 C, 55 C, 85 C and 110 C (30 points) |
 | `surrogate_tr` | surrogate_vt, surrogate_ramp | 3.0 V, 3.3 V and 3.6 V against -30 C, 25 C, 85 C and 118 C (12 points) |
 
-The signed-off figures hold for fits of seven samples in CI and of eight in `make signoff-full`, which trains all ten pads. A fit with fewer samples is not signed off. In the `.ci/run` at commit __RUN__ the worst figures were:
+The signed-off figures hold for fits of seven samples in CI and of eight in `make signoff-full`, which trains all ten pads. A fit with fewer samples is not signed off. In the `.ci/run` at commit d7fa33c the worst figures were:
 
 | row | worst | cell | point |
 |---|---|---|---|
@@ -133,7 +133,7 @@ A model with switching coefficients from two fixtures does not follow these pads
 
 ## Kit reference
 
-The kit's own timing Liberty files of the pads are the independent reference. `thrupad::read_liberty` reads them (units, thresholds, nominal conditions and the combinational arcs' delay and transition tables), and fails with the file and line on anything it cannot parse. The `kitref` bench (`bench/kitref.tcl`) runs every driving model of the written file into every load of its c2p to pad tables (capacitors of 1 pF to 15 pF on Out16mA, 2 pF to 30 pF on Out30mA, 1 pF to 10 pF on the others) at the smallest input transition, 0.02 ns, with the behavioural buffer and with the transistor pad, and measures delay and transition with the file's own thresholds. It fails when the file's nominal supplies or temperature differ from the run's. `median_pct` (row kit_reference, bound 25 %, since the netlists carry no extracted parasitics) is the median error of the buffer's delays and transitions against the kit's values, and the bench prints the transistor pad's median beside it. In the `.ci/run` at commit __RUN__ the CI sample gave 7.20 % for the buffer and 6.13 % for the transistor pad at typ (5.95 % and 5.49 % at min, 6.72 % and 6.25 % at max), and all nine driving pads give 7.34 % and 6.10 % at typ (`reports/kit_reference_typ.txt`). Nothing of the kit's Liberty files enters a written model. `doc/kit_reference.rst` gives the method and the figures per cell.
+The kit's own timing Liberty files of the pads are the independent reference. `thrupad::read_liberty` reads them (units, thresholds, nominal conditions and the combinational arcs' delay and transition tables), and fails with the file and line on anything it cannot parse. The `kitref` bench (`bench/kitref.tcl`) runs every driving model of the written file into every load of its c2p to pad tables (capacitors of 1 pF to 15 pF on Out16mA, 2 pF to 30 pF on Out30mA, 1 pF to 10 pF on the others) at the smallest input transition, 0.02 ns, with the behavioural buffer and with the transistor pad, and measures delay and transition with the file's own thresholds. It fails when the file's nominal supplies or temperature differ from the run's. `median_pct` (row kit_reference, bound 25 %, since the netlists carry no extracted parasitics) is the median error of the buffer's delays and transitions against the kit's values, and the bench prints the transistor pad's median beside it. In the `.ci/run` at commit d7fa33c the CI sample gave 7.20 % for the buffer and 6.13 % for the transistor pad at typ (5.95 % and 5.49 % at min, 6.72 % and 6.25 % at max), and all nine driving pads give 7.34 % and 6.10 % at typ (`reports/kit_reference_typ.txt`). Nothing of the kit's Liberty files enters a written model. `doc/kit_reference.rst` gives the method and the figures per cell.
 
 
 ## Peer readers
