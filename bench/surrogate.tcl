@@ -225,13 +225,13 @@ proc surrogate::main {part} {
 
     set figures {}
     dict for {cell model} $models {
-        puts "surrogate_$part: $cell at $corner, [format %g $vio] V, [format %g $temp] C"
+        puts "$label: $cell at $corner, [format %g $vio] V, [format %g $temp] C"
         flush stdout
         if {$part eq "dc"} {
             set points [iv::test_points $model $corner $vio]
             set simulated [iv::simulate $model $points [file join $folder iv] $header $netlist $vdd $vio]
             lassign [iv::model_error $model $corner $vio $simulated] pct where
-            puts "surrogate_dc: $cell I-V worst [format %.3f $pct] % ($where)"
+            puts "$label: $cell I-V worst [format %.3f $pct] % ($where)"
             dict lappend figures iv_worst_pct [list $pct $cell]
             dict lappend figures ccomp_worst_pct \
                 [list [ccomp_figure $model $corner $vio [file join $folder ccomp] $header $netlist $vdd] $cell]

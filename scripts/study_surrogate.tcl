@@ -53,8 +53,7 @@ foreach cell $cells {
         lappend jobs_of [list train $cell $index]
         incr index
     }
-    set type [dict get [thrupad::pad $kit $cell] type]
-    set tables [expr {$type eq "Input" ? {iv ccomp thresholds} : $thrupad::table_sets}]
+    set tables [thrupad::cell_table_sets $kit $cell]
     foreach point $points {
         lassign $point vio temp
         lappend sessions [thrupad::pad_session $kit $cell typ $tables [dict create vio $vio temp $temp]]
@@ -103,8 +102,7 @@ foreach job $jobs_of session_folder $folders {
         }
     } else {
         lassign $detail vio temp
-        set type [dict get [thrupad::pad $kit $cell] type]
-        set tables [expr {$type eq "Input" ? {iv ccomp thresholds} : $thrupad::table_sets}]
+        set tables [thrupad::cell_table_sets $kit $cell]
         dict set directs $cell $detail [thrupad::session_model $kit $cell typ $tables \
             [thrupad::corner_values typ [dict create vio $vio temp $temp]] $session_folder]
     }

@@ -62,6 +62,13 @@ foreach cell $cells {
         [format %.1f [dict get $trained $cell session_seconds]]]
 }
 
+# the grids as the package holds them, a line each
+set grid_lines {}
+dict for {bench grid} $thrupad::held_out {
+    lappend grid_lines "  $bench: [join [lmap vio [dict get $grid vio] {string cat $vio " V"}] {, }] against\
+        [join [lmap temp [dict get $grid temp] {string cat $temp " C"}] {, }]"
+}
+
 set lines [list \
     "Surrogate at typ: predictions against direct extractions" \
     "" \
@@ -69,11 +76,11 @@ set lines [list \
         [clock format $started -format {%Y-%m-%d} -gmt 1]," \
     "in the build folder [file tail $folder] with an empty session cache, [thrupad::core_count] cores." \
     "Each cell was trained on the design of $count points and predicted at the [llength $points] default points" \
-    "of thrupad::score, the union of the grids of benches surrogate_dc (3.0 V, 3.1 V, 3.3 V," \
-    "3.5 V and 3.6 V against -30 C, 0 C, 25 C, 55 C, 85 C and 110 C) and surrogate_tr (3.0 V," \
-    "3.3 V and 3.6 V against -30 C, 25 C, 85 C and 118 C), where a direct extraction with" \
-    "-vdd and -temp gives the reference. Every table type is scored at every point, the" \
-    "waveforms at the DC grid's points too. The errors use the formulas of the signoff rows:" \
+    "of thrupad::score, the union of the held-out grids of the surrogate benches:" \
+    {*}$grid_lines \
+    "A direct extraction with -vdd and -temp gives the reference. Every table type is scored" \
+    "at every point, the waveforms at the DC grid's points too. The errors use the formulas" \
+    "of the signoff rows:" \
     "I-V over max(|I|, 2 mA) at every point of the direct table within -Vcc to 2 Vcc; waveform" \
     "crossing times of 10 % to 90 % about the 50 % point over max(t90 - t10, 40 ps), the delay" \
     "and the main dip over max(t50, 40 ps); waveform voltage away from the edge, at each" \

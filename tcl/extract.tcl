@@ -687,8 +687,7 @@ proc thrupad::iv_dense {model_type sweeps vio {axes {}} {step {}}} {
                 pullup { set state high }
             }
             if {![dict exists $currents $state $key]} {
-                error "iv_tables: the sweep does not reach [format %g $voltage] V, which \[[dict get {
-                    pulldown Pulldown pullup Pullup gnd_clamp {GND Clamp} power_clamp {POWER Clamp}} $table]\]\
+                error "iv_tables: the sweep does not reach [format %g $voltage] V, which \[[iv_keyword $table]\]\
                     needs at [format %g $x] V on its axis"
             }
             set current [dict get $currents $state $key]

@@ -62,6 +62,17 @@ namespace eval thrupad {
     }
 }
 
+# IBIS keyword of an I-V table's model dict key, without brackets
+proc thrupad::iv_keyword {table} {
+    variable iv_keywords
+    foreach {keyword key} $iv_keywords {
+        if {$key eq $table} {
+            return $keyword
+        }
+    }
+    error "no I-V table '$table'"
+}
+
 # Engineering notation with six significant digits
 proc thrupad::ibis_number {value} {
     if {$value == 0} {

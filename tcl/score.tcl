@@ -121,13 +121,17 @@ proc thrupad::score_histogram {title unit values worst_at} {
     return [join $lines \n]
 }
 
+# Table sets of a direct extraction of a cell: an Input pad has no waveforms
+proc thrupad::cell_table_sets {kit cell} {
+    variable table_sets
+    expr {[dict get [pad $kit $cell] type] eq "Input" ? {iv ccomp thresholds} : $table_sets}
+}
+
 # Score one cell's fit at points: direct extractions in one pool, then the
 # histogram of every table type over every point. Returns {text timing}.
 proc thrupad::score_cell {kit cell corner points jobs} {
     variable score_types
-    variable table_sets
-    set type [dict get [pad $kit $cell] type]
-    set tables [expr {$type eq "Input" ? {iv ccomp thresholds} : $table_sets}]
+    set tables [cell_table_sets $kit $cell]
 
     # predict every point, timed
     set predicted {}

@@ -136,10 +136,16 @@ proc thrupad::rail_terms {samples} {
     return {1 t t2}
 }
 
+# Whether a table of a model type is fitted in temperature alone: the clamp
+# tables of a pad with an off state
+proc thrupad::rail_series {model_type table} {
+    variable rail_tables
+    expr {$model_type ne "Output" && $table in $rail_tables}
+}
+
 # Terms of one fit series of a model type
 proc thrupad::series_terms {model_type table samples} {
-    variable rail_tables
-    if {$model_type ne "Output" && $table in $rail_tables} {
+    if {[rail_series $model_type $table]} {
         return [rail_terms $samples]
     }
     return [design_terms $samples]
@@ -164,12 +170,16 @@ proc thrupad::term_row {terms v t} {
             lappend row 1.0
             continue
         }
-        if {![regexp {^(?:v([1-9]?))?(?:t([1-9]?))?$} $term -> vpower tpower] || $term eq ""} {
+        if {$term eq "" || ![regexp {^(v([1-9]?))?(t([1-9]?))?$} $term -> vpart vpower tpart tpower]} {
             error "unknown fit term '$term'"
         }
-        set vpower [expr {[string first v $term] < 0 ? 0 : ($vpower eq "" ? 1 : $vpower)}]
-        set tpower [expr {[string first t $term] < 0 ? 0 : ($tpower eq "" ? 1 : $tpower)}]
-        lappend row [expr {$v ** $vpower * $t ** $tpower}]
+        set value 1.0
+        foreach part [list $vpart $tpart] power [list $vpower $tpower] x [list $v $t] {
+            if {$part ne ""} {
+                set value [expr {$value * $x ** ($power eq "" ? 1 : $power)}]
+            }
+        }
+        lappend row $value
     }
     return $row
 }
@@ -571,11 +581,6 @@ proc thrupad::training_samples {kit cell corner points folder} {
     return $samples
 }
 
-# IBIS keyword of a table
-proc thrupad::table_title {table} {
-    dict get {pulldown Pulldown pullup Pullup gnd_clamp {GND Clamp} power_clamp {POWER Clamp}} $table
-}
-
 # Check that a series fitted in temperature alone does not depend on the
 # supply: at every grid coordinate, the samples of equal temperature and
 # unequal supply must agree within the rail spread limit of max(|I|, 2 mA)
@@ -630,8 +635,8 @@ proc thrupad::fit_samples {kit cell corner points samples} {
         }
         set currents [lmap sample $samples {series_values $series [dict get $sample currents] \
             [dict get $sample vio] [dict get $sample where]}]
-        if {$series_terms ne $terms} {
-            check_rail_spread $points $currents [series_grid $low $high] "$cell $corner \[[table_title $table]\]"
+        if {[rail_series $type $table]} {
+            check_rail_spread $points $currents [series_grid $low $high] "$cell $corner \[[iv_keyword $table]\]"
         }
         lassign [fit_rows [dict get $solvers $series_terms] $currents] coefficients loo
         dict set series_fits $name [dict create table $table frame $frame low $low high $high \

@@ -5,6 +5,11 @@ proc within {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance * abs($expected)}
 }
 
+test iv-keyword {each I-V table key gives its IBIS keyword, and an unknown key fails} -body {
+    list [lmap table {pulldown pullup gnd_clamp power_clamp} {thrupad::iv_keyword $table}] \
+        [catch {thrupad::iv_keyword c_comp} message] $message
+} -result {{Pulldown Pullup {GND Clamp} {POWER Clamp}} 1 {no I-V table 'c_comp'}}
+
 test number-suffix {numbers take an engineering suffix and six digits} -body {
     lmap value {0.0123237 -5.25198e-2 924.007e-12 3.3 25 0 -1e-15 114.2614e-3 999999.9} {
         thrupad::ibis_number $value
