@@ -28,9 +28,13 @@ if {[catch {sample_settings $sample} settings]} {
 }
 set cells [dict get $settings cells]
 
-# train and extract in a build folder of the report's own, so that every
-# session runs and its time is the time of a fresh run
+# train and extract in a build folder of the report's own, whose session
+# cache, runs and fits are emptied first, so that every session runs and its
+# time is the time of a fresh run
 set thrupad::build_root $folder
+foreach part {cache runs surrogate} {
+    file delete -force [file join $folder $part]
+}
 set commit [string trim [exec git -C $root rev-parse --short HEAD]]
 set dirty [expr {[string trim [exec git -C $root status --porcelain --untracked-files=no]] ne "" ? " with uncommitted changes" : ""}]
 set started [clock seconds]
