@@ -80,7 +80,7 @@ set lines [list \
         [clock format $started -format {%Y-%m-%d} -gmt 1]," \
     "in the build folder [file tail $folder] with an empty session cache, [thrupad::core_count] cores." \
     "Each cell was trained on the design of $count points and predicted at the [llength $points] default points" \
-    "of thrupad::score, the union of the held-out grids of the surrogate benches:" \
+    "of thrupad::score, the union of the grids of the surrogate benches, which hold no training point:" \
     {*}$grid_lines \
     "A direct extraction with -vdd and -temp gives the reference. Every table type is scored" \
     "at every point, the waveforms at the DC grid's points too. The errors use the formulas" \

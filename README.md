@@ -85,12 +85,12 @@ Vinl and Vinh of the I/O and Input pads are the two pad voltages at which the DC
 
 `doc/surrogate.rst` describes the training design, the fits and their frames, the waveform fits, the flags, the scoring and the measured errors. `make surrogate` trains the CI cells (sg13g2_IOPadOut16mA, sg13g2_IOPadTriOut4mA and sg13g2_IOPadIn) with seven samples. Two benches judge their predictions against fresh runs of the transistor pad:
 
-| bench | rows | held-out grid |
+| bench | rows | grid |
 |---|---|---|
 | `surrogate_dc` | surrogate_iv, surrogate_ccomp, surrogate_thresholds | 3.0 V, 3.1 V, 3.3 V, 3.5 V and 3.6 V against -30 C, 0 C, 25 C, 55 C, 85 C and 110 C (30 points) |
 | `surrogate_tr` | surrogate_vt, surrogate_ramp | 3.0 V, 3.3 V and 3.6 V against -30 C, 25 C, 85 C and 118 C (12 points) |
 
-The signed-off figures hold for fits of seven samples in CI and of eight in `make signoff-full`, which trains all ten pads. A fit with fewer samples is not signed off. In the `.ci/run` at commit d7fa33c the worst figures were:
+No training point of any accepted sample count lies on either grid, but the fits were chosen by their scores on these same points (`doc/surrogate.rst`, Sample counts), so the figures are not those of points that the choice of fit never saw. The signed-off figures hold for fits of seven samples in CI and of eight in `make signoff-full`, which trains all ten pads. A fit with fewer samples is not signed off. In the `.ci/run` at commit d7fa33c the worst figures were:
 
 | row | worst | cell | point |
 |---|---|---|---|
