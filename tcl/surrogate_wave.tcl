@@ -8,18 +8,6 @@ namespace eval thrupad {
     variable wave_error_levels {0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9}
 }
 
-# Indices of the times among the values of a shape
-proc thrupad::wave_time_indices {} {
-    variable wave_levels
-    variable wave_pre_steps
-    set indices {0 2}
-    set first [expr {4 + $wave_pre_steps}]
-    for {set k 0} {$k < [llength $wave_levels]} {incr k} {
-        lappend indices [expr {$first + $k}]
-    }
-    return $indices
-}
-
 # Values of a shape into their fitted form, and back. Times are fitted as
 # log(t + 50 ps), the c2p edge, because supply and temperature scale a delay
 # by factors; the offset keeps a dip at t = 0 finite.

@@ -201,6 +201,19 @@ proc thrupad::wave_values {shape} {
         {*}[dict get $shape pre] {*}[dict get $shape edge]
 }
 
+# Indices of the times among the values of wave_values: the dip's time, the
+# end and every crossing time of the edge
+proc thrupad::wave_time_indices {} {
+    variable wave_levels
+    variable wave_pre_steps
+    set first [expr {3 + $wave_pre_steps + 1}]
+    set indices {0 2}
+    for {set k 0} {$k < [llength $wave_levels]} {incr k} {
+        lappend indices [expr {$first + $k}]
+    }
+    return $indices
+}
+
 # Shape of a flat list from wave_values
 proc thrupad::wave_from_values {values} {
     variable wave_levels

@@ -91,8 +91,8 @@ test fit-outside-span-bound {a smooth function outside the span is reproduced at
         lappend figures [format %.2f $worst]
     }
     puts "surrogate.test: smooth function worst per count 6 to 12: [join $figures {, }] %"
-    set result
-} -result {1 1 1 1 1 1 1}
+    list $result [lindex $figures 0] [lindex $figures 1]
+} -result {{1 1 1 1 1 1 1} 1.87 3.63}
 
 # At lists of the configuration's surrogate rows as bench -> list of {supplies temps}
 proc configured_grids {path} {
