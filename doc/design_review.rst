@@ -736,7 +736,7 @@ A fresh review of this change (the grids, the fits in temperature alone, the log
      - ``reports/surrogate_typ.txt`` was still the report of the nine held-out points.
      - low
      - Made again on the 33 default points of ``score`` at eight samples.
-     - ``reports/surrogate_typ.txt``, made at commit db1b626.
+     - ``reports/surrogate_typ.txt``, made at commit a2057c3.
    * - 95
      - The rail terms' comment and ``doc/surrogate.rst`` said that every leave-one-out subset keeps one temperature more than the terms need; at 6, 7 and 8 samples a subset that drops an interior sample keeps exactly as many.
      - low
