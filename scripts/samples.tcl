@@ -9,7 +9,7 @@ set samples {
         file thrupad.ibs
         cells {sg13g2_IOPadOut16mA sg13g2_IOPadTriOut4mA sg13g2_IOPadInOut30mA sg13g2_IOPadIn}
         trained {sg13g2_IOPadOut16mA sg13g2_IOPadTriOut4mA sg13g2_IOPadIn}
-        count 7
+        count 10
     }
     full {
         file thrupad-full.ibs
@@ -25,7 +25,7 @@ set samples {
             sg13g2_IOPadInOut4mA sg13g2_IOPadInOut16mA sg13g2_IOPadInOut30mA
             sg13g2_IOPadIn
         }
-        count 8
+        count 10
     }
 }
 

@@ -446,8 +446,15 @@ proc thrupad::ibis_text {models file} {
     foreach model $models {
         if {[dict exists $model surrogate]} {
             set fit [dict get $model surrogate]
-            lappend lines "| [dict get $model cell]: predicted by the thru-pad surrogate from\
-                [dict get $fit samples] training samples ([file tail [dict get $fit fit]])"
+            if {[dict exists $fit columns]} {
+                dict for {corner column} [dict get $fit columns] {
+                    lappend lines "| [dict get $model cell]: column $corner predicted by the thru-pad surrogate from\
+                        [dict get $column samples] training samples ([file tail [dict get $column fit]])"
+                }
+            } else {
+                lappend lines "| [dict get $model cell]: predicted by the thru-pad surrogate from\
+                    [dict get $fit samples] training samples ([file tail [dict get $fit fit]])"
+            }
             if {[dict exists $model flags]} {
                 foreach flag [dict get $model flags] {
                     lappend lines "| [dict get $model cell]: $flag"

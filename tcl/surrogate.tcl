@@ -35,7 +35,7 @@ namespace eval thrupad {
     variable rail_spread_limit 0.1
 
     # version tag of the fit file
-    variable fit_format thrupad-fit-4
+    variable fit_format thrupad-fit-5
 }
 
 # Points of one held-out grid as {vio temp}
@@ -119,6 +119,17 @@ proc thrupad::design_terms {samples} {
         return {1 v t vt t2 v2}
     }
     return {1 v t vt t2}
+}
+
+# Terms of the waveform fits: those of the design, and from 9 samples v t
+# squared and t cubed as well, because the delay's bend in temperature grows
+# with the supply
+proc thrupad::wave_terms {samples} {
+    set terms [design_terms $samples]
+    if {$samples >= 9} {
+        lappend terms vt2 t3
+    }
+    return $terms
 }
 
 # Terms of a series fitted in temperature alone: a quadratic, a cubic from 7
@@ -693,8 +704,14 @@ proc thrupad::fit_samples {kit cell corner points samples} {
 
     # waveforms of a driving pad
     set wave_fits {}
+    set wave_terms [wave_terms [llength $points]]
     if {[dict exists [lindex $samples 0] waves]} {
-        lassign [fit_waves $solver $samples] wave_fits wave_loo
+        if {![dict exists $solvers $wave_terms]} {
+            lassign [check_design $points $wave_terms "$cell $corner waveforms"] full worst
+            set condition_loo [expr {max($condition_loo, $worst)}]
+            dict set solvers $wave_terms [fit_solver $points $wave_terms]
+        }
+        lassign [fit_waves [dict get $solvers $wave_terms] $samples] wave_fits wave_loo
         set loo [dict merge $loo $wave_loo]
     }
 
@@ -709,6 +726,7 @@ proc thrupad::fit_samples {kit cell corner points samples} {
         box $train_box \
         points $points \
         terms $terms \
+        wave_terms $wave_terms \
         condition [list $condition_full $condition_loo] \
         series $series_fits \
         values $value_fits \
@@ -736,30 +754,41 @@ proc thrupad::session_seconds {label} {
 
 # Train cells at one corner in one session pool: cell -> train result
 proc thrupad::train_cells {kit cells corner samples jobs} {
-    corner $corner
+    dict get [train_corners $kit $cells [list $corner] $samples $jobs] $corner
+}
+
+# Train cells at several corners in one session pool, so that every corner's
+# sessions share the cores: corner -> cell -> train result
+proc thrupad::train_corners {kit cells corners samples jobs} {
+    foreach corner $corners {
+        corner $corner
+    }
     set points [design_points $samples]
     check_design $points [design_terms $samples] "design of $samples points"
     # longest expected session first
-    set ordered [lmap pair [session_order $kit $cells [list $corner] {iv ccomp thresholds vt}] {lindex $pair 0}]
-    set sessions [lmap cell $ordered {training_session $kit $cell $corner $points}]
+    set pairs [session_order $kit $cells $corners {iv ccomp thresholds vt}]
+    set sessions [lmap pair $pairs {training_session $kit {*}$pair $points}]
     set folders [run_sessions $sessions $jobs]
 
     set results {}
-    foreach cell $ordered folder $folders session $sessions {
+    foreach pair $pairs folder $folders session $sessions {
+        lassign $pair cell corner
         set measured [training_samples $kit $cell $corner $points $folder]
         lassign [fit_samples $kit $cell $corner $points $measured] fit loo
         set path [fit_path $cell $corner]
         file mkdir [file dirname $path]
         write_file $path "# thru-pad surrogate fit of $cell at $corner, written by thrupad::train\n$fit\n"
-        dict set results $cell [dict create path $path points $points loo $loo \
+        dict set results $corner $cell [dict create path $path points $points loo $loo \
             condition [dict get $fit condition] session_seconds [session_seconds [dict get $session label]]]
         progress "$cell $corner trained on $samples points: [loo_text $loo]"
     }
 
     # in the order asked for
     set ordered_results {}
-    foreach cell $cells {
-        dict set ordered_results $cell [dict get $results $cell]
+    foreach corner $corners {
+        foreach cell $cells {
+            dict set ordered_results $corner $cell [dict get $results $corner $cell]
+        }
     }
     return $ordered_results
 }
@@ -787,7 +816,7 @@ proc thrupad::read_fit {kit cell corner} {
     if {[catch {dict size $body}] || ![dict exists $body format] || [dict get $body format] ne $fit_format} {
         error "surrogate fit $path does not parse as a $fit_format dict: run $command again"
     }
-    foreach key {cell corner model_type kit_key box points terms series values waves} {
+    foreach key {cell corner model_type kit_key box points terms wave_terms series values waves} {
         if {![dict exists $body $key]} {
             error "surrogate fit $path does not parse: it has no $key"
         }
@@ -833,6 +862,14 @@ proc thrupad::read_fit {kit cell corner} {
         }
     }
     set wave_count [wave_value_count]
+    if {[catch {term_row [dict get $body wave_terms] 0.5 0.5}]} {
+        error "surrogate fit $path does not parse: its waveform terms are not terms"
+    }
+    set wave_term_count [llength [dict get $body wave_terms]]
+    if {[llength [dict get $body points]] < $wave_term_count + 1} {
+        error "surrogate fit $path does not parse: [llength [dict get $body points]] points for\
+            $wave_term_count waveform terms"
+    }
     set expected [expr {[dict get $body model_type] eq "Input" ? 0 : 2 * [dict size [vt_fixtures 0]]}]
     if {[dict size [dict get $body waves]] != $expected} {
         error "surrogate fit $path does not parse: [dict size [dict get $body waves]] waveform fits, expected $expected"
@@ -849,8 +886,8 @@ proc thrupad::read_fit {kit cell corner} {
                 values, expected $wave_count"
         }
         foreach row $coefficients {
-            if {[llength $row] != $count || [lsearch -not -regexp $row {^[-+0-9.eE]+$}] >= 0} {
-                error "surrogate fit $path does not parse: a value of waveform $key is not $count numbers"
+            if {[llength $row] != $wave_term_count || [lsearch -not -regexp $row {^[-+0-9.eE]+$}] >= 0} {
+                error "surrogate fit $path does not parse: a value of waveform $key is not $wave_term_count numbers"
             }
         }
     }
@@ -862,9 +899,10 @@ proc thrupad::read_fit {kit cell corner} {
     return $body
 }
 
-# Model dict of a cell at a supply and temperature from its fit
-proc thrupad::predict_model {kit cell corner vio temp} {
-    variable train_box
+# One column of a prediction before its rows are placed: {model fit row}, with
+# the model's dense I-V tables and by-value values at the corner, its flags
+# and the waveform fits' term row at the point
+proc thrupad::predict_column {kit cell corner vio temp} {
     set fit [read_fit $kit $cell $corner]
     lassign [dict get $fit box vio] vlow vhigh
     lassign [dict get $fit box temp] tlow thigh
@@ -883,6 +921,7 @@ proc thrupad::predict_model {kit cell corner vio temp} {
     # every fit point at the scaled point, each series with its own terms
     set scaled [scaled_point $vio $temp]
     set row [term_row [dict get $fit terms] {*}$scaled]
+    set wave_row [term_row [dict get $fit wave_terms] {*}$scaled]
     set values {}
     dict for {name series} [dict get $fit series] {
         set series_row [term_row [dict get $series terms] {*}$scaled]
@@ -904,9 +943,67 @@ proc thrupad::predict_model {kit cell corner vio temp} {
     dict for {key coefficients} [dict get $fit values] {
         dict set model $key $corner [dot $coefficients $row]
     }
+    return [list $model $fit $wave_row]
+}
+
+# Model dict of a cell at a supply and temperature from its fit
+proc thrupad::predict_model {kit cell corner vio temp} {
+    lassign [predict_column $kit $cell $corner $vio $temp] model fit row
     set model [dict remove [place_model $model] dense]
     if {[dict size [dict get $fit waves]]} {
         set model [predict_waves $model $corner [dict get $fit waves] $row $vio]
+    }
+    return $model
+}
+
+# Model dict of a cell with three columns, each from its own section's fit at
+# its own point (points: corner -> {vio temp}). The I-V tables of the three
+# columns share their rows and the waveform tables their times, as in an
+# extracted file. A flag names its column.
+proc thrupad::predict_columns {kit cell points} {
+    variable ibis_columns
+    set columns {}
+    foreach corner $ibis_columns {
+        lassign [dict get $points $corner] vio temp
+        dict set columns $corner [predict_column $kit $cell $corner $vio $temp]
+    }
+    set model {}
+    set flags {}
+    set fits {}
+    dict for {corner column} $columns {
+        lassign $column single fit
+        if {![dict size $model]} {
+            set model [dict remove $single flags surrogate]
+        } else {
+            foreach key [concat corners dense [dict keys [dict get $fit values]]] {
+                dict set model $key $corner [dict get $single $key $corner]
+            }
+        }
+        if {[dict exists $single flags]} {
+            foreach flag [dict get $single flags] {
+                lappend flags "column $corner: $flag"
+            }
+        }
+        dict set fits $corner [dict get $single surrogate]
+    }
+    dict set model surrogate [dict create columns $fits]
+    if {[llength $flags]} {
+        dict set model flags $flags
+    }
+    set model [dict remove [place_model $model] dense]
+
+    # waveforms between the operating points of the shared I-V rows, on one
+    # time axis per table
+    set waves {}
+    dict for {corner column} $columns {
+        lassign $column - fit row
+        if {[dict size [dict get $fit waves]]} {
+            dict set waves $corner [predict_wave_points $model $corner [dict get $fit waves] $row \
+                [dict get $model corners $corner vio]]
+        }
+    }
+    if {[dict size $waves]} {
+        set model [place_predicted_waves $model $waves]
     }
     return $model
 }

@@ -235,10 +235,11 @@ proc thrupad::fit_waves {solver samples} {
     return [list $fits $loo]
 }
 
-# Predicted waveform tables and [Ramp] of a model whose I-V tables are
-# placed: the shapes at the point between the operating points of the
-# predicted I-V tables in each fixture
-proc thrupad::predict_waves {model corner fits row vio} {
+# Dense predicted waveforms and [Ramp] of one column of a model whose I-V
+# tables are placed: the shapes at the point between the operating points of
+# the predicted I-V tables in each fixture, as {tables ramp} with tables
+# mapping each edge to a list of {r_fixture v_fixture points where}
+proc thrupad::predict_wave_points {model corner fits row vio} {
     set cell [dict get $model cell]
     set ends {rising {low high} falling {high low}}
     set tables {}
@@ -253,17 +254,85 @@ proc thrupad::predict_waves {model corner fits row vio} {
         set top [operating_point $model $corner $to $r_fixture $v_fixture]
         set where "$cell predicted $edge into [format %g $r_fixture] ohm to [format %g $v_fixture] V"
         dict lappend tables $edge [dict create r_fixture $r_fixture v_fixture $v_fixture \
-            points [wave_table $shape $first $top $where]]
+            points [wave_points $shape $first $top] first $first top $top where $where]
         if {[dict get $fit fixture] eq [ramp_fixture $edge]} {
             lassign [wave_columns $shape $first $top] times values
             dict set ramp $edge [ramp_of $where $times $values]
         }
     }
-    foreach edge {rising falling} {
-        dict set model $edge $corner [dict get $tables $edge]
-    }
+    return [list $tables $ramp]
+}
+
+# Predicted waveform tables and [Ramp] of a model whose I-V tables are
+# placed, at one column
+proc thrupad::predict_waves {model corner fits row vio} {
+    variable vt_tolerance
+    variable vt_rows
     variable vt_fixture
+    lassign [predict_wave_points $model $corner $fits $row $vio] tables ramp
+    foreach edge {rising falling} {
+        set placed {}
+        foreach table [dict get $tables $edge] {
+            set points [dict get $table points]
+            set shares [wave_shares [lmap point $points {lindex $point 1}] [dict get $table first] [dict get $table top]]
+            set indices [place_indices [lmap point $points {lindex $point 0}] [list $shares] $vt_tolerance 1.0 \
+                $vt_rows 1 [dict get $table where]]
+            lappend placed [dict create r_fixture [dict get $table r_fixture] v_fixture [dict get $table v_fixture] \
+                points [lmap i $indices {lindex $points $i}]]
+        }
+        dict set model $edge $corner $placed
+    }
     dict set model ramp $corner $ramp
+    dict set model r_load $vt_fixture
+    return $model
+}
+
+# Waveform tables and [Ramp] of several columns (corner -> {tables ramp} of
+# predict_wave_points) on one time axis per table: the union of the columns'
+# times, each column linear between its own points and held at its end
+# value past its last one, with points placed until every column is within
+# the tolerance of its own swing
+proc thrupad::place_predicted_waves {model waves} {
+    variable vt_tolerance
+    variable vt_rows
+    variable vt_fixture
+    set corners [dict keys $waves]
+    set first [lindex $corners 0]
+    foreach edge {rising falling} {
+        set count [llength [dict get [lindex [dict get $waves $first] 0] $edge]]
+        set placed {}
+        for {set index 0} {$index < $count} {incr index} {
+            set union {}
+            foreach corner $corners {
+                set table [lindex [dict get [lindex [dict get $waves $corner] 0] $edge] $index]
+                lappend union {*}[lmap point [dict get $table points] {lindex $point 0}]
+            }
+            set union [lsort -real -unique $union]
+            set sampled {}
+            set curves {}
+            foreach corner $corners {
+                set table [lindex [dict get [lindex [dict get $waves $corner] 0] $edge] $index]
+                set values [lmap time $union {interp [dict get $table points] $time}]
+                dict set sampled $corner $values
+                lappend curves [wave_shares $values [dict get $table first] [dict get $table top]]
+            }
+            set indices [place_indices $union $curves $vt_tolerance 1.0 $vt_rows 1 \
+                "[dict get $table where], columns [join $corners {, }]"]
+            foreach corner $corners {
+                set table [lindex [dict get [lindex [dict get $waves $corner] 0] $edge] $index]
+                set values [dict get $sampled $corner]
+                dict lappend placed $corner [dict create r_fixture [dict get $table r_fixture] \
+                    v_fixture [dict get $table v_fixture] \
+                    points [lmap i $indices {list [lindex $union $i] [lindex $values $i]}]]
+            }
+        }
+        dict for {corner tables} $placed {
+            dict set model $edge $corner $tables
+        }
+    }
+    foreach corner $corners {
+        dict set model ramp $corner [lindex [dict get $waves $corner] 1]
+    }
     dict set model r_load $vt_fixture
     return $model
 }

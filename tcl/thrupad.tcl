@@ -161,15 +161,34 @@ proc thrupad::train {args} {
     return [dict get $results $cell]
 }
 
-# Model of one cell at a pad supply and temperature from its surrogate fit
+# Model of one cell at a pad supply and temperature from its surrogate fit;
+# with -vdd and -temp as three values in typ, min, max order, a model of three
+# columns, each from its own section's fit at its own point
 proc thrupad::predict {args} {
-    set settings [options thrupad::predict {cell {} vdd {} temp {} corner typ out {}} $args]
+    set settings [options thrupad::predict {cell {} vdd {} temp {} corner {} out {}} $args]
     set cell [dict get $settings cell]
-    if {$cell eq "" || [dict get $settings vdd] eq "" || [dict get $settings temp] eq ""} {
+    set vdd [dict get $settings vdd]
+    set temp [dict get $settings temp]
+    if {$cell eq "" || $vdd eq "" || $temp eq ""} {
         error "thrupad::predict: -cell, -vdd and -temp are required"
     }
+    set lengths [list [llength $vdd] [llength $temp]]
+    if {$lengths eq {3 3}} {
+        if {[dict get $settings corner] ne ""} {
+            error "thrupad::predict: -corner does not apply to three values of -vdd and -temp, which give\
+                the typ, min and max columns"
+        }
+        return [predict_three $cell $vdd $temp [dict get $settings out]]
+    }
+    if {$lengths ne {1 1}} {
+        error "thrupad::predict: -vdd and -temp take one value each, or three each in typ, min, max order\
+            for a three-column file, not [llength $vdd] and [llength $temp]"
+    }
     set corner [dict get $settings corner]
-    set point [own_point thrupad::predict $corner [dict get $settings vdd] [dict get $settings temp]]
+    if {$corner eq ""} {
+        set corner typ
+    }
+    set point [own_point thrupad::predict $corner $vdd $temp]
     set kit [current]
     pad $kit $cell
     set model [predict_model $kit $cell $corner [dict get $point vio] [dict get $point temp]]
@@ -178,9 +197,58 @@ proc thrupad::predict {args} {
             progress "$cell predicted at [point_label $corner $point]: $flag"
         }
     }
-    if {[dict get $settings out] ne ""} {
-        write_ibs_checked [list $model] [dict get $settings out] [dict get $kit name]
-        progress "$cell predicted at [point_label $corner $point]: wrote [dict get $settings out]"
+    set path [dict get $settings out]
+    if {$path ne ""} {
+        if {$corner ne "typ"} {
+            error "thrupad::predict: an IBIS file needs its typ column, so -out writes a prediction at typ or\
+                three columns (-vdd and -temp as three values in typ, min, max order), not $corner alone"
+        }
+        write_ibs_checked [list $model] $path [dict get $kit name]
+        progress "$cell predicted at [point_label $corner $point]: wrote $path"
+    }
+    return $model
+}
+
+# Three-column prediction of predict, written to path unless it is empty
+proc thrupad::predict_three {cell vdd temp path} {
+    variable ibis_columns
+    set points {}
+    foreach corner $ibis_columns vio $vdd value $temp {
+        set point [own_point thrupad::predict $corner $vio $value]
+        dict set points $corner [list [dict get $point vio] [dict get $point temp]]
+    }
+    set kit [current]
+    pad $kit $cell
+
+    # every section's fit first, so that a missing one names its train command
+    foreach corner $ibis_columns {
+        read_fit $kit $cell $corner
+    }
+    set model [predict_columns $kit $cell $points]
+    set label [join [lmap corner $ibis_columns {
+        lassign [dict get $points $corner] vio value
+        format "%s at %g V %g C" $corner $vio $value
+    }] ", "]
+    if {[dict exists $model flags]} {
+        foreach flag [dict get $model flags] {
+            progress "$cell predicted ($label): $flag"
+        }
+    }
+    if {$path ne ""} {
+        # the by-value parameters hold three values only with typ between
+        # the other two; the message names the points and the sections
+        foreach {key name} {c_comp C_comp vinl Vinl vinh Vinh} {
+            if {[dict exists $model $key] && [catch {by_value_columns $model $key $name} message]} {
+                set where [join [lmap corner $ibis_columns {
+                    set values [dict get $model corners $corner]
+                    format "%s: %s %s %s at %g V %g C" $corner [dict get $values mos] [dict get $values dio] \
+                        [dict get $values res] [dict get $values vio] [dict get $values temp]
+                }] "; "]
+                error "thrupad::predict: $message ($where); $path was not written"
+            }
+        }
+        write_ibs_checked [list $model] $path [dict get $kit name]
+        progress "$cell predicted ($label): wrote $path"
     }
     return $model
 }

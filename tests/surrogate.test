@@ -19,6 +19,17 @@ test design-every-count {every accepted count has a full design and leave-one-ou
     list $result [format %.0f [lindex [thrupad::check_design [thrupad::design_points 6] [thrupad::design_terms 6] test] 1]]
 } -result {{1 1 1 1 1 1 1} 201}
 
+test design-wave-terms {the waveform terms of every accepted count give a full design and leave-one-out subsets with condition at most 1000} -body {
+    set result {}
+    set worst {}
+    for {set samples 6} {$samples <= 12} {incr samples} {
+        lassign [thrupad::check_design [thrupad::design_points $samples] [thrupad::wave_terms $samples] test] full loo
+        lappend result [expr {$full <= 1000 && $loo <= 1000}]
+        lappend worst [format %.0f $loo]
+    }
+    list $result [thrupad::wave_terms 8] [thrupad::wave_terms 9] [lindex $worst 3]
+} -result {{1 1 1 1 1 1 1} {1 v t vt t2 v2} {1 v t vt t2 v2 vt2 t3} 299}
+
 test design-count-outside {5 and 13 samples are refused} -body {
     list [catch {thrupad::design_points 5} a] [catch {thrupad::design_points 13} b] $a
 } -result {1 1 {-samples '5' is not a count from 6 to 12}}
