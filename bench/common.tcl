@@ -37,11 +37,15 @@ proc bench::worst {pairs} {
     return $best
 }
 
-# Settings of the sample named on the command line (ci if none)
+# Name of the sample named on the command line (ci if none)
+proc bench::sample_name {} {
+    expr {[llength $::argv] ? [lindex $::argv 0] : "ci"}
+}
+
+# Settings of the sample named on the command line
 proc bench::sample {} {
-    set sample [expr {[llength $::argv] ? [lindex $::argv 0] : "ci"}]
     uplevel #0 [list source [file join $::bench_root scripts samples.tcl]]
-    return [sample_settings $sample]
+    return [sample_settings [sample_name]]
 }
 
 # Written file of the sample, or THRUPAD_IBIS

@@ -195,6 +195,30 @@ proc surrogate::figure_lines {name pairs} {
     return $lines
 }
 
+# Trained cells that the bench judges at a corner: all but those that a
+# surrogate: row of the pending list leaves untrained there. A row that names
+# a cell of ci_cells fails, because rows surrogate_vt and surrogate_ramp and
+# the surrogate faults need every CI cell at every corner. The caller passes
+# the ci sample's trained cells while the sample is ci, and none otherwise.
+proc surrogate::judged_cells {trained corner entries ci_cells} {
+    foreach entry $entries {
+        lassign $entry cell - key
+        if {$cell in $ci_cells} {
+            error "signoff/pending $key leaves out $cell, but a cell that the ci sample trains\
+                must be trained and judged at every corner"
+        }
+    }
+    set judged {}
+    foreach cell $trained {
+        if {[list $cell $corner surrogate:$cell/$corner] in $entries} {
+            puts "$cell: not trained at $corner (signoff/pending surrogate:$cell/$corner), not judged"
+        } else {
+            lappend judged $cell
+        }
+    }
+    return $judged
+}
+
 # Figures of one part of the surrogate rows at signoff's point: dc (rows
 # surrogate_iv, surrogate_ccomp and surrogate_thresholds) or tr (rows
 # surrogate_vt and surrogate_ramp)
@@ -213,10 +237,13 @@ proc surrogate::main {part} {
     set thrupad::build_root [file join $::bench_root build]
     set kit [thrupad::kit ihp-sg13g2]
 
-    # predict every trained cell before the first run; the transient part
+    # predict every judged cell before the first run; the transient part
     # takes the driving cells alone
+    set sample [bench::sample]
+    set ci_cells [expr {[bench::sample_name] eq "ci" ? [dict get $sample trained] : {}}]
+    set entries [thrupad::left_out_surrogates [file join $::bench_root signoff pending]]
     set models {}
-    foreach cell [dict get [bench::sample] trained] {
+    foreach cell [judged_cells [dict get $sample trained] $corner $entries $ci_cells] {
         if {$part eq "tr" && [dict get [thrupad::pad $kit $cell] type] ni $driver_types} {
             continue
         }

@@ -81,12 +81,40 @@ A predicted waveform is rebuilt from its shares between a start and an end volta
 Predicted IBIS file
 -------------------
 
-``thrupad::predict ... -out FILE`` writes the predicted model with the project's writer and reads it back, as every written file is read back. The typ column holds the prediction, and min and max are NA. [Voltage Range] and [Temperature Range] hold the point. The header names the cell, the corner's sections, the number of training samples and the flags. ``thrupad::playback`` plays the file back against the transistor pad at the point of its typ column, so you can check a prediction in your own load::
+``thrupad::predict ... -out FILE`` writes the predicted model with the project's writer and reads it back, as every written file is read back. With one supply and one temperature, the typ column holds the prediction, and min and max are NA. [Voltage Range] and [Temperature Range] hold the point. The header names the cell, the corner's sections, the number of training samples and the flags. ``thrupad::playback`` plays the file back against the transistor pad at the point of its typ column, so you can check a prediction in your own load::
 
     thrupad::predict -cell sg13g2_IOPadTriOut4mA -vdd 3.15 -temp 85 -out tri.ibs
     thrupad::playback tri.ibs -cell sg13g2_IOPadTriOut4mA -fixture {Vf 0 Rf 50}
 
 In ``tests/predict.test`` (predict-playback, on a fit of six samples) this file played back within 0.051 % (falling 20 % to 80 % time) into 50 ohm to 0 V and within 0.103 % (falling 20 % to 80 % time) into 50 ohm to 3.15 V, in the tests of the ``.ci/run`` at commit d7fa33c. ``tests/peers.test`` (peers-predicted) reads it with both peer readers.
+
+Three process corners
+---------------------
+
+``thrupad::train -corner min`` and ``-corner max`` fit the ss and ff sections over the same box and with the same design as typ. The session runs the pad with the corner's own device sections and core supply, and only the pad supply and temperature move with the design points. Each corner has a fit file of its own beside ``typ.fit``:
+
+======  ==========================  ============  ===================================
+corner  device sections             core supply   fit
+======  ==========================  ============  ===================================
+typ     mos_tt, dio_tt, res_typ     1.2 V         ``build/surrogate/CELL/typ.fit``
+min     mos_ss, dio_ss, res_wcs     1.08 V        ``build/surrogate/CELL/min.fit``
+max     mos_ff, dio_ff, res_bcs     1.32 V        ``build/surrogate/CELL/max.fit``
+======  ==========================  ============  ===================================
+
+``thrupad::predict -corner min -vdd V -temp T`` returns the ss prediction at your point. Given as three values each, in typ, min, max order, ``-vdd`` and ``-temp`` ask for a three-column model, and with ``-out`` for a three-column IBIS file. This is the file that a signal-integrity user wants: your own supply tolerance and temperature range, in the columns that every IBIS simulator reads::
+
+    thrupad::train -cell sg13g2_IOPadTriOut4mA -corner min -samples 10
+    thrupad::train -cell sg13g2_IOPadTriOut4mA -corner max -samples 10
+    thrupad::predict -cell sg13g2_IOPadTriOut4mA -vdd {3.3 3.05 3.55} -temp {25 110 -30} -out tri3.ibs
+    thrupad::playback tri3.ibs -cell sg13g2_IOPadTriOut4mA -corner min -fixture {Vf 0 Rf 50}
+
+Each column comes from its own section's fit at its own point. [Voltage Range] and [Temperature Range] hold the three points, and the header names each column's sections, point and fit file. The I-V rows of the three columns are placed jointly and each waveform table has one time axis for its three columns, as in an extracted file. A flag names the column that it belongs to. ``thrupad::playback -corner min`` plays the min column back against the transistor pad with the ss sections at that column's own point.
+
+``predict`` fails before any fit is evaluated when one of the three sections has no fit, and names the ``train`` command with its ``-corner``. It also fails when ``-corner`` is given with three values, when ``-vdd`` and ``-temp`` do not both hold one value or both hold three, and when the supply of any column lies outside the box. ``-out`` with ``-corner min`` or ``-corner max`` alone fails, because an IBIS file needs its typ column.
+
+C_comp, Vinl and Vinh are written by value, as in every file: the smallest value under min and the largest under max, with a comment line that names the corner of each column. Three values fit that form only when typ's lies between the other two, and at one common point the three sections do not always give that order. From direct extraction, sg13g2_IOPadInOut30mA at 3.15 V and 85 C has a C_comp of 240.47 fF at tt, 243.79 fF at ss and 241.82 fF at ff, so typ lies below both. Different points per column move the values further apart: on sg13g2_IOPadTriOut4mA with fits of six samples, typ at 3.0 V and 125 C predicts 115.05 fF, and min and max at 3.6 V and -40 C predict 105.51 fF and 104.56 fF. In such a case ``predict`` fails as the writer does for an extraction, names the parameter, typ's value, the three points and the sections in its message, and writes no file.
+
+Because a three-column file cannot always be written, and because its rows are shared with the other two columns, the signoff rows judge each section through ``predict -corner``. ``tests/predict.test`` checks that every column of a three-column file agrees with the single-corner prediction at its point, with unequal points in both orders of min and max, and that the same comparison fails with the min and max columns exchanged.
 
 Errors
 ------

@@ -1,9 +1,9 @@
 # Cell samples
 
 # cells, written file, surrogate cells and their training sample count of each sample: ci for every
-# landing, full before a release. The counts are the least at which every trained cell of the sample
-# met both held-out grids in scripts/study_surrogate.tcl: 7 for sg13g2_IOPadTriOut4mA, 8 for the two
-# 30 mA pads with a driver off.
+# landing, full before a release. The counts are the least at which the CI cells met both held-out
+# grids at typ, min and max, measured with thrupad::score. The min corner's rising edges at 3.6 V
+# need the waveform terms that the fit adds from 9 samples.
 set samples {
     ci {
         file thrupad.ibs
@@ -36,6 +36,7 @@ set fault_targets {
     surrogate_one_frame {sg13g2_IOPadOut16mA Output}
     surrogate_axes_swapped {sg13g2_IOPadOut16mA Output}
     surrogate_dip_scaled {sg13g2_IOPadTriOut4mA 3-state}
+    surrogate_corner_swapped {sg13g2_IOPadOut16mA Output}
 }
 
 # Training sample count of a named sample

@@ -11,6 +11,7 @@ set pools {}
 set points {}
 set variants {}
 set counts {6 7 8 9 10 11 12}
+set corner typ
 set jobs 0
 set out {}
 foreach {option value} $argv {
@@ -21,11 +22,12 @@ foreach {option value} $argv {
         -points { set points $value }
         -variants { set variants $value }
         -counts { set counts $value }
+        -corner { set corner $value }
         -jobs { set jobs $value }
         -out { set out $value }
         default {
             puts stderr "usage: study_surrogate.tcl ?-cells LIST? ?-root FOLDER? ?-pool POINTS?...\
-                ?-points POINTS? ?-variants FILE? ?-counts LIST? ?-jobs N? ?-out FILE?"
+                ?-points POINTS? ?-variants FILE? ?-counts LIST? ?-corner typ|min|max? ?-jobs N? ?-out FILE?"
             exit 2
         }
     }
@@ -49,14 +51,14 @@ set jobs_of {}
 foreach cell $cells {
     set index 0
     foreach pool $pools {
-        lappend sessions [thrupad::training_session $kit $cell typ $pool]
+        lappend sessions [thrupad::training_session $kit $cell $corner $pool]
         lappend jobs_of [list train $cell $index]
         incr index
     }
     set tables [thrupad::cell_table_sets $kit $cell]
     foreach point $points {
         lassign $point vio temp
-        lappend sessions [thrupad::pad_session $kit $cell typ $tables [dict create vio $vio temp $temp]]
+        lappend sessions [thrupad::pad_session $kit $cell $corner $tables [dict create vio $vio temp $temp]]
         lappend jobs_of [list direct $cell $point]
     }
 }
@@ -69,7 +71,7 @@ set samples {}
 set directs {}
 set pending {}
 foreach cell $cells {
-    set data [file join $folder data $cell.tcl]
+    set data [file join $folder data $corner $cell.tcl]
     set complete 0
     if {[file exists $data]} {
         lassign [thrupad::read_file $data] cell_samples cell_directs
@@ -95,7 +97,7 @@ foreach job $jobs_of session_folder $folders {
     }
     if {$kind eq "train"} {
         set pool [lindex $pools $detail]
-        foreach sample [thrupad::training_samples $kit $cell typ $pool $session_folder] point $pool {
+        foreach sample [thrupad::training_samples $kit $cell $corner $pool $session_folder] point $pool {
             if {![dict exists $samples $cell $point]} {
                 dict set samples $cell $point $sample
             }
@@ -103,13 +105,13 @@ foreach job $jobs_of session_folder $folders {
     } else {
         lassign $detail vio temp
         set tables [thrupad::cell_table_sets $kit $cell]
-        dict set directs $cell $detail [thrupad::session_model $kit $cell typ $tables \
-            [thrupad::corner_values typ [dict create vio $vio temp $temp]] $session_folder]
+        dict set directs $cell $detail [thrupad::session_model $kit $cell $corner $tables \
+            [thrupad::corner_values $corner [dict create vio $vio temp $temp]] $session_folder]
     }
 }
 foreach cell $pending {
-    file mkdir [file join $folder data]
-    thrupad::write_file [file join $folder data $cell.tcl] \
+    file mkdir [file join $folder data $corner]
+    thrupad::write_file [file join $folder data $corner $cell.tcl] \
         [list [dict get $samples $cell] [dict get $directs $cell]]
 }
 puts "study: samples and direct models read"
@@ -129,21 +131,21 @@ foreach {name setup} $variant_list {
         set design [thrupad::design_points $count]
         foreach cell $cells {
             set chosen [lmap point $design {dict get $samples $cell $point}]
-            if {[catch {thrupad::fit_samples $kit $cell typ $design $chosen} result]} {
+            if {[catch {thrupad::fit_samples $kit $cell $corner $design $chosen} result]} {
                 lappend lines "$name N=$count $cell: fit failed: $result"
                 puts [lindex $lines end]
                 continue
             }
             lassign $result fit loo
-            set path [thrupad::fit_path $cell typ]
+            set path [thrupad::fit_path $cell $corner]
             file mkdir [file dirname $path]
             thrupad::write_file $path "# study fit\n$fit\n"
             set worst {}
             set misses {}
             foreach point $points {
                 lassign $point vio temp
-                set model [thrupad::predict_model $kit $cell typ $vio $temp]
-                dict for {key list} [thrupad::score_errors $model [dict get $directs $cell $point] typ $vio \
+                set model [thrupad::predict_model $kit $cell $corner $vio $temp]
+                dict for {key list} [thrupad::score_errors $model [dict get $directs $cell $point] $corner $vio \
                         "$cell $point"] {
                     set value [thrupad::largest $list]
                     if {![dict exists $worst $key] || $value > [lindex [dict get $worst $key] 0]} {
@@ -173,5 +175,10 @@ foreach {name setup} $variant_list {
     }
 }
 if {$out ne ""} {
-    thrupad::write_file $out "[join $lines \n]\n"
+    set commit [string trim [exec git -C $root rev-parse --short HEAD]]
+    set dirty [expr {[string trim [exec git -C $root status --porcelain --untracked-files=no]] ne "" ? " with uncommitted changes" : ""}]
+    set header [list "Surrogate study at $corner, generated by scripts/study_surrogate.tcl [join $argv { }]" \
+        "at commit $commit$dirty. Worst error of each table type over the held-out points (supply/temperature)," \
+        "! over 5 %, and every point over 5 % (* not on the grid of its bench)." ""]
+    thrupad::write_file $out "[join [concat $header $lines] \n]\n"
 }

@@ -81,14 +81,24 @@ proc thrupad::stale_fault_rows {pending configuration} {
 
 # Cell columns that model: rows leave out of the written file, as {cell corner key}
 proc thrupad::left_out_models {path} {
+    cell_corner_rows $path model
+}
+
+# Cells that surrogate: rows leave untrained at a corner, as {cell corner key}
+proc thrupad::left_out_surrogates {path} {
+    cell_corner_rows $path surrogate
+}
+
+# Rows of a pending file under keys KIND:CELL/CORNER, as {cell corner key}
+proc thrupad::cell_corner_rows {path kind} {
     set found {}
     foreach row [pending_rows $path] {
         set key [lindex $row 0]
-        if {![string match model:* $key]} {
+        if {![string match $kind:* $key]} {
             continue
         }
-        if {![regexp {^model:([A-Za-z0-9_]+)/(typ|min|max)$} $key -> cell corner]} {
-            error "$path:[lindex $row 2]: key '$key' is not model:CELL/CORNER with a cell name and a corner of typ, min or max"
+        if {![regexp "^$kind:(\[A-Za-z0-9_\]+)/(typ|min|max)\$" $key -> cell corner]} {
+            error "$path:[lindex $row 2]: key '$key' is not $kind:CELL/CORNER with a cell name and a corner of typ, min or max"
         }
         lappend found [list $cell $corner $key]
     }

@@ -84,30 +84,44 @@ proc thrupad::wave_errors {points run_times run_values where} {
     set swing [vt_swing $where $run_values]
     set magnitude [expr {abs($swing)}]
 
-    # crossings of both at the run's levels
+    # crossings of both at the run's levels; a table that never crosses a
+    # level has no time there, so its time error is infinite
     set model {}
     set spice {}
+    set missed 0
     foreach share $wave_error_levels {
         set level [expr {$start + $share * $swing}]
-        lappend model [first_crossing $times $voltages $level]
-        lappend spice [first_crossing $run_times $run_values $level]
+        if {[catch {first_crossing $times $voltages $level} crossing]} {
+            set missed 1
+        }
+        lappend model $crossing
+        if {[catch {first_crossing $run_times $run_values $level} crossing]} {
+            error "$where: the run never crosses [format %.6g $level] V"
+        }
+        lappend spice $crossing
     }
-    set middle_model [lindex $model 4]
     set middle_spice [lindex $spice 4]
     set edge [expr {max(abs([lindex $spice 8] - [lindex $spice 0]), $wave_time_floor)}]
-    set time_terms [list [expr {100.0 * abs($middle_model - $middle_spice) / max($middle_spice, $wave_time_floor)}]]
-    foreach share $wave_error_levels time_model $model time_spice $spice {
-        if {$share == 0.5} {
-            continue
+    if {$missed} {
+        set time_terms [list Inf]
+    } else {
+        set middle_model [lindex $model 4]
+        set time_terms [list [expr {100.0 * abs($middle_model - $middle_spice) / max($middle_spice, $wave_time_floor)}]]
+        foreach share $wave_error_levels time_model $model time_spice $spice {
+            if {$share == 0.5} {
+                continue
+            }
+            set difference [expr {($time_model - $middle_model) - ($time_spice - $middle_spice)}]
+            lappend time_terms [expr {100.0 * abs($difference) / $edge}]
         }
-        set difference [expr {($time_model - $middle_model) - ($time_spice - $middle_spice)}]
-        lappend time_terms [expr {100.0 * abs($difference) / $edge}]
     }
 
     # main dip of both
-    set table_dip [main_dip_time $times $voltages]
     set run_dip [main_dip_time $run_times $run_values]
-    lappend time_terms [expr {100.0 * abs($table_dip - $run_dip) / max($middle_spice, $wave_time_floor)}]
+    if {!$missed} {
+        set table_dip [main_dip_time $times $voltages]
+        lappend time_terms [expr {100.0 * abs($table_dip - $run_dip) / max($middle_spice, $wave_time_floor)}]
+    }
 
     # start, end, away from the edge, every extreme before the 10 % crossing,
     # and the recovery from the dip to that crossing
@@ -222,8 +236,11 @@ proc thrupad::fit_waves {solver samples} {
             lassign $key edge
             if {[dict get $wave fixture] eq [ramp_fixture $edge]} {
                 lassign [wave_columns $shape [dict get $wave first] [dict get $wave top]] times values
-                set worst [largest [ramp_errors [ramp_of "$where $key" $times $values] \
-                    [dict get $sample ramp $edge]]]
+                if {[catch {ramp_of "$where $key" $times $values} entry]} {
+                    set worst Inf
+                } else {
+                    set worst [largest [ramp_errors $entry [dict get $sample ramp $edge]]]
+                }
                 if {![dict exists $loo ramp] || $worst > [dict get $loo ramp value]} {
                     dict set loo ramp [dict create value $worst unit % vio [dict get $sample vio] \
                         temp [dict get $sample temp] at $edge]

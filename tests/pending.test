@@ -85,6 +85,20 @@ test left-out-wildcard {a model: row with a wildcard in its cell fails} -body {
     thrupad::left_out_models [pending_file wildcard "model:sg13g2_IOPad*30mA/min  10 %\n"]
 } -returnCodes error -match glob -result {*/pending:1: key 'model:sg13g2_IOPad\*30mA/min' is not model:CELL/CORNER*}
 
+# cells that the surrogate training leaves out
+
+test left-out-surrogates {each surrogate: row leaves its cell untrained at its corner, and other keys leave none} -body {
+    thrupad::left_out_surrogates [pending_file surrogate "model:cell_a/min  10.4 %\nsurrogate:cell_b/max  6.2 % at 3.6 V, 25 C\ntodo:x  not built\n"]
+} -result {{cell_b max surrogate:cell_b/max}}
+
+test left-out-surrogate-garbled {a surrogate: row with a corner outside typ, min and max fails with its line} -body {
+    thrupad::left_out_surrogates [pending_file surrogate_garbled "todo:x  not built\nsurrogate:cell_b/nom  6.2 %\n"]
+} -returnCodes error -match glob -result {*/pending:2: key 'surrogate:cell_b/nom' is not surrogate:CELL/CORNER with a cell name and a corner of typ, min or max}
+
+test left-out-surrogate-missing {a missing list fails} -body {
+    thrupad::left_out_surrogates [file join [scratch pending_surrogate_none] pending]
+} -returnCodes error -match glob -result {pending list */pending does not exist}
+
 # what the rows do to a written sample
 
 test plan-column {a row away from typ leaves its column out, and a row of a cell outside the sample is named} -body {

@@ -100,10 +100,11 @@ test dip-figure-recovery {a table that creeps from the dip and jumps to the 10 %
 
 # fault targets
 
-# Problems of surrogate fault targets against the trained cells: a surrogate
-# fault without a target, a target that is not trained, a target of another
-# model type than recorded
-proc target_problems {faults targets trained} {
+# Problems of surrogate fault targets against the trained cells and the
+# surrogate: rows of the pending list as {cell corner key}: a surrogate fault
+# without a target, a target that is not trained or that a row leaves out at
+# a corner, a target of another model type than recorded
+proc target_problems {faults targets trained entries} {
     set problems {}
     foreach fault $faults {
         if {![string match surrogate_* $fault]} {
@@ -119,25 +120,60 @@ proc target_problems {faults targets trained} {
         } elseif {[dict get [thrupad::pad [test_kit] $cell] type] ne $type} {
             lappend problems "$fault targets $cell, which is not of type $type"
         }
+        foreach entry $entries {
+            lassign $entry listed corner key
+            if {$listed eq $cell} {
+                lappend problems "$fault targets $cell, which signoff/pending $key leaves untrained at $corner"
+            }
+        }
     }
     return $problems
+}
+
+# Surrogate: rows of the project's pending list
+proc project_entries {} {
+    thrupad::left_out_surrogates [file join $::test_root signoff pending]
 }
 
 test fault-targets-trained {every surrogate fault of the configuration targets a cell that CI trains, of its recorded type} -body {
     source [file join $::test_root scripts samples.tcl]
     set faults [thrupad::fault_names [file join $::test_root signoff thrupad.toml]]
     list [llength [lsearch -all $faults surrogate_*]] \
-        [target_problems $faults $::fault_targets [dict get [sample_settings ci] trained]]
-} -result {3 {}}
+        [target_problems $faults $::fault_targets [dict get [sample_settings ci] trained] [project_entries]]
+} -result {4 {}}
 
 test fault-targets-untrained {a target left out of the trained cells fails} -body {
     target_problems {surrogate_dip_scaled} {surrogate_dip_scaled {sg13g2_IOPadTriOut4mA 3-state}} \
-        {sg13g2_IOPadOut16mA sg13g2_IOPadIn}
+        {sg13g2_IOPadOut16mA sg13g2_IOPadIn} {}
 } -result {{surrogate_dip_scaled targets sg13g2_IOPadTriOut4mA, which is not trained}}
 
 test fault-targets-missing {a surrogate fault without a target and a target of another type fail} -body {
     target_problems {surrogate_new surrogate_one_frame swap_min_max} {surrogate_one_frame {sg13g2_IOPadTriOut4mA Output}} \
-        {sg13g2_IOPadTriOut4mA}
+        {sg13g2_IOPadTriOut4mA} {}
 } -result {{surrogate_new has no target} {surrogate_one_frame targets sg13g2_IOPadTriOut4mA, which is not of type Output}}
+
+test fault-targets-left-out {a target that a surrogate: row leaves untrained at one corner fails, and a row of another cell does not} -body {
+    target_problems {surrogate_corner_swapped} {surrogate_corner_swapped {sg13g2_IOPadOut16mA Output}} \
+        {sg13g2_IOPadOut16mA sg13g2_IOPadIn} \
+        {{sg13g2_IOPadIn min surrogate:sg13g2_IOPadIn/min} {sg13g2_IOPadOut16mA max surrogate:sg13g2_IOPadOut16mA/max}}
+} -result {{surrogate_corner_swapped targets sg13g2_IOPadOut16mA, which signoff/pending surrogate:sg13g2_IOPadOut16mA/max leaves untrained at max}}
+
+test fault-targets-corner-swapped {the corner-swap fault has an entry, and CI trains its target at every corner} -body {
+    source [file join $::test_root scripts samples.tcl]
+    list [expr {"surrogate_corner_swapped" in [thrupad::fault_names [file join $::test_root signoff thrupad.toml]]}] \
+        [dict get $::fault_targets surrogate_corner_swapped] \
+        [target_problems {surrogate_corner_swapped} $::fault_targets [dict get [sample_settings ci] trained] [project_entries]]
+} -result {1 {sg13g2_IOPadOut16mA Output} {}}
+
+# cells that the bench judges at its corner
+
+test judged-cells-left-out {a surrogate: row leaves its cell out at its own corner alone} -body {
+    set entries {{cell_b min surrogate:cell_b/min}}
+    list [surrogate::judged_cells {cell_a cell_b} min $entries {}] [surrogate::judged_cells {cell_a cell_b} max $entries {}]
+} -output "cell_b: not trained at min (signoff/pending surrogate:cell_b/min), not judged\n" -result {cell_a {cell_a cell_b}}
+
+test judged-cells-ci {a surrogate: row that names a CI cell fails while the sample is ci, at any corner} -body {
+    surrogate::judged_cells {cell_a cell_b} typ {{cell_b max surrogate:cell_b/max}} {cell_b}
+} -returnCodes error -match glob -result {signoff/pending surrogate:cell_b/max leaves out cell_b, but a cell that the ci sample trains*}
 
 cleanupTests

@@ -354,6 +354,16 @@ test wave-errors-dip-depth {a table whose dip is 3 times as deep has a voltage t
     format %.1f [thrupad::largest $voltages]
 } -result 4.0
 
+test wave-errors-short-table {a table that stops below the run's 50 % level has an infinite time term and finite voltage terms} -body {
+    set short {}
+    foreach point [sparse $clean] {
+        lassign $point time value
+        lappend short [list $time [expr {min($value, 1.2)}]]
+    }
+    lassign [thrupad::wave_errors $short {*}$clean short] times voltages
+    list $times [expr {[thrupad::largest $voltages] > 5 && [thrupad::largest $voltages] < 100}]
+} -result {Inf 1}
+
 test main-dip-deeper-both-orders {the main dip is the deeper of two, in either order} -body {
     set first [made_wave 300e-12 400e-12 {{100e-12 15e-12 -0.03} {250e-12 15e-12 -0.01}}]
     set second [made_wave 300e-12 400e-12 {{100e-12 15e-12 -0.01} {250e-12 15e-12 -0.03}}]

@@ -2,7 +2,7 @@
 
 thru-pad is a Tcl 8.6 package that extracts IBIS buffer models from the transistor netlists of the IHP sg13g2_io pads with ngspice 45. It runs the IBIS cookbook DC sweeps, AC runs and transients on each pad at each corner, one ngspice session per cell and corner, turns them into [Pulldown], [Pullup], [GND Clamp], [POWER Clamp], C_comp, [Ramp] and waveform tables, and writes them as an IBIS 5.0 file that its own reader reads back. Every number in a written model comes from the project's own ngspice runs of the kit netlist. Results are cached under `build/cache/` by a hash of the deck, the netlist, the kit's model files and the ngspice version.
 
-All ten signal pads of sg13g2_io are extracted at the typ, min and max corners: the I-V tables, C_comp, [Ramp] and the [Rising Waveform] and [Falling Waveform] tables of the Output, 3-state and I/O pads, and Vinl and Vinh of the I/O and Input pads. CI writes and signs off, at all three corners, a sample of four (sg13g2_IOPadOut16mA, Output; sg13g2_IOPadTriOut4mA, 3-state; sg13g2_IOPadInOut30mA, I/O; sg13g2_IOPadIn, Input), and `make signoff-full` runs the same sign-off on all ten. `thrupad::playback` turns a written model into an ngspice behavioural buffer and compares it with the transistor pad in the same load. The `kitref` bench compares both with the kit's own pad timing tables. The surrogate is built at typ: `thrupad::train` fits every table of a pad over pad supply and temperature from one training session, `thrupad::predict` returns the model at your own point and writes it as an IBIS file that plays back like an extracted one, and `thrupad::score` gives histograms of its error against direct extractions at held-out points. `signoff/pending` lists every part not built yet and every model column left out, each with its reason.
+All ten signal pads of sg13g2_io are extracted at the typ, min and max corners: the I-V tables, C_comp, [Ramp] and the [Rising Waveform] and [Falling Waveform] tables of the Output, 3-state and I/O pads, and Vinl and Vinh of the I/O and Input pads. CI writes and signs off, at all three corners, a sample of four (sg13g2_IOPadOut16mA, Output; sg13g2_IOPadTriOut4mA, 3-state; sg13g2_IOPadInOut30mA, I/O; sg13g2_IOPadIn, Input), and `make signoff-full` runs the same sign-off on all ten. `thrupad::playback` turns a written model into an ngspice behavioural buffer and compares it with the transistor pad in the same load. The `kitref` bench compares both with the kit's own pad timing tables. The surrogate is built at typ, min and max: `thrupad::train` fits every table of a pad over pad supply and temperature from one training session at one corner, `thrupad::predict` returns the model at your own point and writes it as an IBIS file that plays back like an extracted one, and `thrupad::score` gives histograms of its error against direct extractions at held-out points. `signoff/pending` lists every part not built yet and every model column left out, each with its reason.
 
 ## Quick start
 
@@ -28,6 +28,17 @@ The package is found through `auto_path`. Add the repository root to it, or set 
 
 These are the commands of the specification in their order, with one change: sg13g2_IOPadOut16mA is added to `write_ibs`, because the last line plays back that model and `playback` fails on a file that does not hold it (it names the models that the file holds). The `train` line runs one training session of six points (27 s on one core) and writes `build/surrogate/sg13g2_IOPadTriOut4mA/typ.fit`, and the `predict` line returns a model dict with every table of the pad at 3.15 V and 85 C (0.1 s). With `-out tri.ibs` it also writes the model as an IBIS file, which `thrupad::playback tri.ibs -cell sg13g2_IOPadTriOut4mA -fixture {Vf 0 Rf 50}` plays back against the transistor pad at 3.15 V and 85 C. Six samples are the specification's count, but that pad's fit misses row surrogate_vt at 3.6 V (section Surrogate), so `-samples 7` gives the fit that CI signs off; without `-samples`, `train` runs eight, the least count at which all ten pads met every row. The `write_ibs` line writes all five pads. The test `walk-through-playback` in `tests/playback.test` runs the playback line on a file that holds sg13g2_IOPadOut16mA alone. `thrupad::read_ibs pads.ibs` returns the file's header fields and model dicts.
 
+The surrogate gives the min and max columns too. Train the pad at each corner, then give `predict` three supplies and three temperatures in typ, min, max order:
+
+    thrupad::train -cell sg13g2_IOPadTriOut4mA -corner typ -samples 10
+    thrupad::train -cell sg13g2_IOPadTriOut4mA -corner min -samples 10
+    thrupad::train -cell sg13g2_IOPadTriOut4mA -corner max -samples 10
+    thrupad::predict -cell sg13g2_IOPadTriOut4mA -vdd {3.3 3.05 3.55} -temp {25 110 -30} -out tri3.ibs
+    thrupad::playback tri3.ibs -cell sg13g2_IOPadTriOut4mA -corner min -fixture {Vf 0 Rf 50}
+    thrupad::playback tri3.ibs -cell sg13g2_IOPadTriOut4mA -corner max -fixture {Vf 0 Rf 50}
+
+Ten samples is the count that CI trains at all three corners, because the min corner's rising edges at 3.6 V need the waveform terms that the fit adds from nine samples. The `min` and `max` trainings fit the ss and ff sections with their own core supplies (1.08 V and 1.32 V) and write `min.fit` and `max.fit` beside `typ.fit`. The `predict` line writes a three-column file in which each column comes from its own section's fit at its own point, and [Voltage Range] and [Temperature Range] hold the three points (typ 3.3 V and 25 C, min 3.05 V and 110 C, max 3.55 V and -30 C). Each `playback` line runs the transistor pad with that column's sections at that column's point. `predict` fails when a corner has no fit, naming the `train` command for it, and `-out` with `-corner min` or `-corner max` alone fails, because IBIS needs the typ column. C_comp, Vinl and Vinh are written by value, so a file whose typ value lies outside the min and max values cannot be written: `predict` then fails with the value, the three points and the sections, and writes nothing. `doc/surrogate.rst` (Three process corners) gives an example.
+
 | command | result |
 |---|---|
 | `thrupad::kit ihp-sg13g2 ?-netlist FILE?` | loads the kit; `-netlist` names another pad netlist, such as a modified copy |
@@ -36,6 +47,7 @@ These are the commands of the specification in their order, with one change: sg1
 | `thrupad::extract ... -vdd V -temp T` | the same at your own pad supply and temperature with the corner's sections; a temperature outside -40 C to 125 C is flagged in `flags`, the log and the IBIS comment |
 | `thrupad::train -cell C ?-samples 8? ?-corner typ? ?-jobs N?` | trains the surrogate of C (6 to 12 samples) and returns the fit's path, the design points, the condition numbers and the leave-one-out error of each table type |
 | `thrupad::predict -cell C -vdd V -temp T ?-corner typ? ?-out FILE?` | a model dict at the point from the fit; a supply outside 3.0 V to 3.6 V is refused, a temperature outside -40 C to 125 C is flagged; `-out` writes the model as an IBIS file with NA in min and max and reads it back |
+| `thrupad::predict -cell C -vdd {Vtyp Vmin Vmax} -temp {Ttyp Tmin Tmax} ?-out FILE?` | a model dict with three columns, each from its own corner's fit at its own point; `-out` writes them as one IBIS file and reads it back |
 | `thrupad::score -cell C ?-corner typ? ?-jobs N? ?-points LIST?` | extracts C directly at the held-out points (or `{vdd temp}` pairs of `-points`) and prints a histogram of the prediction's error for each table type |
 | `thrupad::read_ibs FILE` | a dict of the file's header fields and its model dicts |
 | `thrupad::playback FILE -cell C -fixture LOAD ?-corner typ? ?-jobs N?` | plays the model of C back against the transistor pad in LOAD, at the column's own [Voltage Range] and [Temperature Range]; a dict of delay and edge time per edge, with the error of each |
@@ -83,7 +95,7 @@ Vinl and Vinh of the I/O and Input pads are the two pad voltages at which the DC
 
 ## Surrogate
 
-`doc/surrogate.rst` describes the training design, the fits and their frames, the waveform fits, the flags, the scoring and the measured errors. `make surrogate` trains the CI cells (sg13g2_IOPadOut16mA, sg13g2_IOPadTriOut4mA and sg13g2_IOPadIn) with seven samples. Two benches judge their predictions against fresh runs of the transistor pad:
+`doc/surrogate.rst` describes the training design, the fits and their frames, the waveform fits, the flags, the scoring and the measured errors. `make surrogate` trains the CI cells (sg13g2_IOPadOut16mA, sg13g2_IOPadTriOut4mA and sg13g2_IOPadIn) at typ, min and max, with the sample count that `scripts/samples.tcl` gives. Two benches judge their predictions against fresh runs of the transistor pad:
 
 | bench | rows | grid |
 |---|---|---|
