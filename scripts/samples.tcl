@@ -1,9 +1,9 @@
 # Cell samples
 
 # cells, written file, surrogate cells and their training sample count of each sample: ci for every
-# landing, full before a release. The counts are the least at which the CI cells met both held-out
-# grids at typ, min and max, measured with thrupad::score. The min corner's rising edges at 3.6 V
-# need the waveform terms that the fit adds from 9 samples.
+# landing, full before a release. With ten samples every pad met both held-out grids at typ, min and
+# max in thrupad::score (reports/surrogate_*.txt). Ten is the least count with the waveform terms
+# that the min corner's rising edges at 3.6 V need.
 set samples {
     ci {
         file thrupad.ibs

@@ -127,6 +127,10 @@ if {$variants ne ""} {
 set lines {}
 foreach {name setup} $variant_list {
     foreach count $counts {
+        # the package's own fit procedures, then the variant's changes
+        foreach part {surrogate surrogate_wave wave_shape} {
+            source [file join $root tcl $part.tcl]
+        }
         namespace eval ::thrupad $setup
         set design [thrupad::design_points $count]
         foreach cell $cells {

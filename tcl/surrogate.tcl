@@ -4,9 +4,9 @@ namespace eval thrupad {
     # training box, in volts and degrees C, and the accepted sample counts
     variable train_box {vio {3.0 3.6} temp {-40 125}}
     variable sample_counts {6 12}
-    # the least count at which all ten pads meet every surrogate row on the
-    # held-out grids (doc/surrogate.rst, Sample counts): train's default
-    variable default_samples 8
+    # train's default, the least count with the waveform terms that the min
+    # corner needs; all ten pads meet with it at typ, min and max (doc/surrogate.rst, Sample counts)
+    variable default_samples 10
 
     # largest condition number of a design matrix in scaled variables
     variable design_condition_limit 1000.0
@@ -121,12 +121,13 @@ proc thrupad::design_terms {samples} {
     return {1 v t vt t2}
 }
 
-# Terms of the waveform fits: those of the design, and from 9 samples v t
+# Terms of the waveform fits: those of the design, and from 10 samples v t
 # squared and t cubed as well, because the delay's bend in temperature grows
-# with the supply
+# with the supply. At 9 samples the eight terms would multiply a sample's
+# noise by up to 25.6 at 3.6 V and 25 C, against 3.4 at 10.
 proc thrupad::wave_terms {samples} {
     set terms [design_terms $samples]
-    if {$samples >= 9} {
+    if {$samples >= 10} {
         lappend terms vt2 t3
     }
     return $terms
@@ -721,6 +722,7 @@ proc thrupad::fit_samples {kit cell corner points samples} {
         format $fit_format \
         cell $cell \
         corner $corner \
+        corner_values [corner $corner] \
         model_type $type \
         kit_key [kit_key $kit] \
         box $train_box \
@@ -816,7 +818,7 @@ proc thrupad::read_fit {kit cell corner} {
     if {[catch {dict size $body}] || ![dict exists $body format] || [dict get $body format] ne $fit_format} {
         error "surrogate fit $path does not parse as a $fit_format dict: run $command again"
     }
-    foreach key {cell corner model_type kit_key box points terms wave_terms series values waves} {
+    foreach key {cell corner corner_values model_type kit_key box points terms wave_terms series values waves} {
         if {![dict exists $body $key]} {
             error "surrogate fit $path does not parse: it has no $key"
         }
@@ -890,6 +892,10 @@ proc thrupad::read_fit {kit cell corner} {
                 error "surrogate fit $path does not parse: a value of waveform $key is not $wave_term_count numbers"
             }
         }
+    }
+    if {[dict get $body corner_values] ne [corner $corner]} {
+        error "surrogate fit $path was trained with other sections, core supply or corner values than\
+            corner $corner has now ([dict get $body corner_values]): run $command again"
     }
     if {[dict get $body kit_key] ne [kit_key $kit]} {
         error "surrogate fit $path was trained on another kit netlist, model set or ngspice than the\

@@ -74,7 +74,7 @@ test predict-missing-fit {a cell with no fit fails with the train command} -body
     with_build_root $folder {
         catch {thrupad::predict -cell $cell -vdd 3.3 -temp 25} message
     }
-    list [string match "no surrogate fit of $cell at typ (* does not exist): run thrupad::train -cell $cell -corner typ -samples 8 first" $message] \
+    list [string match "no surrogate fit of $cell at typ (* does not exist): run thrupad::train -cell $cell -corner typ -samples 10 first" $message] \
         [string match "*[file join $folder surrogate $cell typ.fit]*" $message]
 } -result {1 1}
 
@@ -93,6 +93,18 @@ test predict-garbled-fit {a fit that is not a dict, and one with a coefficient t
         [string match "surrogate fit $path does not parse: 'x1.5' in series * is not a number" $second] \
         [expr {$bad ne $text}]
 } -result {1 1 1}
+
+test predict-fit-corner-values {a fit trained with another core supply than its corner has now fails with the train command} -body {
+    set body [join [lsearch -all -inline -not -regexp [split [thrupad::read_file [trained_fit]] \n] {^\s*#}] \n]
+    set folder [scratch predict_corner_values]
+    set path [file join $folder surrogate $cell typ.fit]
+    dict set body corner_values vdd 1.08
+    with_build_root $folder {
+        write_text $path $body
+        catch {thrupad::predict -cell $cell -vdd 3.3 -temp 25} message
+    }
+    string match "surrogate fit $path was trained with other sections, core supply or corner values than corner typ*run thrupad::train -cell $cell -corner typ*" $message
+} -result 1
 
 test predict-series-terms {a series whose terms do not match its coefficients, and one without terms, fail with the path} -body {
     set text [thrupad::read_file [trained_fit]]
@@ -180,6 +192,18 @@ proc trained_driver {} {
     }
     return $::driver_fit
 }
+
+test predict-wave-term-width {a driver fit whose waveform rows do not match its waveform terms fails with the path} -body {
+    set body [join [lsearch -all -inline -not -regexp [split [thrupad::read_file [trained_driver]] \n] {^\s*#}] \n]
+    set folder [scratch predict_wave_terms]
+    set path [file join $folder surrogate sg13g2_IOPadTriOut4mA typ.fit]
+    dict set body wave_terms {1 v t vt}
+    with_build_root $folder {
+        write_text $path $body
+        catch {thrupad::predict -cell sg13g2_IOPadTriOut4mA -vdd 3.3 -temp 25} message
+    }
+    list [llength [dict get $body terms]] [string match "surrogate fit $path does not parse: a value of waveform * is not 4 numbers" $message]
+} -result {5 1}
 
 test predict-out-file {predict -out writes a typ-only file at the point, which reads back with its tables} -body {
     trained_driver

@@ -27,8 +27,58 @@ test design-wave-terms {the waveform terms of every accepted count give a full d
         lappend result [expr {$full <= 1000 && $loo <= 1000}]
         lappend worst [format %.0f $loo]
     }
-    list $result [thrupad::wave_terms 8] [thrupad::wave_terms 9] [lindex $worst 3]
-} -result {{1 1 1 1 1 1 1} {1 v t vt t2 v2} {1 v t vt t2 v2 vt2 t3} 299}
+    list $result [thrupad::wave_terms 9] [thrupad::wave_terms 10] [lindex $worst 4]
+} -result {{1 1 1 1 1 1 1} {1 v t vt t2 v2} {1 v t vt t2 v2 vt2 t3} 54}
+
+# Largest sum of the absolute weights that a fit of the design of N samples
+# gives the samples at a point of the held-out grids: the factor by which
+# independent noise of the samples can reach a prediction
+proc noise_gain {samples terms} {
+    set points [thrupad::design_points $samples]
+    set solver [thrupad::fit_solver $points $terms]
+    set worst 0.0
+    foreach point [thrupad::score_points] {
+        set row [thrupad::term_row $terms {*}[thrupad::scaled_point {*}$point]]
+        set sum 0.0
+        for {set i 0} {$i < $samples} {incr i} {
+            set unit [lrepeat $samples 0.0]
+            lset unit $i 1.0
+            set sum [expr {$sum + abs([thrupad::dot $row [thrupad::fit_coefficients $solver $unit]])}]
+        }
+        set worst [expr {max($worst, $sum)}]
+    }
+    return $worst
+}
+
+test wave-terms-noise-gain {the waveform terms of every count pass a sample's noise to a held-out point at most 6 times; v t squared and t cubed at nine samples would pass it 25.6 times} -body {
+    set gains {}
+    for {set samples 6} {$samples <= 12} {incr samples} {
+        lappend gains [expr {[noise_gain $samples [thrupad::wave_terms $samples]] <= 6.0}]
+    }
+    list $gains [format %.1f [noise_gain 9 {1 v t vt t2 v2 vt2 t3}]]
+} -result {{1 1 1 1 1 1 1} 25.6}
+
+# A function in the span of the waveform terms, with unequal values at the
+# four box corners
+proc wave_span_value {vio temp} {
+    lassign [thrupad::scaled_point $vio $temp] v t
+    expr {2.0 + 0.4 * $v - 0.3 * $t + 0.2 * $v * $t + 0.1 * $t * $t - 0.05 * $v * $v + 0.15 * $v * $t * $t - 0.08 * $t ** 3}
+}
+
+test wave-terms-in-span-off-grid {the waveform terms at ten samples reproduce a function in their span off the training grid, first and last interval of both axes} -body {
+    set points [thrupad::design_points 10]
+    set terms [thrupad::wave_terms 10]
+    set solver [thrupad::fit_solver $points $terms]
+    set coefficients [thrupad::fit_coefficients $solver [lmap point $points {wave_span_value {*}$point}]]
+    set worst 0.0
+    foreach vio {3.02 3.58} {
+        foreach temp {-35 120} {
+            set fitted [thrupad::dot [thrupad::term_row $terms {*}[thrupad::scaled_point $vio $temp]] $coefficients]
+            set worst [expr {max($worst, abs($fitted - [wave_span_value $vio $temp]))}]
+        }
+    }
+    list [expr {$worst < 1e-12}] [llength [lsort -unique [lmap point [lrange $points 0 3] {wave_span_value {*}$point}]]]
+} -result {1 4}
 
 test design-count-outside {5 and 13 samples are refused} -body {
     list [catch {thrupad::design_points 5} a] [catch {thrupad::design_points 13} b] $a

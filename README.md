@@ -26,7 +26,7 @@ The package is found through `auto_path`. Add the repository root to it, or set 
     thrupad::write_ibs -cells {sg13g2_IOPadOut4mA sg13g2_IOPadOut30mA sg13g2_IOPadInOut30mA sg13g2_IOPadIn sg13g2_IOPadOut16mA} -out pads.ibs
     thrupad::playback pads.ibs -cell sg13g2_IOPadOut16mA -fixture {Vf 0 Rf 50}
 
-These are the commands of the specification in their order, with one change: sg13g2_IOPadOut16mA is added to `write_ibs`, because the last line plays back that model and `playback` fails on a file that does not hold it (it names the models that the file holds). The `train` line runs one training session of six points (27 s on one core) and writes `build/surrogate/sg13g2_IOPadTriOut4mA/typ.fit`, and the `predict` line returns a model dict with every table of the pad at 3.15 V and 85 C (0.1 s). With `-out tri.ibs` it also writes the model as an IBIS file, which `thrupad::playback tri.ibs -cell sg13g2_IOPadTriOut4mA -fixture {Vf 0 Rf 50}` plays back against the transistor pad at 3.15 V and 85 C. Six samples are the specification's count, but that pad's fit misses row surrogate_vt at 3.6 V (section Surrogate), so `-samples 7` gives the fit that CI signs off; without `-samples`, `train` runs eight, the least count at which all ten pads met every row. The `write_ibs` line writes all five pads. The test `walk-through-playback` in `tests/playback.test` runs the playback line on a file that holds sg13g2_IOPadOut16mA alone. `thrupad::read_ibs pads.ibs` returns the file's header fields and model dicts.
+These are the commands of the specification in their order, with one change: sg13g2_IOPadOut16mA is added to `write_ibs`, because the last line plays back that model and `playback` fails on a file that does not hold it (it names the models that the file holds). The `train` line runs one training session of six points (27 s on one core) and writes `build/surrogate/sg13g2_IOPadTriOut4mA/typ.fit`, and the `predict` line returns a model dict with every table of the pad at 3.15 V and 85 C (0.1 s). With `-out tri.ibs` it also writes the model as an IBIS file, which `thrupad::playback tri.ibs -cell sg13g2_IOPadTriOut4mA -fixture {Vf 0 Rf 50}` plays back against the transistor pad at 3.15 V and 85 C. Six samples are the specification's count, but that pad's fit misses row surrogate_vt at 3.6 V (section Surrogate). CI signs off fits of ten samples, which is also what `train` runs without `-samples`. The `write_ibs` line writes all five pads. The test `walk-through-playback` in `tests/playback.test` runs the playback line on a file that holds sg13g2_IOPadOut16mA alone. `thrupad::read_ibs pads.ibs` returns the file's header fields and model dicts.
 
 The surrogate gives the min and max columns too. Train the pad at each corner, then give `predict` three supplies and three temperatures in typ, min, max order:
 
@@ -37,7 +37,7 @@ The surrogate gives the min and max columns too. Train the pad at each corner, t
     thrupad::playback tri3.ibs -cell sg13g2_IOPadTriOut4mA -corner min -fixture {Vf 0 Rf 50}
     thrupad::playback tri3.ibs -cell sg13g2_IOPadTriOut4mA -corner max -fixture {Vf 0 Rf 50}
 
-Ten samples is the count that CI trains at all three corners, because the min corner's rising edges at 3.6 V need the waveform terms that the fit adds from nine samples. The `min` and `max` trainings fit the ss and ff sections with their own core supplies (1.08 V and 1.32 V) and write `min.fit` and `max.fit` beside `typ.fit`. The `predict` line writes a three-column file in which each column comes from its own section's fit at its own point, and [Voltage Range] and [Temperature Range] hold the three points (typ 3.3 V and 25 C, min 3.05 V and 110 C, max 3.55 V and -30 C). Each `playback` line runs the transistor pad with that column's sections at that column's point. `predict` fails when a corner has no fit, naming the `train` command for it, and `-out` with `-corner min` or `-corner max` alone fails, because IBIS needs the typ column. C_comp, Vinl and Vinh are written by value, so a file whose typ value lies outside the min and max values cannot be written: `predict` then fails with the value, the three points and the sections, and writes nothing. `doc/surrogate.rst` (Three process corners) gives an example.
+Ten samples is the count that CI trains at all three corners, because the min corner's rising edges at 3.6 V need the waveform terms that the fit adds from ten samples. The `min` and `max` trainings fit the ss and ff sections with their own core supplies (1.08 V and 1.32 V) and write `min.fit` and `max.fit` beside `typ.fit`. The `predict` line writes a three-column file in which each column comes from its own section's fit at its own point, and [Voltage Range] and [Temperature Range] hold the three points (typ 3.3 V and 25 C, min 3.05 V and 110 C, max 3.55 V and -30 C). Each `playback` line runs the transistor pad with that column's sections at that column's point. `predict` fails when a corner has no fit, naming the `train` command for it, and `-out` with `-corner min` or `-corner max` alone fails, because IBIS needs the typ column. C_comp, Vinl and Vinh are written by value, so a file whose typ value lies outside the min and max values cannot be written: `predict` then fails with the value, the three points and the sections, and writes nothing. `doc/surrogate.rst` (Three process corners) gives an example.
 
 | command | result |
 |---|---|
@@ -45,7 +45,7 @@ Ten samples is the count that CI trains at all three corners, because the min co
 | `thrupad::extract -cell C ?-corner typ? ?-out DIR? ?-jobs N? ?-tables LIST?` | a model dict; `-out` also writes each table as text into DIR |
 | `thrupad::write_ibs -cells LIST -out FILE ?-corners LIST? ?-jobs N? ?-tables LIST? ?-leave_out PAIRS?` | extracts every cell at every landed corner (typ, min and max unless `-corners` names others), writes one IBIS file and reads it back; each `{cell corner}` pair of `-leave_out` is written as NA in that cell's column |
 | `thrupad::extract ... -vdd V -temp T` | the same at your own pad supply and temperature with the corner's sections; a temperature outside -40 C to 125 C is flagged in `flags`, the log and the IBIS comment |
-| `thrupad::train -cell C ?-samples 8? ?-corner typ? ?-jobs N?` | trains the surrogate of C (6 to 12 samples) and returns the fit's path, the design points, the condition numbers and the leave-one-out error of each table type |
+| `thrupad::train -cell C ?-samples 10? ?-corner typ? ?-jobs N?` | trains the surrogate of C (6 to 12 samples) and returns the fit's path, the design points, the condition numbers and the leave-one-out error of each table type |
 | `thrupad::predict -cell C -vdd V -temp T ?-corner typ? ?-out FILE?` | a model dict at the point from the fit; a supply outside 3.0 V to 3.6 V is refused, a temperature outside -40 C to 125 C is flagged; `-out` writes the model as an IBIS file with NA in min and max and reads it back |
 | `thrupad::predict -cell C -vdd {Vtyp Vmin Vmax} -temp {Ttyp Tmin Tmax} ?-out FILE?` | a model dict with three columns, each from its own corner's fit at its own point; `-out` writes them as one IBIS file and reads it back |
 | `thrupad::score -cell C ?-corner typ? ?-jobs N? ?-points LIST?` | extracts C directly at the held-out points (or `{vdd temp}` pairs of `-points`) and prints a histogram of the prediction's error for each table type |
