@@ -219,14 +219,14 @@ proc surrogate::judged_cells {trained corner entries ci_cells} {
     return $judged
 }
 
-# Figures of one part of the surrogate rows at signoff's point: dc (rows
-# surrogate_iv, surrogate_ccomp and surrogate_thresholds) or tr (rows
-# surrogate_vt and surrogate_ramp)
+# Figures of one part of the surrogate rows at signoff's point: iv (row
+# surrogate_iv), dc (rows surrogate_ccomp and surrogate_thresholds) or tr
+# (rows surrogate_vt and surrogate_ramp)
 proc surrogate::main {part} {
     variable receiver_types
     variable driver_types
-    if {$part ni {dc tr}} {
-        error "surrogate bench part is dc or tr, not '$part'"
+    if {$part ni {iv dc tr}} {
+        error "surrogate bench part is iv, dc or tr, not '$part'"
     }
     variable label surrogate_$part
     lassign [point] corner vio temp
@@ -254,12 +254,13 @@ proc surrogate::main {part} {
     dict for {cell model} $models {
         puts "$label: $cell at $corner, [format %g $vio] V, [format %g $temp] C"
         flush stdout
-        if {$part eq "dc"} {
+        if {$part eq "iv"} {
             set points [iv::test_points $model $corner $vio]
             set simulated [iv::simulate $model $points [file join $folder iv] $header $netlist $vdd $vio]
             lassign [iv::model_error $model $corner $vio $simulated] pct where
             puts "$label: $cell I-V worst [format %.3f $pct] % ($where)"
             dict lappend figures iv_worst_pct [list $pct $cell]
+        } elseif {$part eq "dc"} {
             dict lappend figures ccomp_worst_pct \
                 [list [ccomp_figure $model $corner $vio [file join $folder ccomp] $header $netlist $vdd] $cell]
             if {[dict get $model model_type] in $receiver_types} {
@@ -272,7 +273,7 @@ proc surrogate::main {part} {
             dict lappend figures ramp_worst_pct [list [dict get $result ramp] $cell]
         }
     }
-    set names [expr {$part eq "dc" ? {iv_worst_pct ccomp_worst_pct thresholds_worst_mv} : {vt_worst_pct ramp_worst_pct}}]
+    set names [dict get {iv iv_worst_pct dc {ccomp_worst_pct thresholds_worst_mv} tr {vt_worst_pct ramp_worst_pct}} $part]
     foreach name $names {
         set pairs [expr {[dict exists $figures $name] ? [dict get $figures $name] : {}}]
         foreach line [figure_lines $name $pairs] {

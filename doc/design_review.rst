@@ -752,3 +752,73 @@ A fresh review of this change (the grids, the fits in temperature alone, the log
      - medium
      - ``train`` defaults to eight, the least count at which all ten pads met, and the message names that count.
      - ``tests/predict.test``: predict-missing-fit.
+
+Surrogate at min and max
+------------------------
+
+Finding 36 of *Design review of the thru-pad architecture* measured Out16mA at min missing the transient grid at 3.6 V with six samples. The fits of the ss and ff sections were scored with ``thrupad::score`` on the 33 default points before the rows were run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 98
+     - Finding 36 at min and max. With the two-axis terms for every table, sg13g2_IOPadOut16mA and sg13g2_IOPadTriOut4mA at min miss the transient grid at 3.6 V and 25 C at every count from 7 to 12 (waveform voltage 18.33 % and 44.89 % at seven, 6.96 % and 15.86 % at ten): the rising delay at 3.6 V bends in temperature much more than at 3.0 V. Both CI driving cells would have to leave the rows at min.
+     - high
+     - The waveform fits take v·t² and t³ as well from ten samples, and CI, ``make signoff-full`` and ``train``'s default use ten samples at every corner.
+     - ``reports/surrogate_study_min.txt`` (0.88 % and 2.20 % at ten). Rows surrogate_vt and surrogate_ramp at typ, min and max in the ``.ci/run`` at 331b0eb (worst 2.2037 %, TriOut4mA at min, 3.6 V, 85 C). ``reports/surrogate_min.txt`` and ``reports/surrogate_max.txt``: all ten pads meet every table type.
+   * - 99
+     - Training at min or max with six samples stopped in the leave-one-out report: a waveform predicted at a left-out box corner (3.6 V, 125 C) never crossed one of the run's levels, and the error named no cell or waveform.
+     - medium
+     - A leave-one-out or scored table that misses a level of its run counts as an infinite time error; the run missing a level fails with its label.
+     - ``tests/wave_shape.test``: wave-errors-short-table. ``tests/predict.test`` trains sg13g2_IOPadTriOut4mA at min and max on six samples.
+   * - 100
+     - The three-column file's waveforms differ from the single-corner prediction by up to 0.27 % of the swing, against the 0.1 % that the test first allowed, because each file takes its end voltages from its own placed I-V rows.
+     - low
+     - The test's bound follows from the row placement: two placements within 0.25 % of max(\|I\|, 2 mA) each move an end voltage of the 4 mA pad into 50 ohm by up to 0.5 % of its swing. The bound stays far below the exchanged columns' figures (34.7 % to 498.5 %).
+     - ``tests/predict.test``: predict-three-columns-min-hot, predict-three-columns-min-cold.
+   * - 101
+     - signoff gives each of the 20 fault entries one core, and each of the three faults against row surrogate_iv ran the DC bench at 90 points on it, C_comp steps and thresholds included: in the ``.ci/run`` at 331b0eb those faults set the length of the fault group, and CI took 2588 s wall (signoff rows 222 s, the 20 faults 1508 s).
+     - high
+     - Row surrogate_iv has a bench of its own, ``surrogate_iv``, on the same 30-point grid, so that a fault against it runs the DC sweeps alone. No held-out point is cut.
+     - CI wall time in the closing note; ``tests/surrogate.test``: held-out-grid, held-out-grid-sizes; ``tests/surrogate_rows.test``.
+   * - 102
+     - At nine samples the eight waveform terms leave one degree of freedom and pass a sample's noise to 3.6 V, 25 C up to 25.6 times (3.4 times at ten).
+     - medium
+     - The waveform terms add v·t² and t³ from ten samples.
+     - ``tests/surrogate.test``: wave-terms-noise-gain, design-wave-terms.
+   * - 103
+     - ``train`` defaulted to eight samples and ``read_fit`` named eight in its message; at eight the min corner misses the transient grid.
+     - medium
+     - The default is ten.
+     - ``tests/predict.test``: predict-missing-fit.
+   * - 104
+     - No test reached the waveform terms of ten samples or a fit whose waveform rows do not match its terms.
+     - low
+     - A test of a function in the span of the waveform terms off the training grid, and a fit with waveform terms of another width, which must fail.
+     - ``tests/surrogate.test``: wave-terms-in-span-off-grid; ``tests/predict.test``: predict-wave-term-width.
+   * - 105
+     - A fit kept only its corner's name, so a fit trained before a change of sections or core supply would be used without a word.
+     - low
+     - A fit holds its corner's values, and ``predict`` refuses a fit whose corner has changed.
+     - ``tests/predict.test``: predict-fit-corner-values.
+   * - 106
+     - ``scripts/study_surrogate.tcl`` left a variant's redefined procedures in place for the variants after it.
+     - low
+     - The study sources the package's fit files again before each variant.
+     - ``reports/surrogate_study_min.txt``, made by the study with three variants.
+   * - 107
+     - The joint placement of three predicted columns at three supplies is exercised on sg13g2_IOPadTriOut4mA alone; an Output pad's far-rail seam sits at each column's own Vcc, so a 30 mA pad could need more than 100 rows, and ``predict -out`` would then fail.
+     - low
+     - Not built. A run of three-column files of every pad would show the row counts.
+     - Open; named in the closing note of this change.
+   * - 108
+     - Outside the temperature range the waveform terms amplify noise more (at 150 C and 3.6 V, 6.0 against 3.5 inside), and a wild predicted edge can make ``predict`` fail in its [Ramp] instead of returning a flagged model.
+     - low
+     - Not built; the waveform error outside the box was not measured.
+     - Open; named in the closing note of this change.

@@ -8,7 +8,7 @@ Training
 
 You train one cell in one ngspice session. Its control script sets each point with ``alter VIOVDD`` and ``option temp`` and runs the DC sweeps of every driver state from -4.2 V to the point's supply plus 4.2 V, the C_comp analysis and the receiver sweeps at every point, and then the four transients of every point, to 15 ns each. The DC parts run ahead of the first transient, since after a transient the off sweep of an InOut pad can converge to a second solution. The session is cached like an extraction. With seven points, the count that CI trains, the session took 61.0 s for sg13g2_IOPadTriOut4mA, 72.0 s for sg13g2_IOPadOut16mA and 4.2 s for sg13g2_IOPadIn on one core each (8-core host, one pool of three, with other sessions running).
 
-The design takes the four corners of the box, then points of the Halton sequence in bases 2 and 3 from index 2. Supplies are rounded to 10 mV in whole millivolts with halves up, so that every fit grid point is a swept point of every sample. Six points add 3.15 V, 70 C and 3.45 V, -21.6667 C. Supply and temperature are scaled to -1 and +1. The terms are 1, v, t, v·t and t², and v² from seven points, except for the clamp tables of a pad with an off state, which are fitted in temperature alone (see Fits). The full design and every leave-one-out subset must have a condition number of at most 1000 with every term set in use, which is checked for every accepted N (6 to 12) in ``tests/surrogate.test`` and again at run time. The worst leave-one-out condition number is 201 at N = 6 for the two-axis terms and 87.8 at N = 8 for the terms in temperature alone.
+The design takes the four corners of the box, then points of the Halton sequence in bases 2 and 3 from index 2. Supplies are rounded to 10 mV in whole millivolts with halves up, so that every fit grid point is a swept point of every sample. Six points add 3.15 V, 70 C and 3.45 V, -21.6667 C. Supply and temperature are scaled to -1 and +1. The terms are 1, v, t, v·t and t², and v² from seven points, except for the clamp tables of a pad with an off state, which are fitted in temperature alone (see Fits), and the waveforms, which add v·t² and t³ from ten points (see Waveforms and [Ramp]). The full design and every leave-one-out subset must have a condition number of at most 1000 with every term set in use, which is checked for every accepted N (6 to 12) in ``tests/surrogate.test`` and again at run time. The worst leave-one-out condition number is 201 at N = 6 for the two-axis terms, 87.8 at N = 8 for the terms in temperature alone and 54 at N = 10 for the waveform terms.
 
 Fits
 ----
@@ -72,7 +72,19 @@ end                        the extraction's table end, 1.2 times the time after 
                            pad stays within 0.1 % of its final value (the 100 % level)
 =========================  ==================================================================
 
-The times (the dip's time, the edge's crossing times and the end) are fitted as log(t + 50 ps), where 50 ps is the c2p edge, because supply and temperature scale a delay by a factor rather than shift it, and the offset keeps a dip at t = 0 finite. The shares are fitted as they are. On sg13g2_IOPadTriOut4mA with seven samples the worst waveform voltage over the 38 study points fell from 3.20 % with the times fitted as they are to 2.12 % in the logarithm, and the worst [Ramp] error from 0.86 % to 0.51 %. With six samples it fell from 6.24 % to 5.49 % and still misses at 3.6 V (5.16 % at 25 C, rising into 50 ohm to 0 V), so CI trains seven.
+The times (the dip's time, the edge's crossing times and the end) are fitted as log(t + 50 ps), where 50 ps is the c2p edge, because supply and temperature scale a delay by a factor rather than shift it, and the offset keeps a dip at t = 0 finite. The shares are fitted as they are. On sg13g2_IOPadTriOut4mA with seven samples the worst waveform voltage over the 38 study points fell from 3.20 % with the times fitted as they are to 2.12 % in the logarithm, and the worst [Ramp] error from 0.86 % to 0.51 %. With six samples it fell from 6.24 % to 5.49 % and still misses at 3.6 V (5.16 % at 25 C, rising into 50 ohm to 0 V), so CI trained seven before the min and max fits came in.
+
+At the min corner (mos_ss with a core supply of 1.08 V) the rising delay bends in temperature much more at the top of the supply range than at its foot. The 50 % crossing of sg13g2_IOPadTriOut4mA rising into 50 ohm to 0 V, from direct extractions, moves from 1479 ps at -40 C to 1850 ps at 25 C and 2005 ps at 85 C at 3.6 V, where it is flat from 85 C to 125 C, while at 3.0 V it rises from 1188 ps to 1416 ps, 1580 ps and 1667 ps at 125 C. The two-axis terms give every supply the same curvature in temperature, so the fit misses between the box corners at 3.6 V. The waveform fits therefore take their own terms, the design's terms and from ten samples v·t² and t³ as well:
+
+==========  ==========================================
+samples     waveform terms
+==========  ==========================================
+6           1, v, t, v·t, t²
+7 to 9      1, v, t, v·t, t², v²
+10 to 12    1, v, t, v·t, t², v², v·t², t³
+==========  ==========================================
+
+``reports/surrogate_study_min.txt`` (``tclsh scripts/study_surrogate.tcl -corner min`` with the variants of ``scripts/study_wave_terms.tcl``) scores both term sets on sg13g2_IOPadOut16mA and sg13g2_IOPadTriOut4mA at min for 7 to 12 samples. With the design's terms alone the waveform voltage misses at 3.6 V and 25 C at every count (18.33 % and 44.89 % at seven samples, 6.96 % and 15.86 % at ten), and with the waveform terms at ten samples the worst figures are 0.88 % and 2.20 %. At nine samples the eight terms would meet too (4.68 % on sg13g2_IOPadTriOut4mA, variant from_nine), but they would pass the noise of one sample to a held-out point up to 25.6 times, against 3.4 times at ten (``tests/surrogate.test``: wave-terms-noise-gain), so they start at ten. CI and ``make signoff-full`` train ten samples, and ``train`` without ``-samples`` runs ten.
 
 The small wiggles near the input edge come and go across the box, so a fit that cut the waveform at every reversal would change its structure from sample to sample. As voltages at fixed shares of the dip's time they stay smooth amplitudes, and samples with different numbers of wiggles train together (``tests/wave_shape.test``: train-wiggle-counts). The edge after the dip must be monotonic within 0.05 % of the swing, and ``train`` fails with the point of a sample whose edge turns back by more. The crossings are taken on the running maximum of the edge, so a smaller turn back does not move them.
 
@@ -126,25 +138,31 @@ The signoff rows judge the predictions at the points of two held-out grids again
 ==============  ====================================================  ===================================================
 bench           rows                                                  grid
 ==============  ====================================================  ===================================================
-surrogate_dc    surrogate_iv, surrogate_ccomp, surrogate_thresholds   3.0 V, 3.1 V, 3.3 V, 3.5 V and 3.6 V against -30 C,
+surrogate_iv    surrogate_iv                                          3.0 V, 3.1 V, 3.3 V, 3.5 V and 3.6 V against -30 C,
                                                                       0 C, 25 C, 55 C, 85 C and 110 C (30 points)
+surrogate_dc    surrogate_ccomp, surrogate_thresholds                 the same 30 points
 surrogate_tr    surrogate_vt, surrogate_ramp                          3.0 V, 3.3 V and 3.6 V against -30 C, 25 C, 85 C
                                                                       and 118 C (12 points)
 ==============  ====================================================  ===================================================
 
-Both grids hold the supply edges and the nominal point 3.3 V, 25 C, and neither lists -40 C or 125 C, so no training point of any accepted N lies on them (``tests/surrogate.test``: held-out-grid, held-out-grid-sizes, score-points-union). The grids and the fits were chosen together: the study below scored every fit on the points of both grids, so the rows' figures are not those of points that the choice of fit never saw. In the ``.ci/run`` at commit d7fa33c (8 cores, seven samples, ``env -i`` with PATH and PDK_ROOT alone), the worst figures were:
+Both grids hold the supply edges and the nominal point 3.3 V, 25 C, and neither lists -40 C or 125 C, so no training point of any accepted N lies on them (``tests/surrogate.test``: held-out-grid, held-out-grid-sizes, score-points-union). The grids and the fits were chosen together: the study below scored every fit on the points of both grids, so the rows' figures are not those of points that the choice of fit never saw. Every row runs at typ, min and max, each corner's bench predicting from that corner's own fit. In the ``.ci/run`` at commit 331b0eb (8 cores, ten samples, ``env -i`` with PATH and PDK_ROOT alone), the worst figures were:
 
-====================  ==========  ========================  ===============
-row                   worst       cell                      point
-====================  ==========  ========================  ===============
-surrogate_iv          3.0916 %    sg13g2_IOPadOut16mA       3.6 V, 25 C
-surrogate_ccomp       2.4353 %    sg13g2_IOPadIn            3.6 V, 55 C
-surrogate_thresholds  0.4195 mV   sg13g2_IOPadIn            3.3 V, 85 C
-surrogate_vt          1.7432 %    sg13g2_IOPadTriOut4mA     3.6 V, 85 C
-surrogate_ramp        0.5134 %    sg13g2_IOPadTriOut4mA     3.6 V, 25 C
-====================  ==========  ========================  ===============
+====================  ==========================  ==========================  ==========================
+row                   typ                         min                         max
+====================  ==========================  ==========================  ==========================
+surrogate_iv          1.7555 % Out16mA,           2.2048 % Out16mA,           1.3864 % Out16mA,
+                      3.0 V, 85 C                 3.0 V, 85 C                 3.0 V, 85 C
+surrogate_ccomp       2.1864 % IOPadIn,           0.5994 % IOPadIn,           2.9561 % IOPadIn,
+                      3.0 V, 110 C                3.0 V, 85 C                 3.0 V, 25 C
+surrogate_thresholds  0.3210 mV IOPadIn,          0.4380 mV IOPadIn,          0.1943 mV IOPadIn,
+                      3.6 V, 0 C                  3.3 V, 0 C                  3.3 V, 85 C
+surrogate_vt          1.1627 % Out16mA,           2.2037 % TriOut4mA,         1.2076 % TriOut4mA,
+                      3.0 V, 85 C                 3.6 V, 85 C                 3.0 V, 25 C
+surrogate_ramp        0.5062 % TriOut4mA,         0.4606 % TriOut4mA,         0.5363 % TriOut4mA,
+                      3.0 V, 25 C                 3.0 V, 25 C                 3.0 V, 25 C
+====================  ==========================  ==========================  ==========================
 
-The other cells' worst figures in that run were 1.23 % (I-V) and 0.11 % (C_comp) on sg13g2_IOPadTriOut4mA, 0.25 % (I-V) on sg13g2_IOPadIn, 0.45 % (C_comp), 0.76 % (waveforms) and 0.35 % ([Ramp]) on sg13g2_IOPadOut16mA. In the same run the faults raised their rows as follows: surrogate_one_frame to 11.13 % (surrogate_iv, sg13g2_IOPadOut16mA at 3.3 V and 110 C), surrogate_axes_swapped to 93.10 % (surrogate_iv, sg13g2_IOPadOut16mA at 3.0 V and 110 C, and 92.55 % on sg13g2_IOPadTriOut4mA), and surrogate_dip_scaled to 10.54 % (surrogate_vt, sg13g2_IOPadTriOut4mA at 3.0 V and -30 C). The patch of surrogate_axes_swapped is entered against row surrogate_iv alone.
+In the same run the faults raised their rows as follows: surrogate_one_frame to 8.07 % (surrogate_iv, sg13g2_IOPadOut16mA at min, 3.3 V and 110 C, 8 of the 90 points outside the bound), surrogate_axes_swapped to 94.26 % (surrogate_iv at max, 3.0 V and 110 C, every point outside), surrogate_corner_swapped to 60.84 % (surrogate_iv at min, 3.6 V and -30 C, the 60 points of min and max outside and none of typ), and surrogate_dip_scaled to 12.26 % (surrogate_vt, sg13g2_IOPadTriOut4mA at max, 3.0 V and -30 C, all 36 points outside). The patch of surrogate_axes_swapped is entered against row surrogate_iv alone.
 
 Sample counts
 -------------
@@ -181,7 +199,10 @@ The package departs from "Training" and "Fits" in the architecture in these poin
 - Currents are fitted as they are; the arsinh transform that the architecture's paragraph on the clamp knees measured is gone, since it did worse in temperature alone from eight samples (4.48 % against 2.19 %, Clamp knees).
 - Waveform times are fitted as log(t + 50 ps).
 - The worst leave-one-out condition number of the terms in temperature alone is 87.8 at N = 8, against the architecture's figure of at most 17 for N from 8 to 12, which holds for the two-axis terms; both stay within the limit of 1000.
-- CI trains seven samples per cell, not the six that "Budgets" counts, and ``train`` without ``-samples`` runs eight.
+- The waveforms are fitted with v·t² and t³ as well from ten samples, since the min corner's rising delay bends in temperature more at 3.6 V than at 3.0 V (Waveforms and [Ramp]).
+- CI and ``make signoff-full`` train ten samples per cell and corner, not the six that "Budgets" counts, and ``train`` without ``-samples`` runs ten.
+- A fit holds its corner's sections, core supply and values, and ``predict`` refuses a fit whose corner has changed since it was trained.
+- Row surrogate_iv has a bench of its own, ``surrogate_iv``, on the DC grid. signoff gives each of the 20 fault entries one core, and a fault caught by row surrogate_iv runs that row's bench again at the 30 points of every corner on that core. With the I-V, C_comp and threshold measurements in one bench, each such run repeated the C_comp steps of the Output pad (22 transients per point, about 10 s of the 14 s of a point), and in the ``.ci/run`` at commit 331b0eb the three faults against surrogate_iv set the length of the whole fault group.
 
 Scoring
 -------
@@ -203,7 +224,7 @@ C_comp                      percent of the direct value
 Vinl, Vinh                  difference in mV
 ==========================  ===============================================================
 
-``reports/surrogate_typ.txt`` holds the histograms of all ten pads at eight samples, made by ``tclsh scripts/surrogate_report.tcl``, which trains and extracts in a build folder of its own with an empty session cache and names the commit. It also gives the time of ``predict`` beside the time of a direct extraction of 3.3 V and 25 C.
+``reports/surrogate_typ.txt``, ``reports/surrogate_min.txt`` and ``reports/surrogate_max.txt`` hold the histograms of all ten pads at ten samples at each corner, made by ``tclsh scripts/surrogate_report.tcl -corner CORNER``, which trains and extracts in a build folder of its own with an empty session cache and names the commit. Every pad met every table type at min and max: the worst figures were 3.18 % ([Pulldown] of the 3-state and I/O pads) and 2.33 % ([POWER Clamp] of the 30 mA pads) at min, and 3.61 % (C_comp of sg13g2_IOPadIn at 3.1 V and -30 C) and 2.87 % ([Pulldown]) at max. It also gives the time of ``predict`` beside the time of a direct extraction of 3.3 V and 25 C.
 
 Flags
 -----

@@ -138,7 +138,7 @@ foreach cell [lsort $cells] {
 # the surrogate rows, per cell with the point of its worst figure
 source [file join $root scripts surrogate_rows.tcl]
 set spec_folder [file join $run spec]
-if {[file isdirectory [file join $spec_folder surrogate_dc]] || [file isdirectory [file join $spec_folder surrogate_tr]]} {
+if {[lsearch -exact -not [lmap bench {surrogate_iv surrogate_dc surrogate_tr} {file isdirectory [file join $spec_folder $bench]}] 0] >= 0} {
     set surrogate_lines [surrogate_rows::format_lines [surrogate_rows::summarize $spec_folder]]
 } else {
     set surrogate_lines [list "# the surrogate rows did not run in this run"]

@@ -1,6 +1,6 @@
 # Per-cell worst figures of the surrogate rows in a signoff run
 #
-# Benches surrogate_dc and surrogate_tr run once per held-out point, each in
+# Benches surrogate_iv, surrogate_dc and surrogate_tr run once per held-out point, each in
 # a folder CORNER_iovdd_V_temp_T under the run's spec folder, and print one
 # figure line NAME_CELL = VALUE per trained cell and NAME = VALUE for the
 # worst. summarize gives each cell's worst figure of each row with its point
@@ -10,8 +10,10 @@
 namespace eval surrogate_rows {
     # bench, then figure name, row and unit of each of its rows
     variable rows {
-        surrogate_dc {
+        surrogate_iv {
             iv_worst_pct surrogate_iv %
+        }
+        surrogate_dc {
             ccomp_worst_pct surrogate_ccomp %
             thresholds_worst_mv surrogate_thresholds mV
         }

@@ -11,10 +11,13 @@ namespace eval thrupad {
     # largest condition number of a design matrix in scaled variables
     variable design_condition_limit 1000.0
 
-    # held-out grids of the two surrogate benches, every supply at every
-    # temperature; both hold the supply edges and the nominal point, and
-    # neither lists -40 C or 125 C, so no box corner is in them
+    # held-out grids of the surrogate benches, every supply at every
+    # temperature; all hold the supply edges and the nominal point, and none
+    # lists -40 C or 125 C, so no box corner is in them. The I-V row has a
+    # bench of its own on the DC grid, so that a fault caught by that row
+    # runs no C_comp or threshold measurement again.
     variable held_out {
+        surrogate_iv {vio {3.0 3.1 3.3 3.5 3.6} temp {-30 0 25 55 85 110}}
         surrogate_dc {vio {3.0 3.1 3.3 3.5 3.6} temp {-30 0 25 55 85 110}}
         surrogate_tr {vio {3.0 3.3 3.6} temp {-30 25 85 118}}
     }

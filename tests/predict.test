@@ -285,18 +285,17 @@ test playback-temperature-na {a file with [Temperature Range] NA fails playback 
     set message
 } -result {sg13g2_IOPadTriOut4mA: [Temperature Range] is NA in column typ, so the transistor pad has no temperature to run at}
 
-# Train the 3-state pad at min and max once, one session each. A failed
+# Train the 3-state pad at min and max once, in one pool. A failed
 # training is kept and raised again by every test that needs it, so that no
 # test falls back on a fit left from an earlier run.
 proc trained_corners {} {
     trained_driver
     if {![info exists ::corner_training]} {
         try {
+            puts "predict.test: training sg13g2_IOPadTriOut4mA at min and max on six points"
             set fits {}
-            foreach corner {min max} {
-                puts "predict.test: training sg13g2_IOPadTriOut4mA at $corner on six points"
-                dict set fits $corner [dict get [thrupad::train -cell sg13g2_IOPadTriOut4mA -corner $corner \
-                    -samples 6 -jobs 2] path]
+            dict for {corner cells} [thrupad::train_corners [thrupad::current] sg13g2_IOPadTriOut4mA {min max} 6 2] {
+                dict set fits $corner [dict get $cells sg13g2_IOPadTriOut4mA path]
             }
             set ::corner_training [list ok $fits]
         } on error message {

@@ -190,24 +190,25 @@ test held-out-grid {no held-out point is a training point for any count, and eac
         lappend same $bench [llength $lists] [expr {[lsort -unique $lists] eq [list $package]}]
     }
     list $clashes $same
-} -result {0 {surrogate_dc 3 1 surrogate_tr 2 1}}
+} -result {0 {surrogate_iv 1 1 surrogate_dc 2 1 surrogate_tr 2 1}}
 
-test held-out-grid-sizes {the DC grid has 30 points and the transient grid 12, each with both supply edges and 3.3 V, 25 C} -body {
-    lmap bench {surrogate_dc surrogate_tr} {
+test held-out-grid-sizes {the I-V and DC grids have 30 points and the transient grid 12, each with both supply edges and 3.3 V, 25 C} -body {
+    lmap bench {surrogate_iv surrogate_dc surrogate_tr} {
         set points [thrupad::grid_points $bench]
         list [llength $points] [expr {{3.3 25} in $points}] \
             [llength [lsearch -all -index 0 $points 3.0]] [llength [lsearch -all -index 0 $points 3.6]]
     }
-} -result {{30 1 6 6} {12 1 4 4}}
+} -result {{30 1 6 6} {30 1 6 6} {12 1 4 4}}
 
-test score-points-union {the default points of score are the union of the two grids, each point once} -body {
-    set union [lsort -unique [concat [thrupad::grid_points surrogate_dc] [thrupad::grid_points surrogate_tr]]]
+test score-points-union {the default points of score are the union of the grids, each point once} -body {
+    set union [lsort -unique [concat [thrupad::grid_points surrogate_iv] [thrupad::grid_points surrogate_dc] \
+        [thrupad::grid_points surrogate_tr]]]
     list [llength [thrupad::score_points]] [expr {[lsort [thrupad::score_points]] eq $union}]
 } -result {33 1}
 
 test grid-unknown-bench {a grid of an unknown bench fails with the known ones} -body {
     thrupad::grid_points surrogate
-} -returnCodes error -result {no held-out grid of bench 'surrogate' (known: surrogate_dc, surrogate_tr)}
+} -returnCodes error -result {no held-out grid of bench 'surrogate' (known: surrogate_iv, surrogate_dc, surrogate_tr)}
 
 test point-flags-edge {125 C is not flagged and 125.1 C is, -40 C is not and -40.1 C is} -body {
     lmap temp {125 125.1 -40 -40.1} {llength [thrupad::point_flags $temp]}

@@ -11,7 +11,7 @@ You need Debian with ngspice-45 on PATH, the ihp-sg13g2 kit in `$PDK_ROOT/ihp-sg
     make ibis    # extract the four pads of the CI sample at typ, min and max and write build/ibis/thrupad.ibs
     make test    # run the tests; they end with "N passed, N failed" and the listed misses
 
-`make signoff` writes the IBIS file and runs `signoff run signoff/thrupad.toml`. CI runs `.ci/run`, which does all three and prints the pending list; at commit d7fa33c it took 1251 s on 8 cores in a clean clone with an empty HOME.
+`make signoff` writes the IBIS file, trains the surrogate fits and runs `signoff run signoff/thrupad.toml`. CI runs `.ci/run`, which does all of these and prints the pending list; CI_TIME
 
 ## Using the package
 
@@ -95,28 +95,29 @@ Vinl and Vinh of the I/O and Input pads are the two pad voltages at which the DC
 
 ## Surrogate
 
-`doc/surrogate.rst` describes the training design, the fits and their frames, the waveform fits, the flags, the scoring and the measured errors. `make surrogate` trains the CI cells (sg13g2_IOPadOut16mA, sg13g2_IOPadTriOut4mA and sg13g2_IOPadIn) at typ, min and max, with the sample count that `scripts/samples.tcl` gives. Two benches judge their predictions against fresh runs of the transistor pad:
+`doc/surrogate.rst` describes the training design, the fits and their frames, the waveform fits, the flags, the scoring and the measured errors. `make surrogate` trains the CI cells (sg13g2_IOPadOut16mA, sg13g2_IOPadTriOut4mA and sg13g2_IOPadIn) at typ, min and max, with the sample count that `scripts/samples.tcl` gives. Three benches judge their predictions against fresh runs of the transistor pad:
 
 | bench | rows | grid |
 |---|---|---|
-| `surrogate_dc` | surrogate_iv, surrogate_ccomp, surrogate_thresholds | 3.0 V, 3.1 V, 3.3 V, 3.5 V and 3.6 V against -30 C, 0 C, 25 C, 55 C, 85 C and 110 C (30 points) |
+| `surrogate_iv` | surrogate_iv | 3.0 V, 3.1 V, 3.3 V, 3.5 V and 3.6 V against -30 C, 0 C, 25 C, 55 C, 85 C and 110 C (30 points) |
+| `surrogate_dc` | surrogate_ccomp, surrogate_thresholds | the same 30 points |
 | `surrogate_tr` | surrogate_vt, surrogate_ramp | 3.0 V, 3.3 V and 3.6 V against -30 C, 25 C, 85 C and 118 C (12 points) |
 
-No training point of any accepted sample count lies on either grid, but the fits were chosen by their scores on these same points (`doc/surrogate.rst`, Sample counts), so the figures are not those of points that the choice of fit never saw. The signed-off figures hold for fits of seven samples in CI and of eight in `make signoff-full`, which trains all ten pads. A fit with fewer samples is not signed off. In the `.ci/run` at commit d7fa33c the worst figures were:
+No training point of any accepted sample count lies on either grid, but the fits were chosen by their scores on these same points (`doc/surrogate.rst`, Sample counts), so the figures are not those of points that the choice of fit never saw. Every row runs at typ, min and max, each corner's bench predicting from that corner's own fit (`predict -corner`). The signed-off figures hold for fits of ten samples, which CI and `make signoff-full` train at every corner. A fit with fewer samples is not signed off. In the `.ci/run` at commit 331b0eb the worst figures were:
 
-| row | worst | cell | point |
+| row | typ | min | max |
 |---|---|---|---|
-| surrogate_iv | 3.0916 % | sg13g2_IOPadOut16mA | 3.6 V, 25 C |
-| surrogate_ccomp | 2.4353 % | sg13g2_IOPadIn | 3.6 V, 55 C |
-| surrogate_thresholds | 0.4195 mV | sg13g2_IOPadIn | 3.3 V, 85 C |
-| surrogate_vt | 1.7432 % | sg13g2_IOPadTriOut4mA | 3.6 V, 85 C |
-| surrogate_ramp | 0.5134 % | sg13g2_IOPadTriOut4mA | 3.6 V, 25 C |
+| surrogate_iv | 1.7555 % (Out16mA, 3.0 V, 85 C) | 2.2048 % (Out16mA, 3.0 V, 85 C) | 1.3864 % (Out16mA, 3.0 V, 85 C) |
+| surrogate_ccomp | 2.1864 % (IOPadIn, 3.0 V, 110 C) | 0.5994 % (IOPadIn, 3.0 V, 85 C) | 2.9561 % (IOPadIn, 3.0 V, 25 C) |
+| surrogate_thresholds | 0.3210 mV (IOPadIn, 3.6 V, 0 C) | 0.4380 mV (IOPadIn, 3.3 V, 0 C) | 0.1943 mV (IOPadIn, 3.3 V, 85 C) |
+| surrogate_vt | 1.1627 % (Out16mA, 3.0 V, 85 C) | 2.2037 % (TriOut4mA, 3.6 V, 85 C) | 1.2076 % (TriOut4mA, 3.0 V, 25 C) |
+| surrogate_ramp | 0.5062 % (TriOut4mA, 3.0 V, 25 C) | 0.4606 % (TriOut4mA, 3.0 V, 25 C) | 0.5363 % (TriOut4mA, 3.0 V, 25 C) |
 
-Three planted faults judge these rows, each against the CI cell on which its catch was measured (`scripts/samples.tcl`, and a test fails when such a cell is not trained): the fit putting an Output pad's [Pulldown] beyond the supply on the pad-voltage axis (`surrogate_one_frame`) and `predict` exchanging the scaled supply and temperature (`surrogate_axes_swapped`) must fail row surrogate_iv, and the waveform fit tripling the part before the dip (`surrogate_dip_scaled`) must fail row surrogate_vt. In the same run they were caught at 11.13 %, 93.10 % and 10.54 %.
+Four planted faults judge these rows, each against the CI cell on which its catch was measured (`scripts/samples.tcl`, and a test fails when such a cell is not trained at every corner): the fit putting an Output pad's [Pulldown] beyond the supply on the pad-voltage axis (`surrogate_one_frame`), `predict` exchanging the scaled supply and temperature (`surrogate_axes_swapped`) and `predict` reading the max corner's fit for min and the min corner's for max (`surrogate_corner_swapped`) must fail row surrogate_iv, and the waveform fit tripling the part before the dip (`surrogate_dip_scaled`) must fail row surrogate_vt. In the same run they were caught at 8.07 % (surrogate_one_frame, Out16mA at min, 3.3 V, 110 C), 94.26 % (surrogate_axes_swapped, at max, 3.0 V, 110 C), 60.84 % (surrogate_corner_swapped, at min, 3.6 V, -30 C, every point at min and max outside the bound and none at typ) and 12.26 % (surrogate_dip_scaled, TriOut4mA at max, 3.0 V, -30 C).
 
-In the full run, the steps of `make signoff-full` on the code of commit db1b626 (8 cores, SIGNOFF PASS, the rows in 510 s and the 19 faults in 2293 s), all ten pads with eight samples met every surrogate row. The worst figures were 2.6505 % (surrogate_iv, sg13g2_IOPadOut30mA at 3.6 V, 25 C), 2.4310 % (surrogate_ccomp, sg13g2_IOPadIn at 3.6 V, 55 C), 0.4165 mV (surrogate_thresholds, the four receiving pads at 3.3 V, -30 C), 1.8413 % (surrogate_vt, sg13g2_IOPadTriOut4mA at 3.6 V, 25 C) and 0.4794 % (surrogate_ramp, the same cell and point), and the faults were caught at 10.92 %, 215.84 % and 10.57 %. `reports/signoff_full.txt` gives each cell's worst figure of each row with its point.
+A pad that misses at a corner is left out of the trained cells there: a row `surrogate:CELL/CORNER` in `signoff/pending`, with its figure, stops `scripts/surrogate.tcl` from training it at that corner and the benches from judging it there. The CI cells cannot be left out that way, and the bench fails on such a row.
 
-The least sample count at which each pad met every row's bound at the 33 default points of `thrupad::score` and at five more points of a review (`scripts/study_surrogate.tcl`, with the score's formulas on direct extractions) is:
+`reports/surrogate_typ.txt`, `reports/surrogate_min.txt` and `reports/surrogate_max.txt` hold the histograms of `thrupad::score` for all ten pads at ten samples at each corner, from `tclsh scripts/surrogate_report.tcl -corner CORNER`, which names the commit that made it. Every pad met every table type at every corner there. At typ the least count at which each pad met every row's bound at the 33 default points of `thrupad::score` and at five more points of a review (`scripts/study_surrogate.tcl`, with the score's formulas on direct extractions, before the waveform terms below) was:
 
 | pad | least count | at six samples |
 |---|---|---|
@@ -125,7 +126,7 @@ The least sample count at which each pad met every row's bound at the 33 default
 | sg13g2_IOPadTriOut16mA, sg13g2_IOPadInOut16mA | 7 | [POWER Clamp] 11.05 % and 11.04 % at 0 C |
 | sg13g2_IOPadTriOut30mA, sg13g2_IOPadInOut30mA | 8 | [POWER Clamp] 20.77 % at 0 C; at seven samples 5.22 % at 110 C |
 
-Every pad met at every count from 8 to 12. The specification's example, `thrupad::train -cell sg13g2_IOPadTriOut4mA -samples 6`, therefore trains a fit that misses at 3.6 V, and you should train that pad with `-samples 7` or more; `train` without `-samples` runs eight. `reports/surrogate_typ.txt` holds the histograms of `thrupad::score` for all ten pads at eight samples, from `tclsh scripts/surrogate_report.tcl`, which names the commit that made it.
+At min the rising delay at 3.6 V bends in temperature far more than at 3.0 V, and with the same terms for every table sg13g2_IOPadOut16mA and sg13g2_IOPadTriOut4mA missed the transient grid at 3.6 V and 25 C at every count up to 12 (18.33 % and 44.89 % waveform voltage at seven samples, 6.96 % and 15.86 % at ten; `reports/surrogate_study_min.txt`). The waveforms are therefore fitted with v·t² and t³ as well from ten samples, which brings both to 0.88 % and 2.20 %, so ten is the count that CI trains and that `train` runs without `-samples`. The specification's example, `thrupad::train -cell sg13g2_IOPadTriOut4mA -samples 6`, trains a fit that misses at 3.6 V, and you should train with `-samples 10`.
 
 ## Playback
 
