@@ -6,7 +6,7 @@ The surrogate predicts the tables of a pad at a pad supply and temperature that 
 Training
 --------
 
-You train one cell in one ngspice session. Its control script sets each point with ``alter VIOVDD`` and ``option temp`` and runs the DC sweeps of every driver state from -4.2 V to the point's supply plus 4.2 V, the C_comp analysis and the receiver sweeps at every point, and then the four transients of every point, to 15 ns each. The DC parts run ahead of the first transient, since after a transient the off sweep of an InOut pad can converge to a second solution. The session is cached like an extraction. With seven points, the count that CI trains, the session took 61.0 s for sg13g2_IOPadTriOut4mA, 72.0 s for sg13g2_IOPadOut16mA and 4.2 s for sg13g2_IOPadIn on one core each (8-core host, one pool of three, with other sessions running).
+You train one cell in one ngspice session. Its control script sets each point with ``alter VIOVDD`` and ``option temp`` and runs the DC sweeps of every driver state from -4.2 V to the point's supply plus 4.2 V, the C_comp analysis and the receiver sweeps at every point, and then the four transients of every point, to 15 ns each. The DC parts run ahead of the first transient, since after a transient the off sweep of an InOut pad can converge to a second solution. The session is cached like an extraction. With ten points, the count that CI trains, the sessions of the ``.ci/run`` at commit 331b0eb took 51.1 s, 56.4 s and 51.7 s for sg13g2_IOPadTriOut4mA at typ, min and max, 63.4 s, 71.0 s and 62.2 s for sg13g2_IOPadOut16mA and 5.8 s, 5.2 s and 5.5 s for sg13g2_IOPadIn, on one core each (8-core host, the nine sessions in one pool).
 
 The design takes the four corners of the box, then points of the Halton sequence in bases 2 and 3 from index 2. Supplies are rounded to 10 mV in whole millivolts with halves up, so that every fit grid point is a swept point of every sample. Six points add 3.15 V, 70 C and 3.45 V, -21.6667 C. Supply and temperature are scaled to -1 and +1. The terms are 1, v, t, v·t and t², and v² from seven points, except for the clamp tables of a pad with an off state, which are fitted in temperature alone (see Fits), and the waveforms, which add v·t² and t³ from ten points (see Waveforms and [Ramp]). The full design and every leave-one-out subset must have a condition number of at most 1000 with every term set in use, which is checked for every accepted N (6 to 12) in ``tests/surrogate.test`` and again at run time. The worst leave-one-out condition number is 201 at N = 6 for the two-axis terms, 87.8 at N = 8 for the terms in temperature alone and 54 at N = 10 for the waveform terms.
 
@@ -182,7 +182,7 @@ sg13g2_IOPadTriOut30mA, sg13g2_IOPadInOut30mA   8      [POWER Clamp] at six, 20.
                                                        3.0 V and 100 C (5.22 % at 110 C on the grid)
 ==============================================  =====  ==============================================================
 
-Every pad met at every count from 8 to 12. At eight samples the worst figures over the ten pads were 3.20 % (I-V, [Pulldown] of the 3-state and I/O pads at 3.3 V and 125 C), 2.72 % (C_comp, sg13g2_IOPadIn at 3.0 V and 85 C), 2.33 % (waveform voltage, sg13g2_IOPadTriOut4mA at 3.6 V and 55 C), 1.15 % (crossing times, sg13g2_IOPadOut4mA), 0.50 % ([Ramp], sg13g2_IOPadInOut4mA) and 0.21 mV (Vinl). The review of the earlier fit measured misses at eight points of its own; ``tests/surrogate_misses.test`` scores the package's fits at those points against direct extractions, and in the ``.ci/run`` at commit d7fa33c they were 1.84 %, 0.32 %, 2.02 % and 1.69 % ([POWER Clamp] of sg13g2_IOPadTriOut30mA at 3.3 V and 0 C, 3.6 V and 40 C, 3.0 V and 100 C, 3.3 V and 25 C, eight samples), 1.11 % and 0.24 % ([POWER Clamp] of sg13g2_IOPadInOut16mA at 3.3 V and 0 C and 3.6 V and 40 C, eight samples), and 1.99 % and 1.55 % (waveform voltage of sg13g2_IOPadTriOut4mA at 3.6 V and 40 C and at 3.6 V and 25 C, seven samples). CI therefore trains seven samples, and ``make signoff-full`` trains all ten pads with eight. In the full run, the steps of ``make signoff-full`` on the code of commit db1b626 (SIGNOFF PASS), the rows met on every pad: the worst figures were 2.6505 % (surrogate_iv, sg13g2_IOPadOut30mA at 3.6 V, 25 C), 2.4310 % (surrogate_ccomp, sg13g2_IOPadIn at 3.6 V, 55 C), 0.4165 mV (surrogate_thresholds at 3.3 V, -30 C), 1.8413 % (surrogate_vt, sg13g2_IOPadTriOut4mA at 3.6 V, 25 C) and 0.4794 % (surrogate_ramp, the same cell and point), with each cell's worst figure and point in ``reports/signoff_full.txt``; the faults surrogate_one_frame, surrogate_axes_swapped and surrogate_dip_scaled were caught at 10.92 %, 215.84 % and 10.57 %. The score compares each predicted table with the direct extraction's own table, while the rows sum the tables of each state against fresh sweeps, so the rows' figures are close to these but not the same.
+Every pad met at every count from 8 to 12. At eight samples the worst figures over the ten pads were 3.20 % (I-V, [Pulldown] of the 3-state and I/O pads at 3.3 V and 125 C), 2.72 % (C_comp, sg13g2_IOPadIn at 3.0 V and 85 C), 2.33 % (waveform voltage, sg13g2_IOPadTriOut4mA at 3.6 V and 55 C), 1.15 % (crossing times, sg13g2_IOPadOut4mA), 0.50 % ([Ramp], sg13g2_IOPadInOut4mA) and 0.21 mV (Vinl). This study was made at typ with the waveform terms that the package still uses below ten samples; at min the waveforms need the terms of ten samples (Waveforms and [Ramp]), so CI, ``make signoff-full`` and ``train`` use ten at every corner. The review of the earlier fit measured misses at eight points of its own; ``tests/surrogate_misses.test`` scores the package's fits of ten samples at those points against direct extractions, and in the ``.ci/run`` at commit 331b0eb they were 1.13 %, 0.59 %, 1.98 % and 1.90 % ([POWER Clamp] of sg13g2_IOPadTriOut30mA at 3.3 V and 0 C, 3.6 V and 40 C, 3.0 V and 100 C, 3.3 V and 25 C), 0.66 % and 0.31 % ([POWER Clamp] of sg13g2_IOPadInOut16mA at 3.3 V and 0 C and 3.6 V and 40 C), and 0.23 % and 0.20 % (waveform voltage of sg13g2_IOPadTriOut4mA at 3.6 V and 40 C and at 3.6 V and 25 C). The rows of ``make signoff-full`` were run on all ten pads at typ, min and max with ten samples (``signoff run signoff/thrupad.toml -D sample=full --only spec`` after ``make ibis-full`` and ``make surrogate-full`` on the code of commit 22b8aca, 13 of 13 rows passed in 1632 s, SIGNOFF PARTIAL because the faults were not run): every pad met every surrogate row at every corner, with worst figures of 2.2578 % (surrogate_iv, sg13g2_IOPadTriOut30mA at min, 3.5 V, 110 C), 2.9561 % (surrogate_ccomp, sg13g2_IOPadIn at max, 3.0 V, 25 C), 0.4381 mV (surrogate_thresholds at min, 3.3 V, 0 C), 2.2037 % (surrogate_vt, sg13g2_IOPadTriOut4mA and sg13g2_IOPadInOut4mA at min, 3.6 V, 85 C) and 0.5844 % (surrogate_ramp, sg13g2_IOPadInOut4mA at min, 3.0 V, 25 C). ``reports/signoff_full.txt`` gives each cell's worst figure of each row with its point. The score compares each predicted table with the direct extraction's own table, while the rows sum the tables of each state against fresh sweeps, so the rows' figures are close to these but not the same.
 
 Outside the training box the prediction is flagged and has no limit. A review probe of the earlier fit of sg13g2_IOPadTriOut30mA at 3.3 V found its [POWER Clamp] 20.5 % off at 150 C and 11.1 % off at -60 C. The package's fit of eight samples, scored the same way against two direct extractions by a probe that is not committed, is 11.62 % off in [POWER Clamp], 7.42 % in [GND Clamp] and 7.24 % in [Pulldown] at 150 C, and 9.29 %, 3.29 % and 5.17 % at -60 C, because a quartic in temperature runs away beyond its samples as fast as the logarithm did.
 
@@ -224,7 +224,7 @@ C_comp                      percent of the direct value
 Vinl, Vinh                  difference in mV
 ==========================  ===============================================================
 
-``reports/surrogate_typ.txt``, ``reports/surrogate_min.txt`` and ``reports/surrogate_max.txt`` hold the histograms of all ten pads at ten samples at each corner, made by ``tclsh scripts/surrogate_report.tcl -corner CORNER``, which trains and extracts in a build folder of its own with an empty session cache and names the commit. Every pad met every table type at min and max: the worst figures were 3.18 % ([Pulldown] of the 3-state and I/O pads) and 2.33 % ([POWER Clamp] of the 30 mA pads) at min, and 3.61 % (C_comp of sg13g2_IOPadIn at 3.1 V and -30 C) and 2.87 % ([Pulldown]) at max. It also gives the time of ``predict`` beside the time of a direct extraction of 3.3 V and 25 C.
+``reports/surrogate_typ.txt``, ``reports/surrogate_min.txt`` and ``reports/surrogate_max.txt`` hold the histograms of all ten pads at ten samples at each corner, made by ``tclsh scripts/surrogate_report.tcl -corner CORNER``, which trains and extracts in a build folder of its own with an empty session cache and names the commit. Every pad met every table type at min and max: the worst figures were 3.18 % ([Pulldown] of the 3-state and I/O pads) and 2.33 % ([POWER Clamp] of the 30 mA pads) at min, and 3.61 % (C_comp of sg13g2_IOPadIn at 3.1 V and -30 C) and 2.87 % ([Pulldown]) at max. The direct C_comp of sg13g2_IOPadIn at max lies above the values at 3.0 V and 3.3 V at every temperature at 3.1 V alone (113.59 fF at -40 C against 110.19 fF and 107.98 fF), which the smooth fit does not follow; the cause was not studied. Row surrogate_ccomp, which measures C_comp by the charge of a slow ramp, found at most 2.96 % on that pad at max. It also gives the time of ``predict`` beside the time of a direct extraction of 3.3 V and 25 C.
 
 Flags
 -----

@@ -11,7 +11,7 @@ You need Debian with ngspice-45 on PATH, the ihp-sg13g2 kit in `$PDK_ROOT/ihp-sg
     make ibis    # extract the four pads of the CI sample at typ, min and max and write build/ibis/thrupad.ibs
     make test    # run the tests; they end with "N passed, N failed" and the listed misses
 
-`make signoff` writes the IBIS file, trains the surrogate fits and runs `signoff run signoff/thrupad.toml`. CI runs `.ci/run`, which does all of these and prints the pending list; CI_TIME
+`make signoff` writes the IBIS file, trains the surrogate fits and runs `signoff run signoff/thrupad.toml`. CI runs `.ci/run`, which does all of these and prints the pending list; at commit 331b0eb it took 2588 s on 8 cores in a clean clone with an empty HOME, before row surrogate_iv had a bench of its own.
 
 ## Using the package
 
@@ -183,7 +183,7 @@ The writer exchanging the min and max columns of every table and of [Ramp] (`swa
 
 Three faults have a row each. The extraction taking C_comp of the 3-state and I/O pads with the driver holding low and high, as for an Output pad (`ccomp_driver_on`), must fail row c_comp: the driver-on value is 16 % to 19 % above the off value on TriOut4mA and 281 % to 304 % on InOut30mA at the three corners. The writer putting typ's value in all three columns of a value written by value (`by_value_typ_columns`) must fail row thresholds, since Vinl and Vinh lie 23 mV to 28 mV from typ's at min and max. The behavioural buffer taking its switching coefficients from the typ column at every corner (`switching_typ_column`) must fail row playback_timing at min and max. In the `signoff run` of `.ci/run` they were caught at 302.87 % (c_comp, max), 28.72 mV (thresholds, min) and 83.32 % (playback_timing, max). Rows playback_unseen and kit_reference have no fault of their own, and `signoff/pending` says why.
 
-`make signoff-full` writes all ten pads into `build/ibis/thrupad-full.ibs` and runs the same configuration with `-D sample=full`, the faults' builds included, then writes the figure of every row per cell and corner into `reports/signoff_full.txt`, with `left out` in each column that the pending list leaves out. Its run at typ, min and max found sg13g2_IOPadTriOut30mA at 10.46 % in playback_unseen at min, so that pad, like sg13g2_IOPadInOut30mA, stands in `signoff/pending` with its column min left out; the report names the run that made it.
+`make signoff-full` writes all ten pads into `build/ibis/thrupad-full.ibs` and runs the same configuration with `-D sample=full`, the faults' builds included, then writes the figure of every row per cell and corner into `reports/signoff_full.txt`, with `left out` in each column that the pending list leaves out. Its run at typ, min and max found sg13g2_IOPadTriOut30mA at 10.46 % in playback_unseen at min, so that pad, like sg13g2_IOPadInOut30mA, stands in `signoff/pending` with its column min left out. The report now holds the rows of its latest run, `signoff run signoff/thrupad.toml -D sample=full --only spec` after `make ibis-full` and `make surrogate-full` on the code of commit 22b8aca (13 of 13 rows passed at typ, min and max, SIGNOFF PARTIAL, because the faults were not run in it), with the surrogate rows of all ten pads at ten samples at every corner below the table.
 
 The last line of a `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list.
 
