@@ -786,7 +786,7 @@ Finding 36 of *Design review of the thru-pad architecture* measured Out16mA at m
      - signoff gives each of the 20 fault entries one core, and each of the three faults against row surrogate_iv ran the DC bench at 90 points on it, C_comp steps and thresholds included: in the ``.ci/run`` at 331b0eb those faults set the length of the fault group, and CI took 2588 s wall (signoff rows 222 s, the 20 faults 1508 s).
      - high
      - Row surrogate_iv has a bench of its own, ``surrogate_iv``, on the same 30-point grid, so that a fault against it runs the DC sweeps alone. No held-out point is cut.
-     - CI wall time in the closing note; ``tests/surrogate.test``: held-out-grid, held-out-grid-sizes; ``tests/surrogate_rows.test``.
+     - The ``.ci/run`` at 9a2eeec: 1594 s wall, the faults 279 s, every row's figure as at 331b0eb. ``tests/surrogate.test``: held-out-grid, held-out-grid-sizes; ``tests/surrogate_rows.test``.
    * - 102
      - At nine samples the eight waveform terms leave one degree of freedom and pass a sample's noise to 3.6 V, 25 C up to 25.6 times (3.4 times at ten).
      - medium

@@ -202,7 +202,7 @@ The package departs from "Training" and "Fits" in the architecture in these poin
 - The waveforms are fitted with v·t² and t³ as well from ten samples, since the min corner's rising delay bends in temperature more at 3.6 V than at 3.0 V (Waveforms and [Ramp]).
 - CI and ``make signoff-full`` train ten samples per cell and corner, not the six that "Budgets" counts, and ``train`` without ``-samples`` runs ten.
 - A fit holds its corner's sections, core supply and values, and ``predict`` refuses a fit whose corner has changed since it was trained.
-- Row surrogate_iv has a bench of its own, ``surrogate_iv``, on the DC grid. signoff gives each of the 20 fault entries one core, and a fault caught by row surrogate_iv runs that row's bench again at the 30 points of every corner on that core. With the I-V, C_comp and threshold measurements in one bench, each such run repeated the C_comp steps of the Output pad (22 transients per point, about 10 s of the 14 s of a point), and in the ``.ci/run`` at commit 331b0eb the three faults against surrogate_iv set the length of the whole fault group.
+- Row surrogate_iv has a bench of its own, ``surrogate_iv``, on the DC grid. signoff gives each of the 20 fault entries one core, and a fault caught by row surrogate_iv runs that row's bench again at the 30 points of every corner on that core. With the I-V, C_comp and threshold measurements in one bench, each such run repeated the C_comp steps of the Output pad (22 transients per point, about 10 s of the 14 s of a point), and in the ``.ci/run`` at commit 331b0eb the three faults against surrogate_iv set the length of the whole fault group: CI took 2588 s, the faults 1508 s. With the bench of its own the ``.ci/run`` at commit 9a2eeec took 1594 s, the faults 279 s and the rows 299 s, with every figure as before.
 
 Scoring
 -------

@@ -11,7 +11,7 @@ You need Debian with ngspice-45 on PATH, the ihp-sg13g2 kit in `$PDK_ROOT/ihp-sg
     make ibis    # extract the four pads of the CI sample at typ, min and max and write build/ibis/thrupad.ibs
     make test    # run the tests; they end with "N passed, N failed" and the listed misses
 
-`make signoff` writes the IBIS file, trains the surrogate fits and runs `signoff run signoff/thrupad.toml`. CI runs `.ci/run`, which does all of these and prints the pending list; at commit 331b0eb it took 2588 s on 8 cores in a clean clone with an empty HOME, before row surrogate_iv had a bench of its own.
+`make signoff` writes the IBIS file, trains the surrogate fits and runs `signoff run signoff/thrupad.toml`. CI runs `.ci/run`, which does all of these and prints the pending list; at commit 9a2eeec it took 1594 s on 8 cores in a clean clone with an empty HOME and only PATH and PDK_ROOT set (2588 s at commit 331b0eb, before row surrogate_iv had a bench of its own).
 
 ## Using the package
 
