@@ -131,7 +131,7 @@ Because a three-column file cannot always be written, and because its rows are s
 Errors
 ------
 
-``train`` returns the leave-one-out error of each table type with the sample where it is worst. A left-out box corner is an extrapolation with a leverage close to 1 (0.99995 for 3.6 V and 125 C at N = 6), so the figures of the two-axis terms are large. With seven samples CI's training gave 47.6 % for the [Pulldown] of sg13g2_IOPadTriOut4mA, 18.4 % for that of sg13g2_IOPadOut16mA, and 3.77 mV and 4.33 mV for Vinl and Vinh of sg13g2_IOPadIn. These figures say that a box corner cannot be predicted from the other points. They are not the error of a prediction inside the box. The clamp tables fitted in temperature alone keep a sample at the same temperature when a box corner is left out, so their figures are small (0.53 % and 1.43 % for the clamps of sg13g2_IOPadTriOut4mA, 0.062 % and 0.084 % for sg13g2_IOPadIn).
+``train`` returns the leave-one-out error of each table type with the sample where it is worst. A left-out box corner is an extrapolation with a leverage close to 1 (0.99995 for 3.6 V and 125 C at N = 6), so the figures of the two-axis terms are large. With ten samples the training of the ``.ci/run`` at commit 9a2eeec gave 5.70 %, 5.62 % and 7.62 % for the [Pulldown] of sg13g2_IOPadTriOut4mA at typ, min and max, 4.32 %, 4.32 % and 4.26 % for that of sg13g2_IOPadOut16mA, 20.9 % for the crossing times of sg13g2_IOPadTriOut4mA at max, and 3.46 % and 9.02 % for the C_comp of sg13g2_IOPadIn at typ and max. These figures say that a box corner cannot be predicted from the other points. They are not the error of a prediction inside the box. The clamp tables fitted in temperature alone keep a sample at the same temperature when a box corner is left out, so their figures are small (0.139 % and 0.623 % for the clamps of sg13g2_IOPadTriOut4mA at typ, 0.0114 % and 0.016 % for sg13g2_IOPadIn, in the same run).
 
 The signoff rows judge the predictions at the points of two held-out grids against direct runs of the transistor pad, with the transistor pad simulated afresh by the benches:
 
