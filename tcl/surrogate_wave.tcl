@@ -283,25 +283,7 @@ proc thrupad::predict_wave_points {model corner fits row vio} {
 # Predicted waveform tables and [Ramp] of a model whose I-V tables are
 # placed, at one column
 proc thrupad::predict_waves {model corner fits row vio} {
-    variable vt_tolerance
-    variable vt_rows
-    variable vt_fixture
-    lassign [predict_wave_points $model $corner $fits $row $vio] tables ramp
-    foreach edge {rising falling} {
-        set placed {}
-        foreach table [dict get $tables $edge] {
-            set points [dict get $table points]
-            set shares [wave_shares [lmap point $points {lindex $point 1}] [dict get $table first] [dict get $table top]]
-            set indices [place_indices [lmap point $points {lindex $point 0}] [list $shares] $vt_tolerance 1.0 \
-                $vt_rows 1 [dict get $table where]]
-            lappend placed [dict create r_fixture [dict get $table r_fixture] v_fixture [dict get $table v_fixture] \
-                points [lmap i $indices {lindex $points $i}]]
-        }
-        dict set model $edge $corner $placed
-    }
-    dict set model ramp $corner $ramp
-    dict set model r_load $vt_fixture
-    return $model
+    place_predicted_waves $model [dict create $corner [predict_wave_points $model $corner $fits $row $vio]]
 }
 
 # Waveform tables and [Ramp] of several columns (corner -> {tables ramp} of
@@ -333,8 +315,11 @@ proc thrupad::place_predicted_waves {model waves} {
                 dict set sampled $corner $values
                 lappend curves [wave_shares $values [dict get $table first] [dict get $table top]]
             }
-            set indices [place_indices $union $curves $vt_tolerance 1.0 $vt_rows 1 \
-                "[dict get $table where], columns [join $corners {, }]"]
+            set where [dict get $table where]
+            if {[llength $corners] > 1} {
+                append where ", columns [join $corners {, }]"
+            }
+            set indices [place_indices $union $curves $vt_tolerance 1.0 $vt_rows 1 $where]
             foreach corner $corners {
                 set table [lindex [dict get [lindex [dict get $waves $corner] 0] $edge] $index]
                 set values [dict get $sampled $corner]

@@ -219,11 +219,6 @@ proc thrupad::predict_three {cell vdd temp path} {
     }
     set kit [current]
     pad $kit $cell
-
-    # every section's fit first, so that a missing one names its train command
-    foreach corner $ibis_columns {
-        read_fit $kit $cell $corner
-    }
     set model [predict_columns $kit $cell $points]
     set label [join [lmap corner $ibis_columns {
         lassign [dict get $points $corner] vio value
